@@ -1,0 +1,50 @@
+import os
+import sys
+from pathlib import Path
+
+from . import config, fit, netlist, spice, sweep
+from .steps import models_path
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise config.KitError(f"{name} is not set; signoff runs this bench")
+    return value
+
+
+def device_bench(macro, out=sys.stdout):
+    """One signoff sample of the device sweep at every temperature of its corner, judged
+    against the fitted shared terms."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = config.corner_for(environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_VDD")))
+    temp = float(environment("SIGNOFF_TEMP"))
+    seed = environment("SIGNOFF_SEED")
+    if temp not in corner.temps:
+        raise config.KitError(f"corner {corner.name} is not fitted at {temp:g} C")
+    extraction = netlist.extract(environment("SIGNOFF_NETLIST"), macro)
+    models = fit.load_models(models_path(macro, corner))
+
+    layout = sweep.layout_for(extraction, corner)
+    text = sweep.deck(layout, sweep.header_models(environment("SIGNOFF_HEADER")),
+                      (macro, corner.name, f"signoff seed {seed}"))
+    run_folder = folder / "device"
+    figures = spice.run(text, run_folder)
+    data = sweep.collect(figures, layout, run_folder / "deck.sp")
+
+    sample = [(int(seed), data, list(layout.temps), corner.vdd)]
+    lines, ratio, leak = [], 0.0, 0.0
+    for role, geometry in extraction.geometry.items():
+        for step in layout.temps:
+            population = fit.population(sample, role, step, geometry)
+            model = fit.find_model(models, role, step)
+            result = fit.evaluate(model, population, fit.fit_instances(population, model))
+            ratio = max(ratio, result.fit_error_ratio)
+            leak = max(leak, result.leak_bias_error_pct)
+            lines.append(f"{role} {step:g} C: fit_error_ratio {result.fit_error_ratio:.4f}, "
+                         f"leak channel {result.leak_channel_pct:.3f}%, leak floor "
+                         f"{result.leak_floor_pct:.4f}%, {result.points} check points")
+    (folder / "device_roles.txt").write_text("\n".join(lines) + "\n")
+    out.write(f"fit_error_ratio = {ratio:.6g}\n")
+    out.write(f"leak_bias_error_pct = {leak:.6g}\n")
+    return 0

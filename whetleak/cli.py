@@ -1,0 +1,85 @@
+import argparse
+import os
+import shlex
+import sys
+import time
+
+from . import config, fit, netlist, spice, sweep
+from .steps import extract_path, extract_step, fit_step, sweep_step
+from .bench import device_bench
+
+
+def _common(parser):
+    parser.add_argument("--macro", default=config.MACROS[0], choices=config.MACROS)
+    parser.add_argument("--corner", default="tt", choices=sorted(config.CORNERS))
+    parser.add_argument("--kit", default=config.KIT)
+
+
+def _counts(parser, fit_samples, holdout_samples):
+    parser.add_argument("--samples", type=int, default=fit_samples, help="fit samples")
+    parser.add_argument("--holdout", type=int, default=holdout_samples, help="holdout samples")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="whetleak")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("extract", help="device roles and column makeup of a macro")
+    _common(command)
+    command.add_argument("--netlist", help="SPICE netlist in place of the kit's")
+
+    command = commands.add_parser("sweep", help="sweep decks of the bitcell devices")
+    _common(command)
+    _counts(command, config.CI_FIT_SAMPLES, config.CI_HOLDOUT_SAMPLES)
+    command.add_argument("--jobs", type=int, default=os.cpu_count())
+
+    command = commands.add_parser("fit", help="subthreshold law per role and temperature")
+    _common(command)
+    _counts(command, config.CI_FIT_SAMPLES, config.CI_HOLDOUT_SAMPLES)
+
+    command = commands.add_parser("run", help="every built step")
+    _common(command)
+    command.add_argument("--ci", action="store_true", help="the fixed CI sample")
+    command.add_argument("--jobs", type=int, default=os.cpu_count())
+
+    command = commands.add_parser("bench", help="a bench that signoff runs")
+    command.add_argument("name", choices=["device"])
+    command.add_argument("--macro", default=config.MACROS[0], choices=config.MACROS)
+
+    args = parser.parse_args(argv)
+    made_by = "whetleak " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
+    try:
+        if args.command == "bench":
+            return device_bench(args.macro)
+        corner = config.CORNERS[args.corner]
+        if args.command == "extract":
+            timed("extract", extract_step, args.macro, args.kit, args.netlist)
+        elif args.command == "sweep":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("sweep", sweep_step, extraction, corner,
+                  {"fit": args.samples, "holdout": args.holdout}, args.jobs)
+        elif args.command == "fit":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("fit", fit_step, extraction, corner, args.samples, args.holdout, made_by)
+        elif args.command == "run":
+            fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
+            holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
+            extraction = timed("extract", extract_step, args.macro, args.kit, None)
+            timed("sweep", sweep_step, extraction, corner,
+                  {"fit": fit_samples, "holdout": holdout}, args.jobs)
+            timed("fit", fit_step, extraction, corner, fit_samples, holdout, made_by)
+    except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError) as error:
+        print(f"whetleak {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def timed(label, step, *args):
+    start = time.monotonic()
+    result = step(*args)
+    print(f"{label}: {time.monotonic() - start:.1f} s", file=sys.stderr)
+    return result
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+REPORTS = ROOT / "reports"
+LIMITS = ROOT / "signoff" / "whetleak.limits.toml"
+
+KIT = "sky130A"
+MACROS = (
+    "sky130_sram_1kbyte_1rw1r_32x256_8",
+    "sky130_sram_1kbyte_1rw1r_8x1024_8",
+    "sky130_sram_2kbyte_1rw1r_32x512_8",
+    "sram_1rw1r_32_256_8_sky130",
+)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str  # library section of the kit's combined models
+    process: str
+    vdd: float
+    temps: tuple
+
+
+CORNERS = {
+    "tt": Corner("tt", "tt_mm", "tt", 1.8, (0, 25, 100)),
+    "ss": Corner("ss", "ss_mm", "ss", 1.8, (25,)),
+    "ff": Corner("ff", "ff_mm", "ff", 1.8, (25,)),
+    "tt_1v70": Corner("tt_1v70", "tt_mm", "tt", 1.7, (25,)),
+    "tt_1v90": Corner("tt_1v90", "tt_mm", "tt", 1.9, (25,)),
+    "sf": Corner("sf", "sf_mm", "sf", 1.8, (25, 100)),
+    "fs": Corner("fs", "fs_mm", "fs", 1.8, (25, 100)),
+}
+
+# SAMPLING
+FIT_SEED = 1000
+HOLDOUT_SEED = 5000
+INSTANCES = 20  # per channel role in one sweep deck
+CI_FIT_SAMPLES = 50
+CI_HOLDOUT_SAMPLES = 20
+FULL_FIT_SAMPLES = 200
+FULL_HOLDOUT_SAMPLES = 50
+
+# BIAS GRID
+VGS_STEP = 0.025
+VGS_GRID = np.round(np.arange(0, 0.5 + VGS_STEP / 2, VGS_STEP), 6)
+VGS_CHECK = np.round(VGS_GRID[:-1] + VGS_STEP / 2, 6)
+VDS_POINTS = (0.05, 0.1, 0.2, 0.45, 0.9, 1.35, 1.8)
+VDS_REF = 0.1  # constant-current threshold and the zero of the shared Vds term
+ICC_PER_SQUARE = 100e-9  # constant-current threshold, |Id| = 100 nA x W/L
+VTCC_SWEEP = (0.2, 1.4, 0.005)
+WINDOW_SLOPE = 0.02  # weak inversion: local slope within 2% of its Vgs = 0 value
+
+GMIN = 1e-18
+BOLTZMANN_OVER_Q = 8.617333262e-5
+
+
+def vds_grid(vdd):
+    return np.array(sorted(set(VDS_POINTS) | {round(vdd, 6)}))
+
+
+def vds_check(vdd):
+    grid = vds_grid(vdd)
+    return np.round((grid[:-1] + grid[1:]) / 2, 6)
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def kit_dir(kit=KIT):
+    path = pdk_root() / kit
+    if not (path / "libs.tech" / "combined" / "sky130.lib.spice").is_file():
+        raise KitError(f"kit {kit} not found: no {path}/libs.tech/combined/sky130.lib.spice "
+                       f"(PDK_ROOT={pdk_root()})")
+    return path
+
+
+def model_library(kit=KIT):
+    return kit_dir(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+def macro_netlist(macro, kit=KIT):
+    path = kit_dir(kit) / "libs.ref" / "sky130_sram_macros" / "spice" / f"{macro}.spice"
+    if not path.is_file():
+        raise KitError(f"macro {macro} has no SPICE netlist in kit {kit}: {path}")
+    return path
+
+
+def corner_for(process, vdd):
+    for corner in CORNERS.values():
+        if corner.process == process and abs(corner.vdd - vdd) < 1e-6:
+            return corner
+    raise KitError(f"no corner of process {process} at {vdd} V")

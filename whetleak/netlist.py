@@ -1,0 +1,359 @@
+import json
+import re
+from collections import Counter
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+ARRAY_TOP = "replica_bitcell_array"
+BITLINE_PORTS = ("bl0", "br0", "bl1", "br1")
+WORDLINE_PORTS = ("wl0", "wl1")
+GROUND = "gnd"
+SUPPLY = "vdd"
+DEVICE_PREFIX = "sky130_fd_pr__"
+NFET = "sky130_fd_pr__special_nfet_latch"
+PFET = "sky130_fd_pr__special_pfet_latch"
+
+# Each role is a model and size plus a rule on the device's nodes inside its leaf cell.
+ROLE_GEOMETRY = {
+    "access": (NFET, 0.21, 0.15),
+    "pull-down": (NFET, 0.21, 0.15),
+    "pull-up": (PFET, 0.14, 0.15),
+    "bitline dummy": (NFET, 0.21, 0.08),
+}
+CHANNEL_ROLES = tuple(ROLE_GEOMETRY)
+ROLES = CHANNEL_ROLES + ("junction-only",)
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    cell: str
+    params: dict
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+    count: int
+
+
+def _number(text, where):
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"{where}: cannot read the value {text!r}") from None
+
+
+def logical_lines(path, seen=None):
+    """Lines of a SPICE file with continuations joined and .include followed."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise NetlistError(f"{path}: included twice")
+    seen.add(path.resolve())
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}:{number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+            continue
+        if line.lower().startswith(".include"):
+            target = line.split(None, 1)[1].strip().strip("\"'")
+            lines.extend(logical_lines(path.parent / target, seen))
+            continue
+        lines.append((f"{path}:{number}", line))
+    return lines
+
+
+def parse(path):
+    subckts = {}
+    current = None
+    for where, line in logical_lines(path):
+        tokens = line.lower().split()
+        head = tokens[0]
+        if head == ".subckt":
+            if current is not None:
+                raise NetlistError(f"{where}: .subckt {tokens[1]} inside {current.name}")
+            if len(tokens) < 2:
+                raise NetlistError(f"{where}: .subckt without a name")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = Subckt(tokens[1], ports)
+        elif head == ".ends":
+            if current is None:
+                raise NetlistError(f"{where}: .ends with no open .subckt")
+            subckts[current.name] = current
+            current = None
+        elif head[0] == "x":
+            if current is None:
+                continue
+            current.instances.append(_instance(tokens, where))
+        elif head[0] == ".":
+            continue
+        elif current is not None:
+            raise NetlistError(f"{where}: element {tokens[0]} is neither a subcircuit nor a device")
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    if not subckts:
+        raise NetlistError(f"{path}: no .subckt found")
+    return subckts
+
+
+def _instance(tokens, where):
+    positional = [token for token in tokens[1:] if "=" not in token]
+    params = {}
+    for token in tokens[1:]:
+        if "=" in token:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise NetlistError(f"{where}: garbled parameter {token!r}")
+            params[key] = value
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: instance {tokens[0]} has no cell")
+    return Instance(tokens[0], positional[:-1], positional[-1], params)
+
+
+def _device(instance, where, kit):
+    if not instance.cell.startswith(DEVICE_PREFIX):
+        raise NetlistError(f"{where}: {instance.name} uses {instance.cell}, which is neither a "
+                           f"subcircuit of the netlist nor a device of kit {kit}")
+    if len(instance.nodes) != 4:
+        raise NetlistError(f"{where}: device {instance.name} has {len(instance.nodes)} nodes, not 4")
+    for key in ("w", "l"):
+        if key not in instance.params:
+            raise NetlistError(f"{where}: device {instance.name} has no {key.upper()}")
+    count = 1
+    for key in ("m", "mult"):
+        if key in instance.params:
+            value = _number(instance.params[key], f"{where} {instance.name}")
+            if value != int(value) or value < 1:
+                raise NetlistError(f"{where}: device {instance.name} has {key}={value}")
+            count *= int(value)
+    drain, gate, source, bulk = instance.nodes
+    return Device(instance.name, drain, gate, source, bulk, instance.cell,
+                  _number(instance.params["w"], f"{where} {instance.name}"),
+                  _number(instance.params["l"], f"{where} {instance.name}"), count)
+
+
+def role_of(device):
+    """The role of a device of an array leaf cell, from its model, size and nodes."""
+    ends = {device.drain, device.source}
+    on_bitline = bool(ends & set(BITLINE_PORTS))
+    if device.drain == device.source:
+        return "junction-only"
+    matches = []
+    if device.gate in WORDLINE_PORTS and on_bitline:
+        matches.append("access")
+    if device.gate == GROUND and on_bitline and GROUND in ends:
+        matches.append("bitline dummy")
+    if not on_bitline and device.gate not in WORDLINE_PORTS:
+        if GROUND in ends and device.model == NFET:
+            matches.append("pull-down")
+        if SUPPLY in ends and device.model == PFET:
+            matches.append("pull-up")
+    sized = [role for role in matches if _fits(device, ROLE_GEOMETRY[role])]
+    if len(sized) != 1:
+        return None
+    return sized[0]
+
+
+def _fits(device, geometry):
+    model, width, length = geometry
+    return device.model == model and abs(device.w - width) < 1e-6 and abs(device.l - length) < 1e-6
+
+
+@dataclass
+class Extraction:
+    macro: str
+    netlist: str
+    instances: int  # flattened device lines
+    devices: int  # with each line's m counted
+    array_instances: int
+    geometry: dict  # channel role -> [model, W, L]
+    cells: dict  # leaf cell -> {device: role}
+    column_cells: dict  # leaf cell -> instances on one data column
+    bitlines: dict  # BL0.. -> {role: devices on one data column's bitline}
+    data_columns: int
+    other_columns: list  # makeup of bitlines that are not data columns
+
+    def save(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            return cls(**json.loads(Path(path).read_text()))
+        except (OSError, ValueError, TypeError) as error:
+            raise NetlistError(f"cannot read extraction {path}: {error}") from None
+
+
+def extract(path, macro, kit="sky130A"):
+    subckts = parse(path)
+    if macro.lower() not in subckts:
+        raise NetlistError(f"{path}: no subcircuit {macro}")
+    if ARRAY_TOP not in subckts:
+        raise NetlistError(f"{path}: no {ARRAY_TOP}, so the bitcell array cannot be found")
+
+    device_lists = {}
+    for subckt in subckts.values():
+        device_lists[subckt.name] = [_device(inst, subckt.name, kit)
+                                     for inst in subckt.instances if inst.cell not in subckts]
+
+    totals = {}
+
+    def total(name):
+        """Flattened device lines, and devices with m counted."""
+        if name not in totals:
+            lines = len(device_lists[name])
+            devices = sum(d.count for d in device_lists[name])
+            for inst in subckts[name].instances:
+                if inst.cell in subckts:
+                    below = total(inst.cell)
+                    lines += below[0]
+                    devices += below[1]
+            totals[name] = (lines, devices)
+        return totals[name]
+
+    # LEAF CELLS OF THE ARRAY
+    leaves = []
+
+    def walk(name, nets, prefix, above):
+        if name in above:
+            raise NetlistError(f"{path}: subcircuit {name} instantiates itself")
+        for inst in subckts[name].instances:
+            if inst.cell not in subckts:
+                continue
+            child = subckts[inst.cell]
+            if len(inst.nodes) != len(child.ports):
+                raise NetlistError(f"{path}: {name}/{inst.name} has {len(inst.nodes)} nodes "
+                                   f"for the {len(child.ports)} ports of {child.name}")
+            mapping = dict(zip(child.ports, (nets.get(node, f"{prefix}/{node}")
+                                             for node in inst.nodes)))
+            if all(i.cell not in subckts for i in child.instances):
+                leaves.append((child.name, mapping))
+            else:
+                walk(child.name, mapping, f"{prefix}/{inst.name}", above | {name})
+
+    top = subckts[ARRAY_TOP]
+    walk(ARRAY_TOP, {port: port for port in top.ports}, ARRAY_TOP, frozenset())
+    if not leaves:
+        raise NetlistError(f"{path}: {ARRAY_TOP} holds no leaf cells")
+
+    cells = {}
+    geometry = {}
+    for cell in sorted({name for name, _ in leaves}):
+        missing = [port for port in BITLINE_PORTS + WORDLINE_PORTS + (GROUND, SUPPLY)
+                   if port not in subckts[cell].ports]
+        if missing:
+            raise NetlistError(f"{path}: leaf cell {cell} has no port {', '.join(missing)}")
+        cells[cell] = {}
+        for device in device_lists[cell]:
+            role = role_of(device)
+            if role is None:
+                raise NetlistError(
+                    f"{path}: device {cell}/{device.name} ({device.model} W={device.w} "
+                    f"L={device.l}, d={device.drain} g={device.gate} s={device.source} "
+                    f"b={device.bulk}) matches no role")
+            cells[cell][device.name] = role
+            if role in ROLE_GEOMETRY:
+                geometry[role] = list(ROLE_GEOMETRY[role])
+
+    # BITLINE MAKEUP
+    on_net = {}
+    cells_on_net = {}
+    for cell, mapping in leaves:
+        touched = set()
+        for device in device_lists[cell]:
+            role = cells[cell][device.name]
+            for port in {device.drain, device.source} & set(BITLINE_PORTS):
+                key = (mapping[port], port.upper())
+                on_net.setdefault(key, Counter())[role] += device.count
+                touched.add(mapping[port])
+        for net in touched:
+            cells_on_net.setdefault(net, Counter())[cell] += 1
+
+    bitcell = Counter(name for name, _ in leaves).most_common(1)[0][0]
+    data_nets = sorted({net for net, cells_here in cells_on_net.items() if cells_here[bitcell]})
+    makeups = {}
+    for (net, port), roles in on_net.items():
+        makeups.setdefault(net, {})[port] = {role: roles.get(role, 0) for role in ROLES}
+    signature = {net: json.dumps(makeups[net], sort_keys=True) for net in makeups}
+    bitlines = {}
+    for net in data_nets:
+        for port, roles in makeups[net].items():
+            if bitlines.setdefault(port, roles) != roles:
+                raise NetlistError(f"{path}: the {port} bitlines of the data columns differ "
+                                   f"in makeup")
+    column = {}
+    for net in data_nets:
+        for cell, count in cells_on_net[net].items():
+            if column.setdefault(cell, count) != count:
+                raise NetlistError(f"{path}: data columns hold different numbers of {cell}")
+    other = sorted({signature[net] for net in makeups if net not in data_nets})
+
+    ports_per_column = len(BITLINE_PORTS)
+    return Extraction(
+        macro=macro, netlist=str(path), instances=total(macro.lower())[0],
+        devices=total(macro.lower())[1], array_instances=total(ARRAY_TOP)[0], geometry=geometry, cells=cells,
+        column_cells=dict(sorted(column.items())),
+        bitlines={port: bitlines[port] for port in sorted(bitlines, key=_port_order)},
+        data_columns=len(data_nets) // ports_per_column,
+        other_columns=[json.loads(item) for item in other])
+
+
+def _port_order(port):
+    return BITLINE_PORTS.index(port.lower())
+
+
+def describe(extraction):
+    lines = [f"{extraction.macro}: {extraction.instances} device instances "
+             f"({extraction.devices} with m), {extraction.array_instances} in {ARRAY_TOP}",
+             f"data columns: {extraction.data_columns}, each with "
+             + ", ".join(f"{count} {cell}" for cell, count in extraction.column_cells.items())]
+    header = ["bitline"] + list(ROLES)
+    rows = [[port] + [str(roles[role]) for role in ROLES]
+            for port, roles in extraction.bitlines.items()]
+    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
+    for row in [header] + rows:
+        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    for makeup in extraction.other_columns:
+        lines.append("other bitline: " + "; ".join(
+            f"{port} " + " ".join(f"{role} {count}" for role, count in roles.items() if count)
+            for port, roles in sorted(makeup.items(), key=lambda item: _port_order(item[0]))))
+    for role, (model, width, length) in extraction.geometry.items():
+        lines.append(f"role {role}: {model} W={width} L={length}")
+    return "\n".join(lines)
+
+
+_SAFE = re.compile(r"[^a-z0-9]+")
+
+
+def role_tag(role):
+    return _SAFE.sub("", role.lower())

@@ -1,0 +1,118 @@
+import sys
+
+import numpy as np
+
+from . import config, fit, netlist, plots, sweep
+
+
+def extract_path(macro):
+    return config.BUILD / "extract" / f"{macro}.json"
+
+
+def fit_folder(macro, corner):
+    return config.BUILD / "fit" / macro / corner.name
+
+
+def models_path(macro, corner):
+    return fit_folder(macro, corner) / "models.json"
+
+
+def extract_step(macro, kit, path=None):
+    source = path or config.macro_netlist(macro, kit)
+    if path is None:
+        config.kit_dir(kit)
+    extraction = netlist.extract(source, macro, kit)
+    extraction.save(extract_path(macro))
+    print(netlist.describe(extraction))
+    return extraction
+
+
+def sweep_step(extraction, corner, counts, jobs):
+    return sweep.sweep(extraction, corner, counts, jobs)
+
+
+def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.stdout):
+    fitted = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "fit", fit_samples))
+    held = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "holdout", holdout_samples))
+    bounds = fit.limits() | fit.OWN_BOUNDS
+    models, rows, errors, missed = [], [], {}, []
+    for role, geometry in extraction.geometry.items():
+        for temp in corner.temps:
+            population = fit.population(fitted, role, temp, geometry)
+            model, instances = fit.fit_population(population)
+            models.append(model)
+            figures = {"fit": fit.evaluate(model, population, instances)}
+            holdout = fit.population(held, role, temp, geometry)
+            figures["holdout"] = fit.evaluate(model, holdout, fit.fit_instances(holdout, model))
+            for kind, result in figures.items():
+                rows.append((role, temp, kind, result))
+                errors.setdefault(kind, {})[f"{role} {temp:g}C"] = result.errors_pct
+                missed += [f"{role} {temp:g} C {kind}: {text}" for text in fit.misses(result, bounds)]
+
+    folder = fit_folder(extraction.macro, corner)
+    fit.save_models(models_path(extraction.macro, corner), models)
+    text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, errors, bounds)
+    (folder / "report.txt").write_text(text)
+    config.REPORTS.mkdir(exist_ok=True)
+    (config.REPORTS / f"fit_{extraction.macro}_{corner.name}.txt").write_text(text)
+    panels = {}
+    for role, temp, kind, result in rows:
+        panels.setdefault((role, temp), {})[kind] = result.errors_pct
+    plots.histogram_png(folder / "error_histograms.png", panels,
+                        f"{extraction.macro} {corner.name}: fitted channel current at check points")
+    log.write(text)
+    if missed:
+        raise fit.FitError("the fit misses its gates: " + "; ".join(missed))
+    return models
+
+
+def report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, errors, bounds):
+    first_fit, first_holdout = config.FIT_SEED + 1, config.HOLDOUT_SEED + 1
+    lines = [
+        f"Fit of the bitcell devices of {extraction.macro} at corner {corner.name} "
+        f"({corner.section}, {corner.vdd:g} V).",
+        f"Made by: {made_by}",
+        f"Fit samples: seeds {first_fit} to {first_fit + fit_samples - 1}; holdout samples: "
+        f"seeds {first_holdout} to {first_holdout + holdout_samples - 1}; "
+        f"{config.INSTANCES} instances of each role per sample.",
+        "Law: ln(Is/W) = ln(I0) + ln(1 - exp(-Vds/vT)) + (Vgs + D(Vds) - Vt_i) / B_i, "
+        f"B_i = m_i kT/q, D({config.VDS_REF:g} V) = 0.",
+        "",
+        "POPULATIONS",
+    ]
+    header = ["role", "T (C)", "n", "I0 (A/um)", "m mean", "m sigma", "Vt mean (V)",
+              "Vt sigma (mV)", "Vtcc sigma (mV)", "D(VDD) (mV)", "ln I off mean", "sigma",
+              "floor (fA)", "substrate share"]
+    table = []
+    for model in models:
+        s = model.stats
+        table.append([model.role, f"{model.temp:g}", str(s["instances"]), f"{s['i0_a_per_um']:.4g}",
+                      f"{s['m_mean']:.4f}", f"{s['m_sigma']:.4f}", f"{s['vt_mean_v']:.4f}",
+                      f"{1e3 * s['vt_sigma_v']:.2f}", f"{1e3 * s['vtcc_sigma_v']:.2f}",
+                      f"{1e3 * s['dibl_vdd_v']:.1f}", f"{s['off_ln_mean']:.3f}",
+                      f"{s['off_ln_sigma']:.3f}", f"{1e15 * s['junction_vdd_a']:.3f}",
+                      f"{s['substrate_vdd']:.3g}"])
+    lines += _table(header, table)
+    lines += ["", f"GATES (fit_error_ratio <= {bounds['fit_error_ratio']:g} and "
+                  f"leak_bias_error_pct <= {bounds['leak_bias_error_pct']:g} from the specification; "
+                  f"own_error_ratio <= {bounds['own_error_ratio']:g}, 5% or "
+                  f"{fit.OWN_ALLOWANCE * 1e15:g} fA, ours)"]
+    header = ["role", "T (C)", "samples", "points", "fit_error_ratio", "own_error_ratio",
+              "worst error (%)", "leak channel (%)", "leak floor (%)", "verdict"]
+    table = []
+    for role, temp, kind, result in rows:
+        verdict = "miss" if fit.misses(result, bounds) else "met"
+        table.append([role, f"{temp:g}", kind, str(result.points), f"{result.fit_error_ratio:.3f}",
+                      f"{result.own_error_ratio:.3f}", f"{result.worst_error_pct:.2f}",
+                      f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict])
+    lines += _table(header, table)
+    for kind in errors:
+        lines += ["", f"ERROR OF THE FITTED CHANNEL CURRENT AT CHECK POINTS, {kind.upper()} SAMPLES",
+                  plots.histogram_table(errors[kind])]
+    return "\n".join(lines) + "\n"
+
+
+def _table(header, rows):
+    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+            for row in [header] + rows]

@@ -1,0 +1,221 @@
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import config, spice
+from .netlist import CHANNEL_ROLES, role_tag
+
+KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
+
+
+@dataclass(frozen=True)
+class Layout:
+    """What one sweep deck holds and the names under which it prints it."""
+    roles: tuple  # (role, model, W, L)
+    instances: int
+    temps: tuple
+    vdd: float
+
+    @property
+    def vds_grid(self):
+        return config.vds_grid(self.vdd)
+
+    @property
+    def vds_check(self):
+        return config.vds_check(self.vdd)
+
+    def devices(self):
+        for role, model, width, length in self.roles:
+            for index in range(self.instances):
+                yield role, f"{role_tag(role)}{index}", model, width, length
+
+    @staticmethod
+    def temp_tag(temp):
+        return f"t{temp:g}".replace("-", "m")
+
+
+def layout_for(extraction, corner, temps=None, instances=config.INSTANCES):
+    roles = tuple((role, *extraction.geometry[role]) for role in CHANNEL_ROLES
+                  if role in extraction.geometry)
+    return Layout(roles, instances, tuple(temps or corner.temps), corner.vdd)
+
+
+def kit_models(corner, seed, kit=config.KIT):
+    return f'.lib "{config.model_library(kit)}" {corner.section}\n.option seed={seed}'
+
+
+def header_models(header):
+    return f'.include "{header}"'
+
+
+def deck(layout, models, title, gmin=config.GMIN):
+    devices = []
+    for role, name, model, width, length in layout.devices():
+        channel = "p" if model.endswith("pfet_latch") else "n"
+        devices.append(f"x{name} d{name} g{channel} s{name} 0 {model} W={width} L={length}")
+        devices.append(f"vd{name} d{channel} d{name} 0")
+        devices.append(f"vs{name} s{name} 0 0")
+
+    control = []
+    step = config.VGS_STEP
+    for temp in layout.temps:
+        tag = layout.temp_tag(temp)
+        control.append(f"option temp={temp:g}")
+        sweeps = [("g", layout.vds_grid, config.VGS_GRID), ("c", layout.vds_check, config.VGS_CHECK)]
+        for kind, vds_values, vgs in sweeps:
+            for index, vds in enumerate(vds_values):
+                control.append(f"alter vd dc={vds:g}")
+                control.append(f"dc vg {vgs[0]:g} {vgs[-1]:g} {step:g}")
+                for _, name, *_ in layout.devices():
+                    for terminal in ("d", "s"):
+                        control.append(f"let tmp = i(v{terminal}{name})")
+                        control.append(f"echo i{terminal}_{name}_{tag}_{kind}{index} = $&tmp")
+        start, stop, vtcc_step = config.VTCC_SWEEP
+        control.append(f"alter vd dc={config.VDS_REF:g}")
+        control.append(f"dc vg {start:g} {stop:g} {vtcc_step:g}")
+        for role, name, model, width, length in layout.devices():
+            target = config.ICC_PER_SQUARE * width / length
+            sign = "-" if model.endswith("pfet_latch") else ""
+            control.append(f"meas dc vtcc_{name}_{tag} when i(vd{name})={sign}{target:.6g}")
+    return spice.render("device_sweep.sp", macro=title[0], corner=title[1], sample=title[2],
+                        models=models, gmin=f"{gmin:g}", vds_ref=f"{config.VDS_REF:g}",
+                        devices="\n".join(devices), control="\n".join(control))
+
+
+def point_deck(layout, models, title, points, gmin=config.GMIN):
+    """The sweep deck's devices at single operating points (temp, Vgs, Vds)."""
+    control = []
+    for index, (temp, vgs, vds) in enumerate(points):
+        control += [f"option temp={temp:g}", f"alter vg dc={vgs:g}", f"alter vd dc={vds:g}", "op"]
+        for _, name, *_ in layout.devices():
+            for terminal in ("d", "s"):
+                control.append(f"let tmp = i(v{terminal}{name})")
+                control.append(f"echo i{terminal}_{name}_p{index} = $&tmp")
+    text = deck(layout, models, title, gmin)
+    body, _, _ = text.partition(".control\n")
+    return body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def collect_points(figures, layout, count, deck_name):
+    """Drain and source current per role, shape (points, instances), p-channel made positive."""
+    data = {}
+    for role, model, *_ in layout.roles:
+        sign = -1.0 if model.endswith("pfet_latch") else 1.0
+        tag = role_tag(role)
+        values = {terminal: np.empty((count, layout.instances)) for terminal in ("id", "is")}
+        for index in range(count):
+            for k in range(layout.instances):
+                for terminal in ("id", "is"):
+                    key = f"{terminal}_{tag}{k}_p{index}"
+                    spice.require(figures, [key], deck_name, 1)
+                    values[terminal][index, k] = sign * figures[key][0]
+        data[role] = values
+    return data
+
+
+def collect(figures, layout, deck_name):
+    """Arrays per role from the printed figures, with p-channel currents made positive."""
+    data = {}
+    grid_vgs, check_vgs = len(config.VGS_GRID), len(config.VGS_CHECK)
+    for role, model, width, length in layout.roles:
+        sign = -1.0 if model.endswith("pfet_latch") else 1.0
+        tag = role_tag(role)
+        shapes = {"g": (len(layout.vds_grid), grid_vgs), "c": (len(layout.vds_check), check_vgs)}
+        arrays = {f"{terminal}_{kind}": np.empty((len(layout.temps), layout.instances) + shape)
+                  for terminal in ("id", "is") for kind, shape in shapes.items()}
+        vtcc = np.empty((len(layout.temps), layout.instances))
+        for t, temp in enumerate(layout.temps):
+            ttag = layout.temp_tag(temp)
+            for k in range(layout.instances):
+                name = f"{tag}{k}"
+                for kind, (rows, points) in shapes.items():
+                    for j in range(rows):
+                        for terminal in ("id", "is"):
+                            key = f"{terminal}_{name}_{ttag}_{kind}{j}"
+                            spice.require(figures, [key], deck_name, points)
+                            arrays[f"{terminal}_{kind}"][t, k, j] = sign * figures[key]
+                key = f"vtcc_{name}_{ttag}"
+                spice.require(figures, [key], deck_name, 1)
+                vtcc[t, k] = figures[key][0]
+        for key, values in arrays.items():
+            if np.any(values <= 0):
+                raise spice.SpiceError(f"deck {deck_name}: {role} current {key} has the wrong sign")
+        data[role] = dict(arrays, vtcc=vtcc)
+    return data
+
+
+def save(path, data, layout, deck_text):
+    arrays = {"deck": np.array(deck_text), "temps": np.array(layout.temps, dtype=float),
+              "vdd": np.array(layout.vdd)}
+    for role, values in data.items():
+        for key, array in values.items():
+            arrays[f"{role}|{key}"] = array
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part.npz")
+    np.savez_compressed(temporary, **arrays)
+    temporary.replace(path)
+
+
+def load(path):
+    with np.load(path) as stored:
+        data = {}
+        for key in stored.files:
+            if "|" in key:
+                role, name = key.split("|")
+                data.setdefault(role, {})[name] = stored[key]
+        return data, stored["temps"].tolist(), str(stored["deck"])
+
+
+def run_one(task):
+    layout, models, title, folder, output, gmin = task
+    text = deck(layout, models, title, gmin)
+    if output.exists():
+        try:
+            if load(output)[2] == text:
+                return output, 0.0
+        except (OSError, ValueError, KeyError):
+            pass
+    start = time.monotonic()
+    figures = spice.run(text, folder)
+    save(output, collect(figures, layout, folder / "deck.sp"), layout, text)
+    return output, time.monotonic() - start
+
+
+def sample_paths(macro, corner, kind, count):
+    seed0 = KINDS[kind]
+    base = config.BUILD / "sweep" / macro / corner.name
+    return [(seed0 + k, base / f"{kind}_{seed0 + k}.npz") for k in range(1, count + 1)]
+
+
+def sweep(extraction, corner, counts, jobs, log=sys.stderr):
+    layout = layout_for(extraction, corner)
+    tasks = []
+    for kind, count in counts.items():
+        for seed, output in sample_paths(extraction.macro, corner, kind, count):
+            folder = config.BUILD / "run" / extraction.macro / corner.name / f"{kind}_{seed}"
+            title = (extraction.macro, corner.name, f"{kind} seed {seed}")
+            tasks.append((layout, kit_models(corner, seed), title, folder, output, config.GMIN))
+    done = 0
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(run_one, task) for task in tasks]
+        for future in as_completed(futures):
+            if future.exception() is not None:
+                pool.shutdown(cancel_futures=True)
+                raise future.exception()
+            done += 1
+            progress(log, f"sweep {extraction.macro} {corner.name}", done, len(tasks))
+    return layout
+
+
+def progress(log, label, done, total, width=30):
+    filled = width * done // total
+    end = "\n" if done == total else ""
+    if log.isatty():
+        log.write(f"\r{label} [{'#' * filled}{'.' * (width - filled)}] {done}/{total}{end}")
+    elif done == total or done % max(1, total // 10) == 0:
+        log.write(f"{label}: {done}/{total}\n")
+    log.flush()

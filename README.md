@@ -1,0 +1,34 @@
+# whetleak
+
+whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
+
+Built so far: extract, sweep and fit for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
+
+## Set-up and use
+
+Both commands do all set-up on a fresh machine, from the root of a clone. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples). The second runs the fixed CI sample (50 fit and 20 holdout samples) and then the tests.
+
+    python3 -m pip install -e . && whetleak run
+    python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q
+
+| Command | What it does |
+|---|---|
+| `whetleak extract` | device roles of the array's leaf cells and the makeup of each bitline, into build/extract/ |
+| `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
+| `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
+| `whetleak run [--ci]` | the three steps in turn |
+| `whetleak bench device` | one sample of the device bench, which signoff runs |
+
+Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which is not a package of any registry. CI runs `signoff run signoff/whetleak.toml` after the tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows the verdict is at best SIGNOFF OPEN, and there is no release.
+
+## Packages
+
+numpy and matplotlib come from PyPI, and pytest for the tests. ngspice (45) comes with the machine; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
+
+## Results
+
+The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
