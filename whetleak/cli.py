@@ -31,7 +31,7 @@ def main(argv=None):
     command = commands.add_parser("sweep", help="sweep decks of the bitcell devices")
     _common(command)
     _counts(command, config.CI_FIT_SAMPLES, config.CI_HOLDOUT_SAMPLES)
-    command.add_argument("--jobs", type=int, default=os.cpu_count())
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     command = commands.add_parser("fit", help="subthreshold law per role and temperature")
     _common(command)
@@ -40,7 +40,7 @@ def main(argv=None):
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
-    command.add_argument("--jobs", type=int, default=os.cpu_count())
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     command = commands.add_parser("bench", help="a bench that signoff runs")
     command.add_argument("name", choices=["device"])
