@@ -69,6 +69,18 @@ def vds_check(vdd):
     return np.round((grid[:-1] + grid[1:]) / 2, 6)
 
 
+class OnGrid:
+    """The bias grid of anything that carries a vdd."""
+
+    @property
+    def vds_grid(self):
+        return vds_grid(self.vdd)
+
+    @property
+    def vds_check(self):
+        return vds_check(self.vdd)
+
+
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)
 

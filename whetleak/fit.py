@@ -28,7 +28,7 @@ def ln_current(current):
 
 
 @dataclass
-class Population:
+class Population(config.OnGrid):
     """Every instance of one role at one temperature, from several sweep samples."""
     role: str
     temp: float
@@ -40,14 +40,6 @@ class Population:
     id_c: np.ndarray
     vtcc: np.ndarray
     seeds: np.ndarray
-
-    @property
-    def vds_grid(self):
-        return config.vds_grid(self.vdd)
-
-    @property
-    def vds_check(self):
-        return config.vds_check(self.vdd)
 
     @property
     def width(self):
@@ -101,7 +93,7 @@ def window_ends(is_g):
 
 
 @dataclass
-class Model:
+class Model(config.OnGrid):
     """Shared terms of one role at one temperature."""
     role: str
     temp: float
@@ -113,10 +105,6 @@ class Model:
     substrate: list  # floor per ampere of channel current
     iterations: int = 0
     stats: dict = field(default_factory=dict)
-
-    @property
-    def vds_grid(self):
-        return config.vds_grid(self.vdd)
 
     @property
     def width(self):

@@ -13,20 +13,12 @@ KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
 
 
 @dataclass(frozen=True)
-class Layout:
+class Layout(config.OnGrid):
     """What one sweep deck holds and the names under which it prints it."""
     roles: tuple  # (role, model, W, L)
     instances: int
     temps: tuple
     vdd: float
-
-    @property
-    def vds_grid(self):
-        return config.vds_grid(self.vdd)
-
-    @property
-    def vds_check(self):
-        return config.vds_check(self.vdd)
 
     def devices(self):
         for role, model, width, length in self.roles:

@@ -1,0 +1,220 @@
+Design review
+=============
+
+The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
+and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
+sweep and fit changed the plan in the places listed as A1 to A8, and those changes get the same
+review here. A row whose part is not built yet names its row in signoff/pending.
+
+Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
+1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - One Vds term in ln(I) and a window up to Vt_cc - 0.1 V missed the 5% gate by far (42% to
+       73% at Vds 1.8 V in moderate inversion).
+     - high
+     - Weak inversion by the 2% slope rule, per instance and grid Vds. Per-instance Vt and B, a
+       shared Vds term on seven grid Vds. See also A1 and A3. The CI run meets the gate with a worst
+       fit_error_ratio of 0.66 (bitline dummy, 0 C).
+     - device bench under signoff (fit_error); the gates of ``whetleak fit``; tests/test_fit.py
+   * - R2
+     - Holdout samples had no fitted Vt, so their currents came from the mean Vt.
+     - high
+     - A holdout sample gets its own Vt and B from its own grid points, with ln(I0) and D held.
+     - holdout rows of ``whetleak fit``; tests/test_fit.py (held terms)
+   * - R3
+     - At the leakage bias the currents are 5 to 280 fA, so the 1 pA allowance passes any fit there.
+     - high
+     - leak_bias_error, relative, of the channel current and of the floor at Vgs = 0, Vds = VDD.
+       Our own_error_ratio also takes 5% down to 2 fA at every check point (case 3.2).
+     - device bench (leak_bias_error); tests/test_figures.py (one cell against a direct run)
+   * - R4
+     - A whole-macro deck did not finish parsing in 25 minutes, and signoff's logic run on a macro
+       did not finish in 30.
+     - high
+     - Not built yet: leakage from parts (report:macro_leakage_parts). Meanwhile the device bench
+       stands in for the macro's logic and arcs in signoff, with that reason written out.
+     - signoff/whetleak.toml [[cell]]; pending report:macro_leakage_parts
+   * - R5
+     - The port-1 dummies (0.21/0.08, gate on ground) leak through their channels, 260 per BL1 or
+       BR1, and were treated as a fixed floor.
+     - high
+     - extract gives roles by connection, and the bitline dummy is fitted as its own role. The
+       older 32_256 macro ties both ends to the bitline, and extract finds them junction-only. The
+       summation is not built yet (predict rows).
+     - tests/test_netlist.py (kit macro makeup, older macro); pending predict:*
+   * - R6
+     - The mc section holds no mismatch, and rho from it came out negative.
+     - medium
+     - Not built yet.
+     - pending corner:mc_correlated_vt
+   * - R7
+     - "Which approximation held" was decided by the noise of 50 fitted devices.
+     - medium
+     - 20 instances per role in each sweep deck is built. The comparison with the slice is not
+       built yet.
+     - pending slice:monte_carlo_held
+   * - R8
+     - FW reads the 1 - 1e-9 quantile about 30% low for 128 cells at sigma_Y = 0.82.
+     - high
+     - Not built yet: tail.py.
+     - pending predict:exact_tail
+   * - R9
+     - gmin 1e-15 put 1.6 fA on every drain, most of the floor at ss.
+     - medium
+     - gmin 1e-18 in every deck. The floor we fit at VDD is the 1e-14 A that BSIM3 gives a junction
+       with no area.
+     - tests/test_gmin.py (device half, ss 25 C and tt 0 C); tests/test_figures.py (floor);
+       pending slice:gmin
+   * - R10
+     - log10 in B barely moves the macro's leakage, so no leakage band catches it.
+     - medium
+     - The two-point m test, through a [[fault]] command.
+     - [[fault]] log10_in_B; tests/test_slope.py
+   * - P1
+     - The kit's Verilog model of the macros fails in iverilog.
+     - low
+     - The configuration gives no Verilog view.
+     - signoff/whetleak.toml
+   * - P2
+     - signoff's command benches must read $SIGNOFF_NETLIST and show that mismatch acts, at seeds
+       1 to N.
+     - medium
+     - The device bench extracts its roles from $SIGNOFF_NETLIST and includes $SIGNOFF_HEADER. Our
+       seeds start at 1001 (fit) and 5001 (holdout), so signoff's samples are unseen by the fit.
+     - device bench under signoff
+   * - P3
+     - The shipped Liberty gives 9.516 uW at every corner, mostly OpenRAM's 1 nW per bitcell.
+     - low
+     - Not built yet: the comparison in the findings.
+     - pending report:findings
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 3.1
+     - mu_Y without the drain term reads leakage 12 times low.
+     - high
+     - The plan's f(VDD) with g(VDD) = 0 carries the term, so the case does not hold for it. Our
+       fit puts the zero of D at 0.1 V (A2), where the term must be carried explicitly as
+       D(VDD)/B_i. The fitted off current is gated against direct runs, and the rule stands in the
+       summation's pending row.
+     - device bench (leak_bias_error); tests/test_figures.py (one cell, the median and D(VDD) by
+       hand); pending predict:schwartz_yeh
+   * - 3.2
+     - The 1 pA allowance is 25 times one device's off current at 25 C.
+     - high
+     - Held for the specification's fit_error row. The locked leak_bias_error already judges the
+       leakage bias relatively, and our own_error_ratio takes 5% down to 2 fA at every check point
+       and at the leakage bias. The CI run meets it with a worst of 0.66.
+     - ``whetleak fit`` gates; tests/test_gate.py (2 fA just past the limit)
+   * - 3.3
+     - A bootstrap interval of the 99th percentile rejects an exact method in most runs.
+     - medium
+     - Not built yet. The rule (a count test, figures always from tail.py) is in doc/method.rst and
+       the pending row.
+     - pending slice:monte_carlo_held
+   * - 3.4
+     - leak_6sigma from one lognormal is 200 times too likely.
+     - high
+     - Not built yet. The plan takes leak_6sigma from tail.py.
+     - pending predict:exact_tail
+   * - 3.5
+     - The Liberty's mismatch factor is never compared with simulation.
+     - high
+     - Not built yet. The rule (factor against the slice's mean over nominal) is in the pending
+       row.
+     - pending report:liberty
+   * - 3.6
+     - The three leakage states would be the standby figure three times.
+     - medium
+     - Not built yet. The rule (one deck per state, set and read back) is in the pending row.
+     - pending report:liberty_states
+
+Changes made while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A1
+     - A shared Vds term added to ln(I) left each instance a trend in Vds, because oxide mismatch
+       changes DIBL with m. In the 12-sample trial the bitline dummy at 0 C reached a
+       fit_error_ratio of 0.77 and 3.98% at the leakage bias.
+     - medium
+     - The Vds term is a voltage D(Vds) divided by the instance's own B. In the same trial: 0.56
+       and 2.50%.
+     - gates of ``whetleak fit``; device bench
+   * - A2
+     - With g(VDD) = 0, ln(I0) absorbs the drain term and Vt_i is no threshold at any measured Vds.
+     - low
+     - D is zero at 0.1 V, the Vds of the pinned constant-current threshold, and the off current
+       carries D(VDD)/B_i explicitly.
+     - tests/test_figures.py (D(VDD) by hand)
+   * - A3
+     - Straight lines between grid Vds missed the pull-up, whose D rises like ln(Vds) below 1 V:
+       a mean error of -1.4% and a worst of 4.2% at 0 C in the 12-sample trial.
+     - medium
+     - A monotone cubic in Vds: -0.1% and 2.7% in the same trial.
+     - tests/test_interpolation.py
+   * - A4
+     - The floor taken as a function of Vds alone missed the direct runs by up to 245% (bitline
+       dummy, 1.8 V, 100 C, 12-sample trial), because BSIM3's substrate current is a share of the
+       channel current.
+     - high
+     - floor = J(Vds) + k(Vds) Is, both fitted per grid Vds: within 0.8% in the same trial.
+     - leak floor figure of the gates; tests/test_figures.py (J and k by hand from BSIM3)
+   * - A5
+     - The plan did not say whether the weak-inversion window belongs to the population or the
+       instance. A low-Vt instance leaves weak inversion up to 75 mV earlier.
+     - low
+     - The window is found per instance and grid Vds. Check points must lie inside it at both
+       neighbouring grid Vds.
+     - tests/test_fit.py (just inside and past 2%)
+   * - A6
+     - signoff draws mismatch samples at one corner only; with three tt corners (0, 25, 100 C) it
+       ran 20 samples at the first and none at the others.
+     - medium
+     - One signoff corner, tt at 25 C, and the device bench steps 0, 25 and 100 C inside its deck,
+       as every sweep deck does, and prints the worst.
+     - signoff run (20 samples, three temperatures each)
+   * - A7
+     - One echo per bias point made 47,000 lines that took 11 s of a 15 s deck at one temperature.
+     - low
+     - One line per device and sweep, holding the sweep's values. A three-temperature deck takes
+       about 9 s.
+     - tests/test_spice.py
+   * - A8
+     - With standard output and error merged, ngspice's warnings broke figure lines in every trial
+       deck.
+     - medium
+     - spice.py keeps the two streams apart, and a figure with a value that is not a number voids
+       the run.
+     - tests/test_spice.py (garbled figure)

@@ -1,0 +1,161 @@
+Method
+======
+
+whetleak fits the subthreshold law to the devices of each macro's own bitcell, replica and
+dummy cells, one population per role, corner and temperature. The later steps sum the fitted
+devices into a bitline's off-cell leakage. This note covers what is built: extract, sweep and fit
+for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
+project, and doc/design_review.rst records every finding and the changes we made to the plan.
+
+Device roles
+------------
+
+extract reads the macro's SPICE from the kit, follows ``.include``, and walks
+``replica_bitcell_array`` down to its leaf cells. Every device of a leaf cell gets a role from its
+model, W, L and the nodes it has inside the cell. A device that matches no role, or more than one,
+stops the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Role
+     - Model, W/L (um)
+     - Nodes inside the leaf cell
+   * - access
+     - special_nfet_latch, 0.21/0.15
+     - gate on a word line, one end on a bitline
+   * - pull-down
+     - special_nfet_latch, 0.21/0.15
+     - one end on ground, neither end on a bitline, gate not a word line
+   * - pull-up
+     - special_pfet_latch, 0.14/0.15
+     - one end on the supply, neither end on a bitline, gate not a word line
+   * - bitline dummy
+     - special_nfet_latch, 0.21/0.08
+     - gate on ground, one end on a bitline and the other on ground
+   * - junction-only
+     - any
+     - drain and source on one node
+
+The makeup of a data column comes from the nets that the array's bitcells touch. Every data
+column of the first macro carries 128 bitcells and 2 dummy cells, so each bitline has 130 access
+devices, and BL1 and BR1 also carry 260 bitline dummies. The older sram_1rw1r_32_256_8_sky130
+ties both ends of its dummies to the bitline, so extract finds 130 junction-only devices there in
+their place. The first macro flattens to 143,910 device lines (144,528 devices with each line's
+m counted), of which 136,760 are in the array.
+
+Sweep deck
+----------
+
+whetleak/decks/device_sweep.sp holds 20 instances of every channel role for one sample. Each
+instance has its own drain and source ammeters, and the p-channel devices see negated copies of
+the gate and drain buses, so every device is biased at the same magnitudes. The instances use the
+model and size that extract found, with no junction areas, exactly as the macro gives them. BSIM3
+treats such a device as symmetric, so the deck drives the drain pin in every role.
+
+Temperature is stepped inside the control block, so one sample keeps its mismatch at every
+temperature. For each temperature the deck sweeps Vgs from 0 to 0.5 V in 25 mV steps at the grid
+Vds (0.05, 0.1, 0.2, 0.45, 0.9, 1.35 and 1.8 V, plus the corner's VDD), sweeps the check points
+halfway between grid points in both axes, and measures the constant-current threshold
+(|Id| = 100 nA x W/L at |Vds| = 0.1 V). Each figure is one line, ``name = values``, holding a
+device's current over one Vgs sweep. Every deck sets ``gmin=1e-18 abstol=1e-18 reltol=1e-4``.
+
+spice.py runs ``ngspice -b`` in the sample's own run folder with one thread, keeps standard output
+and error apart, and voids the run on a non-zero exit, an error line, a failed measure, or a
+figure that is missing, garbled, of the wrong length or of the wrong sign. A fit sample k uses seed
+1000 + k and a holdout sample 5000 + k. The CI run (``whetleak run --ci`` on two cores) swept its
+70 samples in 326 s, about 9.3 s of one core each.
+
+Fitted law
+----------
+
+For a role at one temperature we fit
+
+.. code-block:: text
+
+   ln(Is / W) = ln(I0) + ln(1 - exp(-Vds / vT)) + (Vgs + D(Vds) - Vt_i) / B_i,   B_i = m_i kT/q
+
+Is is the source current, which carries no drain junction current. Vt_i and B_i belong to each
+instance. ln(I0) and D are shared by the population. D is the shift that drain bias gives the
+gate, in volts, tabulated at the grid Vds and zero at 0.1 V, the Vds of the constant-current
+threshold. D(Vds) divided by the instance's own B follows each device's DIBL better than a shared
+term in ln(I), because the instances differ in oxide as well as in threshold. Between grid points
+D is a monotone (Fritsch-Carlson) cubic in Vds.
+
+Weak inversion is found per instance and grid Vds: it runs from Vgs = 0 to the last grid point
+before the local slope dVgs/d ln(Is) first leaves its first interval's value by 2%. An instance
+needs three grid points at every Vds. The fit is least squares over those points, alternating
+between the straight line of each instance and the shared D until no predicted ln(I) changes by
+1e-6, in at most 10,000 alternations. The mean of Vt_i is then pinned to the mean constant-current
+threshold, which sets ln(I0).
+
+A new population (holdout samples, or a signoff sample) keeps ln(I0) and D and gets only its own
+Vt_i and B_i, from its own grid points.
+
+The off current of an instance at the bitline bias (Vgs = 0, Vds = VDD) is therefore
+
+.. code-block:: text
+
+   ln(I) = ln(W I0) + ln(1 - exp(-VDD / vT)) + (D(VDD) - Vt_i) / B_i
+
+and the sums of lognormals to come must carry D(VDD)/B_i. For the access device at 25 C it is
+about 2.1 in ln(I) (D(VDD) = 76 mV and m = 1.41 in the CI run's report).
+
+Floor
+-----
+
+Drain current minus source current at Vgs = 0 is the floor. It is the drain junction, which BSIM3
+takes as 1e-14 A when no junction area is given, plus the substrate current, which BSIM3 makes a
+share of the channel current (alpha0, beta0) that grows steeply with Vds. We fit both terms at each
+grid Vds over the population, ``floor = J(Vds) + k(Vds) Is``. At 1.8 V the CI run's report gives a
+share k of 2.0e-3 for the access device and 3.8e-3 for the bitline dummy at 25 C. In the 12-sample
+trial of doc/design_review.rst a floor without the share missed the direct runs by up to 245% at
+100 C.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Bound
+   * - fit_error_ratio
+     - worst \|fitted - direct\| at the check points, over 5% of the direct current or 1 pA,
+       whichever is larger
+     - 1, the specification's
+   * - leak_bias_error_pct
+     - worst relative error of the fitted channel current and of the fitted floor at Vgs = 0,
+       Vds = VDD
+     - 5%, the specification's
+   * - own_error_ratio
+     - as fit_error_ratio but with 2 fA in place of 1 pA, over the check points and the leakage
+       bias
+     - 1, ours
+
+A check point lies halfway between grid points in Vgs and in Vds, in weak inversion at both
+neighbouring grid Vds, including the last interval of each axis. ``whetleak fit`` judges the fit
+samples and the holdout samples by all three and fails when one misses. signoff judges the first
+two on its own samples (seeds 1 to 20) through the device bench, which extracts the roles from
+$SIGNOFF_NETLIST, includes $SIGNOFF_HEADER, steps 0, 25 and 100 C inside one deck, and prints the
+worst over roles and temperatures.
+
+Rules for the parts to come
+---------------------------
+
+These rules came out of the second review of the plan. Each part stands in signoff/pending until
+it is built.
+
+- The summation takes each instance's off current with D(VDD)/B_i in it, as above.
+- Which method held is judged by the number of slice samples above each method's prediction at
+  fixed currents (a binomial count), never by a bootstrap interval of a sample percentile, which
+  cannot reach above the largest sample. leak_3sigma, leak_6sigma and the margin always come from
+  tail.py. "held" is a result beside them and picks no figure.
+- leak_6sigma comes from the per-device model by conditional Monte Carlo, never from one
+  lognormal, whose far tail is too light.
+- The Liberty's mismatch factor on the array's share is compared with the slice Monte Carlo's mean
+  leakage over the same slice's nominal leakage, within a stated tolerance, and a miss keeps the
+  corner out of the library.
+- Each leakage state of the Liberty gets its own macro deck, with the select registers and the cell
+  data set by .nodeset or clocked in, and read back. A run whose state is wrong is void.
