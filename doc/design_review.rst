@@ -128,7 +128,8 @@ Second review
      - Held for the specification's fit_error row. The locked leak_bias_error already judges the
        leakage bias relatively, and our own_error_ratio takes 5% down to 2 fA at every check point
        and at the leakage bias. The CI run meets it with a worst of 0.66.
-     - ``whetleak fit`` gates; tests/test_gate.py (2 fA just past the limit)
+     - own_error, a spec row of signoff/whetleak.toml on signoff's samples; ``whetleak fit``
+       gates; tests/test_gate.py (2 fA just past the limit)
    * - 3.3
      - A bootstrap interval of the 99th percentile rejects an exact method in most runs.
      - medium

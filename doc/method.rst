@@ -136,10 +136,10 @@ Checks
 
 A check point lies halfway between grid points in Vgs and in Vds, in weak inversion at both
 neighbouring grid Vds, including the last interval of each axis. ``whetleak fit`` judges the fit
-samples and the holdout samples by all three and fails when one misses. signoff judges the first
-two on its own samples (seeds 1 to 20) through the device bench, which extracts the roles from
-$SIGNOFF_NETLIST, includes $SIGNOFF_HEADER, steps 0, 25 and 100 C inside one deck, and prints the
-worst over roles and temperatures.
+samples and the holdout samples by all three and fails when one misses. signoff judges all three
+on its own samples (seeds 1 to 20), the third as a spec row of our own configuration. Its device
+bench extracts the roles from $SIGNOFF_NETLIST, includes $SIGNOFF_HEADER, steps 0, 25 and 100 C
+inside one deck, and prints the worst over roles and temperatures.
 
 Rules for the parts to come
 ---------------------------

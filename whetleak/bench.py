@@ -33,13 +33,14 @@ def device_bench(macro, out=sys.stdout):
     data = sweep.collect(figures, layout, run_folder / "deck.sp")
 
     sample = [(int(seed), data, list(layout.temps), corner.vdd)]
-    lines, ratio, leak = [], 0.0, 0.0
+    lines, ratio, own, leak = [], 0.0, 0.0, 0.0
     for role, geometry in extraction.geometry.items():
         for step in layout.temps:
             population = fit.population(sample, role, step, geometry)
             model = fit.find_model(models, role, step)
             result = fit.evaluate(model, population, fit.fit_instances(population, model))
             ratio = max(ratio, result.fit_error_ratio)
+            own = max(own, result.own_error_ratio)
             leak = max(leak, result.leak_bias_error_pct)
             lines.append(f"{role} {step:g} C: fit_error_ratio {result.fit_error_ratio:.4f}, "
                          f"leak channel {result.leak_channel_pct:.3f}%, leak floor "
@@ -47,4 +48,5 @@ def device_bench(macro, out=sys.stdout):
     (folder / "device_roles.txt").write_text("\n".join(lines) + "\n")
     out.write(f"fit_error_ratio = {ratio:.6g}\n")
     out.write(f"leak_bias_error_pct = {leak:.6g}\n")
+    out.write(f"own_error_ratio = {own:.6g}\n")
     return 0
