@@ -37,8 +37,8 @@ def synthetic(count=40, seed=7, junction=1e-14, share=2e-3):
     is_c = currents(config.VGS_CHECK, check)
     substrate = share * (grid >= VDD)
     id_g = is_g + junction + substrate[None, :, None] * is_g
-    pop = fit.Population("access", TEMP, GEOMETRY, VDD, is_g, id_g, is_c, is_c.copy(), vt.copy(),
-                         np.zeros(count))
+    pop = fit.Population("access", TEMP, GEOMETRY, VDD, is_g, id_g, is_c, vt.copy(),
+                         np.full(count, 1001))
     return pop, vt, b
 
 

@@ -37,7 +37,6 @@ class Population(config.OnGrid):
     is_g: np.ndarray  # (instances, grid Vds, grid Vgs)
     id_g: np.ndarray
     is_c: np.ndarray  # (instances, check Vds, check Vgs)
-    id_c: np.ndarray
     vtcc: np.ndarray
     seeds: np.ndarray
 
@@ -64,13 +63,13 @@ def read_samples(paths):
 
 
 def population(samples, role, temp, geometry):
-    parts = {key: [] for key in ("is_g", "id_g", "is_c", "id_c", "vtcc", "seeds")}
+    parts = {key: [] for key in ("is_g", "id_g", "is_c", "vtcc", "seeds")}
     vdds = set()
     for seed, data, temps, vdd in samples:
         if role not in data or temp not in temps:
             raise FitError(f"sample {seed} has no {role} at {temp:g} C")
         t = temps.index(temp)
-        for key in ("is_g", "id_g", "is_c", "id_c", "vtcc"):
+        for key in ("is_g", "id_g", "is_c", "vtcc"):
             parts[key].append(data[role][key][t])
         parts["seeds"].append(np.full(len(data[role]["vtcc"][t]), seed))
         vdds.add(vdd)
@@ -267,22 +266,18 @@ class Figures:
     leak_floor_pct: float
     points: int
     errors_pct: np.ndarray = field(repr=False)
+    worst_at: str = ""  # where fit_error_ratio is worst
 
     @property
     def leak_bias_error_pct(self):
         return max(self.leak_channel_pct, self.leak_floor_pct)
 
-    def summary(self):
-        return {key: value for key, value in asdict(self).items() if key != "errors_pct"} | {
-            "leak_bias_error_pct": self.leak_bias_error_pct}
-
 
 def evaluate(model, pop, instances):
     """The fitted law against the direct runs at the check points and at the leakage bias."""
     ends = window_ends(pop.is_g)
-    vds_check = pop.vds_check
-    ratios, own, errors = [], [], []
-    for c, vds in enumerate(vds_check):
+    ratios, own, errors, places = [], [], [], []
+    for c, vds in enumerate(pop.vds_check):
         last = np.minimum(ends[:, c], ends[:, c + 1])
         inst, col = np.nonzero(np.arange(len(config.VGS_CHECK)) < last[:, None])
         fitted = model.channel(config.VGS_CHECK[col], vds, instances.vt[inst], instances.b[inst])
@@ -290,8 +285,13 @@ def evaluate(model, pop, instances):
         ratios.append(check_ratio(fitted, direct))
         own.append(check_ratio(fitted, direct, OWN_ALLOWANCE))
         errors.append(100 * (fitted / direct - 1))
+        places += [(i, config.VGS_CHECK[k], vds) for i, k in zip(inst, col)]
     ratios = np.concatenate(ratios)
     errors = np.concatenate(errors)
+    ratio, index = worst(ratios)
+    instance, vgs, vds = places[index]
+    where = (f"seed {pop.seeds[instance]:.0f} instance {instance % config.INSTANCES}, "
+             f"Vgs {vgs:g} V, Vds {vds:g} V")
 
     top = int(np.argmin(np.abs(pop.vds_grid - pop.vdd)))
     channel = model.channel(0.0, pop.vdd, instances.vt, instances.b)
@@ -301,8 +301,8 @@ def evaluate(model, pop, instances):
     leak_channel = 100 * np.abs(channel / direct_channel - 1)
     leak_floor = 100 * np.abs(floor / direct_floor - 1)
     own.append(check_ratio(channel, direct_channel, OWN_ALLOWANCE))
-    return Figures(worst(ratios)[0], worst(np.concatenate(own))[0], worst(np.abs(errors))[0],
-                   worst(leak_channel)[0], worst(leak_floor)[0], len(ratios), errors)
+    return Figures(ratio, worst(np.concatenate(own))[0], worst(np.abs(errors))[0],
+                   worst(leak_channel)[0], worst(leak_floor)[0], len(ratios), errors, where)
 
 
 def statistics(model, pop, instances):

@@ -81,8 +81,8 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
         "POPULATIONS",
     ]
     header = ["role", "T (C)", "n", "I0 (A/um)", "m mean", "m sigma", "Vt mean (V)",
-              "Vt sigma (mV)", "Vtcc sigma (mV)", "D(VDD) (mV)", "ln I off mean", "sigma",
-              "floor (fA)", "substrate share"]
+              "Vt sigma (mV)", "Vtcc sigma (mV)", "D(VDD) (mV)", "ln I(0, VDD) mean", "sigma",
+              "junction at VDD (fA)", "substrate share at VDD"]
     table = []
     for model in models:
         s = model.stats
@@ -98,13 +98,15 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
                   f"own_error_ratio <= {bounds['own_error_ratio']:g}, 5% or "
                   f"{fit.OWN_ALLOWANCE * 1e15:g} fA, ours)"]
     header = ["role", "T (C)", "samples", "points", "fit_error_ratio", "own_error_ratio",
-              "worst error (%)", "leak channel (%)", "leak floor (%)", "verdict"]
+              "worst error (%)", "leak channel (%)", "leak floor (%)", "verdict",
+              "fit_error_ratio worst at"]
     table = []
     for role, temp, kind, result in rows:
         verdict = "miss" if fit.misses(result, bounds) else "met"
         table.append([role, f"{temp:g}", kind, str(result.points), f"{result.fit_error_ratio:.3f}",
                       f"{result.own_error_ratio:.3f}", f"{result.worst_error_pct:.2f}",
-                      f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict])
+                      f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict,
+                      result.worst_at])
     lines += _table(header, table)
     for kind in errors:
         lines += ["", f"ERROR OF THE FITTED CHANNEL CURRENT AT CHECK POINTS, {kind.upper()} SAMPLES",
