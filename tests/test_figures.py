@@ -83,7 +83,7 @@ def test_constant_current_threshold_against_a_direct_run(sample, tmp_path):
     assert drain == pytest.approx(config.ICC_PER_SQUARE * 0.21 / 0.15, rel=0.01)
 
 
-def test_off_current_median_and_vds_term_by_hand(built_models):
+def test_off_current_spread_and_vds_term_by_hand(built_models):
     extraction = Extraction.load(extract_path(MACRO))
     samples = fit.read_samples(sweep.sample_paths(MACRO, TT, "fit", config.CI_FIT_SAMPLES))
     thermal = config.thermal_voltage(TEMP)
@@ -94,6 +94,8 @@ def test_off_current_median_and_vds_term_by_hand(built_models):
         top, reference = grid.index(TT.vdd), grid.index(config.VDS_REF)
         off = population.is_g[:, top, 0]
         assert np.exp(model.stats["off_ln_mean"]) == pytest.approx(np.median(off), rel=0.10), role
+        assert model.stats["off_ln_sigma"] == pytest.approx(np.std(np.log(off), ddof=1),
+                                                            rel=0.05), role
         instances = fit.fit_instances(population, model)
         ideal = np.log((1 - np.exp(-TT.vdd / thermal)) / (1 - np.exp(-config.VDS_REF / thermal)))
         shift = instances.b * (np.log(off / population.is_g[:, reference, 0]) - ideal)
