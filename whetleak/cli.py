@@ -4,7 +4,7 @@ import shlex
 import sys
 import time
 
-from . import config, fit, netlist, spice, sweep
+from . import config, fit, netlist, spice
 from .steps import extract_path, extract_step, fit_step, sweep_step
 from .bench import device_bench
 

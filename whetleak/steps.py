@@ -1,6 +1,5 @@
 import sys
 
-import numpy as np
 
 from . import config, fit, netlist, plots, sweep
 
