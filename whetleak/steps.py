@@ -1,6 +1,5 @@
 import sys
 
-
 from . import config, fit, netlist, plots, sweep
 
 
