@@ -80,6 +80,10 @@ class OnGrid:
     def vds_check(self):
         return vds_check(self.vdd)
 
+    @property
+    def vdd_column(self):
+        return int(np.argmin(np.abs(self.vds_grid - self.vdd)))
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)

@@ -1,6 +1,7 @@
 import json
 import tomllib
 from dataclasses import dataclass, asdict, field
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +45,10 @@ class Population(config.OnGrid):
     def width(self):
         return self.geometry[1]
 
+    @cached_property
+    def ends(self):
+        return window_ends(self.is_g)
+
     def __len__(self):
         return len(self.vtcc)
 
@@ -53,9 +58,7 @@ def read_samples(paths):
     samples = []
     for seed, path in paths:
         try:
-            data, temps, _ = load(path)
-            with np.load(path) as stored:
-                vdd = float(stored["vdd"])
+            data, temps, vdd, _ = load(path)
         except (OSError, ValueError, KeyError) as error:
             raise FitError(f"sweep result {path} cannot be read: {error}") from None
         samples.append((seed, data, temps, vdd))
@@ -160,10 +163,10 @@ class Instances:
     b: np.ndarray
 
 
-def _rows(pop, ends):
+def _rows(pop):
     thermal = config.thermal_voltage(pop.temp)
     vds = pop.vds_grid
-    mask = np.arange(len(config.VGS_GRID)) <= ends[..., None]
+    mask = np.arange(len(config.VGS_GRID)) <= pop.ends[..., None]
     inst, row, col = np.nonzero(mask)
     x = config.VGS_GRID[col]
     y = ln_current(pop.is_g[inst, row, col] / pop.width) - np.log1p(-np.exp(-vds[row] / thermal))
@@ -183,8 +186,7 @@ def _lines(inst, x, y, count):
 
 def fit_population(pop):
     """Shared ln(I0), Vds term and floor, with per-instance Vt and B, by least squares."""
-    ends = window_ends(pop.is_g)
-    inst, row, x, y = _rows(pop, ends)
+    inst, row, x, y = _rows(pop)
     count = len(pop)
     columns = len(pop.vds_grid)
     reference = int(np.argmin(np.abs(pop.vds_grid - config.VDS_REF)))
@@ -218,8 +220,7 @@ def fit_instances(pop, model):
     if list(pop.geometry) != list(model.geometry) or abs(pop.vdd - model.vdd) > 1e-9:
         raise FitError(f"{pop.role}: the shared terms were fitted on {model.geometry} at "
                        f"{model.vdd} V, not {list(pop.geometry)} at {pop.vdd} V")
-    ends = window_ends(pop.is_g)
-    inst, row, x, y = _rows(pop, ends)
+    inst, row, x, y = _rows(pop)
     a, s = _lines(inst, x + np.asarray(model.dibl)[row], y, len(pop))
     b = 1 / s
     return Instances(b * (model.ln_i0 - a), b)
@@ -275,7 +276,7 @@ class Figures:
 
 def evaluate(model, pop, instances):
     """The fitted law against the direct runs at the check points and at the leakage bias."""
-    ends = window_ends(pop.is_g)
+    ends = pop.ends
     ratios, own, errors, places = [], [], [], []
     for c, vds in enumerate(pop.vds_check):
         last = np.minimum(ends[:, c], ends[:, c + 1])
@@ -293,7 +294,7 @@ def evaluate(model, pop, instances):
     where = (f"seed {pop.seeds[instance]:.0f} instance {instance % config.INSTANCES}, "
              f"Vgs {vgs:g} V, Vds {vds:g} V")
 
-    top = int(np.argmin(np.abs(pop.vds_grid - pop.vdd)))
+    top = pop.vdd_column
     channel = model.channel(0.0, pop.vdd, instances.vt, instances.b)
     direct_channel = pop.is_g[:, top, 0]
     floor = model.floor(pop.vdd, channel)
@@ -309,7 +310,7 @@ def statistics(model, pop, instances):
     thermal = config.thermal_voltage(pop.temp)
     m = instances.b / thermal
     off = np.log(model.channel(0.0, pop.vdd, instances.vt, instances.b))
-    top = int(np.argmin(np.abs(pop.vds_grid - pop.vdd)))
+    top = pop.vdd_column
     return {
         "instances": len(pop),
         "i0_a_per_um": float(np.exp(model.ln_i0)),

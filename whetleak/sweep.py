@@ -152,13 +152,14 @@ def save(path, data, layout, deck_text):
 
 
 def load(path):
+    """A saved sample as (data, temps, vdd, deck text)."""
     with np.load(path) as stored:
         data = {}
         for key in stored.files:
             if "|" in key:
                 role, name = key.split("|")
                 data.setdefault(role, {})[name] = stored[key]
-        return data, stored["temps"].tolist(), str(stored["deck"])
+        return data, stored["temps"].tolist(), float(stored["vdd"]), str(stored["deck"])
 
 
 def run_one(task):
@@ -166,7 +167,7 @@ def run_one(task):
     text = deck(layout, models, title, gmin)
     if output.exists():
         try:
-            if load(output)[2] == text:
+            if load(output)[3] == text:
                 return output, 0.0
         except (OSError, ValueError, KeyError):
             pass
