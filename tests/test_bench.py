@@ -1,6 +1,7 @@
 import pytest
 
 from whetleak import cli, config, sweep
+from whetleak.netlist import p_channel
 
 from conftest import MACRO, TT
 
@@ -46,7 +47,7 @@ def test_collect_refuses_a_missing_or_reversed_current(extraction):
     with pytest.raises(sweep.spice.SpiceError, match="wrong sign"):
         sweep.collect(figures, layout, "case")  # the pull-up's currents must be negative
     for role, name, model, *_ in layout.devices():
-        if model.endswith("pfet_latch"):
+        if p_channel(model):
             for key in [key for key in figures if key.startswith(("id_" + name, "is_" + name))]:
                 figures[key] = -figures[key]
     sweep.collect(figures, layout, "case")

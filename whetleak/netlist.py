@@ -183,6 +183,10 @@ def role_of(device):
     return sized[0]
 
 
+def p_channel(model):
+    return "pfet" in model
+
+
 def _fits(device, geometry):
     model, width, length = geometry
     return device.model == model and abs(device.w - width) < 1e-6 and abs(device.l - length) < 1e-6

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import config, spice
-from .netlist import CHANNEL_ROLES, role_tag
+from .netlist import CHANNEL_ROLES, p_channel, role_tag
 
 KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
 
@@ -46,7 +46,7 @@ def header_models(header):
 def deck(layout, models, title, gmin=config.GMIN):
     devices = []
     for role, name, model, width, length in layout.devices():
-        channel = "p" if model.endswith("pfet_latch") else "n"
+        channel = "p" if p_channel(model) else "n"
         devices.append(f"x{name} d{name} g{channel} s{name} 0 {model} W={width} L={length}")
         devices.append(f"vd{name} d{channel} d{name} 0")
         devices.append(f"vs{name} s{name} 0 0")
@@ -70,7 +70,7 @@ def deck(layout, models, title, gmin=config.GMIN):
         control.append(f"dc vg {start:g} {stop:g} {vtcc_step:g}")
         for role, name, model, width, length in layout.devices():
             target = config.ICC_PER_SQUARE * width / length
-            sign = "-" if model.endswith("pfet_latch") else ""
+            sign = "-" if p_channel(model) else ""
             control.append(f"meas dc vtcc_{name}_{tag} when i(vd{name})={sign}{target:.6g}")
     return spice.render("device_sweep.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", vds_ref=f"{config.VDS_REF:g}",
@@ -95,7 +95,7 @@ def collect_points(figures, layout, count, deck_name):
     """Drain and source current per role, shape (points, instances), p-channel made positive."""
     data = {}
     for role, model, *_ in layout.roles:
-        sign = -1.0 if model.endswith("pfet_latch") else 1.0
+        sign = -1.0 if p_channel(model) else 1.0
         tag = role_tag(role)
         values = {terminal: np.empty((count, layout.instances)) for terminal in ("id", "is")}
         for index in range(count):
@@ -113,7 +113,7 @@ def collect(figures, layout, deck_name):
     data = {}
     grid_vgs, check_vgs = len(config.VGS_GRID), len(config.VGS_CHECK)
     for role, model, width, length in layout.roles:
-        sign = -1.0 if model.endswith("pfet_latch") else 1.0
+        sign = -1.0 if p_channel(model) else 1.0
         tag = role_tag(role)
         shapes = {"g": (len(layout.vds_grid), grid_vgs), "c": (len(layout.vds_check), check_vgs)}
         arrays = {f"{terminal}_{kind}": np.empty((len(layout.temps), layout.instances) + shape)
