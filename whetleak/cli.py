@@ -4,8 +4,8 @@ import shlex
 import sys
 import time
 
-from . import config, fit, netlist, spice
-from .steps import extract_path, extract_step, fit_step, sweep_step
+from . import config, fit, netlist, spice, sweep
+from .steps import extract_path, extract_step, fit_step
 from .bench import device_bench
 
 
@@ -56,7 +56,7 @@ def main(argv=None):
             timed("extract", extract_step, args.macro, args.kit, args.netlist)
         elif args.command == "sweep":
             extraction = netlist.Extraction.load(extract_path(args.macro))
-            timed("sweep", sweep_step, extraction, corner,
+            timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": args.samples, "holdout": args.holdout}, args.jobs)
         elif args.command == "fit":
             extraction = netlist.Extraction.load(extract_path(args.macro))
@@ -65,7 +65,7 @@ def main(argv=None):
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
             extraction = timed("extract", extract_step, args.macro, args.kit, None)
-            timed("sweep", sweep_step, extraction, corner,
+            timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": fit_samples, "holdout": holdout}, args.jobs)
             timed("fit", fit_step, extraction, corner, fit_samples, holdout, made_by)
     except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError) as error:

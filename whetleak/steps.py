@@ -25,15 +25,11 @@ def extract_step(macro, kit, path=None):
     return extraction
 
 
-def sweep_step(extraction, corner, counts, jobs):
-    return sweep.sweep(extraction, corner, counts, jobs)
-
-
 def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.stdout):
     fitted = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "fit", fit_samples))
     held = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "holdout", holdout_samples))
     bounds = fit.limits() | fit.OWN_BOUNDS
-    models, rows, errors, missed = [], [], {}, []
+    models, rows, missed = [], [], []
     for role, geometry in extraction.geometry.items():
         for temp in corner.temps:
             population = fit.population(fitted, role, temp, geometry)
@@ -44,12 +40,11 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
             figures["holdout"] = fit.evaluate(model, holdout, fit.fit_instances(holdout, model))
             for kind, result in figures.items():
                 rows.append((role, temp, kind, result))
-                errors.setdefault(kind, {})[f"{role} {temp:g}C"] = result.errors_pct
                 missed += [f"{role} {temp:g} C {kind}: {text}" for text in fit.misses(result, bounds)]
 
     folder = fit_folder(extraction.macro, corner)
     fit.save_models(models_path(extraction.macro, corner), models)
-    text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, errors, bounds)
+    text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds)
     (folder / "report.txt").write_text(text)
     config.REPORTS.mkdir(exist_ok=True)
     (config.REPORTS / f"fit_{extraction.macro}_{corner.name}.txt").write_text(text)
@@ -64,7 +59,7 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
     return models
 
 
-def report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, errors, bounds):
+def report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds):
     first_fit, first_holdout = config.FIT_SEED + 1, config.HOLDOUT_SEED + 1
     lines = [
         f"Fit of the bitcell devices of {extraction.macro} at corner {corner.name} "
@@ -106,6 +101,9 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
                       f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict,
                       result.worst_at])
     lines += _table(header, table)
+    errors = {}
+    for role, temp, kind, result in rows:
+        errors.setdefault(kind, {})[f"{role} {temp:g}C"] = result.errors_pct
     for kind in errors:
         lines += ["", f"ERROR OF THE FITTED CHANNEL CURRENT AT CHECK POINTS, {kind.upper()} SAMPLES",
                   plots.histogram_table(errors[kind])]
