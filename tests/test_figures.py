@@ -91,7 +91,8 @@ def test_off_current_spread_and_vds_term_by_hand(built_models):
         model = fit.find_model(built_models, role, TEMP)
         population = fit.population(samples, role, TEMP, geometry)
         grid = list(population.vds_grid)
-        top, reference = grid.index(TT.vdd), grid.index(config.VDS_REF)
+        top, reference = population.vdd_column, population.reference_column
+        assert (grid[top], grid[reference]) == (TT.vdd, config.VDS_REF)
         off = population.is_g[:, top, 0]
         assert np.exp(model.stats["off_ln_mean"]) == pytest.approx(np.median(off), rel=0.10), role
         assert model.stats["off_ln_sigma"] == pytest.approx(np.std(np.log(off), ddof=1),

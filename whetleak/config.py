@@ -84,6 +84,10 @@ class OnGrid:
     def vdd_column(self):
         return int(np.argmin(np.abs(self.vds_grid - self.vdd)))
 
+    @property
+    def reference_column(self):
+        return int(np.argmin(np.abs(self.vds_grid - VDS_REF)))
+
 
 def thermal_voltage(temp_c):
     return BOLTZMANN_OVER_Q * (temp_c + 273.15)

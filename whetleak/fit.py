@@ -189,7 +189,7 @@ def fit_population(pop):
     inst, row, x, y = _rows(pop)
     count = len(pop)
     columns = len(pop.vds_grid)
-    reference = int(np.argmin(np.abs(pop.vds_grid - config.VDS_REF)))
+    reference = pop.reference_column
     dibl = np.zeros(columns)
     previous = None
     for iteration in range(1, ITERATIONS + 1):

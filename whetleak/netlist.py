@@ -187,6 +187,11 @@ def p_channel(model):
     return "pfet" in model
 
 
+def polarity(model):
+    """Sign of a device's drain current when its drain and gate are driven away from source."""
+    return -1.0 if p_channel(model) else 1.0
+
+
 def _fits(device, geometry):
     model, width, length = geometry
     return device.model == model and abs(device.w - width) < 1e-6 and abs(device.l - length) < 1e-6

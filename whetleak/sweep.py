@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import config, spice
-from .netlist import CHANNEL_ROLES, p_channel, role_tag
+from .netlist import CHANNEL_ROLES, p_channel, polarity, role_tag
 
 KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
 
@@ -95,7 +95,7 @@ def collect_points(figures, layout, count, deck_name):
     """Drain and source current per role, shape (points, instances), p-channel made positive."""
     data = {}
     for role, model, *_ in layout.roles:
-        sign = -1.0 if p_channel(model) else 1.0
+        sign = polarity(model)
         tag = role_tag(role)
         values = {terminal: np.empty((count, layout.instances)) for terminal in ("id", "is")}
         for index in range(count):
@@ -113,7 +113,7 @@ def collect(figures, layout, deck_name):
     data = {}
     grid_vgs, check_vgs = len(config.VGS_GRID), len(config.VGS_CHECK)
     for role, model, width, length in layout.roles:
-        sign = -1.0 if p_channel(model) else 1.0
+        sign = polarity(model)
         tag = role_tag(role)
         shapes = {"g": (len(layout.vds_grid), grid_vgs), "c": (len(layout.vds_check), check_vgs)}
         arrays = {f"{terminal}_{kind}": np.empty((len(layout.temps), layout.instances) + shape)
