@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
-sweep and fit changed the plan in the places listed as A1 to A8, and those changes get the same
-review here. A row whose part is not built yet names its row in signoff/pending.
+sweep and fit changed the plan in the places listed as A1 to A8, and building predict in those
+listed as B1 to B6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -52,9 +52,10 @@ First review
        BR1, and were treated as a fixed floor.
      - high
      - extract gives roles by connection, and the bitline dummy is fitted as its own role. The
-       older 32_256 macro ties both ends to the bitline, and extract finds them junction-only. The
-       summation is not built yet (predict rows).
-     - tests/test_netlist.py (kit macro makeup, older macro); pending predict:*
+       older 32_256 macro ties both ends to the bitline, and extract finds them junction-only.
+       Every method of predict takes the 260 dummies of BL1 as lognormal terms of their own.
+     - tests/test_netlist.py (kit macro makeup, older macro); tests/test_predict.py (BL1 mean by
+       hand, 390 terminals)
    * - R6
      - The mc section holds no mismatch, and rho from it came out negative.
      - medium
@@ -69,8 +70,9 @@ First review
    * - R8
      - FW reads the 1 - 1e-9 quantile about 30% low for 128 cells at sigma_Y = 0.82.
      - high
-     - Not built yet: tail.py.
-     - pending predict:exact_tail
+     - tail.py, conditional Monte Carlo of the per-device model with a bootstrap interval. In the
+       CI run FW reads BL0's 1 - 1e-9 quantile at 25 C 41% low (15.7 against 26.7 pA).
+     - tests/test_tail.py (plain Monte Carlo at 1e-3, 128 cells at sigma_Y 0.8)
    * - R9
      - gmin 1e-15 put 1.6 fA on every drain, most of the floor at ss.
      - medium
@@ -117,11 +119,10 @@ Second review
      - mu_Y without the drain term reads leakage 12 times low.
      - high
      - The plan's f(VDD) with g(VDD) = 0 carries the term, so the case does not hold for it. Our
-       fit puts the zero of D at 0.1 V (A2), where the term must be carried explicitly as
-       D(VDD)/B_i. The fitted off current is gated against direct runs, and the rule stands in the
-       summation's pending row.
-     - device bench (leak_bias_error); tests/test_figures.py (one cell, the median and D(VDD) by
-       hand); pending predict:schwartz_yeh
+       fit puts the zero of D at 0.1 V (A2), and predict takes each device's Y from its own fitted
+       Vt_i and B_i at Vds = VDD, D(VDD)/B_i included.
+     - device bench (leak_bias_error); tests/test_predict.py (one cell's predicted median against
+       400 direct runs of the holdout samples); [[fault]] vds_term_left_out
    * - 3.2
      - The 1 pA allowance is 25 times one device's off current at 25 C.
      - high
@@ -139,8 +140,9 @@ Second review
    * - 3.4
      - leak_6sigma from one lognormal is 200 times too likely.
      - high
-     - Not built yet. The plan takes leak_6sigma from tail.py.
-     - pending predict:exact_tail
+     - tail.py gives the far quantiles, and the report prints the three methods beside it. The
+       case reproduces: FW 290 and tail.py 400 cell medians.
+     - tests/test_tail.py (review case 4)
    * - 3.5
      - The Liberty's mismatch factor is never compared with simulation.
      - high
@@ -219,3 +221,57 @@ Changes made while building
      - spice.py keeps the two streams apart, and a figure with a value that is not a number voids
        the run.
      - tests/test_spice.py (garbled figure)
+
+Changes made while building predict
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - extract counted the access devices of the two dummy cells on each bitline as off access
+       devices (130 in place of 128), though each sits in a stack with an off pull-down.
+     - low
+     - extract marks an access device whose inner node drives no gate of its cell. predict counts
+       its junction in the floor and leaves its channel out until the slice gives it.
+     - tests/test_netlist.py (stacked counts); pending predict:dummy_cell_stacks
+   * - B2
+     - pytest.approx with only a relative bound still allows 1e-12 absolute, so every comparison
+       of a femtoampere current passed at any value within 1 pA. The tests of one cell at the
+       leakage bias, the junction floor and the off-current median were void, and a patch that
+       drops D(VDD)/B_i passed the new median test.
+     - high
+     - Every relative comparison in the tests sets abs=0. The landed figures pass it.
+     - [[fault]] vds_term_left_out; tests/test_figures.py
+   * - B3
+     - The Schwartz-Yeh recursion depends on the order of its terms, so access and dummy given in
+       either order gave different bitline figures.
+     - low
+     - Terms are summed in order of rising mu_Y.
+     - tests/test_lognormal.py and tests/test_tail.py (both orders)
+   * - B4
+     - The naive method of a bitline with two roles has no closed form for its quantiles.
+     - low
+     - The sum of the two wide devices is integrated over one of them, and taken exactly where
+       they are fully correlated.
+     - tests/test_lognormal.py (against a draw, and by hand at rho = 1)
+   * - B5
+     - With every device equal (rho = 1) no device is strictly the largest, so the conditional
+       estimator gives zero.
+     - low
+     - At rho = 1 the sum rises with the common factor alone and tail.py solves it directly.
+     - tests/test_tail.py (n times one lognormal)
+   * - B6
+     - A bootstrap of 50 replicates with 10^4 draws each took 20 s for BL1 at one temperature on
+       one core, so the 200 first planned would take over a minute a bitline and temperature.
+     - low
+     - 100 replicates of 5,000 draws. At 5,000 draws a replicate's Monte Carlo error is 0.3% of
+       the current at 0.99865 and 0.05% at 1 - 1e-9 (BL0 and BL1, 25 C), small beside the spread
+       the bootstrap measures (-25% to +32% at 1 - 1e-9 for BL1 at 25 C).
+     - tests/test_tail.py (interval holds the point); report of ``whetleak run --ci``

@@ -3,8 +3,8 @@ Method
 
 whetleak fits the subthreshold law to the devices of each macro's own bitcell, replica and
 dummy cells, one population per role, corner and temperature. The later steps sum the fitted
-devices into a bitline's off-cell leakage. This note covers what is built: extract, sweep and fit
-for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
+devices into a bitline's off-cell leakage. This note covers what is built: extract, sweep, fit
+and predict for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
 project, and doc/design_review.rst records every finding and the changes we made to the plan.
 
 Device roles
@@ -112,6 +112,74 @@ share k of 2.0e-3 for the access device and 3.8e-3 for the bitline dummy at 25 C
 trial of doc/design_review.rst a floor without the share missed the direct runs by up to 245% at
 100 C.
 
+Bitline sums
+------------
+
+``whetleak predict`` sums the fitted devices of each data bitline at the bitline bias, with every
+cell leaking onto it. An off access device and a bitline dummy each see Vgs = 0 and Vds = VDD,
+so each contributes one lognormal term with Y = ln(I) taken from its own fitted Vt_i and B_i,
+D(VDD)/B_i included. mu_Y and sigma_Y of a role are the mean and standard deviation of Y over
+its fitted instances. Each channel enters the sum multiplied by 1 + k(VDD), its substrate share,
+and each device terminal on the bitline adds the junction J(VDD) to a fixed floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bitline
+     - Off access devices
+     - Bitline dummies
+     - Terminals in the floor
+   * - BL0, BR0
+     - 128
+     - 0
+     - 130
+   * - BL1, BR1
+     - 128
+     - 260
+     - 390
+
+The two access devices of the dummy cells on each bitline are not counted as off access devices.
+Their inner node drives no gate, because the cell has no latch and the node is held by an off
+pull-down, so each sits in a stack of two off devices. extract marks them by that rule. Their
+junctions are in the floor and their channels are left out until the slice gives them, which
+stands in signoff/pending.
+
+The three methods each take the terms as they are, access and dummy apart:
+
+- naive: every role as one device of n times the width, with mean Vt unchanged and the Vt sigma
+  divided by sqrt(n). The bitline is the sum of at most two such wide devices, whose quantiles we
+  take by numerical integration over one of them.
+- Fenton-Wilkinson: one lognormal with the exact mean and variance of the whole sum.
+- Schwartz-Yeh in Ho's form: the pairwise recursion of equations (5) to (12) of Design Optimization
+  of FinFET Domino Logic Considering the Width Quantization Property (section II.B), one device at
+  a time, with G1, G2 and G3 by 64-point Gauss-Hermite quadrature. The terms are summed in order
+  of rising mu_Y, so that the result does not depend on the order in which roles are given.
+
+Correlation enters every method through a common normal factor that each device's Y carries with
+weight sigma_Y sqrt(rho). In the recursion the running sum keeps its covariance with that factor,
+which gives the covariance of w at each step. At corner tt the models are the kit's mismatch
+section, so rho is 0; correlated Vt stands in signoff/pending.
+
+tail.py gives the exact quantiles of the same sum by conditional Monte Carlo (Asmussen and
+Kroese). For each draw of the other devices, the chance that a chosen device is the largest and
+carries the sum past x is a normal tail in closed form, so the far tail needs no rare draws.
+The point estimate uses 10^5 draws with seed 1. Its interval is the 2.5% to 97.5% range of 100
+bootstrap replicates, each resampling the fitted instances of every role and taking 5,000 draws.
+The interval therefore carries the sampling error of mu_Y and sigma_Y from 1,000 devices, which
+dominates the Monte Carlo error (at most 0.1% of the current in the CI run).
+
+Each method reads the 1 - 1e-9 quantile low because its one lognormal has too light a tail. In
+the CI run's report, FW gives 15.7 pA for BL0 at 25 C where tail.py gives 26.7 pA, and 91.7 pA
+for BL1 where tail.py gives 274 pA. The leakage figures of later steps come from tail.py only.
+
+The FW validity bound is recomputed from the fitted m as sigma_Vt < (4 ln 10 / 10) m kT/q and
+printed beside the paper's 30 mV and the 23.7 mV that its equation (4) gives at m = 1 and 25 C.
+The report gives the bound for every role and temperature and says whether sigma_Y lies within it.
+It gates nothing.
+
+The report also compares each method with plain Monte Carlo of 10^6 columns of 128 devices at
+sigma_Y = 0.9, with rho = 0 and 0.4.
+
 Checks
 ------
 
@@ -147,13 +215,10 @@ Rules for the parts to come
 These rules came out of the second review of the plan. Each part stands in signoff/pending until
 it is built.
 
-- The summation takes each instance's off current with D(VDD)/B_i in it, as above.
 - Which method held is judged by the number of slice samples above each method's prediction at
   fixed currents (a binomial count), never by a bootstrap interval of a sample percentile, which
   cannot reach above the largest sample. leak_3sigma, leak_6sigma and the margin always come from
   tail.py. "held" is a result beside them and picks no figure.
-- leak_6sigma comes from the per-device model by conditional Monte Carlo, never from one
-  lognormal, whose far tail is too light.
 - The Liberty's mismatch factor on the array's share is compared with the slice Monte Carlo's mean
   leakage over the same slice's nominal leakage, within a stated tolerance, and a miss keeps the
   corner out of the library.

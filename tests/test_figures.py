@@ -36,13 +36,13 @@ def test_vt_sigma_against_the_kit_pelgrom_slope(built_models):
     model = fit.find_model(built_models, "access", TEMP)
     _, width, length = model.geometry
     pelgrom = slope / np.sqrt(width * length)  # 29.8 mV for 0.21 x 0.15
-    assert model.stats["vt_sigma_v"] == pytest.approx(pelgrom, rel=0.20)
+    assert model.stats["vt_sigma_v"] == pytest.approx(pelgrom, rel=0.20, abs=0)
 
 
 def test_floor_is_the_bsim3_default_junction(built_models):
     # With no area or perimeter given, BSIM3 takes 1e-14 A as the junction's saturation current.
     for model in built_models:
-        assert model.stats["junction_vdd_a"] == pytest.approx(1e-14, rel=0.01)
+        assert model.stats["junction_vdd_a"] == pytest.approx(1e-14, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("role", ["access", "bitline dummy"])
@@ -53,7 +53,7 @@ def test_substrate_share_against_bsim3(built_models, role):
     alpha0, beta0 = kit_parameter(card, "alpha0"), kit_parameter(card, "beta0")
     drop = TT.vdd - 2 * config.thermal_voltage(TEMP)
     hand = alpha0 / (model.geometry[2] * 1e-6) * drop * np.exp(-beta0 / drop)
-    assert model.stats["substrate_vdd"] == pytest.approx(hand, rel=0.10)
+    assert model.stats["substrate_vdd"] == pytest.approx(hand, rel=0.10, abs=0)
 
 
 def test_one_cell_at_the_leakage_bias_against_a_direct_run(built_models, sample, tmp_path):
@@ -69,8 +69,8 @@ def test_one_cell_at_the_leakage_bias_against_a_direct_run(built_models, sample,
         instances = fit.fit_instances(population, model)
         channel = model.channel(0.0, TT.vdd, instances.vt[0], instances.b[0])
         drain = channel + model.floor(TT.vdd, channel)
-        assert channel == pytest.approx(direct[role]["is"][0, 0], rel=0.05), role
-        assert drain == pytest.approx(direct[role]["id"][0, 0], rel=0.05), role
+        assert channel == pytest.approx(direct[role]["is"][0, 0], rel=0.05, abs=0), role
+        assert drain == pytest.approx(direct[role]["id"][0, 0], rel=0.05, abs=0), role
 
 
 def test_constant_current_threshold_against_a_direct_run(sample, tmp_path):
@@ -80,7 +80,7 @@ def test_constant_current_threshold_against_a_direct_run(sample, tmp_path):
     figures = spice.run(sweep.point_deck(layout, sweep.kit_models(TT, SEED), (MACRO, "tt", "vtcc"),
                                          [(TEMP, vtcc, config.VDS_REF)]), tmp_path)
     drain = sweep.collect_points(figures, layout, 1, "vtcc")["access"]["id"][0, 0]
-    assert drain == pytest.approx(config.ICC_PER_SQUARE * 0.21 / 0.15, rel=0.01)
+    assert drain == pytest.approx(config.ICC_PER_SQUARE * 0.21 / 0.15, rel=0.01, abs=0)
 
 
 def test_off_current_spread_and_vds_term_by_hand(built_models):
@@ -94,10 +94,11 @@ def test_off_current_spread_and_vds_term_by_hand(built_models):
         top, reference = population.vdd_column, population.reference_column
         assert (grid[top], grid[reference]) == (TT.vdd, config.VDS_REF)
         off = population.is_g[:, top, 0]
-        assert np.exp(model.stats["off_ln_mean"]) == pytest.approx(np.median(off), rel=0.10), role
+        assert np.exp(model.stats["off_ln_mean"]) == pytest.approx(np.median(off), rel=0.10,
+                                                                   abs=0), role
         assert model.stats["off_ln_sigma"] == pytest.approx(np.std(np.log(off), ddof=1),
-                                                            rel=0.05), role
+                                                            rel=0.05, abs=0), role
         instances = fit.fit_instances(population, model)
         ideal = np.log((1 - np.exp(-TT.vdd / thermal)) / (1 - np.exp(-config.VDS_REF / thermal)))
         shift = instances.b * (np.log(off / population.is_g[:, reference, 0]) - ideal)
-        assert model.stats["dibl_vdd_v"] == pytest.approx(np.median(shift), rel=0.10), role
+        assert model.stats["dibl_vdd_v"] == pytest.approx(np.median(shift), rel=0.10, abs=0), role

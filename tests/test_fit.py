@@ -47,10 +47,10 @@ def test_fit_recovers_the_law():
     model, instances = fit.fit_population(pop)
     assert model.ln_i0 == pytest.approx(LN_I0, abs=1e-6)
     assert model.dibl == pytest.approx(dibl_of(config.vds_grid(VDD)), abs=1e-6)
-    assert instances.b == pytest.approx(b, rel=1e-6)
+    assert instances.b == pytest.approx(b, rel=1e-6, abs=0)
     assert instances.vt == pytest.approx(vt, abs=1e-6)
-    assert model.junction[-1] == pytest.approx(1e-14, rel=1e-6)
-    assert model.substrate[-1] == pytest.approx(2e-3, rel=1e-4)
+    assert model.junction[-1] == pytest.approx(1e-14, rel=1e-6, abs=0)
+    assert model.substrate[-1] == pytest.approx(2e-3, rel=1e-4, abs=0)
     figures = fit.evaluate(model, pop, instances)
     assert figures.fit_error_ratio < 1e-4 and figures.leak_bias_error_pct < 1e-3
 
@@ -61,7 +61,7 @@ def test_held_terms_give_the_same_instances():
     other, vt_other, b_other = synthetic(seed=8)
     instances = fit.fit_instances(other, model)
     assert instances.vt == pytest.approx(vt_other, abs=1e-6)
-    assert instances.b == pytest.approx(b_other, rel=1e-6)
+    assert instances.b == pytest.approx(b_other, rel=1e-6, abs=0)
 
 
 def test_figures_by_hand():
@@ -78,10 +78,10 @@ def test_figures_by_hand():
     floor = pop.id_g[9, top, 0] - pop.is_g[9, top, 0]
     pop.id_g[9, top, 0] += 0.04 * floor
     figures = fit.evaluate(model, pop, instances)
-    assert figures.worst_error_pct == pytest.approx(100 * (1 - 1 / 1.03), rel=1e-4)
-    assert figures.fit_error_ratio == pytest.approx((1 - 1 / 1.03) / 0.05, rel=1e-4)
-    assert figures.own_error_ratio == pytest.approx((1 - 1 / 1.03) / 0.05, rel=1e-4)
-    assert figures.leak_floor_pct == pytest.approx(100 * (1 - 1 / 1.04), rel=1e-4)
+    assert figures.worst_error_pct == pytest.approx(100 * (1 - 1 / 1.03), rel=1e-4, abs=0)
+    assert figures.fit_error_ratio == pytest.approx((1 - 1 / 1.03) / 0.05, rel=1e-4, abs=0)
+    assert figures.own_error_ratio == pytest.approx((1 - 1 / 1.03) / 0.05, rel=1e-4, abs=0)
+    assert figures.leak_floor_pct == pytest.approx(100 * (1 - 1 / 1.04), rel=1e-4, abs=0)
     assert figures.leak_channel_pct < 1e-3
 
 

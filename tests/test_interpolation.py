@@ -44,7 +44,7 @@ def test_channel_law_off_the_grid_in_both_axes():
     for vgs, drain in [(0.0125, 0.075), (0.3375, 0.675), (0.4875, 1.575)]:
         hand = 0.21 * 2e-6 * (1 - np.exp(-drain / thermal)) * np.exp(
             (vgs + 0.042 * (drain - 0.1) - 0.65) / 0.0365)
-        assert model.channel(vgs, drain, 0.65, 0.0365) == pytest.approx(hand, rel=1e-12)
+        assert model.channel(vgs, drain, 0.65, 0.0365) == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 def test_floor_in_the_last_interval():
@@ -53,5 +53,5 @@ def test_floor_in_the_last_interval():
     substrate = (1e-5 * np.arange(1, 8)).tolist()
     model = fit.Model("access", 25.0, ["nfet", 0.21, 0.15], 1.8, 0.0, [0.0] * 7, junction, substrate)
     # Halfway between 1.35 and 1.8 V: junction 1.055e-14, share 6.5e-5 of 1 nA.
-    assert model.floor(1.575, 1e-9) == pytest.approx(1.055e-14 + 6.5e-14, rel=1e-12)
+    assert model.floor(1.575, 1e-9) == pytest.approx(1.055e-14 + 6.5e-14, rel=1e-12, abs=0)
     assert vds[-1] == 1.8

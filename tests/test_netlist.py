@@ -25,6 +25,8 @@ def test_small_array_by_hand():
     assert result.bitlines["BL1"]["access"] == 3
     assert result.bitlines["BL1"]["bitline dummy"] == 3
     assert result.data_columns == 2
+    # The dummy cell's access devices sit in stacks with an off device, not on a stored node.
+    assert result.stacked == {"BL0": 1, "BR0": 1, "BL1": 1, "BR1": 1}
     assert result.instances == 4 * 14 + 2 * 10 + 1
     assert result.devices == result.instances + 1  # the precharge device has m=2
     roles = result.cells["sky130_fd_bd_sram__openram_dp_cell"]
@@ -40,6 +42,7 @@ def test_kit_macro_makeup(extraction):
     assert extraction.column_cells == {"sky130_fd_bd_sram__openram_dp_cell": 128,
                                        "sky130_fd_bd_sram__openram_dp_cell_dummy": 2}
     assert extraction.instances == 143910
+    assert extraction.stacked == {"BL0": 2, "BR0": 2, "BL1": 2, "BR1": 2}
     roles = extraction.cells["sky130_fd_bd_sram__openram_dp_cell"]
     for name in ("x10", "x11", "x14", "x15"):
         assert roles[name] == "bitline dummy"

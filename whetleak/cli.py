@@ -4,7 +4,7 @@ import shlex
 import sys
 import time
 
-from . import config, fit, netlist, spice, sweep
+from . import config, fit, lognormal, netlist, predict, spice, sweep
 from .steps import extract_path, extract_step, fit_step
 from .bench import device_bench
 
@@ -37,6 +37,10 @@ def main(argv=None):
     _common(command)
     _counts(command, config.CI_FIT_SAMPLES, config.CI_HOLDOUT_SAMPLES)
 
+    command = commands.add_parser("predict", help="off-cell leakage of each bitline")
+    _common(command)
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
@@ -61,6 +65,9 @@ def main(argv=None):
         elif args.command == "fit":
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("fit", fit_step, extraction, corner, args.samples, args.holdout, made_by)
+        elif args.command == "predict":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -68,7 +75,9 @@ def main(argv=None):
             timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": fit_samples, "holdout": holdout}, args.jobs)
             timed("fit", fit_step, extraction, corner, fit_samples, holdout, made_by)
-    except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError) as error:
+            timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
+    except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
+            lognormal.LognormalError, predict.PredictError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

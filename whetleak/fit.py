@@ -359,6 +359,25 @@ def load_models(path):
         raise FitError(f"cannot read the fitted models {path}: {error}") from None
 
 
+def save_instances(path, instances):
+    """Vt and B of every fitted instance, per role and temperature."""
+    arrays = {}
+    for (role, temp), fitted in instances.items():
+        arrays[f"{role}|{temp:g}|vt"] = fitted.vt
+        arrays[f"{role}|{temp:g}|b"] = fitted.b
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(path, **arrays)
+
+
+def load_instances(path, role, temp):
+    try:
+        with np.load(path) as stored:
+            return Instances(stored[f"{role}|{temp:g}|vt"], stored[f"{role}|{temp:g}|b"])
+    except (OSError, ValueError, KeyError) as error:
+        raise FitError(f"cannot read the fitted instances of {role} at {temp:g} C from "
+                       f"{path}: {error}") from None
+
+
 def find_model(models, role, temp):
     for model in models:
         if model.role == role and abs(model.temp - temp) < 1e-9:

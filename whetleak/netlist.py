@@ -183,6 +183,20 @@ def role_of(device):
     return sized[0]
 
 
+def stacked_access(devices):
+    """Access devices of one leaf cell whose inner node is no gate of the cell, so they sit in a
+    stack of off devices rather than on a latch's stored node."""
+    gates = {device.gate for device in devices}
+    found = set()
+    for device in devices:
+        if role_of(device) != "access":
+            continue
+        inner = device.source if device.drain in BITLINE_PORTS else device.drain
+        if inner not in gates:
+            found.add(device.name)
+    return found
+
+
 def p_channel(model):
     return "pfet" in model
 
@@ -208,6 +222,7 @@ class Extraction:
     cells: dict  # leaf cell -> {device: role}
     column_cells: dict  # leaf cell -> instances on one data column
     bitlines: dict  # BL0.. -> {role: devices on one data column's bitline}
+    stacked: dict  # BL0.. -> access devices of that bitline whose inner node drives no gate
     data_columns: int
     other_columns: list  # makeup of bitlines that are not data columns
 
@@ -296,7 +311,9 @@ def extract(path, macro, kit="sky130A"):
 
     # BITLINE MAKEUP
     on_net = {}
+    stacked_on_net = Counter()
     cells_on_net = {}
+    stacks = {cell: stacked_access(device_lists[cell]) for cell in cells}
     for cell, mapping in leaves:
         touched = set()
         for device in device_lists[cell]:
@@ -304,6 +321,8 @@ def extract(path, macro, kit="sky130A"):
             for port in {device.drain, device.source} & set(BITLINE_PORTS):
                 key = (mapping[port], port.upper())
                 on_net.setdefault(key, Counter())[role] += device.count
+                if device.name in stacks[cell]:
+                    stacked_on_net[key] += device.count
                 touched.add(mapping[port])
         for net in touched:
             cells_on_net.setdefault(net, Counter())[cell] += 1
@@ -315,9 +334,12 @@ def extract(path, macro, kit="sky130A"):
         makeups.setdefault(net, {})[port] = {role: roles.get(role, 0) for role in ROLES}
     signature = {net: json.dumps(makeups[net], sort_keys=True) for net in makeups}
     bitlines = {}
+    stacked = {}
     for net in data_nets:
         for port, roles in makeups[net].items():
-            if bitlines.setdefault(port, roles) != roles:
+            if (bitlines.setdefault(port, roles) != roles
+                    or stacked.setdefault(port, stacked_on_net[(net, port)])
+                    != stacked_on_net[(net, port)]):
                 raise NetlistError(f"{path}: the {port} bitlines of the data columns differ "
                                    f"in makeup")
     column = {}
@@ -333,6 +355,7 @@ def extract(path, macro, kit="sky130A"):
         devices=total(macro.lower())[1], array_instances=total(ARRAY_TOP)[0], geometry=geometry, cells=cells,
         column_cells=dict(sorted(column.items())),
         bitlines={port: bitlines[port] for port in sorted(bitlines, key=_port_order)},
+        stacked={port: stacked[port] for port in sorted(stacked, key=_port_order)},
         data_columns=len(data_nets) // ports_per_column,
         other_columns=[json.loads(item) for item in other])
 
@@ -346,8 +369,8 @@ def describe(extraction):
              f"({extraction.devices} with m), {extraction.array_instances} in {ARRAY_TOP}",
              f"data columns: {extraction.data_columns}, each with "
              + ", ".join(f"{count} {cell}" for cell, count in extraction.column_cells.items())]
-    header = ["bitline"] + list(ROLES)
-    rows = [[port] + [str(roles[role]) for role in ROLES]
+    header = ["bitline"] + list(ROLES) + ["access in a stack"]
+    rows = [[port] + [str(roles[role]) for role in ROLES] + [str(extraction.stacked[port])]
             for port, roles in extraction.bitlines.items()]
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     for row in [header] + rows:

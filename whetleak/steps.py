@@ -15,6 +15,10 @@ def models_path(macro, corner):
     return fit_folder(macro, corner) / "models.json"
 
 
+def instances_path(macro, corner):
+    return fit_folder(macro, corner) / "instances.npz"
+
+
 def extract_step(macro, kit, path=None):
     source = path or config.macro_netlist(macro, kit)
     if path is None:
@@ -29,12 +33,13 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
     fitted = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "fit", fit_samples))
     held = fit.read_samples(sweep.sample_paths(extraction.macro, corner, "holdout", holdout_samples))
     bounds = fit.limits() | fit.OWN_BOUNDS
-    models, rows, missed = [], [], []
+    models, rows, missed, fitted_instances = [], [], [], {}
     for role, geometry in extraction.geometry.items():
         for temp in corner.temps:
             population = fit.population(fitted, role, temp, geometry)
             model, instances = fit.fit_population(population)
             models.append(model)
+            fitted_instances[(role, temp)] = instances
             figures = {"fit": fit.evaluate(model, population, instances)}
             holdout = fit.population(held, role, temp, geometry)
             figures["holdout"] = fit.evaluate(model, holdout, fit.fit_instances(holdout, model))
@@ -44,6 +49,7 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
 
     folder = fit_folder(extraction.macro, corner)
     fit.save_models(models_path(extraction.macro, corner), models)
+    fit.save_instances(instances_path(extraction.macro, corner), fitted_instances)
     text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds)
     (folder / "report.txt").write_text(text)
     config.REPORTS.mkdir(exist_ok=True)

@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep and fit for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit and predict for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -16,7 +16,8 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak extract` | device roles of the array's leaf cells and the makeup of each bitline, into build/extract/ |
 | `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
-| `whetleak run [--ci]` | the three steps in turn |
+| `whetleak predict --jobs J` | each bitline's off-cell leakage by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
+| `whetleak run [--ci]` | the four steps in turn |
 | `whetleak bench device` | one sample of the device bench, which signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
@@ -27,8 +28,10 @@ The project needs the machine's `signoff` command, which is not a package of any
 
 ## Packages
 
-numpy and matplotlib come from PyPI, and pytest for the tests. ngspice (45) comes with the machine; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
+numpy, scipy and matplotlib come from PyPI, and pytest for the tests. ngspice (45) comes with the machine; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
 
 ## Results
 
 The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
+
+The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices summed, mu_Y and sigma_Y of each role, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
