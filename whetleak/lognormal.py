@@ -52,6 +52,35 @@ def upper_z(probability):
     return float(-special.ndtri(probability))
 
 
+def bisect(passed, low, high, width):
+    """The point in [low, high] where passed(x) turns from false to true."""
+    while high - low > width:
+        middle = (low + high) / 2
+        if passed(middle):
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def search_upper(exceedance, probability, start, step):
+    """The current whose falling exceedance is the given probability, searched in ln(current)
+    from start."""
+    low, high = start - step, start + step
+    while exceedance(math.exp(low)) < probability:
+        low -= step
+    while exceedance(math.exp(high)) > probability:
+        high += step
+    return math.exp(bisect(lambda x: exceedance(math.exp(x)) <= probability, low, high, 1e-10))
+
+
+def common_root(devices, current):
+    """The common draw z at which devices that all follow it, exp(mu + sigma z) each, sum to
+    the current."""
+    return bisect(lambda z: sum(math.exp(mu + sigma * z) for mu, sigma in devices) > current,
+                  -60.0, 60.0, 1e-12)
+
+
 # EXACT MOMENTS
 
 def moments(terms, rho):
@@ -188,39 +217,12 @@ class NaiveSum:
         return float(np.sum(values[1:] + values[:-1]) / 2 * (u[1] - u[0]))
 
     def _common_exceedance(self, current):
-        # Both devices follow one normal draw u, and their sum rises with it.
-        def total(u):
-            return sum(math.exp(mu + sigma * u) for mu, sigma in self.devices)
-        low, high = -60.0, 60.0
-        if total(low) > current:
-            return 1.0
-        if total(high) <= current:
-            return 0.0
-        for _ in range(200):
-            middle = (low + high) / 2
-            if total(middle) > current:
-                high = middle
-            else:
-                low = middle
-        return float(special.ndtr(-(low + high) / 2))
+        # Both devices follow one normal draw, and their sum rises with it.
+        return float(special.ndtr(-common_root(self.devices, current)))
 
     def upper(self, probability):
         upper_z(probability)
-        low = math.log(self.mean) - 1.0
-        while self.exceedance(math.exp(low)) < probability:
-            low -= 1.0
-        high = math.log(self.mean) + 1.0
-        while self.exceedance(math.exp(high)) > probability:
-            high += 1.0
-        for _ in range(200):
-            middle = (low + high) / 2
-            if self.exceedance(math.exp(middle)) > probability:
-                low = middle
-            else:
-                high = middle
-            if high - low < 1e-12:
-                break
-        return math.exp((low + high) / 2)
+        return search_upper(self.exceedance, probability, math.log(self.mean), 1.0)
 
 
 def naive(terms, rho):

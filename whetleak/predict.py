@@ -39,7 +39,7 @@ def correlation(corner):
 
 
 @dataclass
-class Population:
+class OffRole:
     role: str
     count: int
     ln_channel: np.ndarray  # ln of each fitted instance's channel current at the bitline bias
@@ -77,7 +77,7 @@ def role_population(model, instances, vdd, count):
                            f"positive")
     top = model.vdd_column
     thermal = config.thermal_voltage(model.temp)
-    return Population(model.role, count, np.log(channel), model.substrate[top],
+    return OffRole(model.role, count, np.log(channel), model.substrate[top],
                       model.junction[top], float(np.mean(instances.b)),
                       float(np.mean(instances.b) / thermal), float(np.std(instances.vt, ddof=1)))
 

@@ -4,7 +4,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from .lognormal import LognormalError, Term, check, fenton_wilkinson, upper_z
+from .lognormal import (LognormalError, Term, check, common_root, fenton_wilkinson,
+                        search_upper, upper_z)
 
 DRAWS = 100_000
 SEED = 1
@@ -83,22 +84,13 @@ class ConditionalTail:
 
     def _common_sum_above(self, current):
         # With rho = 1 the sum is an increasing function of the common factor alone.
+        channel = current - self.offset
         if not self.terms:
-            return float(self.offset > current)
-        z = self._common_root(current)
-        return special.ndtr(-z)
-
-    def _common_root(self, current):
-        def total(z):
-            return self.offset + sum(t.count * math.exp(t.mu + t.sigma * z) for t in self.terms)
-        low, high = -40.0, 40.0
-        for _ in range(200):
-            middle = (low + high) / 2
-            if total(middle) > current:
-                high = middle
-            else:
-                low = middle
-        return (low + high) / 2
+            return float(channel < 0)
+        if channel <= 0:
+            return 1.0
+        devices = [(t.mu + math.log(t.count), t.sigma) for t in self.terms]
+        return special.ndtr(-common_root(devices, channel))
 
     def upper(self, probability):
         """The current exceeded with the given probability."""
@@ -108,20 +100,7 @@ class ConditionalTail:
         if self.rho == 1.0:
             return self.offset + sum(t.count * math.exp(t.mu + t.sigma * z) for t in self.terms)
         start = math.log(fenton_wilkinson(self.terms, self.rho).upper(probability) + self.offset)
-        low, high = start - 0.5, start + 0.5
-        while self.exceedance(math.exp(low))[0] < probability:
-            low -= 0.5
-        while self.exceedance(math.exp(high))[0] > probability:
-            high += 0.5
-        for _ in range(100):
-            middle = (low + high) / 2
-            if self.exceedance(math.exp(middle))[0] > probability:
-                low = middle
-            else:
-                high = middle
-            if high - low < 1e-9:
-                break
-        return math.exp((low + high) / 2)
+        return search_upper(lambda current: self.exceedance(current)[0], probability, start, 0.5)
 
     def current_error(self, current, step=0.01):
         """Relative Monte Carlo error of the current at which the estimate is taken: the error
