@@ -179,16 +179,17 @@ class NaiveSum:
 
     @property
     def mean(self):
-        return sum(math.exp(mu + sigma ** 2 / 2) for mu, sigma in self.devices)
+        return self._moments[0]
 
     @property
     def std(self):
-        variance = 0.0
-        for i, (mu_i, s_i) in enumerate(self.devices):
-            for j, (mu_j, s_j) in enumerate(self.devices):
-                shared = s_i * s_j * (1.0 if i == j else self.correlation)
-                variance += math.exp(mu_i + mu_j + (s_i ** 2 + s_j ** 2) / 2) * math.expm1(shared)
-        return math.sqrt(max(variance, 0.0))
+        return self._moments[1]
+
+    @property
+    def _moments(self):
+        # Two wide devices with correlation r share r s_a s_b, as two devices of a sum would.
+        devices = [Term(f"wide {k}", 1, mu, sigma) for k, (mu, sigma) in enumerate(self.devices)]
+        return moments(devices, self.correlation)
 
     def exceedance(self, current):
         """P(sum > current)."""
