@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
-sweep and fit changed the plan in the places listed as A1 to A8, and building predict in those
-listed as B1 to B6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
+listed as B1 to B6, and building the slice in C1 to C3. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -44,7 +44,7 @@ First review
      - A whole-macro deck did not finish parsing in 25 minutes, and signoff's logic run on a macro
        did not finish in 30.
      - high
-     - Not built yet: leakage from parts (report:macro_leakage_parts). Meanwhile the device bench
+     - Not built yet: leakage from parts (report:macro_leakage_parts). Meanwhile the slice bench
        stands in for the macro's logic and arcs in signoff, with that reason written out.
      - signoff/whetleak.toml [[cell]]; pending report:macro_leakage_parts
    * - R5
@@ -78,8 +78,8 @@ First review
      - medium
      - gmin 1e-18 in every deck. The floor we fit at VDD is the 1e-14 A that BSIM3 gives a junction
        with no area.
-     - tests/test_gmin.py (device half, ss 25 C and tt 0 C); tests/test_figures.py (floor);
-       pending slice:gmin
+     - tests/test_gmin.py (device half, ss 25 C and tt 0 C); tests/test_column.py (slice half,
+       the same corners); tests/test_figures.py (floor)
    * - R10
      - log10 in B barely moves the macro's leakage, so no leakage band catches it.
      - medium
@@ -94,9 +94,10 @@ First review
      - signoff's command benches must read $SIGNOFF_NETLIST and show that mismatch acts, at seeds
        1 to N.
      - medium
-     - The device bench extracts its roles from $SIGNOFF_NETLIST and includes $SIGNOFF_HEADER. Our
-       seeds start at 1001 (fit) and 5001 (holdout), so signoff's samples are unseen by the fit.
-     - device bench under signoff
+     - The device bench extracts its roles from $SIGNOFF_NETLIST and the slice bench its leaf cells,
+       and both include $SIGNOFF_HEADER. Our seeds start at 1001 (fit), 5001 (holdout), 8001
+       (slice) and 8501 (cell_read), so signoff's samples are unseen by every step.
+     - device and slice benches under signoff
    * - P3
      - The shipped Liberty gives 9.516 uW at every corner, mostly OpenRAM's 1 nW per bitcell.
      - low
@@ -275,3 +276,86 @@ Changes made while building predict
        the current at 0.99865 and 0.05% at 1 - 1e-9 (BL0 and BL1, 25 C), small beside the spread
        the bootstrap measures (-25% to +32% at 1 - 1e-9 for BL1 at 25 C).
      - tests/test_tail.py (interval holds the point); report of ``whetleak run --ci``
+
+Review of the slice plan
+------------------------
+
+The first landing's review and the review of the slice, findings, macro-leakage and Liberty plan
+each found cases in the slice. The rows of the parts not built here stand with their own IDs in
+the pending rows they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A 200-sample slice put the bitline means within 3% of the prediction, yet FW and SY both
+       failed the count test at the median, although each is within 1% of the exact sum of the
+       same fitted model. The 2.8% standard error of mu_Y from 1,000 devices was taken for an
+       error of the method.
+     - high
+     - The slice Monte Carlo is built, and its draws are kept per bitline and temperature. Judging
+       approximation error (each method against the exact sum) apart from model error (the exact
+       sum, with its bootstrap spread, against the slice) is not built yet.
+     - pending slice:monte_carlo_held
+   * - L2
+     - Reading every row of the slice in turn costs an operating point per row and port, about
+       6 minutes a sample.
+     - medium
+     - cell_read.sp reads 64 cells of a port at once, each on its own bitline sources. The slice
+       reads only its first and last row on each port. Its read currents agree with cell_read's
+       by their means, and at nominal models exactly.
+     - tests/test_column.py (slice against cell_read, nominal reads, read current by hand)
+   * - F1
+     - With every cell storing 0 on its BL side, BR0 carries no off channel and BR1 no access
+       channel, so pooling BL with BR rejects every method.
+     - high
+     - Two independent data columns a deck, and every figure is kept per bitline. The four
+       bitlines are four populations in the report and its histograms.
+     - tests/test_column.py (draws per bitline, BR0 floor, nominal slice by hand)
+   * - F6
+     - The access devices of a dummy cell sit in a stack of two off devices and carry about a
+       twelfth of an off access device's current. A dummy cell has no latch to read back.
+     - low
+     - The slice holds the dummy cells as the macro does, and only bitcells are read back. Their
+       channels are in every slice figure. predict still leaves them out.
+     - tests/test_column.py (nominal slice by hand); pending predict:dummy_cell_stacks
+
+Changes made while building the slice
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - BR0 is not a floor alone. At 100 C the CI run's slice gives BR0 a mean of 2.37 pA, where
+       130 junctions give 1.30 pA. The dummy-cell stacks and the 128 access devices onto Q_bar,
+       which sits a little below VDD, carry the rest.
+     - medium
+     - The report gives BR0 as measured. A model of BR0 and BR1 of their own comes with the count
+       test. At 25 C BR0 is within 5% of the fitted floor.
+     - tests/test_column.py (BR0 floor at 25 C); pending slice:monte_carlo_held
+   * - C2
+     - The slice and cell_read samples use different seeds, so the slice's rows and cell_read's
+       cells are never the same device draw under mismatch.
+     - low
+     - Under mismatch their means are compared within two combined standard errors. At nominal
+       models every cell is the same device, and there they agree within 1%.
+     - tests/test_column.py (slice against cell_read, nominal reads)
+   * - C3
+     - A bitline or read current of the wrong sign, or a missing stored node, would pass into the
+       figures.
+     - medium
+     - collect refuses a current that is not positive and a figure that is missing or garbled.
+     - tests/test_column.py (reversed current, missing and garbled state lines)

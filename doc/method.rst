@@ -3,8 +3,9 @@ Method
 
 whetleak fits the subthreshold law to the devices of each macro's own bitcell, replica and
 dummy cells, one population per role, corner and temperature. The later steps sum the fitted
-devices into a bitline's off-cell leakage. This note covers what is built: extract, sweep, fit
-and predict for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
+devices into a bitline's off-cell leakage, and a transistor-level Monte Carlo of a bitline slice
+gives the reference that the sums are judged against. This note covers what is built: extract,
+sweep, fit, predict and slice for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
 project, and doc/design_review.rst records every finding and the changes we made to the plan.
 
 Device roles
@@ -180,6 +181,71 @@ It gates nothing.
 The report also compares each method with plain Monte Carlo of 10^6 columns of 128 devices at
 sigma_Y = 0.9, with rho = 0 and 0.4.
 
+Bitline slice
+-------------
+
+whetleak/decks/bitline_slice.sp holds two independent data columns of the macro, each of the 128
+bitcells and 2 dummy cells that extract finds on a data column. The leaf cell subcircuits are
+read from the macro's SPICE when the deck is written, so the deck simulates the kit's own cells.
+Every column has its own supply and bitline sources at VDD, every word line has its own source at
+0 V, and a .nodeset puts 0 on the BL side (Q) and VDD on the BR side (Q_bar) of every bitcell.
+
+At each temperature of the corner, stepped inside the deck, an operating point gives the current
+into BL0, BR0, BL1 and BR1 of each column, the supply current, and Q and Q_bar of every bitcell.
+A bitcell with Q at or above VDD/2, or Q_bar at or below it, has flipped. Flipped cells are counted
+and printed, and a sample with one is left out of every leakage figure. A dummy cell has no latch,
+so there is nothing to read back in it.
+
+With this data pattern the four bitlines are four populations, and each column gives one draw of
+each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bitline
+     - Off channels with Vds = VDD
+     - Also on it
+   * - BL0
+     - 128 port-0 access devices
+     - 2 dummy-cell stacks, 130 drain junctions
+   * - BR0
+     - none
+     - 2 dummy-cell stacks, 130 junctions, 128 access devices with Vds near 0
+   * - BL1
+     - 128 port-1 access devices, 260 bitline dummies
+     - 2 dummy-cell stacks, 390 junctions
+   * - BR1
+     - 260 bitline dummies
+     - 2 dummy-cell stacks, 390 junctions, 128 access devices with Vds near 0
+
+BL and BR are never pooled. An access device of a dummy cell sits in a stack with an off device
+whose gate is on ground, so it is its own group and not an off access device.
+
+At 25 C the deck then raises the word line of the first and the last row, one port at a time.
+The read current of a cell is its bitline's current with the word line high less the same current
+with every word line low. Both columns share the word lines, so each raised row gives one read
+per column.
+
+whetleak/decks/cell_read.sp holds 64 bitcells, each on its own supply and bitline sources and
+storing 0 on its BL side. After the standby operating point it raises every port-0 word line,
+then every port-1 word line, and takes each cell's BL0 and BL1 current less its standby value.
+read_low_3sigma is the 0.00135 quantile of all cells of all samples, the order statistic of rank
+ceil(0.00135 n). Its 95% interval is the pair of order statistics whose ranks are the 2.5% and
+97.5% points of a binomial of n draws at 0.00135, plus one at the top. With 3,200 cells these are
+ranks 1, 5 and 10. Where the lower rank is 0 the interval has no lower end below the least draw.
+
+Slice sample k uses seed 8000 + k and cell_read sample k seed 8500 + k. CI runs 50 of each and
+``whetleak run`` 200. The slice and cell_read samples are therefore different device draws, so
+their read currents are compared by their means, within two combined standard errors. At nominal
+models every cell is the same device, and there the slice's rows and cell_read must agree within
+1%. The step also runs one slice and one cell_read on the nominal section, and the report gives
+each bitline's mean over its nominal value as the mismatch factor.
+
+The signoff bench ``whetleak bench slice`` builds the same slice from $SIGNOFF_NETLIST, includes
+$SIGNOFF_HEADER, runs every temperature of the corner without reads, and prints flipped_cells,
+the figure of the specification's retention row, and the four bitline currents of each column at
+25 C.
+
 Checks
 ------
 
@@ -215,7 +281,7 @@ Rules for the parts to come
 These rules came out of the second review of the plan. Each part stands in signoff/pending until
 it is built.
 
-- Which method held is judged by the number of slice samples above each method's prediction at
+- Which method held is judged by the number of slice draws above each method's prediction at
   fixed currents (a binomial count), never by a bootstrap interval of a sample percentile, which
   cannot reach above the largest sample. leak_3sigma, leak_6sigma and the margin always come from
   tail.py. "held" is a result beside them and picks no figure.

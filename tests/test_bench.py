@@ -6,20 +6,22 @@ from whetleak.netlist import p_channel
 from conftest import MACRO, TT
 
 
-def test_bench_outside_signoff_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["device", "slice"])
+def test_bench_outside_signoff_fails(monkeypatch, capsys, bench):
     for name in ("SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
-    assert cli.main(["bench", "device", "--macro", MACRO]) == 1
+    assert cli.main(["bench", bench, "--macro", MACRO]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
 
 
-def test_bench_at_an_unfitted_temperature_fails(monkeypatch, tmp_path, capsys):
+@pytest.mark.parametrize("bench", ["device", "slice"])
+def test_bench_at_an_unfitted_temperature_fails(monkeypatch, tmp_path, capsys, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     monkeypatch.setenv("SIGNOFF_SEED", "1")
-    assert cli.main(["bench", "device", "--macro", MACRO]) == 1
+    assert cli.main(["bench", bench, "--macro", MACRO]) == 1
     assert "not fitted at 27 C" in capsys.readouterr().err
 
 

@@ -101,3 +101,20 @@ def test_device_of_another_kit_fails(tmp_path):
                                "nokit_fd_pr__pfet W=0.14 L=0.15 m=1\nX5")
     with pytest.raises(netlist.NetlistError, match="nokit_fd_pr__pfet.*nor a device of kit"):
         extract_text(tmp_path, text)
+
+
+def test_leaf_cells_and_stored_nodes(tmp_path):
+    result = netlist.extract(CASE, "small_macro")
+    bitcell = max(result.column_cells, key=result.column_cells.get)
+    others = [cell for cell in result.column_cells if cell != bitcell]
+    text = netlist.leaf_text(CASE, [bitcell] + others)
+    assert text.lower().count(".subckt") == 1 + len(others)
+    assert netlist.stored_nodes(CASE, bitcell) == ("q", "q_bar")
+    with pytest.raises(netlist.NetlistError, match="no latch"):
+        netlist.stored_nodes(CASE, others[0])
+    with pytest.raises(netlist.NetlistError, match="no leaf cell nokit_cell"):
+        netlist.leaf_text(CASE, [bitcell, "nokit_cell"])
+    path = tmp_path / "open.spice"
+    path.write_text(case_text().replace(".ENDS", "", 1).replace(".ends", "", 1))
+    with pytest.raises(netlist.NetlistError):
+        netlist.leaf_text(path, [bitcell])

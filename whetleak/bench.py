@@ -2,7 +2,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import config, fit, netlist, spice, sweep
+import numpy as np
+
+from . import column, config, fit, netlist, spice, sweep
 from .steps import models_path
 
 
@@ -13,15 +15,20 @@ def environment(name):
     return value
 
 
+def _corner():
+    corner = config.corner_for(environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_VDD")))
+    temp = float(environment("SIGNOFF_TEMP"))
+    if temp not in corner.temps:
+        raise config.KitError(f"corner {corner.name} is not fitted at {temp:g} C")
+    return corner
+
+
 def device_bench(macro, out=sys.stdout):
     """One signoff sample of the device sweep at every temperature of its corner, judged
     against the fitted shared terms."""
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = config.corner_for(environment("SIGNOFF_PROCESS"), float(environment("SIGNOFF_VDD")))
-    temp = float(environment("SIGNOFF_TEMP"))
+    corner = _corner()
     seed = environment("SIGNOFF_SEED")
-    if temp not in corner.temps:
-        raise config.KitError(f"corner {corner.name} is not fitted at {temp:g} C")
     extraction = netlist.extract(environment("SIGNOFF_NETLIST"), macro)
     models = fit.load_models(models_path(macro, corner))
 
@@ -49,4 +56,30 @@ def device_bench(macro, out=sys.stdout):
     out.write(f"fit_error_ratio = {ratio:.6g}\n")
     out.write(f"leak_bias_error_pct = {leak:.6g}\n")
     out.write(f"own_error_ratio = {own:.6g}\n")
+    return 0
+
+
+def slice_bench(macro, out=sys.stdout):
+    """One signoff sample of the bitline slice at every temperature of its corner, with every
+    word line low."""
+    folder = Path(environment("SIGNOFF_DIR"))
+    corner = _corner()
+    seed = environment("SIGNOFF_SEED")
+    path = environment("SIGNOFF_NETLIST")
+    layout = column.Slice(column.column_for(netlist.extract(path, macro), path),
+                          tuple(corner.temps), corner.vdd, reads=False)
+    text = column.slice_deck(layout, sweep.header_models(environment("SIGNOFF_HEADER")),
+                             (macro, corner.name, f"signoff seed {seed}"))
+    run_folder = folder / "slice"
+    result = column.collect_slice(spice.run(text, run_folder), layout, run_folder / "deck.sp")
+
+    lost = column.flipped(result["stored"], result["other"], corner.vdd)
+    lines = [f"{int(np.sum(lost[t]))} flipped cells at {temp:g} C"
+             for t, temp in enumerate(layout.temps)]
+    (folder / "slice_cells.txt").write_text("\n".join(lines) + "\n")
+    out.write(f"flipped_cells = {int(np.sum(lost))}\n")
+    t = layout.temps.index(column.READ_TEMP)
+    for j, line in enumerate(column.BITLINES):
+        for c in range(layout.columns):
+            out.write(f"{line.lower()}_c{c}_pa = {1e12 * result['currents'][t, c, j]:.6g}\n")
     return 0

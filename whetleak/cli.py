@@ -4,9 +4,12 @@ import shlex
 import sys
 import time
 
-from . import config, fit, lognormal, netlist, predict, spice, sweep
+from . import column, config, fit, lognormal, netlist, predict, spice, sweep
 from .steps import extract_path, extract_step, fit_step
-from .bench import device_bench
+from .bench import device_bench, slice_bench
+
+
+BENCHES = {"device": device_bench, "slice": slice_bench}
 
 
 def _common(parser):
@@ -41,20 +44,28 @@ def main(argv=None):
     _common(command)
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
+    command = commands.add_parser("slice", help="Monte Carlo of a bitline slice and cell reads")
+    _common(command)
+    command.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
+                         help="slice samples")
+    command.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
+                         help="cell_read samples")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
     command = commands.add_parser("bench", help="a bench that signoff runs")
-    command.add_argument("name", choices=["device"])
+    command.add_argument("name", choices=sorted(BENCHES))
     command.add_argument("--macro", default=config.MACROS[0], choices=config.MACROS)
 
     args = parser.parse_args(argv)
     made_by = "whetleak " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
     try:
         if args.command == "bench":
-            return device_bench(args.macro)
+            return BENCHES[args.name](args.macro)
         corner = config.CORNERS[args.corner]
         if args.command == "extract":
             timed("extract", extract_step, args.macro, args.kit, args.netlist)
@@ -68,6 +79,10 @@ def main(argv=None):
         elif args.command == "predict":
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
+        elif args.command == "slice":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("slice", column.slice_step, extraction, corner, args.samples, args.reads,
+                  made_by, args.jobs)
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -76,8 +91,12 @@ def main(argv=None):
                   {"fit": fit_samples, "holdout": holdout}, args.jobs)
             timed("fit", fit_step, extraction, corner, fit_samples, holdout, made_by)
             timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
+            slices = config.CI_SLICE_SAMPLES if args.ci else config.FULL_SLICE_SAMPLES
+            reads = config.CI_READ_SAMPLES if args.ci else config.FULL_READ_SAMPLES
+            timed("slice", column.slice_step, extraction, corner, slices, reads, made_by,
+                  args.jobs)
     except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
-            lognormal.LognormalError, predict.PredictError) as error:
+            lognormal.LognormalError, predict.PredictError, column.SliceError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

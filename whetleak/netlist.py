@@ -389,3 +389,46 @@ _SAFE = re.compile(r"[^a-z0-9]+")
 
 def role_tag(role):
     return _SAFE.sub("", role.lower())
+
+
+def leaf_text(path, names):
+    """The SPICE text of some leaf cells of a netlist, as the netlist gives them."""
+    wanted = {name.lower() for name in names}
+    found, lines, current = set(), [], None
+    for where, line in logical_lines(path):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt" and current is not None:
+            raise NetlistError(f"{where}: .subckt inside {current}")
+        if tokens[0] == ".subckt" and len(tokens) > 1 and tokens[1] in wanted:
+            current = tokens[1]
+        if current is not None:
+            lines.append(line)
+            if tokens[0] == ".ends":
+                found.add(current)
+                current = None
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current} has no .ends")
+    missing = sorted(wanted - found)
+    if missing:
+        raise NetlistError(f"{path}: no leaf cell {', '.join(missing)}")
+    return "\n".join(lines) + "\n"
+
+
+def stored_nodes(path, cell):
+    """The latch nodes of a bitcell as (BL side, BR side), each the inner end of the access
+    devices on that side's bitlines."""
+    subckt = parse(path).get(cell.lower())
+    if subckt is None:
+        raise NetlistError(f"{path}: no leaf cell {cell}")
+    sides = {}
+    for instance in subckt.instances:
+        device = _device(instance, cell, "sky130A")
+        if role_of(device) != "access":
+            continue
+        for bitline, inner in ((device.drain, device.source), (device.source, device.drain)):
+            if bitline in BITLINE_PORTS:
+                sides.setdefault(bitline[:2], set()).add(inner)
+    if any(len(sides.get(side, ())) != 1 for side in ("bl", "br")) or sides["bl"] == sides["br"]:
+        raise NetlistError(f"{path}: {cell} has no latch with one node on each side "
+                           f"(access devices reach {sides})")
+    return sides["bl"].pop(), sides["br"].pop()

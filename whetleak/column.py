@@ -1,0 +1,553 @@
+import math
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from . import config, netlist, plots, spice, sweep
+from .steps import _table
+
+BITLINES = ("BL0", "BR0", "BL1", "BR1")
+SUPPLY = "VDD"
+PORTS = (0, 1)
+COLUMNS = 2  # independent data columns in one slice deck
+READ_CELLS = 64
+READ_TEMP = 25
+READ_QUANTILE = 0.00135
+CONFIDENCE = 0.95
+AGREEMENT_SIGMAS = 2.0  # slice against cell_read, in combined standard errors
+SUMMARY_QUANTILES = (0.5, 0.9, 0.98)
+
+
+class SliceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Column:
+    """The leaf cells of one data column of a macro, as its SPICE gives them."""
+    macro: str
+    bitcell: str
+    rows: int
+    others: tuple  # (leaf cell, instances) of the cells with no latch
+    stored: tuple  # the bitcell's latch nodes, BL side and BR side
+    cells: str  # SPICE text of the leaf cells
+
+    @property
+    def read_rows(self):
+        return (0, self.rows - 1)
+
+
+def column_for(extraction, path, rows=None):
+    """The data column that extract found, with its leaf cells read from the netlist at path."""
+    counts = extraction.column_cells
+    bitcell = max(counts, key=counts.get)
+    others = []
+    for cell, count in counts.items():
+        if cell == bitcell:
+            continue
+        roles = set(extraction.cells[cell].values())
+        if "pull-up" in roles:
+            raise SliceError(f"{cell} on a data column holds a latch but is not the bitcell "
+                             f"{bitcell}, so its stored data is unknown")
+        others.append((cell, count))
+    text = netlist.leaf_text(path, [bitcell] + [cell for cell, _ in others])
+    return Column(extraction.macro, bitcell, rows or counts[bitcell], tuple(others),
+                  netlist.stored_nodes(path, bitcell), text)
+
+
+def kit_models(section, seed=None, kit=config.KIT):
+    line = f'.lib "{config.model_library(kit)}" {section}'
+    return line if seed is None else f"{line}\n.option seed={seed}"
+
+
+def nominal_section(corner):
+    return corner.section.removesuffix("_mm")
+
+
+def flipped(stored, other, vdd):
+    """Cells whose BL-side node does not hold 0 or whose BR-side node does not hold 1."""
+    return (np.asarray(stored) >= vdd / 2) | (np.asarray(other) <= vdd / 2)
+
+
+def _echo(name, expression):
+    return [f"let tmp = {expression}", f"echo {name} = $&tmp"]
+
+
+# BITLINE SLICE
+@dataclass(frozen=True)
+class Slice:
+    column: Column
+    temps: tuple
+    vdd: float
+    reads: bool = True
+    columns: int = COLUMNS
+
+    def tag(self, temp):
+        return sweep.Layout.temp_tag(temp)
+
+
+def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
+    column, vdd = layout.column, layout.vdd
+    if layout.reads and READ_TEMP not in layout.temps:
+        raise SliceError(f"the slice reads at {READ_TEMP} C, which is not among {layout.temps}")
+    sources, instances, nodesets = [], [], []
+    bl_side, br_side = column.stored
+    for c in range(layout.columns):
+        sources.append(f"vvdd_c{c} vdd_c{c} 0 {vdd:g}")
+        sources += [f"v{line.lower()}_c{c} {line.lower()}_c{c} 0 {vdd:g}" for line in BITLINES]
+        ports = " ".join(f"{line.lower()}_c{c}" for line in BITLINES)
+        for r in range(column.rows):
+            name = f"xc{c}r{r}"
+            instances.append(f"{name} {ports} wl0_r{r} wl1_r{r} vdd_c{c} 0 {column.bitcell}")
+            nodesets.append(f".nodeset v({name}.{bl_side})=0 v({name}.{br_side})={vdd:g}")
+        for kind, (cell, count) in enumerate(column.others):
+            for k in range(count):
+                instances.append(f"xc{c}o{kind}_{k} {ports} wl_other wl_other vdd_c{c} 0 {cell}")
+    wordlines = [f"vwl{port}_r{r} wl{port}_r{r} 0 0" for r in range(column.rows) for port in PORTS]
+    wordlines.append("vwl_other wl_other 0 0")
+
+    control = []
+    for temp in layout.temps:
+        tag = layout.tag(temp)
+        control += [f"option temp={temp:g}", "op"]
+        for c in range(layout.columns):
+            for line in BITLINES + (SUPPLY,):
+                control += _echo(f"i_{line.lower()}_c{c}_{tag}", f"-i(v{line.lower()}_c{c})")
+            for r in range(column.rows):
+                control += _echo(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})")
+                control += _echo(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})")
+        if layout.reads and temp == READ_TEMP:
+            for port in PORTS:
+                for r in column.read_rows:
+                    control += [f"alter vwl{port}_r{r} dc={vdd:g}", "op"]
+                    for c in range(layout.columns):
+                        control += _echo(f"i_read{port}_r{r}_c{c}", f"-i(vbl{port}_c{c})")
+                        control += _echo(f"q_read{port}_r{r}_c{c}", f"v(xc{c}r{r}.{bl_side})")
+                    control.append(f"alter vwl{port}_r{r} dc=0")
+    return spice.render("bitline_slice.sp", macro=title[0], corner=title[1], sample=title[2],
+                        models=models, gmin=f"{gmin:g}", cells=column.cells.strip(),
+                        sources="\n".join(sources), wordlines="\n".join(wordlines),
+                        instances="\n".join(instances), nodesets="\n".join(nodesets),
+                        extra=extra, control="\n".join(control))
+
+
+def collect_slice(figures, layout, deck):
+    """Currents (temperature, column, BL0 BR0 BL1 BR1 VDD), stored nodes (temperature, column,
+    row) and read currents (port, read row, column) of one slice run."""
+    rows, columns, temps = layout.column.rows, layout.columns, layout.temps
+    lines = BITLINES + (SUPPLY,)
+
+    def value(name):
+        spice.require(figures, [name], deck, 1)
+        return figures[name][0]
+
+    currents = np.empty((len(temps), columns, len(lines)))
+    stored = np.empty((len(temps), columns, rows))
+    other = np.empty_like(stored)
+    for t, temp in enumerate(temps):
+        tag = layout.tag(temp)
+        for c in range(columns):
+            for j, line in enumerate(lines):
+                currents[t, c, j] = value(f"i_{line.lower()}_c{c}_{tag}")
+            for r in range(rows):
+                stored[t, c, r] = value(f"q_c{c}_r{r}_{tag}")
+                other[t, c, r] = value(f"qb_c{c}_r{r}_{tag}")
+    if np.any(currents <= 0):
+        raise spice.SpiceError(f"deck {deck}: a bitline or supply current has the wrong sign")
+    result = {"currents": currents, "stored": stored, "other": other}
+    if layout.reads:
+        read_rows = layout.column.read_rows
+        base = currents[temps.index(READ_TEMP)]
+        reads = np.empty((len(PORTS), len(read_rows), columns))
+        read_stored = np.empty_like(reads)
+        for p, port in enumerate(PORTS):
+            for i, r in enumerate(read_rows):
+                for c in range(columns):
+                    reads[p, i, c] = (value(f"i_read{port}_r{r}_c{c}")
+                                      - base[c, BITLINES.index(f"BL{port}")])
+                    read_stored[p, i, c] = value(f"q_read{port}_r{r}_c{c}")
+        if np.any(reads <= 0):
+            raise spice.SpiceError(f"deck {deck}: a read current has the wrong sign")
+        result.update(reads=reads, read_stored=read_stored)
+    return result
+
+
+# CELL READ
+@dataclass(frozen=True)
+class ReadLayout:
+    column: Column
+    cells: int
+    vdd: float
+    temp: float = READ_TEMP
+
+
+def read_deck(layout, models, title, gmin=config.GMIN):
+    column, vdd = layout.column, layout.vdd
+    bl_side, br_side = column.stored
+    instances, nodesets = [], []
+    for k in range(layout.cells):
+        instances.append(f"vvdd_k{k} vdd_k{k} 0 {vdd:g}")
+        instances += [f"v{line.lower()}_k{k} {line.lower()}_k{k} 0 {vdd:g}" for line in BITLINES]
+        ports = " ".join(f"{line.lower()}_k{k}" for line in BITLINES)
+        instances.append(f"xk{k} {ports} wl0 wl1 vdd_k{k} 0 {column.bitcell}")
+        nodesets.append(f".nodeset v(xk{k}.{bl_side})=0 v(xk{k}.{br_side})={vdd:g}")
+
+    control = [f"option temp={layout.temp:g}", "op"]
+    for k in range(layout.cells):
+        for port in PORTS:
+            control += _echo(f"i_bl{port}_k{k}_off", f"-i(vbl{port}_k{k})")
+        control += _echo(f"q_k{k}_off", f"v(xk{k}.{bl_side})")
+        control += _echo(f"qb_k{k}_off", f"v(xk{k}.{br_side})")
+    for port in PORTS:
+        control += [f"alter vwl{port} dc={vdd:g}", "op"]
+        for k in range(layout.cells):
+            control += _echo(f"i_bl{port}_k{k}_read", f"-i(vbl{port}_k{k})")
+            control += _echo(f"q_k{k}_read{port}", f"v(xk{k}.{bl_side})")
+        control.append(f"alter vwl{port} dc=0")
+    return spice.render("cell_read.sp", macro=title[0], corner=title[1], sample=title[2],
+                        models=models, gmin=f"{gmin:g}", cells=column.cells.strip(),
+                        instances="\n".join(instances), nodesets="\n".join(nodesets),
+                        control="\n".join(control))
+
+
+def collect_read(figures, layout, deck):
+    """Read current (port, cell) as the bitline current with the word line high less its value
+    with every word line low, and the stored nodes."""
+    def value(name):
+        spice.require(figures, [name], deck, 1)
+        return figures[name][0]
+
+    cells = range(layout.cells)
+    reads = np.array([[value(f"i_bl{port}_k{k}_read") - value(f"i_bl{port}_k{k}_off")
+                       for k in cells] for port in PORTS])
+    if np.any(reads <= 0):
+        raise spice.SpiceError(f"deck {deck}: a read current has the wrong sign")
+    return {"reads": reads,
+            "stored": np.array([value(f"q_k{k}_off") for k in cells]),
+            "other": np.array([value(f"qb_k{k}_off") for k in cells]),
+            "read_stored": np.array([[value(f"q_k{k}_read{port}") for k in cells]
+                                     for port in PORTS])}
+
+
+# RUNS
+def save(path, result, deck_text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".part.npz")
+    np.savez_compressed(temporary, deck=np.array(deck_text), **result)
+    temporary.replace(path)
+
+
+def load(path):
+    with np.load(path) as stored:
+        return {key: stored[key] for key in stored.files if key != "deck"}, str(stored["deck"])
+
+
+def deck_for(kind, layout, models, title, gmin):
+    if kind in ("read", "nominal read"):
+        return read_deck(layout, models, title, gmin), collect_read
+    return slice_deck(layout, models, title, gmin), collect_slice
+
+
+def run_one(task):
+    kind, layout, models, title, folder, output, gmin = task
+    text, collect = deck_for(kind, layout, models, title, gmin)
+    if output.exists():
+        try:
+            result, stored_text = load(output)
+            if stored_text == text:
+                return output, result, 0.0
+        except (OSError, ValueError, KeyError):
+            pass
+    start = time.monotonic()
+    figures = spice.run(text, folder)
+    result = collect(figures, layout, folder / "deck.sp")
+    save(output, result, text)
+    return output, result, time.monotonic() - start
+
+
+def slice_folder(macro, corner):
+    return config.BUILD / "slice" / macro / corner.name
+
+
+def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
+    """Slice samples (seed 8000 + k), cell_read samples (8500 + k), and one slice and one
+    cell_read at nominal models."""
+    base = slice_folder(column.macro, corner)
+    runs = config.BUILD / "run" / column.macro / corner.name
+    layout = Slice(column, tuple(corner.temps), corner.vdd)
+    read_layout = ReadLayout(column, READ_CELLS, corner.vdd)
+    tasks = []
+    for k in range(1, samples + 1):
+        seed = config.SLICE_SEED + k
+        tasks.append(("slice", layout, kit_models(corner.section, seed),
+                      (column.macro, corner.name, f"slice seed {seed}"), runs / f"slice_{seed}",
+                      base / f"slice_{seed}.npz", gmin))
+    for k in range(1, reads + 1):
+        seed = config.READ_SEED + k
+        tasks.append(("read", read_layout, kit_models(corner.section, seed),
+                      (column.macro, corner.name, f"cell read seed {seed}"), runs / f"read_{seed}",
+                      base / f"read_{seed}.npz", gmin))
+    section = nominal_section(corner)
+    tasks.append(("nominal", layout, kit_models(section),
+                  (column.macro, corner.name, f"nominal ({section})"), runs / "slice_nominal",
+                  base / "slice_nominal.npz", gmin))
+    tasks.append(("nominal read", read_layout, kit_models(section),
+                  (column.macro, corner.name, f"nominal cell read ({section})"),
+                  runs / "read_nominal", base / "read_nominal.npz", gmin))
+    return tasks
+
+
+def run_tasks(tasks, jobs, label, log=sys.stderr):
+    results, seconds = {}, {}
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(run_one, task): task for task in tasks}
+        for done, future in enumerate(as_completed(futures), 1):
+            if future.exception() is not None:
+                pool.shutdown(cancel_futures=True)
+                raise future.exception()
+            task = futures[future]
+            _, result, elapsed = future.result()
+            results[task[5]] = result
+            if elapsed:
+                seconds.setdefault(task[0], []).append(elapsed)
+            sweep.progress(log, label, done, len(tasks))
+    return [(task[0], task[3][2], results[task[5]]) for task in tasks], seconds
+
+
+# FIGURES
+def order_statistic_interval(values, quantile=READ_QUANTILE, confidence=CONFIDENCE):
+    """The empirical quantile and its distribution-free interval from order statistics. The
+    lower end is None where even the least draw is too high to bound the quantile."""
+    values = np.sort(np.asarray(values, dtype=float))
+    n = len(values)
+    if n == 0 or not np.all(np.isfinite(values)):
+        raise SliceError("no finite draws for an order statistic")
+    alpha = 1 - confidence
+    rank = max(1, math.ceil(n * quantile))
+    low_rank = int(stats.binom.ppf(alpha / 2, n, quantile))
+    high_rank = int(stats.binom.ppf(1 - alpha / 2, n, quantile)) + 1
+    if high_rank > n:
+        raise SliceError(f"{n} draws cannot bound the {quantile:g} quantile from above")
+    low = values[low_rank - 1] if low_rank >= 1 else None
+    return values[rank - 1], low, values[high_rank - 1], (low_rank, rank, high_rank)
+
+
+def means_agree(first, second, sigmas=AGREEMENT_SIGMAS):
+    """Whether two samples' means differ by at most `sigmas` combined standard errors, with the
+    difference and its standard error."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if len(first) < 2 or len(second) < 2:
+        raise SliceError("a mean comparison needs two draws on each side")
+    difference = first.mean() - second.mean()
+    error = math.hypot(first.std(ddof=1) / math.sqrt(len(first)),
+                       second.std(ddof=1) / math.sqrt(len(second)))
+    return bool(abs(difference) <= sigmas * error), difference, error
+
+
+@dataclass
+class Outcome:
+    layout: Slice
+    samples: list  # (title, result) of the slice samples
+    reads: list  # (title, result) of the cell_read samples
+    nominal: dict
+    nominal_read: dict
+    flipped: dict  # title -> flipped cells at standby, over every temperature and column
+    read_flipped: int
+    seconds: dict
+
+    @property
+    def usable(self):
+        return [result for title, result in self.samples if not self.flipped[title]]
+
+    def draws(self, line, temp):
+        t = self.layout.temps.index(temp)
+        j = (BITLINES + (SUPPLY,)).index(line)
+        return np.concatenate([result["currents"][t, :, j] for result in self.usable])
+
+    def cell_reads(self, port):
+        p = PORTS.index(port)
+        return np.concatenate([result["reads"][p] for _, result in self.reads
+                               if not _read_flips(result, self.layout.vdd)])
+
+    def slice_reads(self, port):
+        p = PORTS.index(port)
+        return np.concatenate([np.ravel(result["reads"][p]) for result in self.usable
+                               if np.all(result["read_stored"] < self.layout.vdd / 2)])
+
+
+def _read_flips(result, vdd):
+    return int(np.sum(flipped(result["stored"], result["other"], vdd))
+               + np.sum(np.asarray(result["read_stored"]) >= vdd / 2))
+
+
+def nominal_difference(found, port):
+    """Largest relative difference of the nominal slice's reads from the nominal cell_read's."""
+    p = PORTS.index(port)
+    cells = found.nominal_read["reads"][p]
+    rows_read = found.nominal["reads"][p]
+    return float(np.max(np.abs(rows_read[..., None] / cells - 1)))
+
+
+def outcome(layout, runs, seconds):
+    vdd = layout.vdd
+    samples = [(title, result) for kind, title, result in runs if kind == "slice"]
+    reads = [(title, result) for kind, title, result in runs if kind == "read"]
+    nominal, = [result for kind, _, result in runs if kind == "nominal"]
+    nominal_read, = [result for kind, _, result in runs if kind == "nominal read"]
+    flips = {title: int(np.sum(flipped(result["stored"], result["other"], vdd)))
+             for title, result in samples}
+    if np.any(flipped(nominal["stored"], nominal["other"], vdd)) or _read_flips(nominal_read, vdd):
+        raise SliceError("a cell of a nominal run lost its data")
+    read_flipped = sum(_read_flips(result, vdd) for _, result in reads)
+    read_flipped += sum(int(np.sum(result["read_stored"] >= vdd / 2)) for _, result in samples
+                        if layout.reads)
+    found = Outcome(layout, samples, reads, nominal, nominal_read, flips, read_flipped, seconds)
+    if not found.usable:
+        raise SliceError("every slice sample has a flipped cell")
+    return found
+
+
+def slice_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.stdout):
+    column = column_for(extraction, extraction.netlist)
+    tasks = tasks_for(column, corner, samples, reads)
+    runs, seconds = run_tasks(tasks, jobs, f"slice {extraction.macro} {corner.name}")
+    found = outcome(tasks[0][1], runs, seconds)
+    folder = slice_folder(extraction.macro, corner)
+    text = report(found, corner, made_by)
+    (folder / "report.txt").write_text(text)
+    config.REPORTS.mkdir(exist_ok=True)
+    (config.REPORTS / f"slice_{extraction.macro}_{corner.name}.txt").write_text(text)
+    histograms(folder / "bitline_histograms.png", found,
+               f"{extraction.macro} {corner.name}: bitline current of the slice")
+    log.write(text)
+    return found
+
+
+def _pa(value):
+    return f"{value * 1e12:.4g}"
+
+
+def _ua(value):
+    return f"{value * 1e6:.4g}"
+
+
+def report(found, corner, made_by):
+    layout = found.layout
+    column = layout.column
+    seeds = len(found.samples)
+    others = ", ".join(f"{count} {cell}" for cell, count in column.others)
+    text = [
+        f"Bitline slice of {column.macro} at corner {corner.name} ({corner.section}, "
+        f"{corner.vdd:g} V).",
+        f"Made by: {made_by}",
+        f"Each slice deck holds {layout.columns} data columns of {column.rows} {column.bitcell} "
+        f"and {others}, from the macro's SPICE. Supply and bitlines are held at VDD, every word "
+        f"line is low, and every bitcell stores 0 on its BL side.",
+        f"Slice samples: seeds {config.SLICE_SEED + 1} to {config.SLICE_SEED + seeds}; cell_read "
+        f"samples: seeds {config.READ_SEED + 1} to {config.READ_SEED + len(found.reads)}, "
+        f"{READ_CELLS} cells each. One nominal slice on section {nominal_section(corner)}.",
+        "",
+        "RETENTION",
+        f"Flipped cells at standby: {sum(found.flipped.values())} in {seeds} samples "
+        f"({seeds - len(found.usable)} samples left out). Cells that lost their data during a "
+        f"read: {found.read_flipped}.",
+    ]
+    for title, count in found.flipped.items():
+        if count:
+            text.append(f"  {title}: {count} flipped cells")
+
+    text += ["", f"BITLINE CURRENT WITH EVERY WORD LINE LOW (pA; {layout.columns} draws a usable "
+             "sample; mismatch factor is the mean over the nominal slice)"]
+    header = ["bitline", "T (C)", "draws", "mean", "median", "q 0.9", "q 0.98", "sigma",
+              "nominal", "mismatch factor"]
+    rows = []
+    for line in BITLINES + (SUPPLY,):
+        for t, temp in enumerate(layout.temps):
+            draws = found.draws(line, temp)
+            nominal = float(np.mean(found.nominal["currents"][t, :, (BITLINES + (SUPPLY,)).index(line)]))
+            rows.append([line, f"{temp:g}", str(len(draws)), _pa(draws.mean())]
+                        + [_pa(np.quantile(draws, q)) for q in SUMMARY_QUANTILES]
+                        + [_pa(draws.std(ddof=1)), _pa(nominal), f"{draws.mean() / nominal:.4f}"])
+    text += _table(header, rows)
+
+    text += ["", f"READ CURRENT AT {READ_TEMP} C (uA; bitline current with the word line high "
+             "less its value with every word line low)"]
+    header = ["port", "source", "cells", "mean", "sigma", "read_low_3sigma",
+              f"{100 * CONFIDENCE:g}% interval", "ranks"]
+    rows = []
+    for port in PORTS:
+        cells = found.cell_reads(port)
+        low, lower, upper, ranks = order_statistic_interval(cells)
+        rows.append([str(port), "cell_read", str(len(cells)), _ua(cells.mean()),
+                     _ua(cells.std(ddof=1)), _ua(low),
+                     f"[{'below the least' if lower is None else _ua(lower)}, {_ua(upper)}]",
+                     "{}, {}, {}".format(*ranks)])
+        rows_read = found.slice_reads(port)
+        rows.append([str(port), f"slice rows {column.read_rows[0]} and {column.read_rows[1]}",
+                     str(len(rows_read)), _ua(rows_read.mean()), _ua(rows_read.std(ddof=1)),
+                     "-", "-", "-"])
+    text += _table(header, rows)
+    text.append("The slice and cell_read samples are different device draws (different seeds), "
+                "so their means are compared within their standard errors:")
+    for port in PORTS:
+        agree, difference, error = means_agree(found.slice_reads(port), found.cell_reads(port))
+        text.append(f"  port {port}: slice less cell_read {_ua(difference)} uA "
+                    f"({100 * difference / found.cell_reads(port).mean():+.2f}%), standard error "
+                    f"{_ua(error)} uA, {'within' if agree else 'outside'} "
+                    f"{AGREEMENT_SIGMAS:g} standard errors")
+
+    text.append("At nominal models every cell is the same device, so there the slice's rows and "
+                "cell_read are the same draw:")
+    for p, port in enumerate(PORTS):
+        rows_read = found.nominal["reads"][p]
+        cells = found.nominal_read["reads"][p]
+        text.append(f"  port {port}: slice rows {_ua(rows_read.min())} to {_ua(rows_read.max())} "
+                    f"uA, cell_read {_ua(cells.min())} to {_ua(cells.max())} uA, largest "
+                    f"difference {100 * nominal_difference(found, port):.3f}%")
+
+    text += ["", "RUN TIME (s of one core a deck)"]
+    for kind, values in found.seconds.items():
+        text.append(f"  {kind}: {len(values)} runs, mean {np.mean(values):.1f}, "
+                    f"longest {np.max(values):.1f}")
+    if not found.seconds:
+        text.append("  every run was taken from build/, none was simulated")
+
+    text += ["", "HISTOGRAMS OF THE BITLINE CURRENT (draws per bin, current over its median)"]
+    for temp in layout.temps:
+        columns = {line: found.draws(line, temp) / np.median(found.draws(line, temp))
+                   for line in BITLINES}
+        text += [f"{temp:g} C", plots.histogram_table(columns, RATIO_BINS, "current / median")]
+    return "\n".join(text) + "\n"
+
+
+RATIO_BINS = np.concatenate([[0], np.round(np.arange(0.7, 1.41, 0.05), 2), [np.inf]])
+
+
+def histograms(path, found, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    temps = found.layout.temps
+    figure, axes = plt.subplots(len(BITLINES), len(temps), squeeze=False,
+                                figsize=(3.2 * len(temps), 2.2 * len(BITLINES)))
+    for r, line in enumerate(BITLINES):
+        for t, temp in enumerate(temps):
+            axis = axes[r][t]
+            draws = found.draws(line, temp) * 1e12
+            axis.hist(draws, bins=30, histtype="stepfilled", alpha=0.7)
+            axis.set_title(f"{line}, {temp:g} C ({len(draws)} draws)", fontsize=9)
+            axis.tick_params(labelsize=7)
+            if r == len(BITLINES) - 1:
+                axis.set_xlabel("bitline current (pA)", fontsize=8)
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+

@@ -2,11 +2,11 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit and predict for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict and slice for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
-Both commands do all set-up on a fresh machine, from the root of a clone. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples). The second runs the fixed CI sample (50 fit and 20 holdout samples) and then the tests.
+Both commands do all set-up on a fresh machine, from the root of a clone. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples, 200 slice and 200 cell_read samples). The second runs the fixed CI sample (50 fit and 20 holdout samples, 50 slice and 50 cell_read samples) and then the tests.
 
     python3 -m pip install -e . && whetleak run
     python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q
@@ -17,8 +17,9 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
 | `whetleak predict --jobs J` | each bitline's off-cell leakage by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
-| `whetleak run [--ci]` | the four steps in turn |
-| `whetleak bench device` | one sample of the device bench, which signoff runs |
+| `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
+| `whetleak run [--ci]` | the five steps in turn |
+| `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
 
@@ -35,3 +36,5 @@ numpy, scipy and matplotlib come from PyPI, and pytest for the tests. ngspice (4
 The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
 
 The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices summed, mu_Y and sigma_Y of each role, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
+
+The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port with read_low_3sigma and its interval, the slice's reads against cell_read, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
