@@ -112,8 +112,8 @@ def test_leaf_cells_and_stored_nodes(tmp_path):
     assert netlist.stored_nodes(CASE, bitcell) == ("q", "q_bar")
     with pytest.raises(netlist.NetlistError, match="no latch"):
         netlist.stored_nodes(CASE, others[0])
-    with pytest.raises(netlist.NetlistError, match="no leaf cell nokit_cell"):
-        netlist.leaf_text(CASE, [bitcell, "nokit_cell"])
+    with pytest.raises(netlist.NetlistError, match="no leaf cell absent_cell"):
+        netlist.leaf_text(CASE, [bitcell, "absent_cell"])
     path = tmp_path / "open.spice"
     path.write_text(case_text().replace(".ENDS", "", 1).replace(".ends", "", 1))
     with pytest.raises(netlist.NetlistError):

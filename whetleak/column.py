@@ -74,6 +74,14 @@ def flipped(stored, other, vdd):
     return (np.asarray(stored) >= vdd / 2) | (np.asarray(other) <= vdd / 2)
 
 
+def _reader(figures, deck):
+    """One printed value by name, which must be there."""
+    def value(name):
+        spice.require(figures, [name], deck, 1)
+        return figures[name][0]
+    return value
+
+
 def _echo(name, expression):
     return [f"let tmp = {expression}", f"echo {name} = $&tmp"]
 
@@ -141,11 +149,7 @@ def collect_slice(figures, layout, deck):
     row) and read currents (port, read row, column) of one slice run."""
     rows, columns, temps = layout.column.rows, layout.columns, layout.temps
     lines = BITLINES + (SUPPLY,)
-
-    def value(name):
-        spice.require(figures, [name], deck, 1)
-        return figures[name][0]
-
+    value = _reader(figures, deck)
     currents = np.empty((len(temps), columns, len(lines)))
     stored = np.empty((len(temps), columns, rows))
     other = np.empty_like(stored)
@@ -218,10 +222,7 @@ def read_deck(layout, models, title, gmin=config.GMIN):
 def collect_read(figures, layout, deck):
     """Read current (port, cell) as the bitline current with the word line high less its value
     with every word line low, and the stored nodes."""
-    def value(name):
-        spice.require(figures, [name], deck, 1)
-        return figures[name][0]
-
+    value = _reader(figures, deck)
     cells = range(layout.cells)
     reads = np.array([[value(f"i_bl{port}_k{k}_read") - value(f"i_bl{port}_k{k}_off")
                        for k in cells] for port in PORTS])
