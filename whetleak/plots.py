@@ -15,12 +15,12 @@ def bin_labels(edges=ERROR_BINS):
     return labels
 
 
-def histogram_table(columns, edges=ERROR_BINS, label="error (%)"):
+def histogram_table(columns, edges=ERROR_BINS, heading="error (%)"):
     """Counts per bin, one column per name, as text."""
     names = list(columns)
     counts = {name: np.histogram(np.asarray(values), bins=edges)[0] for name, values in columns.items()}
     labels = bin_labels(edges)
-    header = [label] + names
+    header = [heading] + names
     rows = [[label] + [str(counts[name][i]) for name in names] for i, label in enumerate(labels)]
     rows.append(["points"] + [str(len(columns[name])) for name in names])
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
