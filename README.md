@@ -25,7 +25,7 @@ Every step prints its own run time. `--jobs` sets the number of ngspice runs at 
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which is not a package of any registry. CI runs `signoff run signoff/whetleak.toml` after the tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds rows the verdict is at best SIGNOFF OPEN, and there is no release.
+The project needs the machine's `signoff` command, which is not a package of any registry. CI runs `signoff run signoff/whetleak.toml` after the tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. signoff judges only the rows that the configuration holds, so it can pass while signoff/pending still lists parts of the design that are not built. CI prints that list after signoff, and while it holds a row there is no release.
 
 ## Packages
 
