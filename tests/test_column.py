@@ -52,7 +52,7 @@ def test_a_cell_either_side_of_half_vdd(stored, other, lost):
 def test_a_forced_cell_is_counted(small, tmp_path):
     layout = column.Slice(small, (25,), VDD, reads=False)
     extra = (CASES / "forced_cell.sp").read_text().format(stored=small.stored[0], vdd=VDD)
-    text = column.slice_deck(layout, column.kit_models(TT.section, config.SLICE_SEED + 1),
+    text = column.slice_deck(layout, sweep.library_models(TT.section, config.SLICE_SEED + 1),
                              (MACRO, TT.name, "forced cell"), extra=extra)
     result = column.collect_slice(spice.run(text, tmp_path), layout, "forced cell")
     lost = column.flipped(result["stored"], result["other"], VDD)
@@ -74,7 +74,7 @@ def _figures(layout):
     for temp in layout.temps:
         tag = layout.tag(temp)
         for c in range(layout.columns):
-            for line in column.BITLINES + (column.SUPPLY,):
+            for line in column.LINES:
                 figures[f"i_{line.lower()}_c{c}_{tag}"] = np.array([1e-12])
             for r in range(layout.column.rows):
                 figures[f"q_c{c}_r{r}_{tag}"] = np.array([0.0])
@@ -183,7 +183,7 @@ def test_read_current_by_hand(built, extraction, tmp_path):
     # cell's own read node voltage.
     model, width, length = extraction.geometry["access"]
     assert extraction.geometry["pull-down"] == [model, width, length]
-    models = column.kit_models(column.nominal_section(TT))
+    models = sweep.library_models(column.nominal_section(TT))
     for p, port in enumerate(column.PORTS):
         read = built.nominal_read["reads"][p, 0]
         node = built.nominal_read["read_stored"][p, 0]
@@ -206,7 +206,7 @@ def test_draws_take_their_own_bitline(small):
     runs = [("slice", "a", result), ("nominal", "n", result), ("nominal read", "r", HELD_READ)]
     found = column.outcome(layout, runs, {})
     for t, temp in enumerate(layout.temps):
-        for j, line in enumerate(column.BITLINES + (column.SUPPLY,)):
+        for j, line in enumerate(column.LINES):
             assert found.draws(line, temp).tolist() == [codes[t, 0, j], codes[t, 1, j]]
 
 
@@ -226,7 +226,7 @@ def test_nominal_slice_by_direct_device_runs(built, extraction, tmp_path):
     # One device of each channel role at nominal models, at Vgs = 0 and Vds = VDD, summed by
     # hand over the bitline makeup.
     layout = sweep.layout_for(extraction, TT, temps=(25,), instances=1)
-    models = column.kit_models(column.nominal_section(TT))
+    models = sweep.library_models(column.nominal_section(TT))
     text = sweep.point_deck(layout, models, (MACRO, TT.name, "nominal devices"),
                             [(25, 0.0, VDD)])
     data = sweep.collect_points(spice.run(text, tmp_path), layout, 1, "nominal devices")
@@ -252,7 +252,7 @@ def test_nominal_slice_by_direct_device_runs(built, extraction, tmp_path):
 def test_bitline_figures_hold_at_a_lower_gmin(extraction, tmp_path, corner, temp):
     whole = column.column_for(extraction, extraction.netlist)
     layout = column.Slice(whole, (temp,), corner.vdd, reads=False)
-    models = column.kit_models(corner.section, config.SLICE_SEED + 1)
+    models = sweep.library_models(corner.section, config.SLICE_SEED + 1)
     currents = []
     for gmin in (config.GMIN, 1e-19):
         title = (MACRO, corner.name, f"gmin {gmin:g}")

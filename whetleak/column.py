@@ -13,6 +13,7 @@ from .steps import _table
 
 BITLINES = ("BL0", "BR0", "BL1", "BR1")
 SUPPLY = "VDD"
+LINES = BITLINES + (SUPPLY,)  # the currents of a slice column, in the order they are kept
 PORTS = (0, 1)
 COLUMNS = 2  # independent data columns in one slice deck
 READ_CELLS = 64
@@ -58,11 +59,6 @@ def column_for(extraction, path, rows=None):
     text = netlist.leaf_text(path, [bitcell] + [cell for cell, _ in others])
     return Column(extraction.macro, bitcell, rows or counts[bitcell], tuple(others),
                   netlist.stored_nodes(path, bitcell), text)
-
-
-def kit_models(section, seed=None, kit=config.KIT):
-    line = f'.lib "{config.model_library(kit)}" {section}'
-    return line if seed is None else f"{line}\n.option seed={seed}"
 
 
 def nominal_section(corner):
@@ -124,7 +120,7 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
         tag = layout.tag(temp)
         control += [f"option temp={temp:g}", "op"]
         for c in range(layout.columns):
-            for line in BITLINES + (SUPPLY,):
+            for line in LINES:
                 control += _echo(f"i_{line.lower()}_c{c}_{tag}", f"-i(v{line.lower()}_c{c})")
             for r in range(column.rows):
                 control += _echo(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})")
@@ -148,15 +144,14 @@ def collect_slice(figures, layout, deck):
     """Currents (temperature, column, BL0 BR0 BL1 BR1 VDD), stored nodes (temperature, column,
     row) and read currents (port, read row, column) of one slice run."""
     rows, columns, temps = layout.column.rows, layout.columns, layout.temps
-    lines = BITLINES + (SUPPLY,)
     value = _reader(figures, deck)
-    currents = np.empty((len(temps), columns, len(lines)))
+    currents = np.empty((len(temps), columns, len(LINES)))
     stored = np.empty((len(temps), columns, rows))
     other = np.empty_like(stored)
     for t, temp in enumerate(temps):
         tag = layout.tag(temp)
         for c in range(columns):
-            for j, line in enumerate(lines):
+            for j, line in enumerate(LINES):
                 currents[t, c, j] = value(f"i_{line.lower()}_c{c}_{tag}")
             for r in range(rows):
                 stored[t, c, r] = value(f"q_c{c}_r{r}_{tag}")
@@ -285,19 +280,19 @@ def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
     tasks = []
     for k in range(1, samples + 1):
         seed = config.SLICE_SEED + k
-        tasks.append(("slice", layout, kit_models(corner.section, seed),
+        tasks.append(("slice", layout, sweep.library_models(corner.section, seed),
                       (column.macro, corner.name, f"slice seed {seed}"), runs / f"slice_{seed}",
                       base / f"slice_{seed}.npz", gmin))
     for k in range(1, reads + 1):
         seed = config.READ_SEED + k
-        tasks.append(("read", read_layout, kit_models(corner.section, seed),
+        tasks.append(("read", read_layout, sweep.library_models(corner.section, seed),
                       (column.macro, corner.name, f"cell read seed {seed}"), runs / f"read_{seed}",
                       base / f"read_{seed}.npz", gmin))
     section = nominal_section(corner)
-    tasks.append(("nominal", layout, kit_models(section),
+    tasks.append(("nominal", layout, sweep.library_models(section),
                   (column.macro, corner.name, f"nominal ({section})"), runs / "slice_nominal",
                   base / "slice_nominal.npz", gmin))
-    tasks.append(("nominal read", read_layout, kit_models(section),
+    tasks.append(("nominal read", read_layout, sweep.library_models(section),
                   (column.macro, corner.name, f"nominal cell read ({section})"),
                   runs / "read_nominal", base / "read_nominal.npz", gmin))
     return tasks
@@ -367,7 +362,7 @@ class Outcome:
 
     def draws(self, line, temp):
         t = self.layout.temps.index(temp)
-        j = (BITLINES + (SUPPLY,)).index(line)
+        j = LINES.index(line)
         return np.concatenate([result["currents"][t, :, j] for result in self.usable])
 
     def cell_reads(self, port):
@@ -467,10 +462,10 @@ def report(found, corner, made_by):
     header = ["bitline", "T (C)", "draws", "mean", "median", "q 0.9", "q 0.98", "sigma",
               "nominal", "mismatch factor"]
     rows = []
-    for line in BITLINES + (SUPPLY,):
+    for line in LINES:
         for t, temp in enumerate(layout.temps):
             draws = found.draws(line, temp)
-            nominal = float(np.mean(found.nominal["currents"][t, :, (BITLINES + (SUPPLY,)).index(line)]))
+            nominal = float(np.mean(found.nominal["currents"][t, :, LINES.index(line)]))
             rows.append([line, f"{temp:g}", str(len(draws)), _pa(draws.mean())]
                         + [_pa(np.quantile(draws, q)) for q in SUMMARY_QUANTILES]
                         + [_pa(draws.std(ddof=1)), _pa(nominal), f"{draws.mean() / nominal:.4f}"])

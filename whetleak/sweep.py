@@ -35,8 +35,14 @@ def layout_for(extraction, corner, temps=None, instances=config.INSTANCES):
     return Layout(roles, instances, tuple(temps or corner.temps), corner.vdd)
 
 
+def library_models(section, seed=None, kit=config.KIT):
+    """The kit's model library by section, with the mismatch seed where one is given."""
+    line = f'.lib "{config.model_library(kit)}" {section}'
+    return line if seed is None else f"{line}\n.option seed={seed}"
+
+
 def kit_models(corner, seed, kit=config.KIT):
-    return f'.lib "{config.model_library(kit)}" {corner.section}\n.option seed={seed}'
+    return library_models(corner.section, seed, kit)
 
 
 def header_models(header):
