@@ -182,7 +182,10 @@ class ReadLayout:
     column: Column
     cells: int
     vdd: float
-    temp: float = READ_TEMP
+    temps: tuple
+
+    def tag(self, temp):
+        return sweep.Layout.temp_tag(temp)
 
 
 def read_deck(layout, models, title, gmin=config.GMIN):
@@ -196,18 +199,21 @@ def read_deck(layout, models, title, gmin=config.GMIN):
         instances.append(f"xk{k} {ports} wl0 wl1 vdd_k{k} 0 {column.bitcell}")
         nodesets.append(f".nodeset v(xk{k}.{bl_side})=0 v(xk{k}.{br_side})={vdd:g}")
 
-    control = [f"option temp={layout.temp:g}", "op"]
-    for k in range(layout.cells):
-        for port in PORTS:
-            control += _echo(f"i_bl{port}_k{k}_off", f"-i(vbl{port}_k{k})")
-        control += _echo(f"q_k{k}_off", f"v(xk{k}.{bl_side})")
-        control += _echo(f"qb_k{k}_off", f"v(xk{k}.{br_side})")
-    for port in PORTS:
-        control += [f"alter vwl{port} dc={vdd:g}", "op"]
+    control = []
+    for temp in layout.temps:
+        tag = layout.tag(temp)
+        control += [f"option temp={temp:g}", "op"]
         for k in range(layout.cells):
-            control += _echo(f"i_bl{port}_k{k}_read", f"-i(vbl{port}_k{k})")
-            control += _echo(f"q_k{k}_read{port}", f"v(xk{k}.{bl_side})")
-        control.append(f"alter vwl{port} dc=0")
+            for port in PORTS:
+                control += _echo(f"i_bl{port}_k{k}_off_{tag}", f"-i(vbl{port}_k{k})")
+            control += _echo(f"q_k{k}_off_{tag}", f"v(xk{k}.{bl_side})")
+            control += _echo(f"qb_k{k}_off_{tag}", f"v(xk{k}.{br_side})")
+        for port in PORTS:
+            control += [f"alter vwl{port} dc={vdd:g}", "op"]
+            for k in range(layout.cells):
+                control += _echo(f"i_bl{port}_k{k}_read_{tag}", f"-i(vbl{port}_k{k})")
+                control += _echo(f"q_k{k}_read{port}_{tag}", f"v(xk{k}.{bl_side})")
+            control.append(f"alter vwl{port} dc=0")
     return spice.render("cell_read.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", cells=column.cells.strip(),
                         instances="\n".join(instances), nodesets="\n".join(nodesets),
@@ -215,19 +221,27 @@ def read_deck(layout, models, title, gmin=config.GMIN):
 
 
 def collect_read(figures, layout, deck):
-    """Read current (port, cell) as the bitline current with the word line high less its value
-    with every word line low, and the stored nodes."""
+    """Read currents (temperature, port, cell) as the bitline current with the word line high
+    less its value with every word line low, stored nodes (temperature, cell) with every word
+    line low, and the BL-side node (temperature, port, cell) during each read."""
     value = _reader(figures, deck)
-    cells = range(layout.cells)
-    reads = np.array([[value(f"i_bl{port}_k{k}_read") - value(f"i_bl{port}_k{k}_off")
-                       for k in cells] for port in PORTS])
+    temps, cells = layout.temps, layout.cells
+    reads = np.empty((len(temps), len(PORTS), cells))
+    read_stored = np.empty_like(reads)
+    stored = np.empty((len(temps), cells))
+    other = np.empty_like(stored)
+    for t, temp in enumerate(temps):
+        tag = layout.tag(temp)
+        for k in range(cells):
+            stored[t, k] = value(f"q_k{k}_off_{tag}")
+            other[t, k] = value(f"qb_k{k}_off_{tag}")
+            for p, port in enumerate(PORTS):
+                reads[t, p, k] = (value(f"i_bl{port}_k{k}_read_{tag}")
+                                  - value(f"i_bl{port}_k{k}_off_{tag}"))
+                read_stored[t, p, k] = value(f"q_k{k}_read{port}_{tag}")
     if np.any(reads <= 0):
         raise spice.SpiceError(f"deck {deck}: a read current has the wrong sign")
-    return {"reads": reads,
-            "stored": np.array([value(f"q_k{k}_off") for k in cells]),
-            "other": np.array([value(f"qb_k{k}_off") for k in cells]),
-            "read_stored": np.array([[value(f"q_k{k}_read{port}") for k in cells]
-                                     for port in PORTS])}
+    return {"reads": reads, "stored": stored, "other": other, "read_stored": read_stored}
 
 
 # RUNS
@@ -272,11 +286,11 @@ def slice_folder(macro, corner):
 
 def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
     """Slice samples (seed 8000 + k), cell_read samples (8500 + k), and one slice and one
-    cell_read at nominal models."""
+    cell_read at nominal models, each at every temperature of the corner."""
     base = slice_folder(column.macro, corner)
     runs = config.BUILD / "run" / column.macro / corner.name
     layout = Slice(column, tuple(corner.temps), corner.vdd)
-    read_layout = ReadLayout(column, READ_CELLS, corner.vdd)
+    read_layout = ReadLayout(column, READ_CELLS, corner.vdd, tuple(corner.temps))
     tasks = []
     for k in range(1, samples + 1):
         seed = config.SLICE_SEED + k
@@ -365,9 +379,15 @@ class Outcome:
         j = LINES.index(line)
         return np.concatenate([result["currents"][t, :, j] for result in self.usable])
 
-    def cell_reads(self, port):
-        p = PORTS.index(port)
-        return np.concatenate([result["reads"][p] for _, result in self.reads
+    def read_index(self, temp):
+        """Where temp falls on the temperature axis of the cell_read results."""
+        if temp not in self.layout.temps:
+            raise SliceError(f"cell_read ran at {self.layout.temps} C, not at {temp:g} C")
+        return self.layout.temps.index(temp)
+
+    def cell_reads(self, port, temp=READ_TEMP):
+        t, p = self.read_index(temp), PORTS.index(port)
+        return np.concatenate([result["reads"][t, p] for _, result in self.reads
                                if not _read_flips(result, self.layout.vdd)])
 
     def slice_reads(self, port):
@@ -383,8 +403,8 @@ def _read_flips(result, vdd):
 
 def nominal_difference(found, port):
     """Largest relative difference of the nominal slice's reads from the nominal cell_read's."""
-    p = PORTS.index(port)
-    cells = found.nominal_read["reads"][p]
+    t, p = found.read_index(READ_TEMP), PORTS.index(port)
+    cells = found.nominal_read["reads"][t, p]
     rows_read = found.nominal["reads"][p]
     return float(np.max(np.abs(rows_read[..., None] / cells - 1)))
 
@@ -395,6 +415,11 @@ def outcome(layout, runs, seconds):
     reads = [(title, result) for kind, title, result in runs if kind == "read"]
     nominal, = [result for kind, _, result in runs if kind == "nominal"]
     nominal_read, = [result for kind, _, result in runs if kind == "nominal read"]
+    for title, result in reads + [("nominal cell read", nominal_read)]:
+        shape = np.shape(result["read_stored"])
+        if len(shape) != 3 or shape[0] != len(layout.temps):
+            raise SliceError(f"{title}: cell_read nodes of shape {shape} are not (temperature, "
+                             f"port, cell) over {layout.temps} C")
     flips = {title: int(np.sum(flipped(result["stored"], result["other"], vdd)))
              for title, result in samples}
     if np.any(flipped(nominal["stored"], nominal["other"], vdd)) or _read_flips(nominal_read, vdd):
@@ -471,25 +496,28 @@ def report(found, corner, made_by):
                         + [_pa(draws.std(ddof=1)), _pa(nominal), f"{draws.mean() / nominal:.4f}"])
     text += _table(header, rows)
 
-    text += ["", f"READ CURRENT AT {READ_TEMP} C (uA; bitline current with the word line high "
-             "less its value with every word line low)"]
-    header = ["port", "source", "cells", "mean", "sigma", "read_low_3sigma",
+    text += ["", "READ CURRENT (uA; bitline current with the word line high less its value with "
+             "every word line low)"]
+    header = ["port", "T (C)", "source", "cells", "mean", "sigma", "read_low_3sigma",
               f"{100 * CONFIDENCE:g}% interval", "ranks"]
     rows = []
     for port in PORTS:
-        cells = found.cell_reads(port)
-        low, lower, upper, ranks = order_statistic_interval(cells)
-        rows.append([str(port), "cell_read", str(len(cells)), _ua(cells.mean()),
-                     _ua(cells.std(ddof=1)), _ua(low),
-                     f"[{'below the least' if lower is None else _ua(lower)}, {_ua(upper)}]",
-                     "{}, {}, {}".format(*ranks)])
-        rows_read = found.slice_reads(port)
-        rows.append([str(port), f"slice rows {column.read_rows[0]} and {column.read_rows[1]}",
-                     str(len(rows_read)), _ua(rows_read.mean()), _ua(rows_read.std(ddof=1)),
-                     "-", "-", "-"])
+        for temp in layout.temps:
+            cells = found.cell_reads(port, temp)
+            low, lower, upper, ranks = order_statistic_interval(cells)
+            rows.append([str(port), f"{temp:g}", "cell_read", str(len(cells)), _ua(cells.mean()),
+                         _ua(cells.std(ddof=1)), _ua(low),
+                         f"[{'below the least' if lower is None else _ua(lower)}, {_ua(upper)}]",
+                         "{}, {}, {}".format(*ranks)])
+            if temp == READ_TEMP:
+                rows_read = found.slice_reads(port)
+                rows.append([str(port), f"{temp:g}",
+                             f"slice rows {column.read_rows[0]} and {column.read_rows[1]}",
+                             str(len(rows_read)), _ua(rows_read.mean()),
+                             _ua(rows_read.std(ddof=1)), "-", "-", "-"])
     text += _table(header, rows)
-    text.append("The slice and cell_read samples are different device draws (different seeds), "
-                "so their means are compared within their standard errors:")
+    text.append(f"At {READ_TEMP:g} C the slice and cell_read samples are different device draws "
+                "(different seeds), so their means are compared within their standard errors:")
     for port in PORTS:
         agree, difference, error = means_agree(found.slice_reads(port), found.cell_reads(port))
         text.append(f"  port {port}: slice less cell_read {_ua(difference)} uA "
@@ -498,10 +526,11 @@ def report(found, corner, made_by):
                     f"{AGREEMENT_SIGMAS:g} standard errors")
 
     text.append("At nominal models every cell is the same device, so there the slice's rows and "
-                "cell_read are the same draw:")
+                f"cell_read at {READ_TEMP:g} C are the same draw:")
+    t = found.read_index(READ_TEMP)
     for p, port in enumerate(PORTS):
         rows_read = found.nominal["reads"][p]
-        cells = found.nominal_read["reads"][p]
+        cells = found.nominal_read["reads"][t, p]
         text.append(f"  port {port}: slice rows {_ua(rows_read.min())} to {_ua(rows_read.max())} "
                     f"uA, cell_read {_ua(cells.min())} to {_ua(cells.max())} uA, largest "
                     f"difference {100 * nominal_difference(found, port):.3f}%")
