@@ -35,6 +35,17 @@ def test_small_array_by_hand():
     assert {name for name, role in roles.items() if role == "junction-only"} == {"x12", "x13"}
 
 
+def test_device_with_both_ends_on_a_bitline_counts_two_terminals(tmp_path):
+    # Design review case F3: the older macro ties both ends of its dummies to the bitline.
+    text = case_text().replace("X10 GND GND BR1 GND", "X10 BR1 GND BR1 GND")
+    result = extract_text(tmp_path, text)
+    # Per column on BR1: two bitcells with X4 and X11, and the dummy cell's X4 and X10.
+    assert result.bitlines["BR1"] == {"access": 3, "pull-down": 0, "pull-up": 0,
+                                      "bitline dummy": 2, "junction-only": 1}
+    assert result.terminals["BR1"] == {"access": 3, "bitline dummy": 4}
+    assert result.terminals["BL1"] == {"access": 3, "bitline dummy": 3}
+
+
 def test_kit_macro_makeup(extraction):
     assert extraction.bitlines["BL1"]["access"] == 130
     assert extraction.bitlines["BL1"]["bitline dummy"] == 260
@@ -43,6 +54,8 @@ def test_kit_macro_makeup(extraction):
                                        "sky130_fd_bd_sram__openram_dp_cell_dummy": 2}
     assert extraction.instances == 143910
     assert extraction.stacked == {"BL0": 2, "BR0": 2, "BL1": 2, "BR1": 2}
+    assert extraction.terminals["BL0"] == {"access": 130}
+    assert extraction.terminals["BR1"] == {"access": 130, "bitline dummy": 260}
     roles = extraction.cells["sky130_fd_bd_sram__openram_dp_cell"]
     for name in ("x10", "x11", "x14", "x15"):
         assert roles[name] == "bitline dummy"
@@ -52,6 +65,7 @@ def test_older_macro_dummies_are_junction_only():
     macro = "sram_1rw1r_32_256_8_sky130"
     result = netlist.extract(config.macro_netlist(macro), macro)
     assert result.bitlines["BL1"]["junction-only"] == 130
+    assert result.terminals["BL1"]["bitline dummy"] == 260
     assert result.bitlines["BL1"]["bitline dummy"] == 0
     assert "bitline dummy" not in result.geometry
 

@@ -6,13 +6,14 @@ import shutil
 import numpy as np
 import pytest
 
-from whetleak import config, fit, predict, sweep
+from whetleak import config, fit, netlist, predict, sweep
 from whetleak.netlist import Extraction
 from whetleak.steps import extract_path, instances_path, models_path
 
 from conftest import MACRO, TT
 
 TEMP = 25
+CASE = "tests/cases/small_array.spice"
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +74,10 @@ def test_bitline_mean_by_hand(built_models, predictions, port):
 def test_tail_quantiles_lie_in_their_intervals(predictions):
     for row in predictions:
         for figure in row["tail"]:
-            assert figure["low"] < figure["current"] < figure["high"], row["bitline"]
+            if row["terms"]:
+                assert figure["low"] < figure["current"] < figure["high"], row["bitline"]
+            else:
+                assert figure["low"] == figure["current"] == figure["high"] == row["floor_a"]
 
 
 def test_report_states_each_method_error():
@@ -97,13 +101,33 @@ def test_report_states_each_method_error():
                                                     abs=0.5)
 
 
-def test_junction_only_device_on_a_bitline_fails(built_models):
+def test_junction_of_an_unfitted_size_fails(built_models):
     extraction = Extraction.load(extract_path(MACRO))
-    bitlines = json.loads(json.dumps(extraction.bitlines))
-    bitlines["BL1"]["junction-only"] = 130
-    changed = dataclasses.replace(extraction, bitlines=bitlines)
-    with pytest.raises(predict.PredictError, match="junction-only"):
-        predict.bitlines(changed, TT, built_models, lambda role, temp: None)
+    terminals = json.loads(json.dumps(extraction.terminals))
+    terminals["BL1"]["junction-only"] = 260
+    changed = dataclasses.replace(extraction, terminals=terminals)
+    path = instances_path(MACRO, TT)
+    with pytest.raises(predict.PredictError, match="junction"):
+        predict.bitlines(changed, TT, built_models,
+                         lambda role, temp: fit.load_instances(path, role, temp))
+
+
+def test_floor_counts_both_ends_of_a_device_on_the_bitline(built_models, tmp_path):
+    # A dummy of the bitline dummy's size with both ends on BR1 adds two junctions and no
+    # channel, beside the three access devices and two bitline dummies of the column.
+    text = open(CASE).read().replace("X10 GND GND BR1 GND", "X10 BR1 GND BR1 GND")
+    (tmp_path / "case.spice").write_text(text)
+    extraction = netlist.extract(tmp_path / "case.spice", "small_macro")
+    path = instances_path(MACRO, TT)
+    lines = predict.bitlines(extraction, TT, built_models,
+                             lambda role, temp: fit.load_instances(path, role, temp))
+    line, = [line for line in lines if (line.port, line.temp) == ("BR1", TEMP)]
+    junction = {role: fit.find_model(built_models, role, TEMP).stats["junction_vdd_a"]
+                for role in ("access", "bitline dummy")}
+    assert line.terminals == 7
+    assert line.floor == pytest.approx(3 * junction["access"] + 4 * junction["bitline dummy"],
+                                       rel=1e-9, abs=0)
+    assert [(p.role, p.count) for p in line.populations] == [("bitline dummy", 2)]
 
 
 def test_missing_fit_fails(monkeypatch, tmp_path):

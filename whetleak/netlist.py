@@ -183,6 +183,18 @@ def role_of(device):
     return sized[0]
 
 
+def junction_role(device):
+    """The channel role whose junctions a device has: its own, or for a device with no channel
+    the first role of the same model and size."""
+    role = role_of(device)
+    if role != "junction-only":
+        return role
+    for candidate in CHANNEL_ROLES:
+        if _fits(device, ROLE_GEOMETRY[candidate]):
+            return candidate
+    return role
+
+
 def stacked_access(devices):
     """Access devices of one leaf cell whose inner node is no gate of the cell, so they sit in a
     stack of off devices rather than on a latch's stored node."""
@@ -222,6 +234,7 @@ class Extraction:
     cells: dict  # leaf cell -> {device: role}
     column_cells: dict  # leaf cell -> instances on one data column
     bitlines: dict  # BL0.. -> {role: devices on one data column's bitline}
+    terminals: dict  # BL0.. -> {role of the junction: device terminals on that bitline}
     stacked: dict  # BL0.. -> access devices of that bitline whose inner node drives no gate
     data_columns: int
     other_columns: list  # makeup of bitlines that are not data columns
@@ -311,6 +324,7 @@ def extract(path, macro, kit="sky130A"):
 
     # BITLINE MAKEUP
     on_net = {}
+    terminals_on_net = {}
     stacked_on_net = Counter()
     cells_on_net = {}
     stacks = {cell: stacked_access(device_lists[cell]) for cell in cells}
@@ -321,6 +335,9 @@ def extract(path, macro, kit="sky130A"):
             for port in {device.drain, device.source} & set(BITLINE_PORTS):
                 key = (mapping[port], port.upper())
                 on_net.setdefault(key, Counter())[role] += device.count
+                ends = (device.drain == port) + (device.source == port)
+                terminals_on_net.setdefault(key, Counter())[junction_role(device)] += (
+                    ends * device.count)
                 if device.name in stacks[cell]:
                     stacked_on_net[key] += device.count
                 touched.add(mapping[port])
@@ -333,11 +350,12 @@ def extract(path, macro, kit="sky130A"):
     for (net, port), roles in on_net.items():
         makeups.setdefault(net, {})[port] = {role: roles.get(role, 0) for role in ROLES}
     signature = {net: json.dumps(makeups[net], sort_keys=True) for net in makeups}
-    bitlines = {}
-    stacked = {}
+    bitlines, terminals, stacked = {}, {}, {}
     for net in data_nets:
         for port, roles in makeups[net].items():
+            ends = dict(sorted(terminals_on_net[(net, port)].items()))
             if (bitlines.setdefault(port, roles) != roles
+                    or terminals.setdefault(port, ends) != ends
                     or stacked.setdefault(port, stacked_on_net[(net, port)])
                     != stacked_on_net[(net, port)]):
                 raise NetlistError(f"{path}: the {port} bitlines of the data columns differ "
@@ -355,6 +373,7 @@ def extract(path, macro, kit="sky130A"):
         devices=total(macro.lower())[1], array_instances=total(ARRAY_TOP)[0], geometry=geometry, cells=cells,
         column_cells=dict(sorted(column.items())),
         bitlines={port: bitlines[port] for port in sorted(bitlines, key=_port_order)},
+        terminals={port: terminals[port] for port in sorted(terminals, key=_port_order)},
         stacked={port: stacked[port] for port in sorted(stacked, key=_port_order)},
         data_columns=len(data_nets) // ports_per_column,
         other_columns=[json.loads(item) for item in other])
@@ -369,8 +388,9 @@ def describe(extraction):
              f"({extraction.devices} with m), {extraction.array_instances} in {ARRAY_TOP}",
              f"data columns: {extraction.data_columns}, each with "
              + ", ".join(f"{count} {cell}" for cell, count in extraction.column_cells.items())]
-    header = ["bitline"] + list(ROLES) + ["access in a stack"]
+    header = ["bitline"] + list(ROLES) + ["access in a stack", "junction terminals"]
     rows = [[port] + [str(roles[role]) for role in ROLES] + [str(extraction.stacked[port])]
+            + [", ".join(f"{count} {role}" for role, count in extraction.terminals[port].items())]
             for port, roles in extraction.bitlines.items()]
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     for row in [header] + rows:

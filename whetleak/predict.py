@@ -14,6 +14,11 @@ TAILS = (0.00135, 1e-9)
 TAIL_NAMES = ("0.99865", "1 - 1e-9")
 CHANNEL_ROLES = ("access", "bitline dummy")
 
+# Every bitcell stores 0 on its BL side, as in the slice, so the cells' access channels leak onto
+# these bitlines only. By symmetry each is also the complementary bitline of a read of its port
+# with every other cell storing the opposite value.
+LEAKING = ("BL0", "BL1")
+
 # APPROXIMATION CHECK
 DRAW_COLUMNS = 1_000_000
 DRAW_SEED = 3
@@ -59,9 +64,10 @@ class OffRole:
 class Bitline:
     port: str
     temp: float
-    access: int  # off access devices on latched cells
+    access: int  # leaking access devices of latched cells
     dummies: int
     stacked: int  # access devices of the dummy cells, whose channels are left out
+    terminals: int  # device terminals on the bitline, each with its junction in the floor
     floor: float  # junctions of every device terminal on the bitline, A
     populations: list
 
@@ -83,11 +89,9 @@ def role_population(model, instances, vdd, count):
 
 
 def bitlines(extraction, corner, models, instances):
-    """Every bitline of a data column at every temperature, with all its off devices."""
+    """Every bitline of a data column at every temperature, with every bitcell storing 0 on its
+    BL side as in the slice."""
     for port, makeup in extraction.bitlines.items():
-        if makeup.get("junction-only", 0):
-            raise PredictError(f"{port} carries {makeup['junction-only']} junction-only devices, "
-                               f"whose floor has no fitted model yet")
         for role in ("pull-down", "pull-up"):
             if makeup.get(role, 0):
                 raise PredictError(f"{port} carries a {role} device, which no off-cell sum holds")
@@ -95,26 +99,24 @@ def bitlines(extraction, corner, models, instances):
     found = []
     for port, makeup in extraction.bitlines.items():
         stacked = extraction.stacked[port]
-        counts = {"access": makeup["access"] - stacked, "bitline dummy": makeup["bitline dummy"]}
-        if counts["access"] < 0:
+        if makeup["access"] < stacked:
             raise PredictError(f"{port}: more access devices in stacks than on the bitline")
+        access = makeup["access"] - stacked if port in LEAKING else 0
+        counts = {"access": access, "bitline dummy": makeup["bitline dummy"]}
         for temp in corner.temps:
-            populations = []
             floor = 0.0
-            for role in CHANNEL_ROLES:
-                terminals = makeup[role]
-                if not terminals:
-                    continue
-                model = fit.find_model(models, role, temp)
-                population = role_population(model, instances(role, temp), corner.vdd,
-                                             counts[role])
-                floor += terminals * population.junction
-                if counts[role]:
-                    populations.append(population)
-            if not populations:
-                raise PredictError(f"{port} at {temp:g} C has no off channel")
+            for role, terminals in extraction.terminals[port].items():
+                try:
+                    model = fit.find_model(models, role, temp)
+                except fit.FitError:
+                    raise PredictError(f"{port} has {terminals} device terminals of {role} size, "
+                                       f"whose junction has no fitted model at {temp:g} C") from None
+                floor += terminals * model.junction[model.vdd_column]
+            populations = [role_population(fit.find_model(models, role, temp),
+                                           instances(role, temp), corner.vdd, counts[role])
+                           for role in CHANNEL_ROLES if counts[role]]
             found.append(Bitline(port, temp, counts["access"], counts["bitline dummy"], stacked,
-                                 floor, populations))
+                                 sum(extraction.terminals[port].values()), floor, populations))
     return found
 
 
@@ -127,6 +129,12 @@ class MethodFigure:
 
 
 def predict_bitline(bitline, rho):
+    if not bitline.populations:
+        floor = bitline.floor
+        return {"methods": [MethodFigure(name, floor, 0.0, [floor for _ in TAILS])
+                            for name in lognormal.METHODS],
+                "exact_mean": floor, "exact_std": 0.0, "terms": [],
+                "tail": [tail.TailFigure(p, floor, floor, floor, 0.0) for p in TAILS]}
     populations = [(p.role, p.count, p.samples) for p in bitline.populations]
     terms = tail.population_terms(populations)
     figures = []
@@ -199,11 +207,26 @@ def _check_task(case):
 
 def summary(line, result):
     return {"bitline": line.port, "temp": line.temp, "access": line.access,
-            "dummies": line.dummies, "stacked": line.stacked, "floor_a": line.floor,
+            "dummies": line.dummies, "stacked": line.stacked, "terminals": line.terminals,
+            "floor_a": line.floor,
             "terms": [asdict(term) for term in result["terms"]],
             "methods": [asdict(figure) for figure in result["methods"]],
             "exact_mean_a": result["exact_mean"], "exact_std_a": result["exact_std"],
             "tail": [asdict(figure) for figure in result["tail"]]}
+
+
+FW_HEADER = ["m mean", "Vt sigma (mV)", "sigma_Y", "sigma_Y x B (mV)", "fw_bound_mV",
+             "eq. (4), m = 1 (mV)", "paper (mV)", "inside"]
+
+
+def fw_cells(population, temp):
+    """The Fenton-Wilkinson bound of one role from its fitted m, beside the paper's values."""
+    sigma_y = float(np.std(population.ln_channel, ddof=1))
+    return [f"{population.m_mean:.4f}", f"{1e3 * population.vt_sigma:.2f}", f"{sigma_y:.3f}",
+            f"{1e3 * sigma_y * population.b_mean:.2f}",
+            f"{1e3 * lognormal.fw_bound(population.m_mean, temp):.2f}",
+            f"{1e3 * lognormal.fw_bound(1.0, temp):.2f}", f"{1e3 * lognormal.PAPER_BOUND_V:.0f}",
+            "yes" if lognormal.within_fw_bound(sigma_y) else "no"]
 
 
 def _pa(value):
@@ -220,19 +243,24 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
         f"Correlation between devices: {rho:g}, because {corner.section} draws mismatch only.",
         "One off device at Vgs = 0, Vds = VDD: Y = ln I = ln(W I0) + ln(1 - exp(-VDD/vT)) "
         "+ (D(VDD) - Vt_i) / B_i, with mu_Y and sigma_Y over the fitted instances.",
+        "Every bitcell stores 0 on its BL side, as in the slice, so the cells' access channels "
+        "leak onto BL0 and BL1, and BR0 and BR1 carry their junctions and the port-1 dummies. "
+        "A BL row is also the complementary bitline of a read of its port with every other cell "
+        "storing the opposite value.",
         "Each channel adds its substrate share k(VDD) to the bitline, and every device terminal on "
-        "the bitline adds the junction J(VDD); the junctions make the floor.",
+        "the bitline adds the junction J(VDD) of its size; the junctions make the floor.",
         "The access devices of the dummy cells sit in stacks of two off devices. Their junctions "
         "are in the floor and their channels are left out (pending: predict:dummy_cell_stacks).",
         "",
         "BITLINES",
     ]
-    header = ["bitline", "T (C)", "n access", "d dummies", "stacks left out", "mu_Y access",
-              "sigma_Y access", "mu_Y dummy", "sigma_Y dummy", "floor (pA)"]
+    header = ["bitline", "T (C)", "n access", "d dummies", "stacks left out", "terminals",
+              "mu_Y access", "sigma_Y access", "mu_Y dummy", "sigma_Y dummy", "floor (pA)"]
     rows = []
     for line in lines:
         by_role = {p.role: p for p in line.populations}
-        row = [line.port, f"{line.temp:g}", str(line.access), str(line.dummies), str(line.stacked)]
+        row = [line.port, f"{line.temp:g}", str(line.access), str(line.dummies), str(line.stacked),
+               str(line.terminals)]
         for role in CHANNEL_ROLES:
             if role in by_role:
                 y = by_role[role].ln_channel
@@ -263,22 +291,14 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
 
     text += ["", "FENTON-WILKINSON BOUND (compared only; FW is accurate where sigma_Y < 4 dB, "
              "sigma_Vt < (4 ln 10 / 10) m kT/q)"]
-    header = ["role", "T (C)", "m mean", "Vt sigma (mV)", "sigma_Y", "sigma_Y x B (mV)",
-              "bound at m (mV)", "eq. (4), m = 1 (mV)", "paper (mV)", "inside"]
+    header = ["role", "T (C)"] + FW_HEADER
     rows = []
     seen = set()
     for line in lines:
         for p in line.populations:
-            if (p.role, line.temp) in seen:
-                continue
-            seen.add((p.role, line.temp))
-            sigma_y = float(np.std(p.ln_channel, ddof=1))
-            rows.append([p.role, f"{line.temp:g}", f"{p.m_mean:.4f}", f"{1e3 * p.vt_sigma:.2f}",
-                         f"{sigma_y:.3f}", f"{1e3 * sigma_y * p.b_mean:.2f}",
-                         f"{1e3 * lognormal.fw_bound(p.m_mean, line.temp):.2f}",
-                         f"{1e3 * lognormal.fw_bound(1.0, line.temp):.2f}",
-                         f"{1e3 * lognormal.PAPER_BOUND_V:.0f}",
-                         "yes" if lognormal.within_fw_bound(sigma_y) else "no"])
+            if (p.role, line.temp) not in seen:
+                seen.add((p.role, line.temp))
+                rows.append([p.role, f"{line.temp:g}"] + fw_cells(p, line.temp))
     text += _table(header, rows)
 
     text += ["", f"METHODS AGAINST PLAIN MONTE CARLO ({DRAW_COLUMNS} columns, seed {DRAW_SEED}; "

@@ -134,6 +134,15 @@ def population_terms(populations):
     return terms
 
 
+def resampled_terms(populations, replicates=BOOTSTRAP_REPLICATES, seed=BOOTSTRAP_SEED):
+    """Terms of each bootstrap replicate, the fitted instances of every population drawn again
+    with replacement."""
+    rng = np.random.default_rng(seed)
+    for _ in range(replicates):
+        yield population_terms([(name, count, rng.choice(np.asarray(samples), size=len(samples)))
+                                for name, count, samples in populations])
+
+
 def exact_tail(populations, rho, probabilities, offset=0.0, replicates=BOOTSTRAP_REPLICATES,
                bootstrap_draws=BOOTSTRAP_DRAWS):
     """Far quantiles of the sum from the fitted instances, with a bootstrap interval that carries
@@ -146,13 +155,9 @@ def exact_tail(populations, rho, probabilities, offset=0.0, replicates=BOOTSTRAP
         figures.append(TailFigure(probability, current, math.nan, math.nan,
                                   point.current_error(current)))
 
-    rng = np.random.default_rng(BOOTSTRAP_SEED)
     spread = np.empty((replicates, len(probabilities)))
-    for r in range(replicates):
-        resampled = [(name, count, rng.choice(np.asarray(samples), size=len(samples)))
-                     for name, count, samples in populations]
-        replica = ConditionalTail(population_terms(resampled), rho, draws=bootstrap_draws,
-                                  offset=offset)
+    for r, terms in enumerate(resampled_terms(populations, replicates)):
+        replica = ConditionalTail(terms, rho, draws=bootstrap_draws, offset=offset)
         spread[r] = [replica.upper(p) for p in probabilities]
     for k, figure in enumerate(figures):
         figure.low, figure.high = np.quantile(spread[:, k], INTERVAL)
