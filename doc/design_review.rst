@@ -4,7 +4,8 @@ Design review
 The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
-listed as B1 to B6, and building the slice in C1 to C3. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+listed as B1 to B6, building the slice in C1 to C3, and building the findings in D1 to D4.
+Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -64,9 +65,11 @@ First review
    * - R7
      - "Which approximation held" was decided by the noise of 50 fitted devices.
      - medium
-     - 20 instances per role in each sweep deck is built. The comparison with the slice is not
-       built yet.
-     - pending slice:monte_carlo_held
+     - 20 instances per role in each sweep deck, and 1,000 fitted devices per role in CI. "Held"
+       compares each method with the exact sum of the same fitted model, 10^6 numpy columns in
+       the body and tail.py at 1 - 1e-9, so the fit's noise does not enter it.
+     - tests/test_findings.py (the exact sum holds, a mean 28% low does not; held just either
+       side of 5%)
    * - R8
      - FW reads the 1 - 1e-9 quantile about 30% low for 128 cells at sigma_Y = 0.82.
      - high
@@ -135,9 +138,11 @@ Second review
    * - 3.3
      - A bootstrap interval of the 99th percentile rejects an exact method in most runs.
      - medium
-     - Not built yet. The rule (a count test, figures always from tail.py) is in doc/method.rst and
-       the pending row.
-     - pending slice:monte_carlo_held
+     - The model is judged by the count of slice draws above its quantiles, against the
+       binomial range widened by the bootstrap spread of the fitted instances. leak_3sigma and
+       leak_6sigma come from tail.py whichever method held.
+     - tests/test_findings.py (count just inside and outside each end, spread that changes the
+       verdict, review case L1's range); [[fault]] count_high_end_only
    * - 3.4
      - leak_6sigma from one lognormal is 200 times too likely.
      - high
@@ -299,10 +304,13 @@ the pending rows they name.
        same fitted model. The 2.8% standard error of mu_Y from 1,000 devices was taken for an
        error of the method.
      - high
-     - The slice Monte Carlo is built, and its draws are kept per bitline and temperature. Judging
-       approximation error (each method against the exact sum) apart from model error (the exact
-       sum, with its bootstrap spread, against the slice) is not built yet.
-     - pending slice:monte_carlo_held
+     - Approximation error (each method against the exact sum of the same fitted model) and model
+       error (the exact sum, with its bootstrap spread, against the slice) are judged apart. In
+       the CI run FW and SY hold within 5% at every body quantile of BL0, BL1 and BR1 except SY
+       at 0.99865 for BL1 and BR1 at 0 C, and the model holds at 0.5, 0.9 and 0.95 for BL0, BL1
+       and BR1 at every temperature.
+     - tests/test_findings.py (the exact sum holds, a mean 28% low does not; a model reading 10%
+       high is reported high)
    * - L2
      - Reading every row of the slice in turn costs an operating point per row and port, about
        6 minutes a sample.
@@ -316,8 +324,28 @@ the pending rows they name.
        channel, so pooling BL with BR rejects every method.
      - high
      - Two independent data columns a deck, and every figure is kept per bitline. The four
-       bitlines are four populations in the report and its histograms.
-     - tests/test_column.py (draws per bitline, BR0 floor, nominal slice by hand)
+       bitlines are four populations in the slice report, and predict sums each under the same
+       data pattern: BR0 is its floor and BR1 its bitline dummies and floor. The margin uses the
+       BL row of the same port.
+     - tests/test_column.py (draws per bitline, BR0 floor, nominal slice by hand);
+       tests/test_findings.py (every bitline and temperature has a row, margin by hand)
+   * - F2
+     - A rule that judges a quantile only when five draws lie above it makes the count test
+       one-sided, so a model reading high at 0.9 is reported as not reached.
+     - medium
+     - The judged quantiles are fixed before counting by an expected count n(1 - q) of at least
+       5, and both ends of the range are judged.
+     - tests/test_findings.py (quantiles from the draw count, a model reading 10% high);
+       [[fault]] count_high_end_only
+   * - F3
+     - The older macro ties both ends of its dummies to BL1 or BR1. Counting J(VDD) once per
+       device reads BR1's floor a third low.
+     - medium
+     - extract counts terminals on each bitline, and predict gives each terminal the junction of
+       its size. A device with no channel adds no substrate share. The older macro's sweep of
+       that size is not built yet.
+     - tests/test_netlist.py and tests/test_predict.py (a device with both ends on BR1 by hand);
+       [[fault]] terminals_counted_once; pending macro:sram_1rw1r_32_256_8_sky130
    * - F6
      - The access devices of a dummy cell sit in a stack of two off devices and carry about a
        twelfth of an off access device's current. A dummy cell has no latch to read back.
@@ -343,9 +371,11 @@ Changes made while building the slice
        130 junctions give 1.30 pA. The dummy-cell stacks and the 128 access devices onto Q_bar,
        which sits a little below VDD, carry the rest.
      - medium
-     - The report gives BR0 as measured. A model of BR0 and BR1 of their own comes with the count
-       test. At 25 C BR0 is within 5% of the fitted floor.
-     - tests/test_column.py (BR0 floor at 25 C); pending slice:monte_carlo_held
+     - The report gives BR0 as measured, and predict gives BR0 its floor alone. The count test
+       reports that model reading low at every temperature of the CI run, most at 100 C (slice
+       median 2.29 pA against 1.30 pA). At 25 C BR0 is within 5% of the fitted floor.
+     - tests/test_column.py (BR0 floor at 25 C); findings of ``whetleak run --ci``; pending
+       predict:dummy_cell_stacks
    * - C2
      - The slice and cell_read samples use different seeds, so the slice's rows and cell_read's
        cells are never the same device draw under mismatch.
@@ -359,3 +389,47 @@ Changes made while building the slice
      - medium
      - collect refuses a current that is not positive and a figure that is missing or garbled.
      - tests/test_column.py (reversed current, missing and garbled state lines)
+
+Changes made while building the findings
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - predict summed BR0 and BR1 with every cell leaking onto them, so its BR rows repeated the
+       BL rows and matched no bitline of the slice.
+     - medium
+     - predict sums every bitline with every bitcell storing 0 on its BL side, as the slice does.
+       A BL row is also the complementary bitline of a read, which sets the margin.
+     - tests/test_predict.py (tail rows of a floor alone); tests/test_findings.py (every row)
+   * - D2
+     - The read current was taken at 25 C only, so the margin at 0 and 100 C had no read figure.
+     - medium
+     - cell_read steps every temperature of the corner in one deck. In the CI run
+       read_low_3sigma falls from 61.5 uA at 25 C to 54.1 uA at 100 C on port 0.
+     - tests/test_column.py (the nominal read falls from 25 to 100 C; a bad line at one
+       temperature fails)
+   * - D3
+     - With 1,000 fitted devices per role the bootstrap replicates of the model's median spread
+       over about plus or minus 10% (BL0 at 25 C: 8.40 to 10.33 pA about 9.37 pA in the CI run),
+       so the count test with 100 draws resolves median shifts of only 4% to 10%. It cannot show
+       the 2.7% by which BL0's slice mean lies below the model at 25 C.
+     - low
+     - None in CI, whose budget sets the sample. The report prints the shift each bitline
+       resolves. The full run (200 fit samples, 400 slice draws) narrows both.
+     - findings of ``whetleak run --ci``
+   * - D4
+     - The exact sum from 10^6 columns of up to 388 devices, with 10^4 columns for each of the 100
+       bootstrap replicates, took 42 s for BL1 at one temperature in a trial on one core.
+     - low
+     - Replicates take 5,000 columns, as tail.py's do. The Monte Carlo error of a replicate's 0.95
+       quantile is then about 0.2% of the current, small beside the spread it measures.
+     - findings of ``whetleak run --ci`` (run time)
+

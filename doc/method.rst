@@ -5,8 +5,9 @@ whetleak fits the subthreshold law to the devices of each macro's own bitcell, r
 dummy cells, one population per role, corner and temperature. The later steps sum the fitted
 devices into a bitline's off-cell leakage, and a transistor-level Monte Carlo of a bitline slice
 gives the reference that the sums are judged against. This note covers what is built: extract,
-sweep, fit, predict and slice for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The plan and its review are kept beside the
-project, and doc/design_review.rst records every finding and the changes we made to the plan.
+sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The
+plan and its review are kept beside the project, and doc/design_review.rst records every finding
+and the changes we made to the plan.
 
 Device roles
 ------------
@@ -116,12 +117,21 @@ trial of doc/design_review.rst a floor without the share missed the direct runs 
 Bitline sums
 ------------
 
-``whetleak predict`` sums the fitted devices of each data bitline at the bitline bias, with every
-cell leaking onto it. An off access device and a bitline dummy each see Vgs = 0 and Vds = VDD,
-so each contributes one lognormal term with Y = ln(I) taken from its own fitted Vt_i and B_i,
-D(VDD)/B_i included. mu_Y and sigma_Y of a role are the mean and standard deviation of Y over
-its fitted instances. Each channel enters the sum multiplied by 1 + k(VDD), its substrate share,
-and each device terminal on the bitline adds the junction J(VDD) to a fixed floor.
+``whetleak predict`` sums the fitted devices of each data bitline with every bitcell storing 0 on
+its BL side, the data pattern of the slice. The access channels of the bitcells then leak onto BL0
+and BL1, and the access devices on BR0 and BR1 see Vds near 0. By symmetry a BL bitline is also
+the complementary bitline of a read of its port with every other cell storing the opposite value,
+the bitline that sets the read margin. An off access device and a bitline dummy each see Vgs = 0
+and Vds = VDD, so each contributes one lognormal term with Y = ln(I) taken from its own fitted
+Vt_i and B_i, D(VDD)/B_i included. mu_Y and sigma_Y of a role are the mean and standard deviation
+of Y over its fitted instances. Each channel enters the sum multiplied by 1 + k(VDD), its
+substrate share.
+
+The floor counts device terminals on the bitline, not devices. Each terminal adds the junction
+J(VDD) of its device's size, so a device with both ends on the bitline adds it twice. A device
+with no channel takes the junction of the channel role of its model and size and adds no
+substrate share. A terminal whose size has no fitted role stops the run. The older macro needs
+this rule, because it ties both ends of each 0.21/0.08 dummy to BL1 or BR1.
 
 .. list-table::
    :header-rows: 1
@@ -130,12 +140,20 @@ and each device terminal on the bitline adds the junction J(VDD) to a fixed floo
      - Off access devices
      - Bitline dummies
      - Terminals in the floor
-   * - BL0, BR0
+   * - BL0
      - 128
      - 0
      - 130
-   * - BL1, BR1
+   * - BR0
+     - 0
+     - 0
+     - 130
+   * - BL1
      - 128
+     - 260
+     - 390
+   * - BR1
+     - 0
      - 260
      - 390
 
@@ -227,9 +245,11 @@ with every word line low. Both columns share the word lines, so each raised row 
 per column.
 
 whetleak/decks/cell_read.sp holds 64 bitcells, each on its own supply and bitline sources and
-storing 0 on its BL side. After the standby operating point it raises every port-0 word line,
-then every port-1 word line, and takes each cell's BL0 and BL1 current less its standby value.
-read_low_3sigma is the 0.00135 quantile of all cells of all samples, the order statistic of rank
+storing 0 on its BL side. At each temperature of the corner, stepped inside the deck, it takes
+the standby operating point, raises every port-0 word line, then every port-1 word line, and
+takes each cell's BL0 and BL1 current less its standby value.
+read_low_3sigma is the 0.00135 quantile of all cells of all samples at one temperature, the
+order statistic of rank
 ceil(0.00135 n). Its 95% interval is the pair of order statistics whose ranks are the 2.5% and
 97.5% points of a binomial of n draws at 0.00135, plus one at the top. With 3,200 cells these are
 ranks 1, 5 and 10. Where the lower rank is 0 the interval has no lower end below the least draw.
@@ -245,6 +265,64 @@ The signoff bench ``whetleak bench slice`` builds the same slice from $SIGNOFF_N
 $SIGNOFF_HEADER, runs every temperature of the corner without reads, and prints flipped_cells,
 the figure of the specification's retention row, and the four bitline currents of each column at
 25 C.
+
+Findings
+--------
+
+``whetleak findings`` judges the sums and writes one row per bitline and temperature. It reads
+the fitted instances, predict's figures and the slice and cell_read results from build/, and
+stops with a clear error when one is missing, unreadable, made by another deck or predicted from
+another fit. Two errors are told apart, because they have different causes and sizes.
+
+Approximation error is each method against the exact distribution of the same fitted per-device
+model, the floor included. In the body (0.5, 0.9, 0.98 and 0.99865) the exact figure comes from
+10^6 numpy columns with every device drawn (seed 4), and at 1 - 1e-9 from tail.py. A method holds
+at a quantile where it lies within 5% of the exact figure. BR0 has no channel in this data
+pattern, so every method gives its floor there and nothing is judged.
+
+Model error is the exact sum against the slice, for each bitline on its own. The quantiles to
+judge are fixed before counting, as those of 0.5, 0.9, 0.95, 0.98 and 0.99 that have at least 5
+draws expected above: 0.5, 0.9 and 0.95 with the 100 draws of CI, and up to 0.98 with the 400 of
+the full run. At each, the slice draws above the model's quantile are counted. The model quantile
+carries its own sampling error through 100 bootstrap replicates of the fitted instances (the same
+resampling as tail.py, 5,000 columns each, seed 5). Each replicate's quantile has a chance of being
+exceeded under the point model, and the count is judged against the 2.5% and 97.5% points of the
+mixture of the binomials these chances give. With no spread this is the plain binomial range (86
+to 114 for 200 draws at the median). A count above the range means the model reads low, and one
+below means it reads high. The report also gives the smallest shift of the slice's median, down
+and up, at which the count expected above the model's median leaves its range. Neither error is a
+gate, and leak_3sigma and leak_6sigma come from tail.py whichever method held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Meaning
+   * - n_access, n_dummy
+     - leaking access devices and bitline dummies on the bitline
+   * - leak_mean, leak_3sigma, leak_6sigma
+     - exact mean, and the 0.99865 and 1 - 1e-9 quantiles from tail.py with the bootstrap
+       interval
+   * - read_low_3sigma
+     - the 0.00135 quantile of every cell_read cell of the row's port at the row's temperature
+   * - margin
+     - read_low_3sigma over leak_6sigma of the port's BL row at the same temperature, with the
+       interval from the far ends of both intervals
+   * - junction_share
+     - the floor over leak_mean, for the netlist as shipped
+   * - held
+     - per method, the quantiles where it lies within 5% of the exact figure
+   * - model error
+     - per judged quantile, the count above, its range and the verdict, and the median shift
+       resolved
+   * - fw_bound_mV
+     - the Fenton-Wilkinson bound at the fitted m of each role on the bitline
+
+liberty_kit and liberty_own come with the Liberty, and junction_share with layout junctions comes
+with junctions.py. Both stand in signoff/pending. The step writes
+reports/findings_MACRO_CORNER.txt, a CSV of the rows and a PNG of each method's CDF against the
+slice's empirical CDF per bitline and temperature into build/findings/. The report ends with text
+histograms of the slice draws against the counts the model expects.
 
 Checks
 ------
@@ -281,10 +359,6 @@ Rules for the parts to come
 These rules came out of the second review of the plan. Each part stands in signoff/pending until
 it is built.
 
-- Which method held is judged by the number of slice draws above each method's prediction at
-  fixed currents (a binomial count), never by a bootstrap interval of a sample percentile, which
-  cannot reach above the largest sample. leak_3sigma, leak_6sigma and the margin always come from
-  tail.py. "held" is a result beside them and picks no figure.
 - The Liberty's mismatch factor on the array's share is compared with the slice Monte Carlo's mean
   leakage over the same slice's nominal leakage, within a stated tolerance, and a miss keeps the
   corner out of the library.

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from whetleak import column, config, fit, predict, spice, sweep
+from whetleak import column, config, findings, fit, predict, spice, sweep
 from whetleak.netlist import Extraction
 from whetleak.steps import extract_path, instances_path
 
@@ -18,17 +18,11 @@ VDD = TT.vdd
 def built():
     """The CI sample's slice, which `whetleak run --ci` leaves in build/."""
     extraction = Extraction.load(extract_path(MACRO))
-    whole = column.column_for(extraction, extraction.netlist)
-    tasks = column.tasks_for(whole, TT, config.CI_SLICE_SAMPLES, config.CI_READ_SAMPLES)
-    runs = []
-    for kind, layout, models, title, folder, output, gmin in tasks:
-        if not output.exists():
-            pytest.fail(f"{output} is missing: run `whetleak run --ci` before the tests")
-        result, text = column.load(output)
-        rendered, _ = column.deck_for(kind, layout, models, title, gmin)
-        assert text == rendered, f"{output} was made by another deck"
-        runs.append((kind, title[2], result))
-    return column.outcome(tasks[0][1], runs, {})
+    try:
+        return findings.stored_outcome(extraction, TT, config.CI_SLICE_SAMPLES,
+                                       config.CI_READ_SAMPLES)
+    except findings.FindingsError as error:
+        pytest.fail(f"{error} (run `whetleak run --ci` before the tests)")
 
 
 @pytest.fixture(scope="module")
@@ -36,8 +30,10 @@ def small(extraction):
     return column.column_for(extraction, extraction.netlist, rows=2)
 
 
-# A cell_read result whose cells hold their data.
-HELD_READ = {"stored": np.zeros(2), "other": np.full(2, VDD), "read_stored": np.zeros((2, 2))}
+def held_read(temps):
+    """A cell_read result of two cells that hold their data at every temperature."""
+    return {"stored": np.zeros((len(temps), 2)), "other": np.full((len(temps), 2), VDD),
+            "read_stored": np.zeros((len(temps), 2, 2))}
 
 
 # STORED DATA
@@ -62,7 +58,7 @@ def test_a_forced_cell_is_counted(small, tmp_path):
     clean["stored"][...] = 0.0
     clean["other"][...] = VDD
     runs = [("slice", "forced", result), ("slice", "clean", clean), ("nominal", "nominal", clean),
-            ("nominal read", "nominal read", HELD_READ)]
+            ("nominal read", "nominal read", held_read(layout.temps))]
     found = column.outcome(layout, runs, {})
     assert found.flipped == {"forced": 1, "clean": 0}
     assert len(found.usable) == 1 and found.usable[0] is clean
@@ -97,6 +93,45 @@ def test_a_reversed_bitline_current_fails(small):
     figures["i_br1_c0_t25"] = -figures["i_br1_c0_t25"]
     with pytest.raises(spice.SpiceError, match="wrong sign"):
         column.collect_slice(figures, layout, "reversed")
+
+
+def _read_figures(layout):
+    """Printed figures of a cell_read run whose read current is 10 uA less 10 nA a degree."""
+    figures = {}
+    for temp in layout.temps:
+        tag = layout.tag(temp)
+        for k in range(layout.cells):
+            figures[f"q_k{k}_off_{tag}"] = np.array([0.0])
+            figures[f"qb_k{k}_off_{tag}"] = np.array([VDD])
+            for port in column.PORTS:
+                figures[f"i_bl{port}_k{k}_off_{tag}"] = np.array([1e-12])
+                figures[f"i_bl{port}_k{k}_read_{tag}"] = np.array([1e-12 + 1e-5 - 1e-8 * temp])
+                figures[f"q_k{k}_read{port}_{tag}"] = np.array([0.1])
+    return figures
+
+
+def test_cell_reads_keep_their_temperature(small):
+    layout = column.ReadLayout(small, 2, VDD, (0, 25, 100))
+    result = column.collect_read(_read_figures(layout), layout, "complete")
+    assert result["stored"].shape == (3, 2) and result["read_stored"].shape == (3, 2, 2)
+    expected = np.array([1e-5, 1e-5 - 25e-8, 1e-5 - 100e-8])[:, None, None]
+    assert result["reads"] == pytest.approx(np.broadcast_to(expected, (3, 2, 2)), rel=1e-9)
+
+
+@pytest.mark.parametrize("name, value, says", [
+    ("i_bl1_k0_read_t100", None, "i_bl1_k0_read_t100 is missing"),
+    ("q_k1_read0_t0", np.nan, "q_k1_read0_t0 is not finite"),
+    ("i_bl0_k1_read_t100", 1e-12, "wrong sign"),  # a read current of exactly zero
+])
+def test_a_bad_read_line_at_one_temperature_fails(small, name, value, says):
+    layout = column.ReadLayout(small, 2, VDD, (0, 25, 100))
+    figures = _read_figures(layout)
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = np.array([value])
+    with pytest.raises(spice.SpiceError, match=says):
+        column.collect_read(figures, layout, name)
 
 
 def test_a_garbled_state_line_fails():
@@ -184,9 +219,10 @@ def test_read_current_by_hand(built, extraction, tmp_path):
     model, width, length = extraction.geometry["access"]
     assert extraction.geometry["pull-down"] == [model, width, length]
     models = sweep.library_models(column.nominal_section(TT))
+    t = built.read_index(column.READ_TEMP)
     for p, port in enumerate(column.PORTS):
-        read = built.nominal_read["reads"][p, 0]
-        node = built.nominal_read["read_stored"][p, 0]
+        read = built.nominal_read["reads"][t, p, 0]
+        node = built.nominal_read["read_stored"][t, p, 0]
         assert 0.05 < node < VDD / 2
         text = (CASES / "read_series.sp").read_text().format(
             corner=TT.name, models=models, vdd=VDD, node=node, model=model, width=width,
@@ -198,12 +234,22 @@ def test_read_current_by_hand(built, extraction, tmp_path):
                 f"port {port}: {name} {direct[name][0]:.4g} A against the cell's {read:.4g} A")
 
 
+def test_nominal_read_falls_from_25_to_100_c(built):
+    # A word line at VDD biases the access and pull-down devices well above their
+    # zero-temperature-coefficient point, where mobility loss outweighs the threshold drop.
+    warm, hot = (built.nominal_read["reads"][built.read_index(temp), :, 0] for temp in (25, 100))
+    for p, port in enumerate(column.PORTS):
+        assert hot[p] < warm[p], (f"port {port}: {hot[p]:.4g} A at 100 C against {warm[p]:.4g} A "
+                                  "at 25 C")
+
+
 # BITLINE CURRENTS
 def test_draws_take_their_own_bitline(small):
     layout = column.Slice(small, (0, 25), VDD, reads=False)
     codes = np.arange(2 * 2 * 5, dtype=float).reshape(2, 2, 5)
     result = {"currents": codes, "stored": np.zeros((2, 2, 2)), "other": np.full((2, 2, 2), VDD)}
-    runs = [("slice", "a", result), ("nominal", "n", result), ("nominal read", "r", HELD_READ)]
+    runs = [("slice", "a", result), ("nominal", "n", result),
+            ("nominal read", "r", held_read(layout.temps))]
     found = column.outcome(layout, runs, {})
     for t, temp in enumerate(layout.temps):
         for j, line in enumerate(column.LINES):

@@ -4,7 +4,7 @@ import shlex
 import sys
 import time
 
-from . import column, config, fit, lognormal, netlist, predict, spice, sweep
+from . import column, config, findings, fit, lognormal, netlist, predict, spice, sweep
 from .steps import extract_path, extract_step, fit_step
 from .bench import device_bench, slice_bench
 
@@ -52,6 +52,15 @@ def main(argv=None):
                          help="cell_read samples")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
 
+    command = commands.add_parser("findings", help="which method held, the model against the "
+                                  "slice, and the findings rows")
+    _common(command)
+    command.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
+                         help="slice samples")
+    command.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
+                         help="cell_read samples")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
@@ -83,6 +92,10 @@ def main(argv=None):
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("slice", column.slice_step, extraction, corner, args.samples, args.reads,
                   made_by, args.jobs)
+        elif args.command == "findings":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("findings", findings.findings_step, extraction, corner, args.samples,
+                  args.reads, made_by, args.jobs)
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -95,8 +108,11 @@ def main(argv=None):
             reads = config.CI_READ_SAMPLES if args.ci else config.FULL_READ_SAMPLES
             timed("slice", column.slice_step, extraction, corner, slices, reads, made_by,
                   args.jobs)
+            timed("findings", findings.findings_step, extraction, corner, slices, reads, made_by,
+                  args.jobs)
     except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
-            lognormal.LognormalError, predict.PredictError, column.SliceError) as error:
+            lognormal.LognormalError, predict.PredictError, column.SliceError,
+            findings.FindingsError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,12 +17,22 @@ def bin_labels(edges=ERROR_BINS):
 
 def histogram_table(columns, edges=ERROR_BINS, heading="error (%)"):
     """Counts per bin, one column per name, as text."""
+    counts = {name: [str(c) for c in np.histogram(np.asarray(values), bins=edges)[0]]
+              for name, values in columns.items()}
+    return count_table(counts, edges, heading,
+                       ["points"] + [str(len(values)) for values in columns.values()])
+
+
+def count_table(columns, edges, heading, total=None):
+    """Figures per bin, given as text, one column per name."""
     names = list(columns)
-    counts = {name: np.histogram(np.asarray(values), bins=edges)[0] for name, values in columns.items()}
     labels = bin_labels(edges)
+    if any(len(columns[name]) != len(labels) for name in names):
+        raise ValueError(f"every column needs {len(labels)} bins")
     header = [heading] + names
-    rows = [[label] + [str(counts[name][i]) for name in names] for i, label in enumerate(labels)]
-    rows.append(["points"] + [str(len(columns[name])) for name in names])
+    rows = [[label] + [columns[name][i] for name in names] for i, label in enumerate(labels)]
+    if total:
+        rows.append(total)
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     return "\n".join("  ".join(text.rjust(width) for text, width in zip(row, widths))
                      for row in [header] + rows)

@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit, predict and slice for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -18,7 +18,8 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
 | `whetleak predict --jobs J` | each bitline's off-cell leakage by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
-| `whetleak run [--ci]` | the five steps in turn |
+| `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
+| `whetleak run [--ci]` | the six steps in turn |
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
@@ -37,4 +38,6 @@ The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was ma
 
 The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices summed, mu_Y and sigma_Y of each role, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
 
-The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port with read_low_3sigma and its interval, the slice's reads against cell_read, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
+The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port at every temperature with read_low_3sigma and its interval, the slice's reads against cell_read at 25 C, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
+
+The committed report reports/findings_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives one row per bitline and temperature with n_access, n_dummy, leak_mean, leak_3sigma and leak_6sigma with their intervals, read_low_3sigma, the margin and the junction share, and the least margin. It then gives each method's error against the exact sum of the same fitted devices and where it held, the count of slice draws above the model's quantiles with the acceptance range and verdict, the median shift that count resolves, the Fenton-Wilkinson bound, and text histograms of the slice against the model. The same run writes the rows as a CSV and each method's CDF against the slice as a PNG into build/findings/.
