@@ -213,25 +213,27 @@ def test_nominal_slice_reads_match_cell_read(built):
         assert difference <= 0.01, f"port {port}: nominal reads differ by {100 * difference:.3f}%"
 
 
-def test_read_current_by_hand(built, extraction, tmp_path):
+@pytest.mark.parametrize("temp", [column.READ_TEMP, 100])
+def test_read_current_by_hand(built, extraction, tmp_path, temp):
     # The first nominal cell against its access device and its two pull-downs run alone at the
     # cell's own read node voltage.
     model, width, length = extraction.geometry["access"]
     assert extraction.geometry["pull-down"] == [model, width, length]
     models = sweep.library_models(column.nominal_section(TT))
-    t = built.read_index(column.READ_TEMP)
+    t = built.read_index(temp)
     for p, port in enumerate(column.PORTS):
         read = built.nominal_read["reads"][t, p, 0]
         node = built.nominal_read["read_stored"][t, p, 0]
         assert 0.05 < node < VDD / 2
         text = (CASES / "read_series.sp").read_text().format(
             corner=TT.name, models=models, vdd=VDD, node=node, model=model, width=width,
-            length=length, temp=column.READ_TEMP)
+            length=length, temp=temp)
         direct = spice.require(spice.run(text, tmp_path / f"port{port}"),
                                ["i_access", "i_pull_down"], "read_series", 1)
         for name in ("i_access", "i_pull_down"):
             assert direct[name][0] == pytest.approx(read, rel=0.10, abs=0), (
-                f"port {port}: {name} {direct[name][0]:.4g} A against the cell's {read:.4g} A")
+                f"port {port} at {temp} C: {name} {direct[name][0]:.4g} A against the cell's "
+                f"{read:.4g} A")
 
 
 def test_nominal_read_falls_from_25_to_100_c(built):

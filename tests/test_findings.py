@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import stats
 
 from whetleak import config, findings, fit, lognormal, predict, tail
 from whetleak.lognormal import Term
@@ -104,6 +105,7 @@ def test_model_reading_ten_percent_high_is_reported_high():
 
 def test_quantiles_judged_from_the_draw_count():
     assert findings.judged_quantiles(100) == (0.5, 0.9, 0.95)
+    assert findings.judged_quantiles(99) == (0.5, 0.9)
     assert findings.judged_quantiles(400) == (0.5, 0.9, 0.95, 0.98)
     assert findings.judged_quantiles(50) == (0.5, 0.9)
     with pytest.raises(findings.FindingsError, match="median"):
@@ -115,6 +117,18 @@ def test_quantiles_judged_from_the_draw_count():
 def test_count_test_refuses_bad_input(draws, chances):
     with pytest.raises(findings.FindingsError):
         findings.count_test(draws, 0.5, 1.0, chances)
+
+
+def test_median_shift_by_hand():
+    # One lognormal device of sigma 0.1: with 100 draws at the median the range is 40 to 60, so
+    # the expected count leaves it where the median moves to the 0.61 or 0.39 quantile.
+    model = findings.ExactSum([Term("device", 1, 0.0, 0.1)], 0.0, 0.0, columns=400_000)
+    count = findings.count_test(spread_draws(50, 100, 1.0), 0.5, 1.0, [0.5])
+    assert (count.low, count.high) == (40, 60)
+    down, up = findings.median_shift(model, count)
+    z = stats.norm.ppf(0.61)
+    assert down == pytest.approx(math.exp(-0.1 * z) - 1, abs=5e-4)
+    assert up == pytest.approx(math.exp(0.1 * z) - 1, abs=5e-4)
 
 
 def test_median_shift_of_a_floor_alone():
@@ -137,6 +151,15 @@ def test_least_margin_of_unequal_values_in_both_orders():
         assert findings.least_margin(rows).margin[0] == 2e6
     with pytest.raises(findings.FindingsError):
         findings.least_margin([row_with(math.nan)])
+
+
+def test_worst_leakage_of_unequal_values_in_both_orders():
+    first, second = row_with(1.0), row_with(1.0)
+    first.leak_6sigma, second.leak_6sigma = (3e-11, 2e-11, 4e-11), (5e-11, 4e-11, 6e-11)
+    for rows in ([first, second], [second, first]):
+        assert findings.worst_leakage(rows, 25) is second
+    with pytest.raises(findings.FindingsError):
+        findings.worst_leakage([first], 100)
 
 
 def test_margin_interval_takes_the_far_ends():

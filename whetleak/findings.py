@@ -256,6 +256,14 @@ def least_margin(rows):
     return min(rows, key=lambda row: row.margin[0])
 
 
+def worst_leakage(rows, temp):
+    """The row of the greatest leak_6sigma at one temperature."""
+    rows = [row for row in rows if row.temp == temp]
+    if not rows:
+        raise FindingsError(f"no row at {temp:g} C")
+    return max(rows, key=lambda row: row.leak_6sigma[0])
+
+
 def attach_margins(rows):
     bitlines = {(row.bitline, row.temp): row for row in rows}
     for row in rows:
@@ -359,9 +367,13 @@ def report(extraction, corner, made_by, found, rows):
                       _interval(row.read_low, 1e6), _interval(row.margin, 1.0),
                       f"{row.junction_share:.3f}"])
     text += _table(header, table)
-    worst = least_margin(rows)
-    text.append(f"Least margin: port {worst.port} at {worst.temp:g} C, "
-                f"{_interval(worst.margin, 1.0)}.")
+    for temp in found.layout.temps:
+        worst = worst_leakage(rows, temp)
+        text.append(f"Worst leak_6sigma at {temp:g} C: {worst.bitline}, "
+                    f"{_interval(worst.leak_6sigma)} pA.")
+    least = least_margin(rows)
+    text.append(f"Least margin: port {least.port} at {least.temp:g} C, "
+                f"{_interval(least.margin, 1.0)}.")
 
     levels = list(first.judged["approximation"]["naive"])
     text += ["", f"WHICH APPROXIMATION HELD (each method against the exact sum of the same fitted "

@@ -16,7 +16,7 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak extract` | device roles of the array's leaf cells and the makeup of each bitline, into build/extract/ |
 | `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
-| `whetleak predict --jobs J` | each bitline's off-cell leakage by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
+| `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
 | `whetleak run [--ci]` | the six steps in turn |
