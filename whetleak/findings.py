@@ -152,7 +152,8 @@ def judge_bitline(task):
     else:
         replicas = np.full((1, len(judged)), floor)
     counts = [count_test(draws, q, exact.quantile(q),
-                         [exact.exceedance(x) for x in replicas[:, j]]) for j, q in enumerate(judged)]
+                         [exact.exceedance(x) for x in replicas[:, j]])
+              for j, q in enumerate(judged)]
     median = exact.quantile(0.5)
     model_bins = np.histogram(exact.sorted / median, RATIO_BINS)[0] / len(exact.sorted)
     return {"approximation": approximation, "counts": counts,
@@ -340,8 +341,8 @@ def report(extraction, corner, made_by, found, rows):
         f"Findings of {extraction.macro} at corner {corner.name} ({corner.section}, "
         f"{corner.vdd:g} V).",
         f"Made by: {made_by}",
-        f"Model: the fitted instances of `whetleak fit` summed by `whetleak predict`, every bitcell "
-        f"storing 0 on its BL side. Slice: seeds {config.SLICE_SEED + 1} to "
+        "Model: the fitted instances of `whetleak fit` summed by `whetleak predict`, every "
+        f"bitcell storing 0 on its BL side. Slice: seeds {config.SLICE_SEED + 1} to "
         f"{config.SLICE_SEED + samples}, {len(found.usable)} usable samples of "
         f"{found.layout.columns} data columns. Read current: cell_read seeds "
         f"{config.READ_SEED + 1} to {config.READ_SEED + len(found.reads)}, {column.READ_CELLS} "

@@ -109,8 +109,9 @@ def bitlines(extraction, corner, models, instances):
                 try:
                     model = fit.find_model(models, role, temp)
                 except fit.FitError:
-                    raise PredictError(f"{port} has {terminals} device terminals of {role} size, "
-                                       f"whose junction has no fitted model at {temp:g} C") from None
+                    raise PredictError(f"{port} has {terminals} device terminals of {role} "
+                                       f"size, whose junction has no fitted model at "
+                                       f"{temp:g} C") from None
                 floor += terminals * model.junction[model.vdd_column]
             populations = [role_population(fit.find_model(models, role, temp),
                                            instances(role, temp), corner.vdd, counts[role])
@@ -244,7 +245,8 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
         "One off device at Vgs = 0, Vds = VDD: Y = ln I = ln(W I0) + ln(1 - exp(-VDD/vT)) "
         "+ (D(VDD) - Vt_i) / B_i, with mu_Y and sigma_Y over the fitted instances.",
         "Every bitcell stores 0 on its BL side, as in the slice, so the cells' access channels "
-        "leak onto BL0 and BL1, and BR0 and BR1 carry their junctions and the port-1 dummies. "
+        "leak onto BL0 and BL1. BR0 carries its junctions alone, and BR1 its junctions and the "
+        "port-1 dummies. "
         "A BL row is also the complementary bitline of a read of its port with every other cell "
         "storing the opposite value.",
         "Each channel adds its substrate share k(VDD) to the bitline, and every device terminal on "
