@@ -23,6 +23,14 @@ def _counts(parser, fit_samples, holdout_samples):
     parser.add_argument("--holdout", type=int, default=holdout_samples, help="holdout samples")
 
 
+def _slice_counts(parser):
+    parser.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
+                        help="slice samples")
+    parser.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
+                        help="cell_read samples")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="whetleak")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -46,20 +54,12 @@ def main(argv=None):
 
     command = commands.add_parser("slice", help="Monte Carlo of a bitline slice and cell reads")
     _common(command)
-    command.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
-                         help="slice samples")
-    command.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
-                         help="cell_read samples")
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _slice_counts(command)
 
     command = commands.add_parser("findings", help="which method held, the model against the "
                                   "slice, and the findings rows")
     _common(command)
-    command.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
-                         help="slice samples")
-    command.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
-                         help="cell_read samples")
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _slice_counts(command)
 
     command = commands.add_parser("run", help="every built step")
     _common(command)
