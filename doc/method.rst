@@ -289,9 +289,10 @@ resampling as tail.py, 5,000 columns each, seed 5). Each replicate's quantile ha
 exceeded under the point model, and the count is judged against the 2.5% and 97.5% points of the
 mixture of the binomials these chances give. With no spread this is the plain binomial range (86
 to 114 for 200 draws at the median). A count above the range means the model reads low, and one
-below means it reads high. The report also gives the smallest shift of the slice's median, down
-and up, at which the count expected above the model's median leaves its range. Neither error is a
-gate, and leak_3sigma and leak_6sigma come from tail.py whichever method held.
+below means it reads high. A bootstrap interval of a slice percentile is not used, because it
+cannot reach above the largest draw. The report also gives the smallest shift of the slice's
+median, down and up, at which the count expected above the model's median leaves its range.
+Neither error is a gate, and leak_3sigma and leak_6sigma come from tail.py whichever method held.
 
 .. list-table::
    :header-rows: 1
