@@ -115,7 +115,8 @@ def test_cell_reads_keep_their_temperature(small):
     result = column.collect_read(_read_figures(layout), layout, "complete")
     assert result["stored"].shape == (3, 2) and result["read_stored"].shape == (3, 2, 2)
     expected = np.array([1e-5, 1e-5 - 25e-8, 1e-5 - 100e-8])[:, None, None]
-    assert result["reads"] == pytest.approx(np.broadcast_to(expected, (3, 2, 2)), rel=1e-9)
+    assert result["reads"] == pytest.approx(np.broadcast_to(expected, (3, 2, 2)), rel=1e-9,
+                                            abs=0)
 
 
 @pytest.mark.parametrize("name, value, says", [
