@@ -9,7 +9,7 @@ import numpy as np
 from scipy import stats
 
 from . import config, netlist, plots, spice, sweep
-from .steps import _table
+from .steps import _pa, _table
 
 BITLINES = ("BL0", "BR0", "BL1", "BR1")
 SUPPLY = "VDD"
@@ -447,10 +447,6 @@ def slice_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.stdo
                f"{extraction.macro} {corner.name}: bitline current of the slice")
     log.write(text)
     return found
-
-
-def _pa(value):
-    return f"{value * 1e12:.4g}"
 
 
 def _ua(value):

@@ -9,7 +9,7 @@ import numpy as np
 from scipy import stats
 
 from . import column, config, fit, lognormal, plots, predict, tail
-from .steps import _table, instances_path, models_path
+from .steps import _pa, _table, instances_path, models_path
 
 # APPROXIMATION ERROR
 EXACT_COLUMNS = 1_000_000
@@ -320,10 +320,6 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
 
 
 # REPORT
-def _pa(value):
-    return f"{value * 1e12:.4g}"
-
-
 def _interval(figure, scale=1e12):
     value, low, high = figure
     lower = "below the least" if low is None else f"{low * scale:.4g}"

@@ -7,7 +7,7 @@ from dataclasses import dataclass, asdict
 import numpy as np
 
 from . import config, fit, lognormal, tail
-from .steps import _table, instances_path, models_path
+from .steps import _pa, _table, instances_path, models_path
 
 # Exceedance probabilities of the reported quantiles: 0.99865 and 1 - 1e-9.
 TAILS = (0.00135, 1e-9)
@@ -228,10 +228,6 @@ def fw_cells(population, temp):
             f"{1e3 * lognormal.fw_bound(population.m_mean, temp):.2f}",
             f"{1e3 * lognormal.fw_bound(1.0, temp):.2f}", f"{1e3 * lognormal.PAPER_BOUND_V:.0f}",
             "yes" if lognormal.within_fw_bound(sigma_y) else "no"]
-
-
-def _pa(value):
-    return f"{value * 1e12:.4g}"
 
 
 def report(extraction, corner, made_by, rho, lines, results, checks):

@@ -120,3 +120,7 @@ def _table(header, rows):
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
             for row in [header] + rows]
+
+
+def _pa(value):
+    return f"{value * 1e12:.4g}"
