@@ -4,12 +4,16 @@ from collections import Counter
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
+import numpy as np
+
+from . import cards, spice
+
 ARRAY_TOP = "replica_bitcell_array"
 BITLINE_PORTS = ("bl0", "br0", "bl1", "br1")
 WORDLINE_PORTS = ("wl0", "wl1")
 GROUND = "gnd"
 SUPPLY = "vdd"
-DEVICE_PREFIX = "sky130_fd_pr__"
+DEVICE_PREFIX = cards.DEVICE_PREFIX
 NFET = "sky130_fd_pr__special_nfet_latch"
 PFET = "sky130_fd_pr__special_pfet_latch"
 
@@ -74,21 +78,17 @@ def logical_lines(path, seen=None):
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
+    try:
+        joined = spice.logical(text, path)
+    except spice.SpiceError as error:
+        raise NetlistError(str(error)) from None
     lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-            continue
+    for where, line in joined:
         if line.lower().startswith(".include"):
             target = line.split(None, 1)[1].strip().strip("\"'")
             lines.extend(logical_lines(path.parent / target, seen))
             continue
-        lines.append((f"{path}:{number}", line))
+        lines.append((where, line))
     return lines
 
 
@@ -148,17 +148,21 @@ def _device(instance, where, kit):
     for key in ("w", "l"):
         if key not in instance.params:
             raise NetlistError(f"{where}: device {instance.name} has no {key.upper()}")
-    count = 1
-    for key in ("m", "mult"):
-        if key in instance.params:
-            value = _number(instance.params[key], f"{where} {instance.name}")
-            if value != int(value) or value < 1:
-                raise NetlistError(f"{where}: device {instance.name} has {key}={value}")
-            count *= int(value)
+    # mult only enters the kit's mismatch sigma; m repeats the device.
+    count = multiplier(instance, where)
     drain, gate, source, bulk = instance.nodes
     return Device(instance.name, drain, gate, source, bulk, instance.cell,
                   _number(instance.params["w"], f"{where} {instance.name}"),
                   _number(instance.params["l"], f"{where} {instance.name}"), count)
+
+
+def multiplier(instance, where):
+    if "m" not in instance.params:
+        return 1
+    value = _number(instance.params["m"], f"{where} {instance.name}")
+    if value != int(value) or value < 1:
+        raise NetlistError(f"{where}: device {instance.name} has m={value}")
+    return int(value)
 
 
 def role_of(device):
@@ -452,3 +456,233 @@ def stored_nodes(path, cell):
         raise NetlistError(f"{path}: {cell} has no latch with one node on each side "
                            f"(access devices reach {sides})")
     return sides["bl"].pop(), sides["br"].pop()
+
+
+# SHARED-MODEL NETLISTS
+GLOBAL_NODES = ("0", "gnd")  # ngspice takes a node named gnd as ground inside any subcircuit
+STATE_OHMS = 1e3
+
+
+def top_instances(path):
+    """The subcircuit instances of a deck's top level."""
+    found, inside = [], False
+    for where, line in logical_lines(path):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            inside = True
+        elif tokens[0] == ".ends":
+            inside = False
+        elif not inside and tokens[0][0] == "x":
+            found.append(_instance(tokens, where))
+        elif not inside and tokens[0][0] != ".":
+            raise NetlistError(f"{where}: element {tokens[0]} is not a subcircuit instance")
+    return found
+
+
+def _net(name, mapping, prefix):
+    if name in GLOBAL_NODES:
+        return "0"
+    if name in mapping:
+        return mapping[name]
+    return f"{prefix}.{name}" if prefix else name
+
+
+def flat_devices(subckts, instances, empty=frozenset(), store=None):
+    """Every kit device under some top-level instances as (path, instance, nodes), and the
+    state resistors of the cells in store as (name, node, node), with every net named as
+    ngspice names it when it expands the subcircuits."""
+    store = store or {}
+
+    def walk(instances, mapping, prefix, above):
+        for instance in instances:
+            path = f"{prefix}.{instance.name}" if prefix else instance.name
+            nodes = [_net(node, mapping, prefix) for node in instance.nodes]
+            if instance.cell in empty:
+                continue
+            if instance.cell in subckts:
+                child = subckts[instance.cell]
+                if instance.cell in above:
+                    raise NetlistError(f"{path}: subcircuit {instance.cell} instantiates itself")
+                if len(nodes) != len(child.ports):
+                    raise NetlistError(f"{path}: {len(nodes)} nodes for the {len(child.ports)} "
+                                       f"ports of {child.name}")
+                inner = dict(zip(child.ports, nodes))
+                yield from walk(child.instances, inner, path, above | {instance.cell})
+                for index, (node, target) in enumerate(store.get(instance.cell, ())):
+                    yield ("resistor", f"r{path}.state{index}", _net(node, inner, path),
+                           _net(target, inner, path))
+                continue
+            if not instance.cell.startswith(DEVICE_PREFIX):
+                raise NetlistError(f"{path}: {instance.cell} is neither a subcircuit of the "
+                                   f"netlist nor a device of the kit")
+            if len(nodes) != 4:
+                raise NetlistError(f"{path}: device with {len(nodes)} nodes, not 4")
+            yield ("device", path, instance, nodes)
+
+    yield from walk(instances, {}, "", frozenset())
+
+
+@dataclass
+class SharedNetlist:
+    path: str
+    title: str
+    section: str
+    seed: object  # None for nominal
+    devices: dict  # kind -> device lines
+    cards: dict  # shared card name -> kind
+    nominal_kinds: list  # kinds whose mismatch sits in their cards, held at its mean
+    resistors: int
+    nodes: int
+    multiplied: int  # device lines with m above 1
+    fingered: int  # device lines with nf above 1
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+
+def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=frozenset(),
+                 store=None, seed=None):
+    """A flat netlist of the instances on one top-level copy of the kit's cards per device
+    kind and size. With a seed, every instance draws its own value of each random term of
+    the kit's device line, in the order of the flat netlist."""
+    items = list(flat_devices(subckts, instances, frozenset(empty), store))
+    kinds = sorted({item[2].cell for item in items if item[0] == "device"})
+    try:
+        definitions = cards.definitions(kinds, section, kit)
+    except cards.CardError as error:
+        for item in items:
+            if item[0] == "device" and item[2].cell in str(error):
+                raise NetlistError(f"{item[1]} ({item[2].cell}): {error}") from None
+        raise NetlistError(str(error)) from None
+    generator = np.random.default_rng(seed) if seed is not None else None
+    forms, used, counts, nodes = {}, {}, Counter(), set()
+    multiplied = fingered = 0
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(out.suffix + ".partial")
+    with open(partial, "w") as handle:
+        handle.write(f"* {title}\n")
+        handle.write("* DEVICES\n")
+        resistors = 0
+        for item in items:
+            if item[0] == "resistor":
+                _, name, first, second = item
+                handle.write(f"{name} {first} {second} {STATE_OHMS:g}\n")
+                nodes.update((first, second))
+                resistors += 1
+                continue
+            _, path, instance, device_nodes = item
+            overrides = {key: value for key, value in instance.params.items() if key != "m"}
+            key = (instance.cell, tuple(sorted(overrides.items())))
+            if key not in forms:
+                try:
+                    forms[key] = cards.form(definitions[instance.cell], overrides,
+                                            f"{path} ({instance.cell})", generator is None)
+                except cards.CardError as error:
+                    raise NetlistError(str(error)) from None
+            shape = forms[key]
+            used.setdefault(shape.card_name, (instance.cell, shape, path))
+            values = ()
+            if shape.draws:
+                z = generator.standard_normal(len(shape.draws))
+                values = [mean + sigma * value for (mean, sigma), value in zip(shape.draws, z)]
+            multiple = multiplier(instance, path)
+            handle.write(shape.line(f"m{path}", device_nodes, multiple, values) + "\n")
+            counts[instance.cell] += 1
+            multiplied += multiple > 1
+            fingered += _number(instance.params.get("nf", "1"), f"{path} nf") > 1
+            nodes.update(device_nodes)
+        handle.write("* CARDS\n")
+        for card_name, (kind, shape, path) in sorted(used.items()):
+            try:
+                handle.write(cards.card_text(definitions[kind], shape, f"{path} ({kind})"))
+            except cards.CardError as error:
+                raise NetlistError(str(error)) from None
+    partial.replace(out)
+    nominal = sorted(kind for kind in kinds if cards.draws_in_cards(definitions[kind]))
+    return SharedNetlist(str(out), title, section, seed, dict(sorted(counts.items())),
+                         {name: kind for name, (kind, _, _) in sorted(used.items())},
+                         nominal, resistors, len(nodes), multiplied, fingered)
+
+
+def describe_shared(part, written):
+    kinds = ", ".join(f"{count} {kind.removeprefix(DEVICE_PREFIX)}"
+                      for kind, count in written.devices.items())
+    lines = [f"{part} on shared models: {kinds}; {len(written.cards)} cards, "
+             f"{written.multiplied} device lines with m above 1, {written.fingered} with nf "
+             f"above 1, {written.resistors} state resistors, in {written.path}"]
+    if written.nominal_kinds:
+        lines.append(f"{part}: nominal only, because the kit varies them in their cards: "
+                     + ", ".join(kind.removeprefix(DEVICE_PREFIX)
+                                 for kind in written.nominal_kinds))
+    return "\n".join(lines)
+
+
+def macro_parts(path, macro, extraction):
+    """The periphery (every array leaf cell an empty subcircuit) and the whole macro with
+    every bitcell storing 0 on its BL side, as top-level instances of the macro's body."""
+    subckts = parse(path)
+    top = subckts.get(macro.lower())
+    if top is None:
+        raise NetlistError(f"{path}: no subcircuit {macro}")
+    bitcell = max(extraction.column_cells, key=extraction.column_cells.get)
+    low, high = stored_nodes(path, bitcell)
+    store = {bitcell.lower(): [(low, GROUND), (high, SUPPLY)]}
+    return subckts, top, frozenset(cell.lower() for cell in extraction.cells), store
+
+
+FLIP_FLOP = "sky130_fd_bd_sram__openram_dff"
+
+
+def pin_directions(path, macro):
+    """The direction of each port of a subcircuit (i, o or b), from its *.PININFO lines."""
+    directions, inside = {}, False
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read netlist {path}: {error.strerror}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == macro.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head == "*.pininfo":
+            for word in words[1:]:
+                name, _, direction = word.rpartition(":")
+                if not name or direction.lower() not in ("i", "o", "b"):
+                    raise NetlistError(f"{path}: cannot read the pin {word!r} of {macro}")
+                directions[name.lower()] = direction.lower()
+    ports = parse(path)[macro.lower()].ports
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise NetlistError(f"{path}: {macro} gives no direction for {', '.join(missing)}")
+    return {port: directions[port] for port in ports}
+
+
+def emptied_text(path, cells):
+    """The netlist's text with the bodies of some subcircuits removed, their ports kept."""
+    wanted = {cell.lower() for cell in cells}
+    lines, skipping = [], None
+    for _, line in logical_lines(path):
+        words = line.lower().split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] in wanted:
+            skipping = words[1]
+            lines.append(line)
+            continue
+        if skipping is not None:
+            if words[0] == ".ends":
+                lines.append(line)
+                skipping = None
+            continue
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def instance_line(instance):
+    params = " ".join(f"{key}={value}" for key, value in instance.params.items())
+    words = [instance.name] + instance.nodes + [instance.cell]
+    return " ".join(words + ([params] if params else []))

@@ -20,6 +20,22 @@ class SpiceError(RuntimeError):
     pass
 
 
+def logical(text, source):
+    """The lines of SPICE text as (place, line), comments dropped and continuations joined."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SpiceError(f"{source}:{number}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+            continue
+        lines.append((f"{source}:{number}", line))
+    return lines
+
+
 def render(template, **fields):
     text = (DECKS / template).read_text()
     try:
@@ -50,6 +66,11 @@ def failures(text):
 
 def run(deck_text, folder, name="deck.sp"):
     """Run one deck with ngspice in its own folder and return its printed figures."""
+    return parse(output(deck_text, folder, name), Path(folder) / name)
+
+
+def output(deck_text, folder, name="deck.sp"):
+    """Run one deck with ngspice in its own folder and return what it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / name
@@ -69,7 +90,7 @@ def run(deck_text, folder, name="deck.sp"):
     bad = failures(result.stdout) + failures(result.stderr)
     if bad:
         raise SpiceError(f"deck {deck}: ngspice reported: {bad[0]}")
-    return parse(result.stdout, deck)
+    return result.stdout
 
 
 def require(figures, names, deck, length=None):
