@@ -4,8 +4,9 @@ import shlex
 import sys
 import time
 
-from . import column, config, findings, fit, lognormal, netlist, predict, spice, sweep
-from .steps import extract_path, extract_step, fit_step
+from . import (benchmark, cards, column, config, equivalence, findings, fit, lognormal, netlist,
+               predict, spice, sweep)
+from .steps import equivalence_step, extract_path, extract_step, fit_step
 from .bench import device_bench, slice_bench
 
 
@@ -61,6 +62,17 @@ def main(argv=None):
     _common(command)
     _slice_counts(command)
 
+    command = commands.add_parser("equivalence", help="the shared-model netlists against the "
+                                  "kit's device subcircuits")
+    _common(command)
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+
+    command = commands.add_parser("benchmark", help="parse and operating point of the periphery "
+                                  "and the whole macro, one run at a time")
+    _common(command)
+    command.add_argument("--kit-limit", type=float, default=benchmark.KIT_LIMIT,
+                         help="seconds for the periphery on the kit's subcircuits")
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
@@ -77,7 +89,11 @@ def main(argv=None):
             return BENCHES[args.name](args.macro)
         corner = config.CORNERS[args.corner]
         if args.command == "extract":
-            timed("extract", extract_step, args.macro, args.kit, args.netlist)
+            timed("extract", extract_step, args.macro, args.kit, args.netlist, corner)
+        elif args.command == "equivalence":
+            timed("equivalence", equivalence_step, args.macro, args.kit, made_by, args.jobs)
+        elif args.command == "benchmark":
+            timed("benchmark", benchmark_step, args.macro, args.kit, args.kit_limit, made_by)
         elif args.command == "sweep":
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("sweep", sweep.sweep, extraction, corner,
@@ -99,7 +115,8 @@ def main(argv=None):
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
-            extraction = timed("extract", extract_step, args.macro, args.kit, None)
+            extraction = timed("extract", extract_step, args.macro, args.kit, None, corner)
+            timed("equivalence", equivalence_step, args.macro, args.kit, made_by, args.jobs)
             timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": fit_samples, "holdout": holdout}, args.jobs)
             timed("fit", fit_step, extraction, corner, fit_samples, holdout, made_by)
@@ -112,10 +129,20 @@ def main(argv=None):
                   args.jobs)
     except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
             lognormal.LognormalError, predict.PredictError, column.SliceError,
-            findings.FindingsError) as error:
+            findings.FindingsError, cards.CardError, equivalence.EquivalenceError,
+            benchmark.BenchmarkError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def benchmark_step(macro, kit, kit_limit, made_by):
+    parts = [("periphery", "shared"), ("whole", "shared"), ("periphery", "kit")]
+    timings = benchmark.benchmark(macro, parts, kit_limit, benchmark.SHARED_LIMIT, kit=kit)
+    text = benchmark.report(macro, timings, made_by)
+    config.REPORTS.mkdir(exist_ok=True)
+    (config.REPORTS / "shared_models.txt").write_text(text)
+    print(text, end="")
 
 
 def timed(label, step, *args):

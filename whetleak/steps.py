@@ -1,6 +1,6 @@
 import sys
 
-from . import config, fit, netlist, plots, sweep
+from . import config, equivalence, fit, netlist, plots, sweep
 
 
 def extract_path(macro):
@@ -19,14 +19,43 @@ def instances_path(macro, corner):
     return fit_folder(macro, corner) / "instances.npz"
 
 
-def extract_step(macro, kit, path=None):
+def shared_folder(macro, corner):
+    return config.BUILD / "extract" / macro / corner.process
+
+
+def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     source = path or config.macro_netlist(macro, kit)
     if path is None:
         config.kit_dir(kit)
     extraction = netlist.extract(source, macro, kit)
     extraction.save(extract_path(macro))
     print(netlist.describe(extraction))
+    subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
+    folder = shared_folder(macro, corner)
+    for part, options in (("periphery", {"empty": empty}), ("whole", {"store": store})):
+        written = netlist.write_shared(
+            subckts, top.instances, folder / f"{part}.sp", corner.process,
+            f"{macro} {part} on shared models, section {corner.process}, written by whetleak "
+            f"extract", kit, **options)
+        written.save(folder / f"{part}.json")
+        print(netlist.describe_shared(part, written))
     return extraction
+
+
+def equivalence_step(macro, kit, made_by, jobs):
+    results = equivalence.check(macro, jobs, kit=kit)
+    draws = equivalence.draw_check(macro, jobs, kit=kit)
+    text = equivalence.report(macro, results, draws, made_by)
+    folder = config.BUILD / "equivalence" / macro
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(text)
+    config.REPORTS.mkdir(exist_ok=True)
+    (config.REPORTS / f"shared_equivalence_{macro}.txt").write_text(text)
+    print(text, end="")
+    missed = equivalence.missed(results) + [text for draw in draws for text in draw.misses()]
+    if missed:
+        raise equivalence.EquivalenceError("the shared form misses its checks: "
+                                           + "; ".join(missed))
 
 
 def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.stdout):
