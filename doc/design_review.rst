@@ -4,8 +4,8 @@ Design review
 The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
-listed as B1 to B6, building the slice in C1 to C3, and building the findings in D1 to D4.
-Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
+building the shared-model netlists in E1 to E8. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -433,3 +433,97 @@ Changes made while building the findings
        quantile is then about 0.2% of the current, small beside the spread it measures.
      - findings of ``whetleak run --ci`` (run time)
 
+
+Changes made while building the shared-model netlists
+-----------------------------------------------------
+
+Figures of the periphery and the whole macro come from reports/shared_models.txt
+(``whetleak benchmark``), and those of the blocks and the mismatch draw from
+reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt (``whetleak run --ci``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - On the kit's device subcircuits every FET instance carries its own copy of the kit's binned
+       cards. The plan had the first macro's periphery (7,150 devices) unparsed after 14 minutes
+       at 7 GB. With the combined library on this machine it parsed and solved in 57 s at a peak
+       of 5.3 GB, against 17 s and 140 MB on shared models, and the whole macro (143,910
+       devices) is out of reach at about 1 MB an instance.
+     - high
+     - netlist.py writes the periphery and the whole macro flat, on one top-level card per device
+       kind and size, read from the kit's files at run time. The periphery drew 0.4491 uA in both
+       forms. The whole macro solved in 383 s at 608 MB.
+     - ``whetleak equivalence`` (blocks at tt, ss and ff, in CI); tests/test_shared.py;
+       tests/test_benchmark.py (a small macro's periphery in both forms)
+   * - E2
+     - A top-level copy of every card bins an instance on the edge of two bins into the last
+       card that holds it, while the kit's subcircuit takes the first (nfet_01v8 of W = 1.0 um,
+       bins 32 and 40 at L = 0.15 um). The bins agree at tt, so a tt comparison passes, but at
+       ss the write driver's net_7 read 41% off, a flip-flop node of the control logic 13% and
+       the flip-flop's supply 2.7%.
+     - high
+     - The writer bins each instance as ngspice does, by L and W / NF times the option scale with
+       limits met within 1e-9, and copies the first card that holds it. Every block then agrees
+       within 0.0017% at tt, ss and ff.
+     - ``whetleak equivalence``; tests/test_equivalence.py (a small macro at ss and ff, whose
+       stacked split nodes follow one device's card); [[fault]] last_bin_on_an_edge
+   * - E3
+     - The plan said that leaving ad, as, pd, ps, sa, sb and sd off the M line moves the current
+       by 22% at the leakage bias. It did not reproduce: for nfet_01v8 0.74/0.15 and pfet_01v8
+       0.55/0.15 at Vgs = 0 and \|Vds\| = 1.8 V, at 25 and 100 C, the channel currents moved by
+       under 1e-8 and the supply by 0.033%, below the 0.1% bound.
+     - low
+     - Every parameter of the kit's M line is written, 0 or not, because the kit passes them.
+       A fault that drops them is not caught by a 0.1% bound, so none is listed.
+     - tests/test_shared.py (every parameter of the kit's device line);
+       tests/test_equivalence.py (one device of each kind at the leakage bias)
+   * - E4
+     - The macro gives m on 229 kit instance lines, 38 of them above 1. extract counted mult as a
+       multiplier too, which ngspice does not do; mult only enters the kit's mismatch sigma.
+     - medium
+     - The shared form puts m on the M element and keeps mult in the sigma, and extract counts m
+       alone. No macro uses mult, so no count changes. Writing m=1 everywhere moves the control
+       logic's supply by 75% in the blocks.
+     - tests/test_shared.py (the m=3 instance); [[fault]] m_left_off; the blocks' 38 device lines
+       with m above 1
+   * - E5
+     - The latch devices and special_nfet_01v8 vary tox, vth0, voff and nfactor through AGAUSS
+       inside their cards. On one shared card every instance of a size would share one draw.
+     - medium
+     - Their shared form holds those terms at their mean and is nominal only, and the writer
+       refuses a card that reads a per-instance draw through a local parameter. The mismatch of
+       nfet_01v8 and pfet_01v8 is a numpy draw of the kit's own delvto expression.
+     - tests/test_shared.py (nominal kinds, the draw repeats under its seed); the mismatch draw
+       of ``whetleak equivalence``
+   * - E6
+     - The mismatch draw is judged by its mean and sigma of ln(I) over 1,000 instances, which a
+       wrong term in delvto alone could pass if it kept both.
+     - medium
+     - A third run sets each kit instance's own drawn delvto on the shared form. Every instance
+       agreed within 1e-5 for both kinds, so delvto is all the kit varies in them. The mean and
+       sigma differ by 0.13 to 0.28 standard errors of the difference, against a bound of 3.5.
+     - ``whetleak equivalence``; tests/test_equivalence.py (each bound just inside and outside,
+       both orders)
+   * - E7
+     - The unclocked periphery's operating point from the zero start did not converge by
+       Newton, gmin stepping failed, and source stepping left all 55 flip-flops at 0.886 V with
+       4.3 mA of supply current, in a trial of the benchmark deck.
+     - medium
+     - The benchmark takes gmin stepping first and holds every flip-flop at its tied input
+       through 1 kOhm, and reads every output back. The macro's standby figure needs the
+       clocked state of the next issue (report:macro_leakage_parts).
+     - reports/shared_models.txt (0 of 55 flip-flops between rails); tests/test_benchmark.py
+   * - E8
+     - ngspice reads a bracket in a node name (a0[0]) as an index, so v() of a macro net failed
+       with an error line while the run went on and printed the previous value.
+     - low
+     - Outputs are read through a unit-gain copy on a plain name, and any error line voids a
+       benchmark run.
+     - tests/test_benchmark.py (an error line fails)

@@ -5,9 +5,10 @@ whetleak fits the subthreshold law to the devices of each macro's own bitcell, r
 dummy cells, one population per role, corner and temperature. The later steps sum the fitted
 devices into a bitline's off-cell leakage, and a transistor-level Monte Carlo of a bitline slice
 gives the reference that the sums are judged against. This note covers what is built: extract,
-sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt. The
-plan and its review are kept beside the project, and doc/design_review.rst records every finding
-and the changes we made to the plan.
+sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt, and
+the macro's periphery and whole on shared models with their checks against the kit's
+subcircuits. The plan and its review are kept beside the project, and doc/design_review.rst
+records every finding and the changes we made to the plan.
 
 Device roles
 ------------
@@ -324,6 +325,89 @@ with junctions.py. Both stand in signoff/pending. The step writes
 reports/findings_MACRO_CORNER.txt, a CSV of the rows and a PNG of each method's CDF against the
 slice's empirical CDF per bitline and temperature into build/findings/. The report ends with text
 histograms of the slice draws against the counts the model expects.
+
+Shared-model netlists
+---------------------
+
+The kit defines each FET as a subcircuit that holds its own binned model cards, so ngspice keeps a
+copy of every card for every instance, about 1 MB each. ``whetleak extract`` therefore also writes
+the macro on shared models, as two flat netlists in build/extract/MACRO/SECTION/: the periphery,
+with the bitcell, replica and dummy cells left out as empty subcircuits of the same ports, and the
+whole macro. Every kit FET instance becomes an M element on one top-level card of its device
+kind and size. The writer reads the kit's subcircuit from the files that the library section
+includes, at run time, and evaluates only what depends on the instance: the subcircuit's local
+parameters (the sheet resistance 89.1 nf / w + 443.5 of nfet_01v8, nrd and nrs from w, and so on).
+Expressions of the kit's global parameters stay as the kit writes them, for ngspice to evaluate.
+
+The M element carries exactly the parameters of the kit's own M line, every one even where it is
+0, and m for the instance's multiplier. mult keeps its place in the kit's sigma expression, as it
+does on the kit's subcircuit. Nets are named as ngspice names them when it expands the
+subcircuits (xbank0.xport_data0.bl_0), and a node named gnd inside any subcircuit is ground, as
+it is in ngspice.
+
+ngspice bins an instance by L and by W / NF (wnflag is 1 under the decks' hsa compatibility mode),
+each times the option scale, and takes a bin limit as met within 1e-9 of it. An instance on the
+edge of two bins (nfet_01v8 of W = 1.0 um) is held by both, and ngspice takes the first it finds.
+Inside the kit's subcircuit that is the first card in the file, but among top-level cards it is
+the last. The writer therefore bins each instance itself and copies the one card that the kit's
+subcircuit would take. A size that no card holds, a device kind the section does not define, an
+instance parameter the kit's subcircuit does not have, or a kit subcircuit holding anything but
+one M line and its cards stops the writer with the instance's name.
+
+With a seed, each instance draws its own value of every random term of the kit's device line
+(the AGAUSS in delvto of nfet_01v8 and pfet_01v8) from numpy, in the order of the netlist. For
+these two kinds that is the kit's whole mismatch model. The latch devices and special_nfet_01v8
+vary tox, vth0, voff and nfactor inside their cards, which one shared card cannot give each
+instance, so their shared form holds those terms at their mean and is nominal only. The array's
+mismatch keeps coming from the slice and the cell decks.
+
+In the whole macro every bitcell stores 0 on its BL side through 1 kOhm from Q to ground and from
+Q_bar to VDD, because an operating point with no guidance leaves every cell at its metastable
+point and a .nodeset per cell costs setup time that grows about quadratically with the count.
+
+Equivalence
+~~~~~~~~~~~
+
+``whetleak equivalence`` simulates blocks of the macro's own subcircuits on the kit's subcircuits
+and on shared models (whetleak/decks/shared_blocks.sp): control_logic_rw selected for a read with
+its clock low, one column of port 0 (precharge_0, column_mux, the sense amplifier and the write
+driver) precharged with its sense amplifier and write driver off, one flip-flop, one word line
+driver row driving its word line, and one dp cell written to 0 through port 0. Each block has its
+own supply. An operating point at 25 C with gmin 1e-18 is taken at the nominal sections tt, ss
+and ff, and every node voltage, every device's internal node and every source current must agree
+within 0.1% of the larger value, or within ngspice's vntol (1 uV) and the decks' abstol (1e-18 A)
+where those are larger. The blocks hold 38 device lines with m above 1. The macro has no nf above
+1, so the writer's test macro carries one (tests/cases/shared_macro.spice).
+
+The mismatch draw compares 1,000 instances each of nfet_01v8 0.74/0.15 and pfet_01v8 0.55/0.15 at
+Vgs = 0 and \|Vds\| = VDD, 25 C, section tt_mm, in four decks of 250 per form. The kit's
+subcircuits draw by ngspice seeds 9101 to 9104 and the shared form by numpy seeds 9201 to 9204.
+The mean and the sigma of ln(I) must each agree within 3.5 standard errors of the difference. A
+third run sets each kit instance's own drawn delvto, read back from the kit's deck, on the shared
+form, and every instance's source current must then agree within 0.1%. That run shows that delvto
+is all the kit varies in these two kinds. A run in which the kit's mismatch does not act judges
+nothing and fails.
+
+The step writes reports/shared_equivalence_MACRO.txt and fails when a block or a draw misses.
+
+Operating points of the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``whetleak benchmark`` times the parse and operating point of the periphery and of the whole
+macro on shared models, and of the periphery on the kit's subcircuits, one run at a time, at tt,
+25 C, nominal, with every input tied and both ports deselected. The deck
+(whetleak/decks/macro_op.sp) takes gmin stepping first (option noopiter), because Newton from the
+zero start does not converge on the periphery, whose bitlines meet only off devices. The flip-flops
+are not clocked, so each is held at its tied input through 1 kOhm from its output to that rail,
+as a clock edge would leave it, and every output is read back. In a trial of the same deck
+without that hold, the periphery's operating point left all 55 flip-flops at 0.886 V and drew
+4.3 mA. The sense amplifiers are left to the operating point, which picks one of their two states
+in port 1 from its own guess (case J1 of the plan's design review), so the whole macro's supply
+current here is not its standby leakage. The run time, ngspice's own loading and analysis
+times, the peak memory (ngspice's VmHWM, read every 0.1 s while it runs) and the supply current
+go into reports/shared_models.txt. The benchmark is not run in CI, but tests/test_benchmark.py
+runs the first macro's periphery in both forms and requires the same supply current within 0.1%
+and every flip-flop at a rail.
 
 Checks
 ------

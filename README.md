@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C). Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), and the macro's periphery and whole on shared models, checked against the kit's own device subcircuits. Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -13,13 +13,15 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 
 | Command | What it does |
 |---|---|
-| `whetleak extract` | device roles of the array's leaf cells and the makeup of each bitline, into build/extract/ |
+| `whetleak extract` | device roles of the array's leaf cells, the makeup of each bitline, and the periphery and whole macro on shared models, into build/extract/ |
+| `whetleak equivalence --jobs J` | blocks of the macro at tt, ss and ff and a mismatch draw of nfet_01v8 and pfet_01v8, each on the kit's subcircuits and on shared models, into build/equivalence/ and reports/ |
+| `whetleak benchmark [--kit-limit S]` | parse and operating point of the periphery and the whole macro on shared models and of the periphery on the kit's subcircuits, one run at a time, into reports/shared_models.txt |
 | `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
-| `whetleak run [--ci]` | the six steps in turn |
+| `whetleak run [--ci]` | extract, equivalence and the five later steps in turn |
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
@@ -33,6 +35,8 @@ The project needs the machine's `signoff` command, which is not a package of any
 numpy, scipy and matplotlib come from PyPI, and pytest for the tests. ngspice (45) comes with the machine; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
 
 ## Results
+
+The committed report reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt was made by `whetleak run --ci`. For each nominal section (tt, ss, ff) and block it gives the number of node voltages, device nodes and source currents compared and the worst difference, and for nfet_01v8 and pfet_01v8 the mean and sigma of ln(I) of 1,000 instances in each form with the difference in standard errors and the worst instance with the kit's own drawn delvto. The committed report reports/shared_models.txt was made by `whetleak benchmark` and names that command. It gives the run time, ngspice's loading and analysis times, the peak memory and the supply current of each operating point. `whetleak benchmark` is not part of CI, where the whole macro alone would take over 6 minutes of one core. The tests run the first macro's periphery in both forms and compare their supply currents.
 
 The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
 
