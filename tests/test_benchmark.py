@@ -38,17 +38,19 @@ def test_a_run_past_its_limit_is_stopped_and_said_so(tmp_path):
 
 
 def timing(flip_flops=2):
-    return Timing("periphery", "shared", 10, 2, True, 1.0, 100.0, 60, flip_flops=flip_flops)
+    return Timing("periphery", "shared", "klu", 10, 2, True, 1.0, 100.0, 60,
+                  flip_flops=flip_flops)
 
 
-RUSAGE = ("Netlist loading time = 5.5\nTotal iterations = 149\n"
+RUSAGE = ("Total elapsed time (seconds) = 16.45 \nTotal iterations = 149\n"
           "Total analysis time (seconds) = 10.2\n")
 
 
 def test_timing_read_from_the_output():
     out = RUSAGE + "supply_current = 4.5E-07\nflip_flop_0 = 1.8\nflip_flop_1 = 0.18001\n"
     read = benchmark.read_timing(timing(), out, "", 1.8, "case")
-    assert (read.loading_s, read.analysis_s, read.iterations) == (5.5, 10.2, 149)
+    assert read.parse_s == pytest.approx(6.25, rel=1e-12, abs=0)
+    assert (read.analysis_s, read.iterations) == (10.2, 149)
     assert read.supply_a == 4.5e-7
     assert read.between_rails == 1
 
@@ -61,7 +63,7 @@ def test_between_rails_either_side_of_each_limit(value, between):
 
 
 @pytest.mark.parametrize("out, says", [
-    ("supply_current = 1e-7\nflip_flop_0 = 1.8\nflip_flop_1 = 0\n", "no loading"),
+    ("supply_current = 1e-7\nflip_flop_0 = 1.8\nflip_flop_1 = 0\n", "no elapsed"),
     (RUSAGE + "flip_flop_0 = 1.8\nflip_flop_1 = 0\n", "no supply current"),
     (RUSAGE + "supply_current = 1e-7\nflip_flop_0 = 1.8\n", "1 flip-flop outputs for 2"),
     (RUSAGE + "supply_current = x\nflip_flop_0 = 1.8\nflip_flop_1 = 0\n", "not a number"),
@@ -95,25 +97,31 @@ def test_sources_and_held_flip_flops(tmp_path):
 
 def test_small_macro_periphery_in_both_forms(tmp_path):
     path = case_path(tmp_path)
-    parts = [("periphery", "shared"), ("periphery", "kit"), ("whole", "shared")]
+    parts = [("periphery", "shared", "klu"), ("periphery", "kit", "klu"),
+             ("whole", "shared", "sparse"), ("periphery", "shared", "sparse")]
     timings = benchmark.benchmark("shared_macro", parts, 300, 300, folder=tmp_path / "runs",
                                   path=path)
-    shared, kit, whole = timings
-    assert shared.finished and kit.finished and whole.finished
-    # The same periphery by a second simulation on the kit's own subcircuits.
+    shared, kit, whole, sparse = timings
+    assert all(timing.finished for timing in timings)
+    # The same periphery by a second simulation on the kit's own subcircuits, and by the other
+    # linear solver.
     assert shared.supply_a > 1e-12
     assert shared.supply_a == pytest.approx(kit.supply_a, rel=1e-3, abs=0)
+    assert shared.supply_a == pytest.approx(sparse.supply_a, rel=1e-3, abs=0)
     assert shared.flip_flops == kit.flip_flops == 1 and shared.between_rails == 0
     assert whole.supply_a > shared.supply_a
     for timing in timings:
-        assert timing.wall_s >= timing.loading_s + timing.analysis_s > 0
+        assert timing.wall_s >= timing.parse_s + timing.analysis_s > 0
     text = benchmark.report("shared_macro", timings, "case")
-    assert "periphery  kit" in text and "Made by: case" in text
+    assert "periphery  kit     klu" in text and "Made by: case" in text
+    with pytest.raises(benchmark.BenchmarkError, match="no linear solver umfpack"):
+        benchmark.benchmark("shared_macro", [("periphery", "shared", "umfpack")], 300, 300,
+                            folder=tmp_path / "runs", path=path)
 
 
 def test_periphery_of_the_first_macro_in_both_forms(tmp_path):
     # Every size of the periphery in simulation; the kit's form takes about 5 GB.
-    parts = [("periphery", "shared"), ("periphery", "kit")]
+    parts = [("periphery", "shared", "klu"), ("periphery", "kit", "klu")]
     shared, kit = benchmark.benchmark(config.MACROS[0], parts, 900, 900, folder=tmp_path)
     assert shared.finished and kit.finished
     assert shared.flip_flops == kit.flip_flops == 55

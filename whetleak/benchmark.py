@@ -10,8 +10,9 @@ from . import config, netlist, spice, sweep
 TEMP = 25
 KIT_LIMIT = 1200  # seconds for the periphery on the kit's subcircuits
 SHARED_LIMIT = 3600
+SOLVERS = {"klu": "klu", "sparse": ""}  # the option that picks ngspice's linear solver
 SELECT = ("csb", "web")  # active-low selects and write enables, tied high
-RUSAGE = {"loading": "Netlist loading time", "analysis": "Total analysis time (seconds)",
+RUSAGE = {"elapsed": "Total elapsed time (seconds)", "analysis": "Total analysis time (seconds)",
           "iterations": "Total iterations"}
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
@@ -100,13 +101,14 @@ def control(supplies, outputs):
 class Timing:
     part: str
     form: str
+    solver: str
     devices: int
     cards: int
     finished: bool
     wall_s: float
     peak_mb: float
     limit_s: float
-    loading_s: float = float("nan")
+    parse_s: float = float("nan")  # all of ngspice's run but the analysis
     analysis_s: float = float("nan")
     iterations: int = 0
     supply_a: float = float("nan")
@@ -195,7 +197,10 @@ def read_timing(timing, stdout, stderr, vdd, deck):
     if len(outputs) != timing.flip_flops:
         raise BenchmarkError(f"deck {deck}: {len(outputs)} flip-flop outputs for "
                              f"{timing.flip_flops}")
-    timing.loading_s, timing.analysis_s = found["loading"], found["analysis"]
+    # ngspice's own loading, expansion and parsing times overlap, so the parse is taken as
+    # its elapsed time less the analysis.
+    timing.parse_s = found["elapsed"] - found["analysis"]
+    timing.analysis_s = found["analysis"]
     timing.iterations = int(found["iterations"])
     timing.supply_a = sum(supplies)
     timing.between_rails = sum(0.1 * vdd < value < 0.9 * vdd for value in outputs)
@@ -213,8 +218,10 @@ def benchmark(macro, parts, kit_limit, limit, vdd=1.8, kit=config.KIT, folder=No
     section = config.CORNERS["tt"].process
     models = sweep.library_models(section, kit=kit)
     timings = []
-    for part, form in parts:
-        run_folder = base / f"{part}_{form}"
+    for part, form, solver in parts:
+        if solver not in SOLVERS:
+            raise BenchmarkError(f"no linear solver {solver}")
+        run_folder = base / f"{part}_{form}_{solver}"
         run_folder.mkdir(parents=True, exist_ok=True)
         cut = empty if part == "periphery" else frozenset()
         outputs = flip_flop_outputs(subckts, top.instances, cut)
@@ -233,13 +240,14 @@ def benchmark(macro, parts, kit_limit, limit, vdd=1.8, kit=config.KIT, folder=No
             devices = sum(1 for item in netlist.flat_devices(subckts, top.instances, cut)
                           if item[0] == "device")
             cards, wall_limit = 0, kit_limit
-        text = spice.render("macro_op.sp", macro=macro, part=part, form=form, models=models,
+        text = spice.render("macro_op.sp", macro=macro, part=part, form=form,
+                            solver=SOLVERS[solver], models=models,
                             gmin=f"{config.GMIN:g}", temp=TEMP, circuit=circuit,
                             supplies="\n".join(supplies + sensors(outputs)),
                             inputs="\n".join(inputs + held(outputs, levels, rails(supplies))),
                             control="\n".join(control(supplies, outputs)))
         stdout, stderr, wall, peak, finished = run_limited(text, run_folder, wall_limit)
-        timing = Timing(part, form, devices, cards, finished, wall, peak, wall_limit,
+        timing = Timing(part, form, solver, devices, cards, finished, wall, peak, wall_limit,
                         flip_flops=len(outputs))
         timings.append(read_timing(timing, stdout, stderr, vdd, run_folder / "deck.sp"))
     return timings
@@ -249,33 +257,34 @@ def report(macro, timings, made_by):
     lines = [f"Parse and operating point of {macro} at tt, {TEMP} C, nominal models, every input "
              f"tied and both ports deselected (csb0 and csb1 high, web0 high, the rest low).",
              f"Made by: {made_by}",
-             "One ngspice run at a time on one core, gmin stepping first (option noopiter). "
+             "One ngspice run at a time on one core, gmin stepping first (option noopiter), "
+             "with KLU or ngspice's default SPARSE as the linear solver. "
              "The whole macro stores 0 on the BL side of every bitcell through 1 kOhm from each "
              "latch node to its rail.",
              "Every flip-flop holds its tied input, as a clock edge would leave it, through "
              "1 kOhm from its output to that rail; outputs read back between 10% and 90% of VDD "
              "are counted.",
-             "Loading and analysis are ngspice's own figures (rusage), the loading time "
-             "including the kit's library.",
+             "Parse and analysis are ngspice's own figures (rusage), the parse being its "
+             "elapsed time less the analysis, with the kit's library loaded in it.",
              ""]
-    header = ["part", "form", "devices", "cards", "finished", "wall (s)", "loading (s)",
+    header = ["part", "form", "solver", "devices", "cards", "finished", "wall (s)", "parse (s)",
               "analysis (s)", "iterations", "peak memory (MB)", "supply current (uA)",
               "flip-flops between rails"]
     rows = []
     for timing in timings:
         done = timing.finished
-        rows.append([timing.part, timing.form, str(timing.devices),
+        rows.append([timing.part, timing.form, timing.solver, str(timing.devices),
                      str(timing.cards) if timing.cards else "-",
                      "yes" if done else f"no, stopped at {timing.limit_s:g} s",
-                     f"{timing.wall_s:.1f}", f"{timing.loading_s:.1f}" if done else "-",
+                     f"{timing.wall_s:.1f}", f"{timing.parse_s:.1f}" if done else "-",
                      f"{timing.analysis_s:.1f}" if done else "-",
                      str(timing.iterations) if done else "-", f"{timing.peak_mb:.0f}",
-                     f"{timing.supply_a * 1e6:.4g}" if done else "-",
+                     f"{timing.supply_a * 1e6:.6g}" if done else "-",
                      f"{timing.between_rails} of {timing.flip_flops}" if done else "-"])
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     for row in [header] + rows:
         lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
     for timing in timings:
         for warning in timing.warnings:
-            lines.append(f"ngspice, {timing.part} {timing.form}: {warning}")
+            lines.append(f"ngspice, {timing.part} {timing.form} {timing.solver}: {warning}")
     return "\n".join(lines) + "\n"

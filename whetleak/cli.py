@@ -137,7 +137,9 @@ def main(argv=None):
 
 
 def benchmark_step(macro, kit, kit_limit, made_by):
-    parts = [("periphery", "shared"), ("whole", "shared"), ("periphery", "kit")]
+    parts = [("periphery", "shared", "klu"), ("whole", "shared", "klu"),
+             ("periphery", "kit", "klu"), ("periphery", "shared", "sparse"),
+             ("whole", "shared", "sparse")]
     timings = benchmark.benchmark(macro, parts, kit_limit, benchmark.SHARED_LIMIT, kit=kit)
     text = benchmark.report(macro, timings, made_by)
     config.REPORTS.mkdir(exist_ok=True)
