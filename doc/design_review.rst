@@ -5,7 +5,7 @@ The plan was reviewed once before any design work (R1 to R10 and three findings 
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
-building the shared-model netlists in E1 to E8. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+building the shared-model netlists in E1 to E9. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -453,13 +453,13 @@ reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt (``whetleak run
    * - E1
      - On the kit's device subcircuits every FET instance carries its own copy of the kit's binned
        cards. The plan had the first macro's periphery (7,150 devices) unparsed after 14 minutes
-       at 7 GB. With the combined library on this machine it parsed and solved in 57 s at a peak
-       of 5.3 GB, against 17 s and 140 MB on shared models, and the whole macro (143,910
+       at 7 GB. With the combined library on this machine it parsed in 33.5 s and solved at a
+       peak of 5.3 GB, against 6.1 s and 113 MB on shared models, and the whole macro (143,910
        devices) is out of reach at about 1 MB an instance.
      - high
      - netlist.py writes the periphery and the whole macro flat, on one top-level card per device
-       kind and size, read from the kit's files at run time. The periphery drew 0.4491 uA in both
-       forms. The whole macro solved in 383 s at 608 MB.
+       kind and size, read from the kit's files at run time. The periphery drew 0.449259 uA in
+       both forms. The whole macro solved in 77 s at 670 MB.
      - ``whetleak equivalence`` (blocks at tt, ss and ff, in CI); tests/test_shared.py;
        tests/test_benchmark.py (a small macro's periphery in both forms)
    * - E2
@@ -527,3 +527,13 @@ reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt (``whetleak run
      - Outputs are read through a unit-gain copy on a plain name, and any error line voids a
        benchmark run.
      - tests/test_benchmark.py (an error line fails)
+   * - E9
+     - With ngspice's default SPARSE solver the whole macro's operating point took 342 s, 303 s
+       of it in the analysis, most of that factoring the matrix. That would leave little of CI's
+       budget for the next issue's whole-macro check.
+     - medium
+     - The macro decks use KLU: 77 s, with the supply current within 3e-6 of SPARSE's (77.2941
+       against 77.2943 uA). The periphery's differs by 2.6e-4 between the solvers, inside the
+       convergence of its leakage currents.
+     - reports/shared_models.txt (both solvers); tests/test_benchmark.py (a small macro's
+       periphery with both solvers within 0.1%)

@@ -397,13 +397,15 @@ Operating points of the macro
 macro on shared models, and of the periphery on the kit's subcircuits, one run at a time, at tt,
 25 C, nominal, with every input tied and both ports deselected. The deck
 (whetleak/decks/macro_op.sp) takes gmin stepping first (option noopiter), because Newton from the
-zero start does not converge on the periphery, whose bitlines meet only off devices. The flip-flops
+zero start does not converge on the periphery, whose bitlines meet only off devices. Each part runs
+with KLU as the linear solver, and the shared forms run again with ngspice's default SPARSE,
+which spent most of the whole macro's analysis factoring its matrix. The flip-flops
 are not clocked, so each is held at its tied input through 1 kOhm from its output to that rail,
 as a clock edge would leave it, and every output is read back. In a trial of the same deck
 without that hold, the periphery's operating point left all 55 flip-flops at 0.886 V and drew
 4.3 mA. The sense amplifiers are left to the operating point, which picks one of their two states
 in port 1 from its own guess (case J1 of the plan's design review), so the whole macro's supply
-current here is not its standby leakage. The run time, ngspice's own loading and analysis
+current here is not its standby leakage. The run time, ngspice's own parse and analysis
 times, the peak memory (ngspice's VmHWM, read every 0.1 s while it runs) and the supply current
 go into reports/shared_models.txt. The benchmark is not run in CI, but tests/test_benchmark.py
 runs the first macro's periphery in both forms and requires the same supply current within 0.1%
@@ -437,6 +439,30 @@ samples and the holdout samples by all three and fails when one misses. signoff 
 on its own samples (seeds 1 to 20), the third as a spec row of our own configuration. Its device
 bench extracts the roles from $SIGNOFF_NETLIST, includes $SIGNOFF_HEADER, steps 0, 25 and 100 C
 inside one deck, and prints the worst over roles and temperatures.
+
+Budgets
+-------
+
+CI must end within 60 minutes on two cores. A clean-clone CI run on two cores (taskset, an empty
+HOME, commit 53ea758) took 1382 s for the README's test command and 187 s for signoff. Its
+lines for the shared-model netlists, each measured on two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - ``whetleak extract``, both shared-model netlists written
+     - 2.7 s for the whole step
+   * - ``whetleak equivalence``, 6 block decks and 24 mismatch-draw decks
+     - 57 s
+   * - tests/test_shared.py, test_equivalence.py and test_benchmark.py
+     - 86 s, of which 47 s for the first macro's periphery in both forms
+   * - signoff's faults check with last_bin_on_an_edge and m_left_off
+     - 47 s for all seven faults
+
+The whole macro on shared models takes 77 s of one core with KLU (reports/shared_models.txt),
+which leaves room in CI for the whole-macro check of the macro's leakage from parts.
 
 Rules for the parts to come
 ---------------------------

@@ -36,7 +36,7 @@ numpy, scipy and matplotlib come from PyPI, and pytest for the tests. ngspice (4
 
 ## Results
 
-The committed report reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt was made by `whetleak run --ci`. For each nominal section (tt, ss, ff) and block it gives the number of node voltages, device nodes and source currents compared and the worst difference, and for nfet_01v8 and pfet_01v8 the mean and sigma of ln(I) of 1,000 instances in each form with the difference in standard errors and the worst instance with the kit's own drawn delvto. The committed report reports/shared_models.txt was made by `whetleak benchmark` and names that command. It gives the run time, ngspice's loading and analysis times, the peak memory and the supply current of each operating point. `whetleak benchmark` is not part of CI, where the whole macro alone would take over 6 minutes of one core. The tests run the first macro's periphery in both forms and compare their supply currents.
+The committed report reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt was made by `whetleak run --ci`. For each nominal section (tt, ss, ff) and block it gives the number of node voltages, device nodes and source currents compared and the worst difference, and for nfet_01v8 and pfet_01v8 the mean and sigma of ln(I) of 1,000 instances in each form with the difference in standard errors and the worst instance with the kit's own drawn delvto. The committed report reports/shared_models.txt was made by `whetleak benchmark` and names that command. It gives the run time, ngspice's parse and analysis times, the peak memory and the supply current of each operating point. `whetleak benchmark` is not part of CI. It takes about 8 minutes of one core, most of it the whole macro on ngspice's default solver, and the periphery on the kit's subcircuits needs over 5 GB. The tests run the first macro's periphery in both forms and compare their supply currents.
 
 The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
 
