@@ -50,22 +50,8 @@ def rails(supplies):
 
 def flip_flop_outputs(subckts, instances, empty):
     """The (output, input) nets of every flip-flop, named as in the flat netlist."""
-    outputs = []
-
-    def walk(instances, mapping, prefix):
-        for instance in instances:
-            path = f"{prefix}.{instance.name}" if prefix else instance.name
-            nodes = [netlist._net(node, mapping, prefix) for node in instance.nodes]
-            if instance.cell in empty or instance.cell not in subckts:
-                continue
-            ports = subckts[instance.cell].ports
-            if instance.cell == netlist.FLIP_FLOP:
-                outputs.append((nodes[ports.index("q")], nodes[ports.index("d")]))
-                continue
-            walk(subckts[instance.cell].instances, dict(zip(ports, nodes)), path)
-
-    walk(instances, {}, "")
-    return outputs
+    items = netlist.flat_devices(subckts, instances, empty, marked={netlist.FLIP_FLOP})
+    return [(item[3]["q"], item[3]["d"]) for item in items if item[0] == "cell"]
 
 
 def sensors(outputs):

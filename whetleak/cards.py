@@ -8,7 +8,9 @@ from . import config, spice
 
 
 class CardError(RuntimeError):
-    pass
+    def __init__(self, message, missing=()):
+        super().__init__(message)
+        self.missing = tuple(missing)  # device kinds that the library section does not define
 
 
 # SPICE EXPRESSIONS
@@ -331,7 +333,8 @@ def definitions(kinds, section, kit=config.KIT):
             found[kind] = definition
     missing = sorted(wanted - set(found))
     if missing:
-        raise CardError(f"section {section} of kit {kit} defines no {', '.join(missing)}")
+        raise CardError(f"section {section} of kit {kit} defines no {', '.join(missing)}",
+                        missing)
     for definition in found.values():
         definition.scale = 1.0 if scale is None else scale
     return found

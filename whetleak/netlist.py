@@ -487,9 +487,10 @@ def _net(name, mapping, prefix):
     return f"{prefix}.{name}" if prefix else name
 
 
-def flat_devices(subckts, instances, empty=frozenset(), store=None):
-    """Every kit device under some top-level instances as (path, instance, nodes), and the
-    state resistors of the cells in store as (name, node, node), with every net named as
+def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=frozenset()):
+    """Every kit device under some top-level instances as ("device", path, instance, nodes),
+    the state resistors of the cells in store as ("resistor", name, node, node), and each
+    instance of a marked cell as ("cell", path, cell, {port: net}), with every net named as
     ngspice names it when it expands the subcircuits."""
     store = store or {}
 
@@ -507,6 +508,8 @@ def flat_devices(subckts, instances, empty=frozenset(), store=None):
                     raise NetlistError(f"{path}: {len(nodes)} nodes for the {len(child.ports)} "
                                        f"ports of {child.name}")
                 inner = dict(zip(child.ports, nodes))
+                if instance.cell in marked:
+                    yield ("cell", path, instance.cell, inner)
                 yield from walk(child.instances, inner, path, above | {instance.cell})
                 for index, (node, target) in enumerate(store.get(instance.cell, ())):
                     yield ("resistor", f"r{path}.state{index}", _net(node, inner, path),
@@ -551,7 +554,7 @@ def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=f
         definitions = cards.definitions(kinds, section, kit)
     except cards.CardError as error:
         for item in items:
-            if item[0] == "device" and item[2].cell in str(error):
+            if item[0] == "device" and item[2].cell in error.missing:
                 raise NetlistError(f"{item[1]} ({item[2].cell}): {error}") from None
         raise NetlistError(str(error)) from None
     generator = np.random.default_rng(seed) if seed is not None else None

@@ -52,7 +52,7 @@ def equivalence_step(macro, kit, made_by, jobs):
     config.REPORTS.mkdir(exist_ok=True)
     (config.REPORTS / f"shared_equivalence_{macro}.txt").write_text(text)
     print(text, end="")
-    missed = equivalence.missed(results) + [text for draw in draws for text in draw.misses()]
+    missed = equivalence.missed(results) + [miss for draw in draws for miss in draw.misses()]
     if missed:
         raise equivalence.EquivalenceError("the shared form misses its checks: "
                                            + "; ".join(missed))
