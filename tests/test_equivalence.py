@@ -39,6 +39,12 @@ def test_worst_of_unequal_differences_in_both_orders():
         equivalence.worst([])
 
 
+def test_fingered_lines_counted_by_hand():
+    # The chain of the test macro has two lines with nf=2; the macro of the kit has none.
+    assert equivalence.fingered(CASE) == 2
+    assert equivalence.fingered(config.macro_netlist(config.MACROS[0])) == 0
+
+
 def test_largest_resolved_difference_in_both_orders():
     small = Difference("a", "node voltage", 1.0, 1.0002)
     large = Difference("b", "source current", 1e-9, 1.0005e-9)

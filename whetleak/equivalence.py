@@ -112,6 +112,13 @@ def worst(differences):
     return max(differences, key=lambda difference: difference.ratio)
 
 
+def fingered(path):
+    """The kit device lines of a netlist with nf above 1."""
+    return sum(1 for subckt in netlist.parse(path).values() for instance in subckt.instances
+               if instance.cell.startswith(netlist.DEVICE_PREFIX)
+               and float(instance.params.get("nf", "1")) > 1)
+
+
 def largest_resolved(differences):
     """The largest relative difference among those above the simulator's floors."""
     resolved = [difference for difference in differences
@@ -224,7 +231,8 @@ def report(macro, results, draws, made_by):
                  f"{count} {kind.removeprefix(netlist.DEVICE_PREFIX)}"
                  for kind, count in written.devices.items())
              + f"; {written.multiplied} device lines with m above 1 and {written.fingered} with "
-               f"nf above 1 (the macro has none with nf above 1).",
+               f"nf above 1, against {fingered(config.macro_netlist(macro))} kit device lines "
+               f"with nf above 1 in the macro's netlist.",
              f"Bound: {100 * TOLERANCE:g}% of the larger value, or {VOLTAGE_FLOOR:g} V and "
              f"{CURRENT_FLOOR:g} A where that is larger. Share is the difference over the bound.",
              ""]
