@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config, netlist, spice, sweep
+from . import config, netlist, plots, spice, sweep
 
 TEMP = 25
 KIT_LIMIT = 1200  # seconds for the periphery on the kit's subcircuits
@@ -267,9 +267,7 @@ def report(macro, timings, made_by):
                      str(timing.iterations) if done else "-", f"{timing.peak_mb:.0f}",
                      f"{timing.supply_a * 1e6:.6g}" if done else "-",
                      f"{timing.between_rails} of {timing.flip_flops}" if done else "-"])
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    for row in [header] + rows:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines += plots.table(header, rows)
     for timing in timings:
         for warning in timing.warnings:
             lines.append(f"ngspice, {timing.part} {timing.form} {timing.solver}: {warning}")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, netlist, spice, sweep
+from . import config, netlist, plots, spice, sweep
 
 SECTIONS = ("tt", "ss", "ff")
 TEMP = 25
@@ -252,7 +252,7 @@ def report(macro, results, draws, made_by):
                          f"{high.ratio:.3g}", f"{100 * high.relative:.3g}", high.name,
                          f"{high.kit:.9g}", f"{high.shared:.9g}",
                          "met" if high.ratio <= 1 else "miss"])
-    lines += _table(header, rows)
+    lines += plots.table(header, rows)
     largest = largest_resolved([difference for result in results
                                 for difference in result.differences])
     if largest is not None:
@@ -286,14 +286,8 @@ def report(macro, results, draws, made_by):
                          f"{score_sigma:.2f}" if first else "",
                          f"{100 * draw.same_draw:.3g}" if first else "",
                          verdict if first else ""])
-    lines += _table(header, rows)
+    lines += plots.table(header, rows)
     return "\n".join(lines) + "\n"
-
-
-def _table(header, rows):
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-            for row in [header] + rows]
 
 
 # MISMATCH DRAW

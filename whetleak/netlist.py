@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cards, spice
+from . import cards, plots, spice
 
 ARRAY_TOP = "replica_bitcell_array"
 BITLINE_PORTS = ("bl0", "br0", "bl1", "br1")
@@ -396,9 +396,7 @@ def describe(extraction):
     rows = [[port] + [str(roles[role]) for role in ROLES] + [str(extraction.stacked[port])]
             + [", ".join(f"{count} {role}" for role, count in extraction.terminals[port].items())]
             for port, roles in extraction.bitlines.items()]
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    for row in [header] + rows:
-        lines.append("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip())
+    lines += plots.table(header, rows)
     for makeup in extraction.other_columns:
         lines.append("other bitline: " + "; ".join(
             f"{port} " + " ".join(f"{role} {count}" for role, count in roles.items() if count)
@@ -535,7 +533,6 @@ class SharedNetlist:
     cards: dict  # shared card name -> kind
     nominal_kinds: list  # kinds whose mismatch sits in their cards, held at its mean
     resistors: int
-    nodes: int
     multiplied: int  # device lines with m above 1
     fingered: int  # device lines with nf above 1
 
@@ -558,7 +555,7 @@ def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=f
                 raise NetlistError(f"{item[1]} ({item[2].cell}): {error}") from None
         raise NetlistError(str(error)) from None
     generator = np.random.default_rng(seed) if seed is not None else None
-    forms, used, counts, nodes = {}, {}, Counter(), set()
+    forms, used, counts = {}, {}, Counter()
     multiplied = fingered = 0
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -571,7 +568,6 @@ def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=f
             if item[0] == "resistor":
                 _, name, first, second = item
                 handle.write(f"{name} {first} {second} {STATE_OHMS:g}\n")
-                nodes.update((first, second))
                 resistors += 1
                 continue
             _, path, instance, device_nodes = item
@@ -594,7 +590,6 @@ def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=f
             counts[instance.cell] += 1
             multiplied += multiple > 1
             fingered += _number(instance.params.get("nf", "1"), f"{path} nf") > 1
-            nodes.update(device_nodes)
         handle.write("* CARDS\n")
         for card_name, (kind, shape, path) in sorted(used.items()):
             try:
@@ -605,7 +600,7 @@ def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=f
     nominal = sorted(kind for kind in kinds if cards.draws_in_cards(definitions[kind]))
     return SharedNetlist(str(out), title, section, seed, dict(sorted(counts.items())),
                          {name: kind for name, (kind, _, _) in sorted(used.items())},
-                         nominal, resistors, len(nodes), multiplied, fingered)
+                         nominal, resistors, multiplied, fingered)
 
 
 def describe_shared(part, written):

@@ -38,6 +38,13 @@ def count_table(columns, edges, heading, total=None):
                      for row in [header] + rows)
 
 
+def table(header, rows):
+    """Text rows of left-aligned columns, the header first."""
+    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
+    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+            for row in [header] + rows]
+
+
 def histogram_png(path, panels, title):
     """One panel per (role, temperature), with the fit and holdout errors overlaid."""
     import matplotlib

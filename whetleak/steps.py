@@ -1,6 +1,7 @@
 import sys
 
 from . import config, equivalence, fit, netlist, plots, sweep
+from .plots import table as _table
 
 
 def extract_path(macro):
@@ -143,12 +144,6 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
         lines += ["", f"ERROR OF THE FITTED CHANNEL CURRENT AT CHECK POINTS, {kind.upper()} SAMPLES",
                   plots.histogram_table(errors[kind])]
     return "\n".join(lines) + "\n"
-
-
-def _table(header, rows):
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-            for row in [header] + rows]
 
 
 def _pa(value):
