@@ -537,3 +537,69 @@ reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt (``whetleak run
        convergence of its leakage currents.
      - reports/shared_models.txt (both solvers); tests/test_benchmark.py (a small macro's
        periphery with both solvers within 0.1%)
+
+Repairs after the review of what landed
+---------------------------------------
+
+Figures come from reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt and the findings report of
+``whetleak run --ci``, and from tests/test_tail.py and tests/test_stacks.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - K1
+     - With rho > 0 tail.py drew the common factor, which never neared z = 6 in 10^5 draws. For
+       128 devices at sigma_Y 0.82 and rho 0.3 the 1 - 1e-9 quantile read 1740 with a stated
+       error of 1.9%, against about 2390 by hand.
+     - high
+     - The factor is integrated on a fixed grid from z = 9 down, with the conditional estimate
+       of the independent rest at each point, and the stated error adds the grid's own. The case
+       now reads 2466 with a stated error of 0.027%. rho = 0 keeps its figures.
+     - tests/test_tail.py (hand case, rho = 0.999 against rho = 1, halved step, rho = 0
+       unchanged); [[fault]] factor_drawn_again
+   * - K2
+     - predict left the dummy cells' stacks out, and the count test read BR0 low at every
+       temperature (slice median 2.29 pA against 1.30 pA at 100 C).
+     - high
+     - The sweep deck holds 5 stacks a sample, a group of their own in every sum. BR0 now holds
+       at every judged quantile and temperature (model median 2.355 pA at 100 C).
+     - tests/test_stacks.py (the kit's dummy cell against the deck's stack, the lower device
+       against the law); findings of ``whetleak run --ci``
+   * - K3
+     - Counts of 0 or below ran or failed with a wrong message, and ``whetleak fit --samples 3
+       --holdout 1`` rewrote the committed fit report.
+     - medium
+     - Every count is refused with its range and exit 2 before anything runs, and a run below the
+       CI sample's counts leaves reports/ alone.
+     - tests/test_cli.py (each limit just inside and outside, holdout 19 against 20)
+   * - K4
+     - A truncated sweep result or one without an array ended in a traceback.
+     - medium
+     - A damaged or incomplete build file stops the step with its name and exit 1.
+     - tests/test_cli.py (both damaged sweep results, directly and through the command)
+   * - G1
+     - Stacks on the sweep grid would have cost CI minutes. Held at 0 V with a floating inner
+       node, 5 stacks still made the deck a third longer.
+     - high
+     - The stacks are measured at one operating point per temperature, their inner nodes held by
+       1 kOhm through the sweeps. Three runs alone: 7.42 s without and 7.90 s with 5 stacks.
+     - doc/method.rst, Budgets; tests/test_gmin.py (stack figures at a lower gmin)
+   * - G3
+     - A holdout bound on the fit's standard error alone fails a correct model often at few
+       holdout samples. With each sample's own sigma, 5 holdout stacks could never read too
+       wide.
+     - medium
+     - 3.5 standard errors of the difference, both sigma errors from the fitted sigma.
+     - tests/test_stacks.py (each bound just inside and outside at 1 and 20 holdout samples)
+   * - K5
+     - BL1 with its stacks has three kinds, which the naive sum refused.
+     - medium
+     - The naive sum takes three wide devices on a two-axis grid, searched by Brent's method.
+       Findings on two cores took 62 s against about 44 s.
+     - tests/test_lognormal.py (three kinds against draws, with correlation, fully correlated)

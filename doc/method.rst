@@ -63,6 +63,17 @@ halfway between grid points in both axes, and measures the constant-current thre
 (|Id| = 100 nA x W/L at |Vds| = 0.1 V). Each figure is one line, ``name = values``, holding a
 device's current over one Vgs sweep. Every deck sets ``gmin=1e-18 abstol=1e-18 reltol=1e-4``.
 
+The same deck holds 5 dummy-cell stacks, each an access device over an off device of the same
+size (X6 over X5 in sky130_fd_bd_sram__openram_dp_cell_dummy, in the cell's terminal order) with
+both gates at ground. They are measured at one operating point per temperature, after that
+temperature's sweeps, with their bitline end at VDD on its own source. The deck prints the
+current at each stack's bitline end, the lower device's source current and the inner node
+voltage. Through the sweeps the stacks' bitline source is at 0 V and each inner node is held to
+ground by 1 kOhm, raised to 1e20 Ohm for the operating point. A floating inner node, fed by
+femtoamperes, made every sweep point slower and the deck about a third longer, while the held
+stacks add about 4% to it (see Budgets). The stacks draw their own mismatch like every other
+instance, and the role figures of the deck are the same to the last digit with and without them.
+
 spice.py runs ``ngspice -b`` in the sample's own run folder with one thread, keeps standard output
 and error apart, and voids the run on a non-zero exit, an error line, a failed measure, or a
 figure that is missing, garbled, of the wrong length or of the wrong sign. A fit sample k uses seed
@@ -140,35 +151,56 @@ this rule, because it ties both ends of each 0.21/0.08 dummy to BL1 or BR1.
    * - Bitline
      - Off access devices
      - Bitline dummies
+     - Dummy-cell stacks
      - Terminals in the floor
    * - BL0
      - 128
      - 0
-     - 130
+     - 2
+     - 128
    * - BR0
      - 0
      - 0
-     - 130
+     - 2
+     - 128
    * - BL1
      - 128
      - 260
-     - 390
+     - 2
+     - 388
    * - BR1
      - 0
      - 260
-     - 390
+     - 2
+     - 388
 
-The two access devices of the dummy cells on each bitline are not counted as off access devices.
-Their inner node drives no gate, because the cell has no latch and the node is held by an off
-pull-down, so each sits in a stack of two off devices. extract marks them by that rule. Their
-junctions are in the floor and their channels are left out until the slice gives them, which
-stands in signoff/pending.
+The two access devices of the dummy cells on each bitline are not off access devices. extract
+finds each stack by its connection: the access device's inner node drives no gate and carries
+one other device alone, an off device of the same model and size whose gate and other end are on
+ground. An inner node that is neither a latch node nor such a stack stops the run. extract prints
+the number of stacks per bitline.
+
+The stacks are a term of their own in every method and in tail.py, with mu_Y and sigma_Y of
+ln(I) per temperature taken over the sweep's fit samples (250 stacks in CI). I is the current at
+the stack's bitline end, so it carries that end's junction and substrate share, and the floor
+leaves those two terminals out. At 25 C most of a stack's current is junction current. One stack
+at the nominal tt models (the deck of tests/test_stacks.py) draws 24.7 fA at its bitline end, of
+which 2.8 fA flows through the lower channel, and the rest feeds the bitline-end junction and the
+two junctions on the 30 mV inner node. At 100 C the lower channel carries 474 of 501 fA.
+
+``whetleak fit`` checks the holdout stacks against the fit's. Their mean of ln(I) must lie within
+3.5 standard errors of the difference, sqrt(SE_fit^2 + SE_holdout^2), of the fit's mean, and
+their sigma within 3.5 errors of the fit's sigma, each sigma's error taken as
+sigma_fit / sqrt(2 (n - 1)). A miss fails the step. Both sigma errors take the fitted sigma,
+because with each sample's own sigma the 5 stacks of one holdout sample could never read too wide.
 
 The three methods each take the terms as they are, access and dummy apart:
 
 - naive: every role as one device of n times the width, with mean Vt unchanged and the Vt sigma
-  divided by sqrt(n). The bitline is the sum of at most two such wide devices, whose quantiles we
-  take by numerical integration over one of them.
+  divided by sqrt(n). The bitline is the sum of at most three such wide devices. With two, their
+  quantiles come from numerical integration over one of them. With three (BL1 with its stacks),
+  the first two follow a 451-point grid per axis over +-9 sigma through the Cholesky factor of
+  their covariance, and the third is a normal tail in closed form.
 - Fenton-Wilkinson: one lognormal with the exact mean and variance of the whole sum.
 - Schwartz-Yeh in Ho's form: the pairwise recursion of equations (5) to (12) of Design Optimization
   of FinFET Domino Logic Considering the Width Quantization Property (section II.B), one device at
@@ -187,6 +219,19 @@ The point estimate uses 10^5 draws with seed 1. Its interval is the 2.5% to 97.5
 bootstrap replicates, each resampling the fitted instances of every role and taking 5,000 draws.
 The interval therefore carries the sampling error of mu_Y and sigma_Y from 1,000 devices, which
 dominates the Monte Carlo error (at most 0.1% of the current in the CI run).
+
+With correlated Vt the common normal factor is not drawn. Drawn from its own distribution, it
+never reaches the z of 6 that a 1 - 1e-9 quantile needs in 10^5 draws, and for 128 devices at
+sigma_Y 0.82 and rho 0.3 the quantile read 1740 (mu_Y 0) with a stated error of 1.9%, against
+about 2390 by the large-n hand figure n exp(mu_Y + sigma_Y^2 (1 - rho) / 2 + sigma_Y sqrt(rho) z).
+tail.py now integrates the factor by the trapezoid rule on the grid z = k h, from z = 9 downward
+until the conditional probability times Phi(z), which bounds everything below, falls under 1e-7
+of the sum. The step h is the smaller of 0.1 and half of sqrt((1 - rho) / rho), the width in z of
+one device's conditional probability. The independent draws are made once and reused at every
+grid point, and each grid point takes the conditional estimate of the independent rest. The
+stated error adds the grid's own, the difference between the h and 2h grids, to that of the
+draws. The same case now gives 2466 with a stated error of 0.027%, and halving h moves it by
+0.002%. rho = 0 keeps its draws exactly, and rho = 1 its closed form.
 
 Each method reads the 1 - 1e-9 quantile low because its one lognormal has too light a tail. In
 the CI run's report, FW gives 15.7 pA for BL0 at 25 C where tail.py gives 26.7 pA, and 91.7 pA
@@ -278,8 +323,8 @@ another fit. Two errors are told apart, because they have different causes and s
 Approximation error is each method against the exact distribution of the same fitted per-device
 model, the floor included. In the body (0.5, 0.9, 0.98 and 0.99865) the exact figure comes from
 10^6 numpy columns with every device drawn (seed 4), and at 1 - 1e-9 from tail.py. A method holds
-at a quantile where it lies within 5% of the exact figure. BR0 has no channel in this data
-pattern, so every method gives its floor there and nothing is judged.
+at a quantile where it lies within 5% of the exact figure. In this data pattern BR0 carries only
+its floor and the two dummy-cell stacks.
 
 Model error is the exact sum against the slice, for each bitline on its own. The quantiles to
 judge are fixed before counting, as those of 0.5, 0.9, 0.95, 0.98 and 0.99 that have at least 5
@@ -460,6 +505,10 @@ lines for the shared-model netlists, each measured on two cores:
      - 86 s, of which 47 s for the first macro's periphery in both forms
    * - signoff's faults check with last_bin_on_an_edge and m_left_off
      - 47 s for all seven faults
+
+One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
+dummy-cell stacks, the mean of three runs each on an idle machine, 6.5% more. ``whetleak
+findings`` took 62 s on two cores with the naive sum of three kinds on BL1.
 
 The whole macro on shared models takes 77 s of one core with KLU (reports/shared_models.txt),
 which leaves room in CI for the whole-macro check of the macro's leakage from parts.

@@ -38,7 +38,7 @@ def test_bench_without_a_fit_fails(monkeypatch, tmp_path, capsys):
 
 
 def test_collect_refuses_a_missing_or_reversed_current(extraction):
-    layout = sweep.layout_for(extraction, TT, temps=(25,), instances=1)
+    layout = sweep.layout_for(extraction, TT, temps=(25,), instances=1, stacks=0)
     figures = {}
     for role, name, *_ in layout.devices():
         for terminal in ("id", "is"):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from whetleak import column, config, findings, fit, predict, spice, sweep
+from whetleak import column, config, findings, fit, lognormal, predict, spice, sweep, tail
 from whetleak.netlist import Extraction
 from whetleak.steps import extract_path, instances_path
 
@@ -259,16 +259,19 @@ def test_draws_take_their_own_bitline(small):
             assert found.draws(line, temp).tolist() == [codes[t, 0, j], codes[t, 1, j]]
 
 
-def test_floor_of_br0(built, built_models):
+def test_floor_and_stacks_of_br0(built, built_models):
     # BR0 carries only junctions, the two dummy-cell stacks and access devices at Vds near 0.
     extraction = Extraction.load(extract_path(MACRO))
     path = instances_path(MACRO, TT)
     lines = predict.bitlines(extraction, TT, built_models,
-                             lambda role, temp: fit.load_instances(path, role, temp))
-    floor, = [line.floor for line in lines if (line.port, line.temp) == ("BR0", 25)]
+                             lambda role, temp: fit.load_instances(path, role, temp),
+                             lambda temp: fit.load_stacks(path, temp))
+    line, = [line for line in lines if (line.port, line.temp) == ("BR0", 25)]
+    terms = tail.population_terms([(p.role, p.count, p.samples) for p in line.populations])
+    model = line.floor + lognormal.moments(terms, 0.0)[0]
     slice_mean = built.draws("BR0", 25).mean()
-    assert slice_mean == pytest.approx(floor, rel=0.05, abs=0), (
-        f"BR0 {slice_mean:.4g} A against the fitted floor {floor:.4g} A")
+    assert slice_mean == pytest.approx(model, rel=0.05, abs=0), (
+        f"BR0 {slice_mean:.4g} A against the fitted floor and stacks {model:.4g} A")
 
 
 def test_nominal_slice_by_direct_device_runs(built, extraction, tmp_path):

@@ -186,7 +186,8 @@ def test_missing_fit_or_prediction_fails(monkeypatch, tmp_path, built_models):
     extraction = Extraction.load(extract_path(MACRO))
     path = instances_path(MACRO, TT)
     lines = predict.bitlines(extraction, TT, built_models,
-                             lambda role, temp: fit.load_instances(path, role, temp))
+                             lambda role, temp: fit.load_instances(path, role, temp),
+                             lambda temp: fit.load_stacks(path, temp))
     stored = findings.stored_predictions(MACRO, TT, lines)
     changed = [dataclasses.replace(lines[0], populations=[
         dataclasses.replace(lines[0].populations[0],
@@ -220,7 +221,7 @@ def test_margin_by_hand_from_the_printed_figures(written):
         words = line.split()
         if words[:2] != ["BL0", "25"]:
             continue
-        leak_6sigma, read_low, printed = float(words[8]), float(words[11]), float(words[14])
+        leak_6sigma, read_low, printed = float(words[9]), float(words[12]), float(words[15])
         assert printed == pytest.approx(read_low * 1e-6 / (leak_6sigma * 1e-12), rel=2e-3, abs=0)
         return
     raise AssertionError("no BL0 row at 25 C")

@@ -159,3 +159,45 @@ def test_fw_bound_just_past_4_dB():
     edge = 4 * math.log(10) / 10
     assert lognormal.within_fw_bound(edge * (1 - 1e-9))
     assert not lognormal.within_fw_bound(edge * (1 + 1e-9))
+
+
+def test_naive_three_kinds_against_a_draw():
+    # Three independent wide devices, as on a port-1 bitline with its dummy stacks.
+    terms = [Term("a", 4, -1.0, 0.6), Term("b", 9, -0.5, 0.9), Term("c", 2, -0.2, 0.5)]
+    rng = np.random.default_rng(6)
+    total = sum(np.exp(t.mu + math.log(t.count) + t.sigma / math.sqrt(t.count)
+                       * rng.standard_normal(2_000_000)) for t in terms)
+    naive = lognormal.naive(terms, 0.0)
+    estimate = naive.upper(1e-3)
+    above = int(np.sum(total > estimate))
+    assert abs(above - 2000) <= 3.3 * math.sqrt(2000), above
+    assert naive.mean == pytest.approx(total.mean(), rel=2e-3, abs=0)
+    assert naive.std == pytest.approx(total.std(), rel=1e-2, abs=0)
+
+
+def test_naive_three_kinds_with_correlation_against_a_draw():
+    # Each wide device keeps the common part sigma sqrt(rho) of its kind.
+    terms = [Term("a", 4, -1.0, 0.6), Term("b", 9, -0.5, 0.9), Term("c", 2, -0.2, 0.5)]
+    rho = 0.3
+    rng = np.random.default_rng(7)
+    common = rng.standard_normal(2_000_000)
+    total = sum(np.exp(t.mu + math.log(t.count) + t.sigma * (
+        math.sqrt(rho) * common + math.sqrt((1 - rho) / t.count)
+        * rng.standard_normal(common.size))) for t in terms)
+    naive = lognormal.naive(terms, rho)
+    above = int(np.sum(total > naive.upper(1e-3)))
+    assert abs(above - 2000) <= 3.3 * math.sqrt(2000), above
+    assert naive.std == pytest.approx(total.std(), rel=2e-2, abs=0)
+
+
+def test_naive_three_kinds_fully_correlated_by_hand():
+    terms = [Term("a", 10, -1.0, 0.5), Term("b", 30, -2.0, 0.9), Term("c", 2, -1.5, 0.3)]
+    z = lognormal.upper_z(1e-9)
+    hand = sum(t.count * math.exp(t.mu + t.sigma * z) for t in terms)
+    assert lognormal.naive(terms, 1.0).upper(1e-9) == pytest.approx(hand, rel=1e-6, abs=0)
+
+
+def test_naive_four_kinds_fail():
+    terms = [Term(name, 2, 0.0, 0.5) for name in "abcd"]
+    with pytest.raises(LognormalError, match="at most 3 kinds"):
+        lognormal.naive(terms, 0.0)

@@ -21,7 +21,8 @@ def lines(built_models):
     extraction = Extraction.load(extract_path(MACRO))
     path = instances_path(MACRO, TT)
     return predict.bitlines(extraction, TT, built_models,
-                            lambda role, temp: fit.load_instances(path, role, temp))
+                            lambda role, temp: fit.load_instances(path, role, temp),
+                            lambda temp: fit.load_stacks(path, temp))
 
 
 @pytest.fixture(scope="module")
@@ -45,6 +46,8 @@ def test_one_cell_median_against_direct_runs(lines):
     extraction = Extraction.load(extract_path(MACRO))
     line, = [line for line in lines if (line.port, line.temp) == ("BL1", TEMP)]
     for population in line.populations:
+        if population.role == predict.STACK:
+            continue
         direct = fit.population(holdout, population.role, TEMP,
                                 extraction.geometry[population.role])
         measured = math.exp(np.mean(np.log(direct.is_g[:, direct.vdd_column, 0])))
@@ -54,7 +57,7 @@ def test_one_cell_median_against_direct_runs(lines):
             f"from {len(direct)} direct runs at Vgs = 0, Vds = {TT.vdd:g} V")
 
 
-@pytest.mark.parametrize("port", ["BL0", "BL1"])
+@pytest.mark.parametrize("port", ["BL0", "BR0", "BL1"])
 def test_bitline_mean_by_hand(built_models, predictions, port):
     row = find(predictions, port, TEMP)
     hand = 0.0
@@ -63,9 +66,14 @@ def test_bitline_mean_by_hand(built_models, predictions, port):
         stats = fit.find_model(built_models, role, TEMP).stats
         hand += count * math.exp(stats["off_ln_mean"] + stats["off_ln_sigma"] ** 2 / 2) * (
             1 + stats["substrate_vdd"])
-        terminals += count + (row["stacked"] if role == "access" else 0)
-        hand += (count + (row["stacked"] if role == "access" else 0)) * stats["junction_vdd_a"]
-    assert terminals == (130 if port == "BL0" else 390)
+        # On a BR bitline the cells' access devices add their junctions alone.
+        ends = count if role == "bitline dummy" else 128
+        terminals += ends
+        hand += ends * stats["junction_vdd_a"]
+    stacks = np.exp(fit.load_stacks(instances_path(MACRO, TT), TEMP))
+    hand += row["stacked"] * math.exp(np.mean(np.log(stacks)) + np.var(np.log(stacks), ddof=1) / 2)
+    assert terminals == {"BL0": 128, "BR0": 128, "BL1": 388}[port]
+    assert row["stacked"] == 2
     assert row["exact_mean_a"] == pytest.approx(hand, rel=1e-6, abs=0)
     fenton_wilkinson = [m for m in row["methods"] if m["method"] == "Fenton-Wilkinson"][0]
     assert fenton_wilkinson["mean"] == pytest.approx(hand, rel=1e-6, abs=0)
@@ -109,25 +117,29 @@ def test_junction_of_an_unfitted_size_fails(built_models):
     path = instances_path(MACRO, TT)
     with pytest.raises(predict.PredictError, match="junction"):
         predict.bitlines(changed, TT, built_models,
-                         lambda role, temp: fit.load_instances(path, role, temp))
+                         lambda role, temp: fit.load_instances(path, role, temp),
+                         lambda temp: fit.load_stacks(path, temp))
 
 
 def test_floor_counts_both_ends_of_a_device_on_the_bitline(built_models, tmp_path):
     # A dummy of the bitline dummy's size with both ends on BR1 adds two junctions and no
-    # channel, beside the three access devices and two bitline dummies of the column.
+    # channel, beside the three access devices and two bitline dummies of the column. One of
+    # the access devices is the dummy cell's stack, whose junction is in its own current.
     text = open(CASE).read().replace("X10 GND GND BR1 GND", "X10 BR1 GND BR1 GND")
     (tmp_path / "case.spice").write_text(text)
     extraction = netlist.extract(tmp_path / "case.spice", "small_macro")
     path = instances_path(MACRO, TT)
     lines = predict.bitlines(extraction, TT, built_models,
-                             lambda role, temp: fit.load_instances(path, role, temp))
+                             lambda role, temp: fit.load_instances(path, role, temp),
+                             lambda temp: fit.load_stacks(path, temp))
     line, = [line for line in lines if (line.port, line.temp) == ("BR1", TEMP)]
     junction = {role: fit.find_model(built_models, role, TEMP).stats["junction_vdd_a"]
                 for role in ("access", "bitline dummy")}
-    assert line.terminals == 7
-    assert line.floor == pytest.approx(3 * junction["access"] + 4 * junction["bitline dummy"],
+    assert line.terminals == 6
+    assert line.floor == pytest.approx(2 * junction["access"] + 4 * junction["bitline dummy"],
                                        rel=1e-9, abs=0)
-    assert [(p.role, p.count) for p in line.populations] == [("bitline dummy", 2)]
+    assert [(p.role, p.count) for p in line.populations] == [("bitline dummy", 2),
+                                                              (predict.STACK, 1)]
 
 
 def test_missing_fit_fails(monkeypatch, tmp_path):

@@ -58,6 +58,40 @@ def test_fully_correlated_tail_is_n_times_one():
     assert estimate == pytest.approx(hand, rel=1e-9, abs=0)
 
 
+def test_correlated_far_tail_by_hand():
+    # Given the common factor z, 128 devices sum to nearly n exp(mu + sigma^2 (1 - rho) / 2 +
+    # sigma sqrt(rho) z). The sum then exceeds x just where z exceeds the z at which that is x.
+    count, mu, sigma, rho = 128, 0.0, 0.82, 0.3
+    estimate = tail.ConditionalTail([Term("cell", count, mu, sigma)], rho).upper(1e-9)
+    z = lognormal.upper_z(1e-9)
+    hand = count * math.exp(mu + sigma ** 2 * (1 - rho) / 2 + sigma * math.sqrt(rho) * z)
+    assert estimate == pytest.approx(hand, rel=0.05, abs=0)
+
+
+def test_nearly_full_correlation_meets_the_closed_form():
+    terms = [Term("cell", 16, -2.0, 0.7)]
+    near = tail.ConditionalTail(terms, 0.999, draws=20_000).upper(1e-9)
+    full = tail.ConditionalTail(terms, 1.0).upper(1e-9)
+    assert near == pytest.approx(full, rel=0.01, abs=0)
+
+
+def test_halved_factor_step_moves_less_than_the_stated_error():
+    terms = [Term("cell", 128, 0.0, 0.82)]
+    default = tail.ConditionalTail(terms, 0.3)
+    current = default.upper(1e-9)
+    halved = tail.ConditionalTail(terms, 0.3, step=default.step / 2).upper(1e-9)
+    assert abs(halved / current - 1) < default.current_error(current)
+
+
+def test_uncorrelated_figures_unchanged():
+    # Recorded from tail.py of commit 2c1a4a9, which drew the common factor with the others.
+    terms = [Term("access", 16, -1.0, 0.9), Term("dummy", 32, -0.6, 1.1)]
+    estimate = tail.ConditionalTail(terms, 0.0, draws=20_000, seed=5)
+    current = estimate.upper(1e-9)
+    assert current == pytest.approx(769.1335310207124, rel=1e-9, abs=0)
+    assert estimate.current_error(current) == pytest.approx(8.521061840689868e-05, rel=1e-9, abs=0)
+
+
 def test_constant_devices_join_the_offset():
     terms = [Term("cell", 16, -2.0, 0.7), Term("fixed", 3, 0.0, 0.0)]
     with_constant = tail.ConditionalTail(terms, 0.0, draws=20_000).upper(1e-6)

@@ -32,7 +32,8 @@ def device_bench(macro, out=sys.stdout):
     extraction = netlist.extract(environment("SIGNOFF_NETLIST"), macro)
     models = fit.load_models(models_path(macro, corner))
 
-    layout = sweep.layout_for(extraction, corner)
+    # signoff judges the roles alone, so its deck leaves the dummy stacks out.
+    layout = sweep.layout_for(extraction, corner, stacks=0)
     text = sweep.deck(layout, sweep.header_models(environment("SIGNOFF_HEADER")),
                       (macro, corner.name, f"signoff seed {seed}"))
     run_folder = folder / "device"

@@ -13,26 +13,50 @@ from .bench import device_bench, slice_bench
 BENCHES = {"device": device_bench, "slice": slice_bench}
 
 
+def count(least, most=None):
+    """An argparse type for a whole number from least to most, refused with its range."""
+    allowed = f"{least} or more" if most is None else f"{least} to {most}"
+
+    def parse(text):
+        try:
+            value = int(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"{text!r} is not a whole number in the allowed "
+                                             f"range, {allowed}") from None
+        if value < least or (most is not None and value > most):
+            raise argparse.ArgumentTypeError(f"{value} is outside the allowed range, {allowed}")
+        return value
+
+    return parse
+
+
 def _common(parser):
     parser.add_argument("--macro", default=config.MACROS[0], choices=config.MACROS)
     parser.add_argument("--corner", default="tt", choices=sorted(config.CORNERS))
     parser.add_argument("--kit", default=config.KIT)
 
 
+def _jobs(parser):
+    parser.add_argument("--jobs", type=count(*config.JOBS_RANGE),
+                        default=len(os.sched_getaffinity(0)))
+
+
 def _counts(parser, fit_samples, holdout_samples):
-    parser.add_argument("--samples", type=int, default=fit_samples, help="fit samples")
-    parser.add_argument("--holdout", type=int, default=holdout_samples, help="holdout samples")
+    parser.add_argument("--samples", type=count(*config.FIT_SAMPLES_RANGE), default=fit_samples,
+                        help="fit samples")
+    parser.add_argument("--holdout", type=count(*config.HOLDOUT_RANGE), default=holdout_samples,
+                        help="holdout samples")
 
 
 def _slice_counts(parser):
-    parser.add_argument("--samples", type=int, default=config.CI_SLICE_SAMPLES,
-                        help="slice samples")
-    parser.add_argument("--reads", type=int, default=config.CI_READ_SAMPLES,
-                        help="cell_read samples")
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--samples", type=count(*config.SLICE_RANGE),
+                        default=config.CI_SLICE_SAMPLES, help="slice samples")
+    parser.add_argument("--reads", type=count(*config.SLICE_RANGE),
+                        default=config.CI_READ_SAMPLES, help="cell_read samples")
+    _jobs(parser)
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="whetleak")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -43,7 +67,7 @@ def main(argv=None):
     command = commands.add_parser("sweep", help="sweep decks of the bitcell devices")
     _common(command)
     _counts(command, config.CI_FIT_SAMPLES, config.CI_HOLDOUT_SAMPLES)
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _jobs(command)
 
     command = commands.add_parser("fit", help="subthreshold law per role and temperature")
     _common(command)
@@ -51,7 +75,7 @@ def main(argv=None):
 
     command = commands.add_parser("predict", help="off-cell leakage of each bitline")
     _common(command)
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _jobs(command)
 
     command = commands.add_parser("slice", help="Monte Carlo of a bitline slice and cell reads")
     _common(command)
@@ -65,7 +89,7 @@ def main(argv=None):
     command = commands.add_parser("equivalence", help="the shared-model netlists against the "
                                   "kit's device subcircuits")
     _common(command)
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _jobs(command)
 
     command = commands.add_parser("benchmark", help="parse and operating point of the periphery "
                                   "and the whole macro, one run at a time")
@@ -76,13 +100,41 @@ def main(argv=None):
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
-    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    _jobs(command)
 
     command = commands.add_parser("bench", help="a bench that signoff runs")
     command.add_argument("name", choices=sorted(BENCHES))
     command.add_argument("--macro", default=config.MACROS[0], choices=config.MACROS)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def load_extraction(macro):
+    """The extraction that `whetleak extract` left in build/, with every part that the later
+    steps read."""
+    path = extract_path(macro)
+    extraction = netlist.Extraction.load(path)
+    parts = ("geometry", "cells", "column_cells", "bitlines", "terminals", "stacked")
+    lacking = [name for name in parts if not isinstance(getattr(extraction, name), dict)]
+    if not lacking:
+        lacking += [f"the geometry of {role}" for role, shape in extraction.geometry.items()
+                    if not (isinstance(shape, list) and len(shape) == 3)]
+        lacking += [f"the devices of {cell}" for cell in extraction.column_cells
+                    if not isinstance(extraction.cells.get(cell), dict)]
+        for port, makeup in extraction.bitlines.items():
+            if not (isinstance(makeup, dict) and set(netlist.ROLES) <= set(makeup)):
+                lacking.append(f"the makeup of {port}")
+            if not isinstance(extraction.terminals.get(port), dict):
+                lacking.append(f"the terminals of {port}")
+            if not isinstance(extraction.stacked.get(port), int):
+                lacking.append(f"the stacks of {port}")
+    if lacking:
+        raise netlist.NetlistError(f"extraction {path} lacks {', '.join(lacking)}: rerun "
+                                   f"`whetleak extract`")
+    return extraction
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     made_by = "whetleak " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
     try:
         if args.command == "bench":
@@ -95,21 +147,21 @@ def main(argv=None):
         elif args.command == "benchmark":
             timed("benchmark", benchmark_step, args.macro, args.kit, args.kit_limit, made_by)
         elif args.command == "sweep":
-            extraction = netlist.Extraction.load(extract_path(args.macro))
+            extraction = load_extraction(args.macro)
             timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": args.samples, "holdout": args.holdout}, args.jobs)
         elif args.command == "fit":
-            extraction = netlist.Extraction.load(extract_path(args.macro))
+            extraction = load_extraction(args.macro)
             timed("fit", fit_step, extraction, corner, args.samples, args.holdout, made_by)
         elif args.command == "predict":
-            extraction = netlist.Extraction.load(extract_path(args.macro))
+            extraction = load_extraction(args.macro)
             timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
         elif args.command == "slice":
-            extraction = netlist.Extraction.load(extract_path(args.macro))
+            extraction = load_extraction(args.macro)
             timed("slice", column.slice_step, extraction, corner, args.samples, args.reads,
                   made_by, args.jobs)
         elif args.command == "findings":
-            extraction = netlist.Extraction.load(extract_path(args.macro))
+            extraction = load_extraction(args.macro)
             timed("findings", findings.findings_step, extraction, corner, args.samples,
                   args.reads, made_by, args.jobs)
         elif args.command == "run":

@@ -1,6 +1,8 @@
 import math
 import sys
 import time
+import zipfile
+import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -253,8 +255,20 @@ def save(path, result, deck_text):
 
 
 def load(path):
-    with np.load(path) as stored:
-        return {key: stored[key] for key in stored.files if key != "deck"}, str(stored["deck"])
+    """A saved run as (arrays, deck text). A damaged archive raises ValueError, so that run_one
+    runs it again and findings names it."""
+    try:
+        with np.load(path) as stored:
+            return {key: stored[key] for key in stored.files if key != "deck"}, str(stored["deck"])
+    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
+        raise ValueError(f"damaged archive ({error})") from None
+
+
+def saved_arrays(kind, layout):
+    """The arrays that a saved run of this kind holds."""
+    if kind in ("read", "nominal read"):
+        return ("reads", "stored", "other", "read_stored")
+    return ("currents", "stored", "other") + (("reads", "read_stored") if layout.reads else ())
 
 
 def deck_for(kind, layout, models, title, gmin):
@@ -269,7 +283,7 @@ def run_one(task):
     if output.exists():
         try:
             result, stored_text = load(output)
-            if stored_text == text:
+            if stored_text == text and all(name in result for name in saved_arrays(kind, layout)):
                 return output, result, 0.0
         except (OSError, ValueError, KeyError):
             pass
@@ -412,6 +426,8 @@ def nominal_difference(found, port):
 def outcome(layout, runs, seconds):
     vdd = layout.vdd
     samples = [(title, result) for kind, title, result in runs if kind == "slice"]
+    if not samples:
+        raise SliceError("there are no slice samples")
     reads = [(title, result) for kind, title, result in runs if kind == "read"]
     nominal, = [result for kind, _, result in runs if kind == "nominal"]
     nominal_read, = [result for kind, _, result in runs if kind == "nominal read"]
@@ -441,8 +457,12 @@ def slice_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.stdo
     folder = slice_folder(extraction.macro, corner)
     text = report(found, corner, made_by)
     (folder / "report.txt").write_text(text)
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / f"slice_{extraction.macro}_{corner.name}.txt").write_text(text)
+    short = config.short_of_specification({"slice": samples, "cell_read": reads})
+    if short:
+        print(short, file=sys.stderr)
+    else:
+        config.REPORTS.mkdir(exist_ok=True)
+        (config.REPORTS / f"slice_{extraction.macro}_{corner.name}.txt").write_text(text)
     histograms(folder / "bitline_histograms.png", found,
                f"{extraction.macro} {corner.name}: bitline current of the slice")
     log.write(text)

@@ -41,6 +41,7 @@ CORNERS = {
 FIT_SEED = 1000
 HOLDOUT_SEED = 5000
 INSTANCES = 20  # per channel role in one sweep deck
+STACKS = 5  # dummy-cell stacks in one sweep deck
 CI_FIT_SAMPLES = 50
 CI_HOLDOUT_SAMPLES = 20
 FULL_FIT_SAMPLES = 200
@@ -53,6 +54,27 @@ FULL_SLICE_SAMPLES = 200
 FULL_READ_SAMPLES = 200
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
+
+# ACCEPTED COUNTS
+# Each is (least, most), with None for no most. Ten slice samples give the count test of
+# findings its median, and ten cell_read samples are held to the same least.
+FIT_SAMPLES_RANGE = (50, 200)  # the specification's
+HOLDOUT_RANGE = (1, None)
+SLICE_RANGE = (10, None)  # slice and cell_read samples
+JOBS_RANGE = (1, None)
+
+# A run with fewer than these leaves reports/ alone
+SPECIFIED = {"fit": CI_FIT_SAMPLES, "holdout": CI_HOLDOUT_SAMPLES, "slice": CI_SLICE_SAMPLES,
+             "cell_read": CI_READ_SAMPLES}
+
+
+def short_of_specification(counts):
+    """Why a run with counts such as {"holdout": 5} leaves reports/ alone, or an empty string
+    where every count reaches the specification's."""
+    short = [f"{counts[name]} {name} samples are fewer than the specification's {least}"
+             for name, least in SPECIFIED.items() if name in counts and counts[name] < least]
+    return f"reports/ left alone, because {' and '.join(short)}" if short else ""
+
 
 # BIAS GRID
 VGS_STEP = 0.025

@@ -9,7 +9,7 @@ import numpy as np
 from scipy import stats
 
 from . import column, config, fit, lognormal, plots, predict, tail
-from .steps import _pa, _table, instances_path, models_path
+from .steps import _pa, _table, instances_path
 
 # APPROXIMATION ERROR
 EXACT_COLUMNS = 1_000_000
@@ -167,6 +167,8 @@ def judge_bitline(task):
 def stored_outcome(extraction, corner, samples, reads):
     """The slice and cell_read results that `whetleak slice` left in build/, each made by the
     deck that the same counts give now."""
+    if samples < 1:
+        raise FindingsError("there are no slice samples to judge the model against")
     found = column.column_for(extraction, extraction.netlist)
     tasks = column.tasks_for(found, corner, samples, reads)
     runs = []
@@ -180,6 +182,9 @@ def stored_outcome(extraction, corner, samples, reads):
             raise FindingsError(f"cannot read {output}: {error}") from None
         if text != column.deck_for(kind, layout, models, title, gmin)[0]:
             raise FindingsError(f"{output} was made by another deck: rerun `whetleak slice`")
+        missing = [name for name in column.saved_arrays(kind, layout) if name not in result]
+        if missing:
+            raise FindingsError(f"{output} lacks {', '.join(missing)}: rerun `whetleak slice`")
         runs.append((kind, title[2], result))
     return column.outcome(tasks[0][1], runs, {})
 
@@ -191,6 +196,8 @@ def stored_predictions(macro, corner, lines):
         rows = json.loads(path.read_text())
     except (OSError, ValueError) as error:
         raise FindingsError(f"cannot read {path} ({error}): run `whetleak predict` first") from None
+    if not isinstance(rows, list):
+        raise FindingsError(f"{path} holds no list of bitlines: rerun `whetleak predict`")
     by_line = {}
     for row in rows:
         try:
@@ -203,7 +210,17 @@ def stored_predictions(macro, corner, lines):
             raise FindingsError(f"{path} has no {line.port} at {line.temp:g} C")
         terms = tail.population_terms([(p.role, p.count, p.samples) for p in line.populations]) \
             if line.populations else []
-        stored = [(t["name"], t["count"], t["mu"], t["sigma"]) for t in row.get("terms", [])]
+        try:
+            stored = [(t["name"], t["count"], t["mu"], t["sigma"]) for t in row.get("terms", [])]
+            three, six = row["tail"]
+            fenton_wilkinson, = [m for m in row["methods"] if m["method"] == "Fenton-Wilkinson"]
+            needed = [figure[key] for figure in (three, six) for key in ("current", "low", "high")]
+            needed += [fenton_wilkinson["upper"][1], row["exact_mean_a"]]
+        except (AttributeError, IndexError, KeyError, TypeError, ValueError):
+            needed = [None]
+        if not all(isinstance(value, (int, float)) for value in needed):
+            raise FindingsError(f"{path}: {line.port} at {line.temp:g} C lacks a figure that "
+                                f"findings reads: rerun `whetleak predict`")
         now = [(t.name, t.count, t.mu, t.sigma) for t in terms]
         if len(stored) != len(now) or any(
                 a[:2] != b[:2] or not np.allclose(a[2:], b[2:], rtol=1e-12, atol=0)
@@ -229,6 +246,11 @@ class Row:
     judged: dict
     fw: list  # (role, bound at the fitted m in V, cells of the bound table)
     margin: tuple = (math.nan, math.nan, math.nan)
+    stacks: int = 0
+
+    @property
+    def channels(self):
+        return self.access + self.dummies + self.stacks
 
     @property
     def port(self):
@@ -275,11 +297,12 @@ def attach_margins(rows):
 
 
 def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.stdout):
-    models = fit.load_models(models_path(extraction.macro, corner))
+    models = predict.read_models(extraction, corner)
     path = instances_path(extraction.macro, corner)
     rho = predict.correlation(corner)
     lines = predict.bitlines(extraction, corner, models,
-                             lambda role, temp: fit.load_instances(path, role, temp))
+                             lambda role, temp: fit.load_instances(path, role, temp),
+                             lambda temp: fit.load_stacks(path, temp))
     predicted = stored_predictions(extraction.macro, corner, lines)
     found = stored_outcome(extraction, corner, samples, reads)
 
@@ -303,7 +326,8 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
                         (six["current"], six["low"], six["high"]), fw_figure["upper"][1],
                         line.floor, (low, lower, upper), result,
                         [(p.role, lognormal.fw_bound(p.m_mean, line.temp),
-                          predict.fw_cells(p, line.temp)) for p in line.populations]))
+                          predict.fw_cells(p, line.temp)) for p in line.populations
+                         if p.role in predict.CHANNEL_ROLES], stacks=line.stacked))
     attach_margins(rows)
 
     folder = findings_folder(extraction.macro, corner)
@@ -311,8 +335,12 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
     text = report(extraction, corner, made_by, found, rows)
     (folder / "report.txt").write_text(text)
     write_csv(folder / "findings.csv", extraction.macro, corner, rows)
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / f"findings_{extraction.macro}_{corner.name}.txt").write_text(text)
+    short = config.short_of_specification({"slice": samples, "cell_read": reads})
+    if short:
+        print(short, file=sys.stderr)
+    else:
+        config.REPORTS.mkdir(exist_ok=True)
+        (config.REPORTS / f"findings_{extraction.macro}_{corner.name}.txt").write_text(text)
     cdf_png(folder / "bitline_cdf.png", found, rows,
             f"{extraction.macro} {corner.name}: bitline current, methods against the slice")
     log.write(text)
@@ -355,11 +383,12 @@ def report(extraction, corner, made_by, found, rows):
         "",
         "FINDINGS (pA, uA for the read current)",
     ]
-    header = ["bitline", "T (C)", "n_access", "n_dummy", "leak_mean", "leak_3sigma",
+    header = ["bitline", "T (C)", "n_access", "n_dummy", "n_stack", "leak_mean", "leak_3sigma",
               "leak_6sigma", "read_low_3sigma", "margin", "junction_share"]
     table = []
     for row in rows:
         table.append([row.bitline, f"{row.temp:g}", str(row.access), str(row.dummies),
+                      str(row.stacks),
                       _pa(row.leak_mean), _interval(row.leak_3sigma), _interval(row.leak_6sigma),
                       _interval(row.read_low, 1e6), _interval(row.margin, 1.0),
                       f"{row.junction_share:.3f}"])
@@ -381,7 +410,7 @@ def report(extraction, corner, made_by, found, rows):
     table = []
     for row in rows:
         approximation = row.judged["approximation"]
-        if not row.access and not row.dummies:
+        if not row.channels:
             table.append([row.bitline, f"{row.temp:g}", "every method"]
                          + ["-"] * len(levels) + ["no channel: the floor alone"])
             continue
@@ -393,7 +422,7 @@ def report(extraction, corner, made_by, found, rows):
     text += _table(header, table)
     text += ["Exact over Fenton-Wilkinson at 1 - 1e-9: " + ", ".join(
         f"{row.bitline} {row.temp:g} C {row.leak_6sigma[0] / row.fenton_wilkinson_far:.3f}"
-        for row in rows if row.access or row.dummies)]
+        for row in rows if row.channels)]
 
     counts = first.judged["counts"]
     text += ["", f"MODEL AGAINST THE SLICE (the exact sum of the fitted model; count of slice "
@@ -442,7 +471,8 @@ def report(extraction, corner, made_by, found, rows):
     return "\n".join(text) + "\n"
 
 
-CSV_COLUMNS = ["macro", "corner", "bitline", "temp_c", "n_access", "n_dummy", "leak_mean_pa",
+CSV_COLUMNS = ["macro", "corner", "bitline", "temp_c", "n_access", "n_dummy", "n_stack",
+               "leak_mean_pa",
                "leak_3sigma_pa", "leak_3sigma_low_pa", "leak_3sigma_high_pa", "leak_6sigma_pa",
                "leak_6sigma_low_pa", "leak_6sigma_high_pa", "read_low_3sigma_ua", "margin",
                "margin_low", "margin_high", "junction_share", "exact_over_fw_far", "held",
@@ -463,7 +493,7 @@ def write_csv(path, macro, corner, rows):
             down, up = row.judged["shift"]
             writer.writerow([
                 macro, corner.name, row.bitline, f"{row.temp:g}", row.access, row.dummies,
-                f"{row.leak_mean * 1e12:.6g}"]
+                row.stacks, f"{row.leak_mean * 1e12:.6g}"]
                 + [f"{value * 1e12:.6g}" for value in row.leak_3sigma + row.leak_6sigma]
                 + [f"{row.read_low[0] * 1e6:.6g}"] + [f"{value:.6g}" for value in row.margin]
                 + [f"{row.junction_share:.6g}",

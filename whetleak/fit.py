@@ -1,5 +1,8 @@
 import json
+import math
 import tomllib
+import zipfile
+import zlib
 from dataclasses import dataclass, asdict, field
 from functools import cached_property
 from pathlib import Path
@@ -7,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import config
-from .sweep import load
+from .sweep import STACK, load
 
 ABSOLUTE_ALLOWANCE = 1e-12  # A, below 20 pA the check allows 1 pA
 RELATIVE_ALLOWANCE = 0.05
@@ -53,6 +56,18 @@ class Population(config.OnGrid):
         return len(self.vtcc)
 
 
+class Sample(tuple):
+    """One sweep result as (seed, data, temps, vdd), with the file it was read from."""
+
+    def __new__(cls, seed, data, temps, vdd, path):
+        sample = super().__new__(cls, (seed, data, temps, vdd))
+        sample.path = path
+        return sample
+
+    def __getnewargs__(self):
+        return (*self, self.path)
+
+
 def read_samples(paths):
     """Sweep results as (seed, data, temps, vdd), one per sample."""
     samples = []
@@ -61,20 +76,34 @@ def read_samples(paths):
             data, temps, vdd, _ = load(path)
         except (OSError, ValueError, KeyError) as error:
             raise FitError(f"sweep result {path} cannot be read: {error}") from None
-        samples.append((seed, data, temps, vdd))
+        samples.append(Sample(seed, data, temps, vdd, path))
     return samples
 
 
 def population(samples, role, temp, geometry):
     parts = {key: [] for key in ("is_g", "id_g", "is_c", "vtcc", "seeds")}
     vdds = set()
-    for seed, data, temps, vdd in samples:
+    for sample in samples:
+        seed, data, temps, vdd = sample
+        source = f"sweep result {sample.path}" if isinstance(sample, Sample) else f"sample {seed}"
         if role not in data or temp not in temps:
-            raise FitError(f"sample {seed} has no {role} at {temp:g} C")
+            raise FitError(f"{source} has no {role} at {temp:g} C")
         t = temps.index(temp)
+        arrays = {}
         for key in ("is_g", "id_g", "is_c", "vtcc"):
-            parts[key].append(data[role][key][t])
-        parts["seeds"].append(np.full(len(data[role]["vtcc"][t]), seed))
+            try:
+                arrays[key] = np.asarray(data[role][key][t], dtype=float)
+            except (KeyError, IndexError, TypeError, ValueError):
+                raise FitError(f"{source} lacks {role}|{key} at {temp:g} C") from None
+        count = arrays["vtcc"].size
+        grid = (count, len(config.vds_grid(vdd)), len(config.VGS_GRID))
+        check = (count, len(config.vds_check(vdd)), len(config.VGS_CHECK))
+        for key, shape in (("is_g", grid), ("id_g", grid), ("is_c", check), ("vtcc", (count,))):
+            if arrays[key].shape != shape:
+                raise FitError(f"{source}: {role}|{key} at {temp:g} C has shape "
+                               f"{arrays[key].shape}, not {shape}")
+            parts[key].append(arrays[key])
+        parts["seeds"].append(np.full(count, seed))
         vdds.add(vdd)
     if not parts["vtcc"]:
         raise FitError(f"no sweep results for {role} at {temp:g} C")
@@ -359,12 +388,15 @@ def load_models(path):
         raise FitError(f"cannot read the fitted models {path}: {error}") from None
 
 
-def save_instances(path, instances):
-    """Vt and B of every fitted instance, per role and temperature."""
+def save_instances(path, instances, stacks=()):
+    """Vt and B of every fitted instance, per role and temperature, and ln(I) of the fitted
+    dummy stacks."""
     arrays = {}
     for (role, temp), fitted in instances.items():
         arrays[f"{role}|{temp:g}|vt"] = fitted.vt
         arrays[f"{role}|{temp:g}|b"] = fitted.b
+    for check in stacks:
+        arrays[f"{STACK}|{check.temp:g}|ln_i"] = check.fitted
     path.parent.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(path, **arrays)
 
@@ -373,7 +405,7 @@ def load_instances(path, role, temp):
     try:
         with np.load(path) as stored:
             return Instances(stored[f"{role}|{temp:g}|vt"], stored[f"{role}|{temp:g}|b"])
-    except (OSError, ValueError, KeyError) as error:
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
         raise FitError(f"cannot read the fitted instances of {role} at {temp:g} C from "
                        f"{path}: {error}") from None
 
@@ -383,3 +415,86 @@ def find_model(models, role, temp):
         if model.role == role and abs(model.temp - temp) < 1e-9:
             return model
     raise FitError(f"no fitted model of {role} at {temp:g} C")
+
+
+# DUMMY STACKS
+STACK_BOUND = 3.5  # standard errors of the difference, holdout against fit
+
+
+@dataclass
+class StackCheck:
+    temp: float
+    fitted: np.ndarray  # ln of each stack's bitline current
+    held: np.ndarray
+    inner: np.ndarray  # inner node voltages of the fitted stacks, V
+
+    @property
+    def mean(self):
+        return float(np.mean(self.fitted))
+
+    @property
+    def sigma(self):
+        return float(np.std(self.fitted, ddof=1))
+
+    @property
+    def mean_shift(self):
+        """The holdout mean's difference in standard errors of the difference."""
+        error = math.sqrt(_variance(self.fitted) / len(self.fitted)
+                          + _variance(self.held) / len(self.held))
+        return abs(np.mean(self.held) - self.mean) / error
+
+    @property
+    def sigma_shift(self):
+        """The holdout sigma's difference, with sigma / sqrt(2 (n - 1)) the error of each
+        sigma. Both errors take the fitted sigma, because with the holdout's own a few holdout
+        stacks could never read too wide."""
+        error = self.sigma * math.sqrt(sum(1 / (2 * (len(values) - 1))
+                                           for values in (self.fitted, self.held)))
+        return abs(np.std(self.held, ddof=1) - self.sigma) / error
+
+    def misses(self, bound=STACK_BOUND):
+        found = []
+        for name, value in (("mean", self.mean_shift), ("sigma", self.sigma_shift)):
+            if not value <= bound:
+                found.append(f"dummy stack {self.temp:g} C: holdout {name} of ln(I) lies "
+                             f"{value:.2f} standard errors from the fit's, over {bound:g}")
+        return found
+
+
+def _variance(values):
+    return float(np.var(values, ddof=1))
+
+
+def stack_check(temp, fitted, held, inner):
+    fitted, held = np.asarray(fitted, dtype=float), np.asarray(held, dtype=float)
+    for kind, values in (("fit", fitted), ("holdout", held)):
+        if values.size < 2 or not np.all(np.isfinite(values)):
+            raise FitError(f"dummy stack {temp:g} C: the {kind} samples need at least two "
+                           f"finite stack currents")
+    return StackCheck(temp, fitted, held, np.asarray(inner, dtype=float))
+
+
+def stack_figures(samples, temp):
+    """ln of the bitline current and the inner node voltage of every stack at one temperature."""
+    currents, inner = [], []
+    for sample in samples:
+        seed, data, temps, _ = sample
+        where = f"sweep result {sample.path}" if hasattr(sample, "path") else f"sample {seed}"
+        if STACK not in data or temp not in temps:
+            raise FitError(f"{where} has no dummy stacks at {temp:g} C")
+        t = temps.index(temp)
+        try:
+            currents.append(data[STACK]["bitline"][t])
+            inner.append(data[STACK]["inner"][t])
+        except (KeyError, IndexError):
+            raise FitError(f"{where}: its dummy stacks lack a figure at {temp:g} C") from None
+    return np.log(np.concatenate(currents)), np.concatenate(inner)
+
+
+def load_stacks(path, temp):
+    try:
+        with np.load(path) as stored:
+            return stored[f"{STACK}|{temp:g}|ln_i"]
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        raise FitError(f"cannot read the dummy stacks at {temp:g} C from {path}: "
+                       f"{error}") from None

@@ -1,9 +1,11 @@
+import functools
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 from numpy.polynomial import hermite_e
-from scipy import special
+from scipy import optimize, special
 
 from .config import thermal_voltage
 
@@ -14,6 +16,11 @@ WEIGHTS = WEIGHTS / math.sqrt(2 * math.pi)  # expectations over a standard norma
 # Grid of the common draw u for the naive method's two-device sum, in standard deviations.
 NAIVE_SPAN = 12.0
 NAIVE_POINTS = 24001
+# Grid over the first two of three wide devices, per axis. Past 9 the normal weight is below
+# 1e-18, far under the least tail probability judged.
+NAIVE_GRID_SPAN = 9.0
+NAIVE_GRID_POINTS = 451
+NAIVE_KINDS = 3
 
 
 class LognormalError(ValueError):
@@ -72,6 +79,22 @@ def search_upper(exceedance, probability, start, step):
     while exceedance(math.exp(high)) > probability:
         high += step
     return math.exp(bisect(lambda x: exceedance(math.exp(x)) <= probability, low, high, 1e-10))
+
+
+def brent_upper(exceedance, probability, start, step):
+    """As search_upper, by Brent's method in ln I and ln P, for estimates too costly for 35
+    bisection steps."""
+    @functools.cache
+    def gap(log_current):
+        found = exceedance(math.exp(log_current))
+        return math.log(max(found, sys.float_info.min) / probability)
+
+    low, high = start - step, start + step
+    while gap(low) < 0:
+        low -= step
+    while gap(high) > 0:
+        high += step
+    return math.exp(optimize.brentq(gap, low, high, xtol=1e-10))
 
 
 def common_root(devices, current):
@@ -174,8 +197,21 @@ def schwartz_yeh(terms, rho):
 class NaiveSum:
     """One device of n times the width per term, summed over the terms."""
     devices: tuple  # (mu, sigma) of each wide device
-    correlation: float  # between the wide devices' ln(I)
+    correlation: float  # between the wide devices' ln(I), with two of them
     method: str = "naive"
+    loadings: tuple = ()  # each wide device's share of the common factor, with three
+
+    @property
+    def covariance(self):
+        """Covariance of the wide devices' ln(I): the common factor's part off the diagonal."""
+        sigmas = np.array([sigma for _, sigma in self.devices])
+        if len(self.devices) == 2:
+            pair = self.correlation * sigmas[0] * sigmas[1]
+            return np.array([[sigmas[0] ** 2, pair], [pair, sigmas[1] ** 2]])
+        loadings = np.array(self.loadings if self.loadings else np.zeros(len(sigmas)))
+        covariance = np.outer(loadings, loadings)
+        np.fill_diagonal(covariance, sigmas ** 2)
+        return covariance
 
     @property
     def mean(self):
@@ -189,10 +225,16 @@ class NaiveSum:
     def _moments(self):
         # Two wide devices with correlation r share r s_a s_b, as two devices of a sum would.
         devices = [Term(f"wide {k}", 1, mu, sigma) for k, (mu, sigma) in enumerate(self.devices)]
-        return moments(devices, self.correlation)
+        if len(devices) <= 2:
+            return moments(devices, self.correlation)
+        means = np.array([math.exp(mu + sigma ** 2 / 2) for mu, sigma in self.devices])
+        variance = float(means @ np.expm1(self.covariance) @ means)
+        return float(means.sum()), math.sqrt(max(variance, 0.0))
 
     def exceedance(self, current):
         """P(sum > current)."""
+        if len(self.devices) == 3:
+            return self._three_exceedance(current)
         if len(self.devices) == 1:
             (mu, sigma), = self.devices
             if sigma == 0:
@@ -217,12 +259,42 @@ class NaiveSum:
         values = beyond * np.exp(-u * u / 2) / math.sqrt(2 * math.pi)
         return float(np.sum(values[1:] + values[:-1]) / 2 * (u[1] - u[0]))
 
+    def _three_exceedance(self, current):
+        # ln(I) of the wide devices is mu + L z with z standard normal and L the Cholesky factor
+        # of their covariance. The first two follow z1 and z2 on a grid, and the third is
+        # closed form given both.
+        sigmas = np.array([sigma for _, sigma in self.devices])
+        if self.loadings and np.allclose(self.loadings, sigmas, rtol=1e-12, atol=0):
+            return self._common_exceedance(current)
+        try:
+            factor = np.linalg.cholesky(self.covariance)
+        except np.linalg.LinAlgError:
+            raise LognormalError(f"the wide devices' covariance {self.covariance.tolist()} is "
+                                 f"singular") from None
+        mu = np.array([mu for mu, _ in self.devices])
+        u = np.linspace(-NAIVE_GRID_SPAN, NAIVE_GRID_SPAN, NAIVE_GRID_POINTS)
+        weight = np.exp(-u * u / 2) / math.sqrt(2 * math.pi) * (u[1] - u[0])
+        first = np.exp(mu[0] + factor[0, 0] * u)[:, None]
+        second = np.exp(mu[1] + factor[1, 0] * u[:, None] + factor[1, 1] * u[None, :])
+        left = current - first - second
+        centre = mu[2] + factor[2, 0] * u[:, None] + factor[2, 1] * u[None, :]
+        with np.errstate(divide="ignore"):
+            log_left = np.log(np.maximum(left, 1e-300))
+        if factor[2, 2] > 0:
+            beyond = special.ndtr((centre - log_left) / factor[2, 2])
+        else:
+            beyond = (centre > log_left).astype(float)
+        beyond = np.where(left <= 0, 1.0, beyond)
+        return float(weight @ beyond @ weight)
+
     def _common_exceedance(self, current):
         # Both devices follow one normal draw, and their sum rises with it.
         return float(special.ndtr(-common_root(self.devices, current)))
 
     def upper(self, probability):
         upper_z(probability)
+        if len(self.devices) == 3:
+            return brent_upper(self.exceedance, probability, math.log(self.mean), 1.0)
         return search_upper(self.exceedance, probability, math.log(self.mean), 1.0)
 
 
@@ -230,8 +302,9 @@ def naive(terms, rho):
     """Each term as one device of n times the width, mean Vt unchanged and Vt sigma divided by
     sqrt(n); with correlation the wide device keeps the common part of the sigma."""
     terms = check(terms, rho)
-    if len(terms) > 2:
-        raise LognormalError(f"the naive sum takes at most two kinds of device, not {len(terms)}")
+    if len(terms) > NAIVE_KINDS:
+        raise LognormalError(f"the naive sum takes at most {NAIVE_KINDS} kinds of device, not "
+                             f"{len(terms)}")
     devices = []
     for term in terms:
         share = rho + (1 - rho) / term.count
@@ -241,6 +314,9 @@ def naive(terms, rho):
         s_a, s_b = devices[0][1], devices[1][1]
         shared = rho * terms[0].sigma * terms[1].sigma
         correlation = shared / (s_a * s_b) if s_a > 0 and s_b > 0 else 0.0
+    if len(devices) == 3:
+        return NaiveSum(tuple(devices), 0.0,
+                        loadings=tuple(term.sigma * math.sqrt(rho) for term in terms))
     return NaiveSum(tuple(devices), min(correlation, 1.0))
 
 

@@ -199,17 +199,25 @@ def junction_role(device):
     return role
 
 
-def stacked_access(devices):
-    """Access devices of one leaf cell whose inner node is no gate of the cell, so they sit in a
-    stack of off devices rather than on a latch's stored node."""
+def stacked_access(devices, cell=""):
+    """Access devices of one leaf cell that sit in a dummy-cell stack: the inner node drives no
+    gate and carries one other device alone, an off device of the same size to ground."""
     gates = {device.gate for device in devices}
     found = set()
     for device in devices:
         if role_of(device) != "access":
             continue
         inner = device.source if device.drain in BITLINE_PORTS else device.drain
-        if inner not in gates:
-            found.add(device.name)
+        if inner in gates:
+            continue
+        below = [other for other in devices
+                 if other is not device and inner in (other.drain, other.source)]
+        if not (len(below) == 1 and below[0].gate == GROUND
+                and GROUND in (below[0].drain, below[0].source)
+                and (below[0].model, below[0].w, below[0].l) == (device.model, device.w, device.l)):
+            raise NetlistError(f"{cell}: access device {device.name} drives node {inner}, which "
+                               f"is neither a latch node nor a stack over an off device")
+        found.add(device.name)
     return found
 
 
@@ -239,7 +247,7 @@ class Extraction:
     column_cells: dict  # leaf cell -> instances on one data column
     bitlines: dict  # BL0.. -> {role: devices on one data column's bitline}
     terminals: dict  # BL0.. -> {role of the junction: device terminals on that bitline}
-    stacked: dict  # BL0.. -> access devices of that bitline whose inner node drives no gate
+    stacked: dict  # BL0.. -> dummy-cell stacks on that bitline, each an access over an off device
     data_columns: int
     other_columns: list  # makeup of bitlines that are not data columns
 
@@ -331,7 +339,7 @@ def extract(path, macro, kit="sky130A"):
     terminals_on_net = {}
     stacked_on_net = Counter()
     cells_on_net = {}
-    stacks = {cell: stacked_access(device_lists[cell]) for cell in cells}
+    stacks = {cell: stacked_access(device_lists[cell], cell) for cell in cells}
     for cell, mapping in leaves:
         touched = set()
         for device in device_lists[cell]:
@@ -392,7 +400,7 @@ def describe(extraction):
              f"({extraction.devices} with m), {extraction.array_instances} in {ARRAY_TOP}",
              f"data columns: {extraction.data_columns}, each with "
              + ", ".join(f"{count} {cell}" for cell, count in extraction.column_cells.items())]
-    header = ["bitline"] + list(ROLES) + ["access in a stack", "junction terminals"]
+    header = ["bitline"] + list(ROLES) + ["dummy stacks", "junction terminals"]
     rows = [[port] + [str(roles[role]) for role in ROLES] + [str(extraction.stacked[port])]
             + [", ".join(f"{count} {role}" for role, count in extraction.terminals[port].items())]
             for port, roles in extraction.bitlines.items()]

@@ -6,13 +6,14 @@ from dataclasses import dataclass, asdict
 
 import numpy as np
 
-from . import config, fit, lognormal, tail
+from . import config, fit, lognormal, sweep, tail
 from .steps import _pa, _table, instances_path, models_path
 
 # Exceedance probabilities of the reported quantiles: 0.99865 and 1 - 1e-9.
 TAILS = (0.00135, 1e-9)
 TAIL_NAMES = ("0.99865", "1 - 1e-9")
 CHANNEL_ROLES = ("access", "bitline dummy")
+STACK = sweep.STACK
 
 # Every bitcell stores 0 on its BL side, as in the slice, so the cells' access channels leak onto
 # these bitlines only. By symmetry each is also the complementary bitline of a read of its port
@@ -50,9 +51,9 @@ class OffRole:
     ln_channel: np.ndarray  # ln of each fitted instance's channel current at the bitline bias
     substrate: float  # share of the channel that the drain adds, k(VDD)
     junction: float  # A per device terminal on the bitline, J(VDD)
-    b_mean: float
-    m_mean: float
-    vt_sigma: float
+    b_mean: float = math.nan  # a dummy stack has no law of its own
+    m_mean: float = math.nan
+    vt_sigma: float = math.nan
 
     @property
     def samples(self):
@@ -66,9 +67,9 @@ class Bitline:
     temp: float
     access: int  # leaking access devices of latched cells
     dummies: int
-    stacked: int  # access devices of the dummy cells, whose channels are left out
-    terminals: int  # device terminals on the bitline, each with its junction in the floor
-    floor: float  # junctions of every device terminal on the bitline, A
+    stacked: int  # dummy-cell stacks, each measured whole at its bitline end
+    terminals: int  # device terminals on the bitline whose junctions make the floor
+    floor: float  # A
     populations: list
 
     @property
@@ -88,9 +89,10 @@ def role_population(model, instances, vdd, count):
                       float(np.mean(instances.b) / thermal), float(np.std(instances.vt, ddof=1)))
 
 
-def bitlines(extraction, corner, models, instances):
+def bitlines(extraction, corner, models, instances, stacks):
     """Every bitline of a data column at every temperature, with every bitcell storing 0 on its
-    BL side as in the slice."""
+    BL side as in the slice. The dummy-cell stacks are a group of their own, and each stack's
+    measured current carries its bitline-end junction, which the floor then leaves out."""
     for port, makeup in extraction.bitlines.items():
         for role in ("pull-down", "pull-up"):
             if makeup.get(role, 0):
@@ -103,9 +105,13 @@ def bitlines(extraction, corner, models, instances):
             raise PredictError(f"{port}: more access devices in stacks than on the bitline")
         access = makeup["access"] - stacked if port in LEAKING else 0
         counts = {"access": access, "bitline dummy": makeup["bitline dummy"]}
+        ends = dict(extraction.terminals[port])
+        if ends.get("access", 0) < stacked:
+            raise PredictError(f"{port}: more dummy stacks than access terminals")
+        ends["access"] = ends.get("access", 0) - stacked
         for temp in corner.temps:
             floor = 0.0
-            for role, terminals in extraction.terminals[port].items():
+            for role, terminals in ends.items():
                 try:
                     model = fit.find_model(models, role, temp)
                 except fit.FitError:
@@ -116,8 +122,10 @@ def bitlines(extraction, corner, models, instances):
             populations = [role_population(fit.find_model(models, role, temp),
                                            instances(role, temp), corner.vdd, counts[role])
                            for role in CHANNEL_ROLES if counts[role]]
+            if stacked:
+                populations.append(OffRole(STACK, stacked, np.asarray(stacks(temp)), 0.0, 0.0))
             found.append(Bitline(port, temp, counts["access"], counts["bitline dummy"], stacked,
-                                 sum(extraction.terminals[port].values()), floor, populations))
+                                 sum(ends.values()), floor, populations))
     return found
 
 
@@ -172,12 +180,28 @@ def approximation_errors(count, sigma, rho, columns=DRAW_COLUMNS, seed=DRAW_SEED
     return rows
 
 
+def read_models(extraction, corner):
+    """The fitted models that `whetleak fit` left in build/, one for every role and
+    temperature."""
+    path = models_path(extraction.macro, corner)
+    models = fit.load_models(path)
+    for role in extraction.geometry:
+        for temp in corner.temps:
+            try:
+                fit.find_model(models, role, temp)
+            except fit.FitError:
+                raise fit.FitError(f"{path} has no model of {role} at {temp:g} C: rerun "
+                                   f"`whetleak fit`") from None
+    return models
+
+
 def predict_step(extraction, corner, made_by, jobs=1, log=sys.stdout):
-    models = fit.load_models(models_path(extraction.macro, corner))
+    models = read_models(extraction, corner)
     path = instances_path(extraction.macro, corner)
     rho = correlation(corner)
     lines = bitlines(extraction, corner, models,
-                     lambda role, temp: fit.load_instances(path, role, temp))
+                     lambda role, temp: fit.load_instances(path, role, temp),
+                     lambda temp: fit.load_stacks(path, temp))
 
     # Bitlines of one makeup give one prediction.
     distinct = {}
@@ -247,19 +271,22 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
         "storing the opposite value.",
         "Each channel adds its substrate share k(VDD) to the bitline, and every device terminal on "
         "the bitline adds the junction J(VDD) of its size; the junctions make the floor.",
-        "The access devices of the dummy cells sit in stacks of two off devices. Their junctions "
-        "are in the floor and their channels are left out (pending: predict:dummy_cell_stacks).",
+        "The access device of each dummy cell sits over an off device of its size. Each such "
+        "stack is a term of its own, with mu_Y and sigma_Y of ln I over the sweep's stacks, whose "
+        "I is measured at the bitline end and carries that end's junction, so the floor leaves "
+        "those terminals out.",
         "",
         "BITLINES",
     ]
-    header = ["bitline", "T (C)", "n access", "d dummies", "stacks left out", "terminals",
-              "mu_Y access", "sigma_Y access", "mu_Y dummy", "sigma_Y dummy", "floor (pA)"]
+    header = ["bitline", "T (C)", "n access", "d dummies", "stacks", "floor terminals",
+              "mu_Y access", "sigma_Y access", "mu_Y dummy", "sigma_Y dummy", "mu_Y stack",
+              "sigma_Y stack", "floor (pA)"]
     rows = []
     for line in lines:
         by_role = {p.role: p for p in line.populations}
         row = [line.port, f"{line.temp:g}", str(line.access), str(line.dummies), str(line.stacked),
                str(line.terminals)]
-        for role in CHANNEL_ROLES:
+        for role in CHANNEL_ROLES + (STACK,):
             if role in by_role:
                 y = by_role[role].ln_channel
                 row += [f"{np.mean(y):.3f}", f"{np.std(y, ddof=1):.3f}"]
@@ -282,8 +309,9 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
                     + [f"{_pa(f.current)} [{_pa(f.low)}, {_pa(f.high)}]" for f in result["tail"]])
     text += _table(header, rows)
     errors = [f.relative_error for result in results.values() for f in result["tail"]]
-    text += [f"tail.py: {tail.DRAWS} conditional draws (seed {tail.SEED}); largest Monte Carlo "
-             f"error of a quantile {100 * max(errors):.2g}%. Interval: "
+    text += [f"tail.py: {tail.DRAWS} conditional draws (seed {tail.SEED}); largest stated "
+             f"error of a quantile, the draws' and with correlation the factor grid's, "
+             f"{100 * max(errors):.2g}%. Interval: "
              f"{tail.BOOTSTRAP_REPLICATES} bootstrap replicates of the fitted instances, "
              f"{tail.BOOTSTRAP_DRAWS} draws each."]
 
@@ -294,7 +322,7 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
     seen = set()
     for line in lines:
         for p in line.populations:
-            if (p.role, line.temp) not in seen:
+            if p.role in CHANNEL_ROLES and (p.role, line.temp) not in seen:
                 seen.add((p.role, line.temp))
                 rows.append([p.role, f"{line.temp:g}"] + fw_cells(p, line.temp))
     text += _table(header, rows)

@@ -1,5 +1,7 @@
 import sys
 
+import numpy as np
+
 from . import config, equivalence, fit, netlist, plots, sweep
 from .plots import table as _table
 
@@ -77,13 +79,25 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
                 rows.append((role, temp, kind, result))
                 missed += [f"{role} {temp:g} C {kind}: {text}" for text in fit.misses(result, bounds)]
 
+    stacks = []
+    if any(extraction.stacked.values()):
+        for temp in corner.temps:
+            currents, inner = fit.stack_figures(fitted, temp)
+            stacks.append(fit.stack_check(temp, currents, fit.stack_figures(held, temp)[0], inner))
+            missed += stacks[-1].misses()
+
     folder = fit_folder(extraction.macro, corner)
     fit.save_models(models_path(extraction.macro, corner), models)
-    fit.save_instances(instances_path(extraction.macro, corner), fitted_instances)
-    text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds)
+    fit.save_instances(instances_path(extraction.macro, corner), fitted_instances, stacks)
+    text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds,
+                  stacks)
     (folder / "report.txt").write_text(text)
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / f"fit_{extraction.macro}_{corner.name}.txt").write_text(text)
+    short = config.short_of_specification({"fit": fit_samples, "holdout": holdout_samples})
+    if short:
+        print(short, file=sys.stderr)
+    else:
+        config.REPORTS.mkdir(exist_ok=True)
+        (config.REPORTS / f"fit_{extraction.macro}_{corner.name}.txt").write_text(text)
     panels = {}
     for role, temp, kind, result in rows:
         panels.setdefault((role, temp), {})[kind] = result.errors_pct
@@ -95,7 +109,8 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
     return models
 
 
-def report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds):
+def report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds,
+           stacks=()):
     first_fit, first_holdout = config.FIT_SEED + 1, config.HOLDOUT_SEED + 1
     lines = [
         f"Fit of the bitcell devices of {extraction.macro} at corner {corner.name} "
@@ -137,6 +152,24 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
                       f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict,
                       result.worst_at])
     lines += _table(header, table)
+    if stacks:
+        lines += ["", f"DUMMY STACKS (an access device over an off device of its size, bitline end "
+                      f"at {corner.vdd:g} V and gates at ground, {config.STACKS} a sample; I is the "
+                      f"current at the bitline end, its junction included; the holdout's mean and "
+                      f"sigma of ln(I) must lie within {fit.STACK_BOUND:g} standard errors of the "
+                      f"difference from the fit's, ours)"]
+        header = ["T (C)", "fit stacks", "mu_Y", "sigma_Y", "mean I (fA)", "inner node (mV)",
+                  "holdout stacks", "mu_Y", "sigma_Y", "mean shift (SE)", "sigma shift (SE)",
+                  "verdict"]
+        table = []
+        for check in stacks:
+            table.append([f"{check.temp:g}", str(len(check.fitted)), f"{check.mean:.4f}",
+                          f"{check.sigma:.4f}", f"{1e15 * np.mean(np.exp(check.fitted)):.4g}",
+                          f"{1e3 * np.mean(check.inner):.2f}", str(len(check.held)),
+                          f"{np.mean(check.held):.4f}", f"{np.std(check.held, ddof=1):.4f}",
+                          f"{check.mean_shift:.2f}", f"{check.sigma_shift:.2f}",
+                          "miss" if check.misses() else "met"])
+        lines += _table(header, table)
     errors = {}
     for role, temp, kind, result in rows:
         errors.setdefault(kind, {})[f"{role} {temp:g}C"] = result.errors_pct

@@ -1,5 +1,7 @@
 import sys
 import time
+import zipfile
+import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 
@@ -9,6 +11,9 @@ from . import config, spice
 from .netlist import CHANNEL_ROLES, p_channel, polarity, role_tag
 
 KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
+STACK = "dummy stack"
+STACK_FIGURES = ("bitline", "bottom", "inner")
+HOLD = (1e3, 1e20)  # Ohm from each stack's inner node to ground, in the sweeps and at its point
 
 
 @dataclass(frozen=True)
@@ -18,6 +23,8 @@ class Layout(config.OnGrid):
     instances: int
     temps: tuple
     vdd: float
+    stacks: int = 0  # dummy-cell stacks, each an access device over an off device
+    stack_geometry: tuple = ()  # model, W, L of both stack devices
 
     def devices(self):
         for role, model, width, length in self.roles:
@@ -29,10 +36,14 @@ class Layout(config.OnGrid):
         return f"t{temp:g}".replace("-", "m")
 
 
-def layout_for(extraction, corner, temps=None, instances=config.INSTANCES):
+def layout_for(extraction, corner, temps=None, instances=config.INSTANCES,
+               stacks=config.STACKS):
     roles = tuple((role, *extraction.geometry[role]) for role in CHANNEL_ROLES
                   if role in extraction.geometry)
-    return Layout(roles, instances, tuple(temps or corner.temps), corner.vdd)
+    if not any(extraction.stacked.values()):
+        stacks = 0
+    geometry = tuple(extraction.geometry["access"]) if stacks else ()
+    return Layout(roles, instances, tuple(temps or corner.temps), corner.vdd, stacks, geometry)
 
 
 def library_models(section, seed=None, kit=config.KIT):
@@ -57,6 +68,21 @@ def deck(layout, models, title, gmin=config.GMIN):
         devices.append(f"vd{name} d{channel} d{name} 0")
         devices.append(f"vs{name} s{name} 0 0")
 
+    # The stack's upper device takes the dummy cell's terminal order (X6 over X5), and the
+    # lower device's source is read alone. Through the sweeps the stacks' bitline is at 0 V and
+    # each inner node is held by 1 kOhm, because a floating inner node slows every sweep point
+    # by a third. For the stacks' own operating point the hold is 1e20 Ohm, 1e-20 S against
+    # the 1e-18 S of gmin.
+    if layout.stacks:
+        model, width, length = layout.stack_geometry
+        devices.append("vbitline bitline 0 0")
+    for k in range(layout.stacks):
+        devices += [f"xstacktop{k} inner{k} 0 top{k} 0 {model} W={width} L={length}",
+                    f"xstackbottom{k} inner{k} 0 bottom{k} 0 {model} W={width} L={length}",
+                    f"vtop{k} bitline top{k} 0",
+                    f"vbottom{k} bottom{k} 0 0",
+                    f"rhold{k} inner{k} 0 {HOLD[0]:g}"]
+
     control = []
     step = config.VGS_STEP
     for temp in layout.temps:
@@ -78,6 +104,15 @@ def deck(layout, models, title, gmin=config.GMIN):
             target = config.ICC_PER_SQUARE * width / length
             sign = "-" if p_channel(model) else ""
             control.append(f"meas dc vtcc_{name}_{tag} when i(vd{name})={sign}{target:.6g}")
+        if layout.stacks:
+            control += [f"alter rhold{k} = {HOLD[1]:g}" for k in range(layout.stacks)]
+            control += [f"alter vbitline dc={layout.vdd:g}", "op", "alter vbitline dc=0"]
+            control += [f"alter rhold{k} = {HOLD[0]:g}" for k in range(layout.stacks)]
+        for k in range(layout.stacks):
+            values = (f"i(vtop{k})", f"i(vbottom{k})", f"v(inner{k})")
+            for figure, value in zip(STACK_FIGURES, values):
+                control.append(f"let tmp = {value}")
+                control.append(f"echo stack_{figure}{k}_{tag} = $&tmp")
     return spice.render("device_sweep.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", vds_ref=f"{config.VDS_REF:g}",
                         devices="\n".join(devices), control="\n".join(control))
@@ -142,7 +177,27 @@ def collect(figures, layout, deck_name):
             if np.any(values <= 0):
                 raise spice.SpiceError(f"deck {deck_name}: {role} current {key} has the wrong sign")
         data[role] = dict(arrays, vtcc=vtcc)
+    if layout.stacks:
+        data[STACK] = collect_stacks(figures, layout, deck_name)
     return data
+
+
+def collect_stacks(figures, layout, deck_name):
+    """Bitline current, lower channel current and inner node voltage of every stack, shape
+    (temperatures, stacks)."""
+    stacks = {figure: np.empty((len(layout.temps), layout.stacks)) for figure in STACK_FIGURES}
+    for t, temp in enumerate(layout.temps):
+        for k in range(layout.stacks):
+            for figure in STACK_FIGURES:
+                key = f"stack_{figure}{k}_{layout.temp_tag(temp)}"
+                spice.require(figures, [key], deck_name, 1)
+                stacks[figure][t, k] = figures[key][0]
+    if np.any(stacks["bitline"] <= 0) or np.any(stacks["bottom"] <= 0):
+        raise spice.SpiceError(f"deck {deck_name}: a dummy stack's current has the wrong sign")
+    if np.any(stacks["inner"] <= 0) or np.any(stacks["inner"] >= layout.vdd):
+        raise spice.SpiceError(f"deck {deck_name}: a dummy stack's inner node lies outside "
+                               f"0 to {layout.vdd:g} V")
+    return stacks
 
 
 def save(path, data, layout, deck_text):
@@ -158,14 +213,18 @@ def save(path, data, layout, deck_text):
 
 
 def load(path):
-    """A saved sample as (data, temps, vdd, deck text)."""
-    with np.load(path) as stored:
-        data = {}
-        for key in stored.files:
-            if "|" in key:
-                role, name = key.split("|")
-                data.setdefault(role, {})[name] = stored[key]
-        return data, stored["temps"].tolist(), float(stored["vdd"]), str(stored["deck"])
+    """A saved sample as (data, temps, vdd, deck text). A damaged archive raises ValueError, so
+    that run_one sweeps it again and fit names it."""
+    try:
+        with np.load(path) as stored:
+            data = {}
+            for key in stored.files:
+                if "|" in key:
+                    role, name = key.split("|")
+                    data.setdefault(role, {})[name] = stored[key]
+            return data, stored["temps"].tolist(), float(stored["vdd"]), str(stored["deck"])
+    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
+        raise ValueError(f"damaged archive ({error})") from None
 
 
 def run_one(task):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import special
 
-from .lognormal import (LognormalError, Term, check, common_root, fenton_wilkinson,
+from .lognormal import (LognormalError, Term, brent_upper, check, common_root, fenton_wilkinson,
                         search_upper, upper_z)
 
 DRAWS = 100_000
@@ -15,14 +15,21 @@ BOOTSTRAP_DRAWS = 5_000
 BOOTSTRAP_SEED = 2
 INTERVAL = (0.025, 0.975)
 
+# Grid over the common factor
+FACTOR_TOP = 9.0  # the factor lies above with probability Phi(-9) = 1.1e-19
+FACTOR_STEP = 0.1
+STEP_SHARE = 0.5  # of the width in z over which one device's conditional probability turns
+LEFT_BELOW = 1e-7  # share of the integral the grid may leave below its last point
+
 
 class ConditionalTail:
     """P(sum > x) for a sum of lognormal devices by conditional Monte Carlo (Asmussen and Kroese):
     the sum exceeds x with device i as its largest where that device exceeds both the largest of
     the others and x less their sum, so each draw of the others gives that probability in closed
-    form. Correlation enters through a common normal factor, drawn with the others."""
+    form. Correlation enters through a common normal factor z, integrated on a grid of step h
+    with the same draws of the devices' own parts at every point."""
 
-    def __init__(self, terms, rho, draws=DRAWS, seed=SEED, offset=0.0):
+    def __init__(self, terms, rho, draws=DRAWS, seed=SEED, offset=0.0, step=None):
         terms = check(terms, rho)
         self.rho = rho
         self.offset = offset + sum(t.count * math.exp(t.mu) for t in terms if t.sigma == 0)
@@ -30,56 +37,109 @@ class ConditionalTail:
         self.draws = draws
         if rho == 1.0 or not self.terms:
             return  # every device follows the common factor; see upper()
+        if step is None:
+            width = math.sqrt((1 - rho) / rho) if rho > 0 else math.inf
+            step = min(FACTOR_STEP, STEP_SHARE * width)
+        if not step > 0:
+            raise LognormalError(f"grid step {step} over the common factor is not positive")
+        self.step = step
         rng = np.random.default_rng(seed)
         count = len(self.terms)
-        self.common = np.empty(draws)
-        self.others_sum = np.empty((count, draws))
-        self.others_max = np.empty((count, draws))
+        self.first = np.empty((count, draws))
+        self.rest_max = np.empty((count, draws))
+        self.whole_max = np.empty((count, draws))
+        self.total = np.empty((count, draws))
         own = math.sqrt(1 - rho)
         for start in range(0, draws, BATCH):
             size = min(BATCH, draws - start)
             part = slice(start, start + size)
-            common = rng.standard_normal(size)
-            self.common[part] = common
-            total = np.zeros(size)
-            first, rest_max, whole_max = [], [], []
-            shared = math.sqrt(rho) * common[:, None]
-            for term in self.terms:
+            # Draw the common factor and drop it, so that every rho takes the same stream.
+            rng.standard_normal(size)
+            for g, term in enumerate(self.terms):
                 draw = rng.standard_normal((size, term.count))
-                values = np.exp(term.mu + term.sigma * (shared + own * draw))
-                total += values.sum(axis=1)
-                first.append(values[:, 0])
-                rest_max.append(values[:, 1:].max(axis=1) if term.count > 1 else np.zeros(size))
-                whole_max.append(values.max(axis=1))
-            for g in range(count):
-                largest = rest_max[g]
-                for h in range(count):
-                    if h != g:
-                        largest = np.maximum(largest, whole_max[h])
-                self.others_sum[g, part] = total - first[g]
-                self.others_max[g, part] = largest
+                values = np.exp(term.mu + term.sigma * (own * draw))
+                self.first[g, part] = values[:, 0]
+                self.rest_max[g, part] = values[:, 1:].max(axis=1) if term.count > 1 else 0.0
+                self.whole_max[g, part] = values.max(axis=1)
+                self.total[g, part] = values.sum(axis=1)
+        self.buffers = np.empty((4, draws))
 
-    def _per_draw(self, current):
-        channel = current - self.offset
-        result = np.zeros(self.draws)
-        if channel <= 0:
-            return result + 1.0
+    def _at(self, channel, z):
+        """Each draw's estimate of P(sum > channel) with the common factor at z, left in a buffer
+        that the next call overwrites."""
+        loading = math.sqrt(self.rho)
         own = math.sqrt(1 - self.rho)
+        scales = [math.exp(term.sigma * loading * z) for term in self.terms]
+
+        # Work in place. Fresh arrays of this size fault their pages in again on every call,
+        # which doubled the time of a grid point.
+        total, largest, work, result = self.buffers
+        np.multiply(self.total[0], scales[0], out=total)
+        for g in range(1, len(self.terms)):
+            np.multiply(self.total[g], scales[g], out=work)
+            total += work
+        result.fill(0.0)
         for g, term in enumerate(self.terms):
-            threshold = np.maximum(self.others_max[g], channel - self.others_sum[g])
-            centre = term.mu + term.sigma * math.sqrt(self.rho) * self.common
+            np.multiply(self.rest_max[g], scales[g], out=largest)
+            for h, scale in enumerate(scales):
+                if h != g:
+                    np.multiply(self.whole_max[h], scale, out=work)
+                    np.maximum(largest, work, out=largest)
+            np.multiply(self.first[g], scales[g], out=work)
+            np.subtract(total, work, out=work)
+            np.subtract(channel, work, out=work)
+            np.maximum(largest, work, out=work)
             with np.errstate(divide="ignore"):
-                level = np.log(threshold)  # zero only for a lone device
-            result += term.count * special.ndtr((centre - level) / (term.sigma * own))
+                np.log(work, out=work)  # zero only for a lone device
+            np.subtract(term.mu + term.sigma * loading * z, work, out=work)
+            work /= term.sigma * own
+            special.ndtr(work, out=work)
+            work *= term.count
+            result += work
         return result
 
+    def _integrated(self, channel):
+        """Each draw's estimate integrated over the common factor, on the grid of step h and on
+        every other point of it."""
+        fine = np.zeros(self.draws)
+        coarse = np.zeros(self.draws)
+        so_far = 0.0
+        k = math.floor(FACTOR_TOP / self.step)
+        while k * self.step >= -FACTOR_TOP:
+            z = k * self.step
+            weight = self.step * math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+            estimate = self._at(channel, z)
+            conditional = float(estimate.mean())
+            estimate *= weight
+            fine += estimate
+            if k % 2 == 0:
+                coarse += estimate
+            so_far += weight * conditional
+
+            # P(x | z) rises with z, so P(x | z_k) Phi(z_k) bounds what lies below.
+            if conditional * special.ndtr(z) <= LEFT_BELOW * so_far:
+                break
+            k -= 1
+        return fine, 2 * coarse
+
     def exceedance(self, current):
-        """P(sum > current) and its relative standard error."""
+        """P(sum > current) and its relative error, that of the draws plus, with correlation,
+        that of the grid over the common factor."""
         if self.rho == 1.0 or not self.terms:
             return float(self._common_sum_above(current)), 0.0
-        values = self._per_draw(current)
+        channel = current - self.offset
+        if channel <= 0:
+            return 1.0, 0.0
+        if self.rho == 0.0:
+            values = self._at(channel, 0.0)
+        else:
+            values, coarse = self._integrated(channel)
         mean = float(values.mean())
-        error = float(values.std(ddof=1) / math.sqrt(self.draws) / mean) if mean > 0 else math.inf
+        if mean <= 0:
+            return mean, math.inf
+        error = float(values.std(ddof=1) / math.sqrt(self.draws) / mean)
+        if self.rho > 0.0:
+            error += abs(mean - float(coarse.mean())) / mean
         return mean, error
 
     def _common_sum_above(self, current):
@@ -100,11 +160,19 @@ class ConditionalTail:
         if self.rho == 1.0:
             return self.offset + sum(t.count * math.exp(t.mu + t.sigma * z) for t in self.terms)
         start = math.log(fenton_wilkinson(self.terms, self.rho).upper(probability) + self.offset)
-        return search_upper(lambda current: self.exceedance(current)[0], probability, start, 0.5)
+        if self.rho == 0.0:
+            return search_upper(lambda current: self.exceedance(current)[0], probability, start,
+                                0.5)
+        return self._search(probability, start, 0.5)
+
+    def _search(self, probability, start, step):
+        # An estimate on the grid takes a pass over the draws per grid point, and Brent needs
+        # about ten estimates where bisection needs 35.
+        return brent_upper(lambda current: self.exceedance(current)[0], probability, start, step)
 
     def current_error(self, current, step=0.01):
-        """Relative Monte Carlo error of the current at which the estimate is taken: the error
-        of the tail probability over the local slope of ln P against ln I."""
+        """Relative error of the current at which the estimate is taken: the error of the tail
+        probability, of the draws and of the grid, over the local slope of ln P against ln I."""
         probability, error = self.exceedance(current)
         if error == 0.0:
             return 0.0
@@ -120,7 +188,7 @@ class TailFigure:
     current: float
     low: float  # interval from the bootstrap over the fitted instances
     high: float
-    relative_error: float  # Monte Carlo error of the current
+    relative_error: float  # of the current, from the draws and the factor's grid
 
 
 def population_terms(populations):

@@ -16,8 +16,8 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak extract` | device roles of the array's leaf cells, the makeup of each bitline, and the periphery and whole macro on shared models, into build/extract/ |
 | `whetleak equivalence --jobs J` | blocks of the macro at tt, ss and ff and a mismatch draw of nfet_01v8 and pfet_01v8, each on the kit's subcircuits and on shared models, into build/equivalence/ and reports/ |
 | `whetleak benchmark [--kit-limit S]` | parse and operating point of the periphery and the whole macro on shared models and of the periphery on the kit's subcircuits, one run at a time, into reports/shared_models.txt |
-| `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, in build/sweep/ |
-| `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the report and the error histograms, in build/fit/ and reports/ |
+| `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, each with 20 instances of every role and 5 dummy-cell stacks, in build/sweep/ |
+| `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the dummy-cell stacks' mu_Y and sigma_Y with their holdout check, the report and the error histograms, in build/fit/ and reports/ |
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
@@ -25,6 +25,8 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
+
+Counts are checked before anything runs. Fit and sweep `--samples` must lie from 50 to 200, `--holdout` must be at least 1, slice and findings `--samples` and `--reads` at least 10 (the count test needs its median), and `--jobs` at least 1. A count outside its range is refused with its argument, value and range, and the command exits 2. A run below the CI sample's counts (20 holdout, 50 slice or 50 cell_read samples) writes its results and report under build/ only and leaves reports/ alone. A build file that cannot be read, or lacks a figure that a step needs, stops the step with the file's name and exit 1.
 
 ## Sign-off
 
@@ -38,9 +40,9 @@ numpy, scipy and matplotlib come from PyPI, and pytest for the tests. ngspice (4
 
 The committed report reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt was made by `whetleak run --ci`. For each nominal section (tt, ss, ff) and block it gives the number of node voltages, device nodes and source currents compared and the worst difference, and for nfet_01v8 and pfet_01v8 the mean and sigma of ln(I) of 1,000 instances in each form with the difference in standard errors and the worst instance with the kit's own drawn delvto. The committed report reports/shared_models.txt was made by `whetleak benchmark` and names that command. It gives the run time, ngspice's parse and analysis times, the peak memory and the supply current of each operating point. `whetleak benchmark` is not part of CI. It takes about 8 minutes of one core, most of it the whole macro on ngspice's default solver, and the periphery on the kit's subcircuits needs over 5 GB. The tests run the first macro's periphery in both forms and compare their supply currents.
 
-The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
+The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, the dummy-cell stacks with their holdout check, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
 
-The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices summed, mu_Y and sigma_Y of each role, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
+The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices and dummy-cell stacks summed, mu_Y and sigma_Y of each role and of the stacks, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
 
 The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port at every temperature with read_low_3sigma and its interval, the slice's reads against cell_read at 25 C, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
 
