@@ -79,7 +79,7 @@ def test_holdout_sigma_just_inside_and_outside(held_samples, shift, verdict):
 
 def test_holdout_bound_holds_the_holdout_error():
     # With the fit's error alone, 5 holdout stacks one standard error of their own away would
-    # read about 7 fitted standard errors off.
+    # read about 14 fitted standard errors off.
     fitted = standard(1000, 1)
     held = standard(5, 2) + 1 / math.sqrt(5)
     assert not fit.stack_check(0, fitted, held, fitted).misses()

@@ -108,31 +108,6 @@ def build_parser():
     return parser
 
 
-def load_extraction(macro):
-    """The extraction that `whetleak extract` left in build/, with every part that the later
-    steps read."""
-    path = extract_path(macro)
-    extraction = netlist.Extraction.load(path)
-    parts = ("geometry", "cells", "column_cells", "bitlines", "terminals", "stacked")
-    lacking = [name for name in parts if not isinstance(getattr(extraction, name), dict)]
-    if not lacking:
-        lacking += [f"the geometry of {role}" for role, shape in extraction.geometry.items()
-                    if not (isinstance(shape, list) and len(shape) == 3)]
-        lacking += [f"the devices of {cell}" for cell in extraction.column_cells
-                    if not isinstance(extraction.cells.get(cell), dict)]
-        for port, makeup in extraction.bitlines.items():
-            if not (isinstance(makeup, dict) and set(netlist.ROLES) <= set(makeup)):
-                lacking.append(f"the makeup of {port}")
-            if not isinstance(extraction.terminals.get(port), dict):
-                lacking.append(f"the terminals of {port}")
-            if not isinstance(extraction.stacked.get(port), int):
-                lacking.append(f"the stacks of {port}")
-    if lacking:
-        raise netlist.NetlistError(f"extraction {path} lacks {', '.join(lacking)}: rerun "
-                                   f"`whetleak extract`")
-    return extraction
-
-
 def main(argv=None):
     args = build_parser().parse_args(argv)
     made_by = "whetleak " + " ".join(shlex.quote(word) for word in (argv or sys.argv[1:]))
@@ -147,21 +122,21 @@ def main(argv=None):
         elif args.command == "benchmark":
             timed("benchmark", benchmark_step, args.macro, args.kit, args.kit_limit, made_by)
         elif args.command == "sweep":
-            extraction = load_extraction(args.macro)
+            extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("sweep", sweep.sweep, extraction, corner,
                   {"fit": args.samples, "holdout": args.holdout}, args.jobs)
         elif args.command == "fit":
-            extraction = load_extraction(args.macro)
+            extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("fit", fit_step, extraction, corner, args.samples, args.holdout, made_by)
         elif args.command == "predict":
-            extraction = load_extraction(args.macro)
+            extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("predict", predict.predict_step, extraction, corner, made_by, args.jobs)
         elif args.command == "slice":
-            extraction = load_extraction(args.macro)
+            extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("slice", column.slice_step, extraction, corner, args.samples, args.reads,
                   made_by, args.jobs)
         elif args.command == "findings":
-            extraction = load_extraction(args.macro)
+            extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("findings", findings.findings_step, extraction, corner, args.samples,
                   args.reads, made_by, args.jobs)
         elif args.command == "run":
@@ -194,8 +169,7 @@ def benchmark_step(macro, kit, kit_limit, made_by):
              ("whole", "shared", "sparse")]
     timings = benchmark.benchmark(macro, parts, kit_limit, benchmark.SHARED_LIMIT, kit=kit)
     text = benchmark.report(macro, timings, made_by)
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / "shared_models.txt").write_text(text)
+    config.publish("shared_models.txt", text)
     print(text, end="")
 
 

@@ -1,8 +1,6 @@
 import math
 import sys
 import time
-import zipfile
-import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -257,11 +255,8 @@ def save(path, result, deck_text):
 def load(path):
     """A saved run as (arrays, deck text). A damaged archive raises ValueError, so that run_one
     runs it again and findings names it."""
-    try:
-        with np.load(path) as stored:
-            return {key: stored[key] for key in stored.files if key != "deck"}, str(stored["deck"])
-    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
-        raise ValueError(f"damaged archive ({error})") from None
+    stored = config.read_archive(path)
+    return {key: array for key, array in stored.items() if key != "deck"}, str(stored["deck"])
 
 
 def saved_arrays(kind, layout):
@@ -457,12 +452,8 @@ def slice_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.stdo
     folder = slice_folder(extraction.macro, corner)
     text = report(found, corner, made_by)
     (folder / "report.txt").write_text(text)
-    short = config.short_of_specification({"slice": samples, "cell_read": reads})
-    if short:
-        print(short, file=sys.stderr)
-    else:
-        config.REPORTS.mkdir(exist_ok=True)
-        (config.REPORTS / f"slice_{extraction.macro}_{corner.name}.txt").write_text(text)
+    config.publish(f"slice_{extraction.macro}_{corner.name}.txt", text,
+                   {"slice": samples, "cell_read": reads})
     histograms(folder / "bitline_histograms.png", found,
                f"{extraction.macro} {corner.name}: bitline current of the slice")
     log.write(text)

@@ -1,4 +1,7 @@
 import os
+import sys
+import zipfile
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -76,6 +79,17 @@ def short_of_specification(counts):
     return f"reports/ left alone, because {' and '.join(short)}" if short else ""
 
 
+def publish(name, text, counts=None):
+    """Write a step's report into reports/, unless one of its counts falls short of the
+    specification's."""
+    short = short_of_specification(counts or {})
+    if short:
+        print(short, file=sys.stderr)
+        return
+    REPORTS.mkdir(exist_ok=True)
+    (REPORTS / name).write_text(text)
+
+
 # BIAS GRID
 VGS_STEP = 0.025
 VGS_GRID = np.round(np.arange(0, 0.5 + VGS_STEP / 2, VGS_STEP), 6)
@@ -117,6 +131,16 @@ class OnGrid:
     @property
     def reference_column(self):
         return int(np.argmin(np.abs(self.vds_grid - VDS_REF)))
+
+
+def read_archive(path):
+    """Every array of a saved .npz by name. A damaged archive raises ValueError, as a garbled
+    one does."""
+    try:
+        with np.load(path) as stored:
+            return {key: stored[key] for key in stored.files}
+    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
+        raise ValueError(f"damaged archive ({error})") from None
 
 
 def thermal_voltage(temp_c):

@@ -335,12 +335,8 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
     text = report(extraction, corner, made_by, found, rows)
     (folder / "report.txt").write_text(text)
     write_csv(folder / "findings.csv", extraction.macro, corner, rows)
-    short = config.short_of_specification({"slice": samples, "cell_read": reads})
-    if short:
-        print(short, file=sys.stderr)
-    else:
-        config.REPORTS.mkdir(exist_ok=True)
-        (config.REPORTS / f"findings_{extraction.macro}_{corner.name}.txt").write_text(text)
+    config.publish(f"findings_{extraction.macro}_{corner.name}.txt", text,
+                   {"slice": samples, "cell_read": reads})
     cdf_png(folder / "bitline_cdf.png", found, rows,
             f"{extraction.macro} {corner.name}: bitline current, methods against the slice")
     log.write(text)

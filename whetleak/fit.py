@@ -1,8 +1,6 @@
 import json
 import math
 import tomllib
-import zipfile
-import zlib
 from dataclasses import dataclass, asdict, field
 from functools import cached_property
 from pathlib import Path
@@ -403,9 +401,9 @@ def save_instances(path, instances, stacks=()):
 
 def load_instances(path, role, temp):
     try:
-        with np.load(path) as stored:
-            return Instances(stored[f"{role}|{temp:g}|vt"], stored[f"{role}|{temp:g}|b"])
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        stored = config.read_archive(path)
+        return Instances(stored[f"{role}|{temp:g}|vt"], stored[f"{role}|{temp:g}|b"])
+    except (OSError, ValueError, KeyError) as error:
         raise FitError(f"cannot read the fitted instances of {role} at {temp:g} C from "
                        f"{path}: {error}") from None
 
@@ -493,8 +491,7 @@ def stack_figures(samples, temp):
 
 def load_stacks(path, temp):
     try:
-        with np.load(path) as stored:
-            return stored[f"{STACK}|{temp:g}|ln_i"]
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+        return config.read_archive(path)[f"{STACK}|{temp:g}|ln_i"]
+    except (OSError, ValueError, KeyError) as error:
         raise FitError(f"cannot read the dummy stacks at {temp:g} C from {path}: "
                        f"{error}") from None

@@ -258,9 +258,33 @@ class Extraction:
     @classmethod
     def load(cls, path):
         try:
-            return cls(**json.loads(Path(path).read_text()))
+            extraction = cls(**json.loads(Path(path).read_text()))
         except (OSError, ValueError, TypeError) as error:
             raise NetlistError(f"cannot read extraction {path}: {error}") from None
+        lacking = extraction.lacking()
+        if lacking:
+            raise NetlistError(f"extraction {path} lacks {', '.join(lacking)}: rerun "
+                               f"`whetleak extract`")
+        return extraction
+
+    def lacking(self):
+        """The parts that later steps read and this extraction does not hold."""
+        parts = ("geometry", "cells", "column_cells", "bitlines", "terminals", "stacked")
+        lacking = [name for name in parts if not isinstance(getattr(self, name), dict)]
+        if lacking:
+            return lacking
+        lacking += [f"the geometry of {role}" for role, shape in self.geometry.items()
+                    if not (isinstance(shape, list) and len(shape) == 3)]
+        lacking += [f"the devices of {cell}" for cell in self.column_cells
+                    if not isinstance(self.cells.get(cell), dict)]
+        for port, makeup in self.bitlines.items():
+            if not (isinstance(makeup, dict) and set(ROLES) <= set(makeup)):
+                lacking.append(f"the makeup of {port}")
+            if not isinstance(self.terminals.get(port), dict):
+                lacking.append(f"the terminals of {port}")
+            if not isinstance(self.stacked.get(port), int):
+                lacking.append(f"the stacks of {port}")
+        return lacking
 
 
 def extract(path, macro, kit="sky130A"):

@@ -220,8 +220,7 @@ def predict_step(extraction, corner, made_by, jobs=1, log=sys.stdout):
     (folder / "report.txt").write_text(text)
     (folder / "predictions.json").write_text(json.dumps(
         [summary(line, results[line.key]) for line in lines], indent=1) + "\n")
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / f"predict_{extraction.macro}_{corner.name}.txt").write_text(text)
+    config.publish(f"predict_{extraction.macro}_{corner.name}.txt", text)
     log.write(text)
     return lines, results
 

@@ -52,8 +52,7 @@ def equivalence_step(macro, kit, made_by, jobs):
     folder = config.BUILD / "equivalence" / macro
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.txt").write_text(text)
-    config.REPORTS.mkdir(exist_ok=True)
-    (config.REPORTS / f"shared_equivalence_{macro}.txt").write_text(text)
+    config.publish(f"shared_equivalence_{macro}.txt", text)
     print(text, end="")
     missed = equivalence.missed(results) + [miss for draw in draws for miss in draw.misses()]
     if missed:
@@ -92,12 +91,8 @@ def fit_step(extraction, corner, fit_samples, holdout_samples, made_by, log=sys.
     text = report(extraction, corner, fit_samples, holdout_samples, made_by, models, rows, bounds,
                   stacks)
     (folder / "report.txt").write_text(text)
-    short = config.short_of_specification({"fit": fit_samples, "holdout": holdout_samples})
-    if short:
-        print(short, file=sys.stderr)
-    else:
-        config.REPORTS.mkdir(exist_ok=True)
-        (config.REPORTS / f"fit_{extraction.macro}_{corner.name}.txt").write_text(text)
+    config.publish(f"fit_{extraction.macro}_{corner.name}.txt", text,
+                   {"fit": fit_samples, "holdout": holdout_samples})
     panels = {}
     for role, temp, kind, result in rows:
         panels.setdefault((role, temp), {})[kind] = result.errors_pct

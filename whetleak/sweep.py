@@ -1,7 +1,5 @@
 import sys
 import time
-import zipfile
-import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 
@@ -215,16 +213,13 @@ def save(path, data, layout, deck_text):
 def load(path):
     """A saved sample as (data, temps, vdd, deck text). A damaged archive raises ValueError, so
     that run_one sweeps it again and fit names it."""
-    try:
-        with np.load(path) as stored:
-            data = {}
-            for key in stored.files:
-                if "|" in key:
-                    role, name = key.split("|")
-                    data.setdefault(role, {})[name] = stored[key]
-            return data, stored["temps"].tolist(), float(stored["vdd"]), str(stored["deck"])
-    except (zipfile.BadZipFile, zlib.error, EOFError) as error:
-        raise ValueError(f"damaged archive ({error})") from None
+    stored = config.read_archive(path)
+    data = {}
+    for key, array in stored.items():
+        if "|" in key:
+            role, name = key.split("|")
+            data.setdefault(role, {})[name] = array
+    return data, stored["temps"].tolist(), float(stored["vdd"]), str(stored["deck"])
 
 
 def run_one(task):
