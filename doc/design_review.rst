@@ -5,7 +5,8 @@ The plan was reviewed once before any design work (R1 to R10 and three findings 
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
-building the shared-model netlists in E1 to E9. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+building the shared-model netlists in E1 to E9, and building the macro's standby leakage in
+H1, J1 to J4 and M1 to M6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -158,8 +159,9 @@ Second review
    * - 3.6
      - The three leakage states would be the standby figure three times.
      - medium
-     - Not built yet. The rule (one deck per state, set and read back) is in the pending row.
-     - pending report:liberty_states
+     - One periphery run per state and data pattern, its registers clocked in and read back, a
+       run in another state void. See H1 and J1 below.
+     - tests/test_macro.py (forced register, states read back); ``whetleak macro``
 
 Changes made while building
 ---------------------------
@@ -603,3 +605,107 @@ Figures come from reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt and the f
      - The naive sum takes three wide devices on a two-axis grid, searched by Brent's method.
        Findings on two cores took 62 s against about 44 s.
      - tests/test_lognormal.py (three kinds against draws, with correlation, fully correlated)
+
+Building the macro's standby leakage
+------------------------------------
+
+H1 and J1 to J4 come from the review of the changed plan and its sense-amplifier probe. M1 to M6
+were found while building. Figures come from reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt
+(``whetleak macro``) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - H1
+     - A table of the array's mean current on bitlines held at VDD misses the standby state. With
+       precharge off in a deselected port the bitlines settle below VDD, and half-on stages behind
+       them carry nearly all of the supply current.
+     - high
+     - The settled state reached from precharge is the standby figure, with the precharged state
+       and the settling time beside it. Every bitline, the replica bitlines included, is a table
+       of its own column against its own voltage, for three data patterns.
+     - the whole macro against the parts (``whetleak macro``, CI at 25 C deselected)
+   * - J1
+     - An operating point picks a state of each sense amplifier's leakage-loaded latch from its
+       own guess.
+     - high
+     - Each state comes from a transient that starts with every bitline and latch node held at
+       VDD. The operating point starts from the transient's end by nodesets, with direct Newton
+       (gmin stepping left the nodesets and landed on the other state of port 1's bitlines), and
+       must keep every bitline, latch node and read-back node within 5 mV and the supply within
+       1%. Every latch is read back and compared with the whole macro.
+     - tests/test_macro.py (refine bounds, sense amplifier in the other state); whole-macro check
+   * - J2
+     - ngspice interpolates a table linearly while the current grows exponentially.
+     - high
+     - Tables on 5 mV steps to 0.1 V and 10 mV steps above, from nominal runs of each role on
+       the same voltages. A role that sinks to ground has I(0) = 0 from its own run. An access
+       device with VDD inside sources current into a bitline near 0 V, so its table keeps the
+       run's own value there (-41 fA at 25 C).
+     - tests/test_macro.py (table against direct runs at every mid-point and in the last
+       interval at 25 and 100 C, within 0.5% above 0.1 V; ngspice's reading of the element)
+   * - J3
+     - A table element is a pure current and loses the column's capacitance.
+     - medium
+     - Each table carries its column's capacitance, each role's charge over a swing from VDD to
+       VDD/2 in the same nominal run (66 aF for every role of the first macro).
+     - settling time against the periphery with one data column of real cells, supply and
+       each of the column's bitlines within 20%
+   * - J4
+     - Every state, pattern and check in CI would cost about 33 minutes on two cores.
+     - high
+     - CI runs the deselected state with every cell storing 0 at 25 C (settling run, half-step
+       rerun, the real column and the whole macro) and 10 cell_standby decks. The rest runs in
+       ``whetleak macro`` and ``whetleak run``.
+     - doc/method.rst, Budgets
+   * - M1
+     - A 0 V source in the supplies of the sense amplifiers and control blocks made a deck with
+       real bitcells crawl after the clock edge (21 ns of transient in two minutes).
+     - medium
+     - Only the periphery's netlist has its supplies split for the shares. The whole macro and the
+       column run are written without the split and read the total alone.
+     - the whole-macro and column runs of ``whetleak macro``
+   * - M2
+     - With the trapezoidal rule the supply current rang by +-0.16 mA through the precharged hold,
+       so the precharged figure read -164 uA.
+     - medium
+     - Gear integration in the periphery and column runs. The settling time moved from 7.25 to
+       7.20 ms. The whole macro under Gear stopped on a time step too small 2 ns into the
+       transient, and keeps the trapezoidal rule (43.2075 uA against 43.1914 uA from the parts in
+       a trial).
+     - half-step rerun; precharged figures in the report; whole-macro check
+   * - M3
+     - Slow internal nodes (stacked NAND3 inputs of the row decoders) kept drifting at the
+       transient's end, and a refine bound on every node voided correct runs.
+     - low
+     - The bound covers the bitlines, the latch nodes and the read-back nodes.
+     - tests/test_macro.py (refine bounds)
+   * - M4
+     - A Liberty leakage state names only csb0 and csb1, but a selected port with the clock low
+       has a word line on. A first read-back also asked for p_en_bar low in a selected port and
+       voided every selected run, because the delay chain inverts the replica bitline and
+       p_en_bar = NAND(gated_clk_buf, rbl_bl_delay) stays high while that bitline is high.
+     - medium
+     - The clock is held high after its edge, where no word line is on. p_en_bar is asked to be
+       high in a deselected port only, and read back and reported in a selected one.
+     - tests/test_macro.py (states read back); read-back of wl_en and p_en_bar in every run
+   * - M5
+     - The whole macro's refining operating point from 3,600 nodesets had not finished after
+       seven minutes.
+     - medium
+     - The whole macro reads the transient's end, which must itself have settled in the first
+       half of the transient. The parts' refinement moved the supply by 0.14% in a trial.
+     - whole-macro check
+   * - M6
+     - At 0 C the settling transient of the periphery covered 37 us of its 127 ms in 200 s of one
+       core, after passing the clock edge.
+     - medium
+     - Not fixed. The full run takes the check temperatures (25 and 100 C), and 0 C stands in
+       signoff/pending.
+     - pending macro:standby_0C

@@ -456,6 +456,143 @@ go into reports/shared_models.txt. The benchmark is not run in CI, but tests/tes
 runs the first macro's periphery in both forms and requires the same supply current within 0.1%
 and every flip-flop at a rail.
 
+Standby leakage of the macro
+----------------------------
+
+A macro's standby leakage in one state is built from its parts: the periphery on shared models
+with each bitline loaded by a table of its own column, plus every leaf cell's instance count
+times its mean supply current. ``whetleak macro`` runs them and checks the sum against the whole
+macro and against a column of real cells. The report is
+reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt.
+
+The states are those of the Liberty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - csb0
+     - csb1
+   * - deselected
+     - 1
+     - 1
+   * - port 0 selected
+     - 0
+     - 1
+   * - port 1 selected
+     - 1
+     - 0
+
+web0 is held high and every other input low. The clock rises once at 1 ns and stays high, so
+every flip-flop takes its input and no word line is on. The delay chain inverts the replica
+bitline, so p_en_bar = NAND(gated_clk_buf, rbl_bl_delay) keeps the precharge off in a selected port
+too while its replica bitline is high, and the selected port's bitlines settle as well.
+A selected port with the clock low would hold a word line on, which is a read in progress rather
+than standby.
+
+Bitline tables
+~~~~~~~~~~~~~~
+
+extract writes three netlists on shared models: the periphery, the whole macro with every bitcell
+storing 0, and the periphery with the first data column's 130 leaf cells kept (the column run).
+Only the periphery has the supplies of its sense amplifier arrays and control blocks on nets of
+their own, each fed through a 0 V source whose current is that group's share.
+
+Every bitline net that the periphery meets gets a table element (260 nets on the first macro,
+the 4 replica bitlines among them). Its current comes from whetleak/decks/bitline_roles.sp, a
+nominal run of one device per table role at the corner's nominal section, with the bitline swept
+from 0 V in 5 mV steps to 0.1 V and in 10 mV steps above to VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table role
+     - Device in the run
+   * - access, 0 V inside
+     - access device, gate and inner node at 0 V (a bitcell storing 0 on that side, every
+       replica cell's Q)
+   * - access, VDD inside
+     - access device with its inner node at VDD (a bitcell storing 1 on that side, the replica
+       cell's BR devices)
+   * - bitline dummy
+     - 0.21/0.08 device with gate and source at 0 V
+   * - dummy stack
+     - an access device over an off device of the same size
+
+Each role's current into its bitline terminal, junction included, is multiplied by the role's
+count on the net and summed, so the floor is carried. A role that sinks to ground has I(0) = 0
+from its own run; an access device with VDD inside sources current into a bitline near 0 V, and
+its table keeps that. The same run steps the bitline from VDD to VDD/2 in 1 ns, and each role's
+charge over that swing gives its capacitance, 66 aF for every role of the first macro, which the
+element carries beside its current. The role of an access device comes from its inner node:
+ground, the supply, a node tied to a rail by a device that is always on, or a latch node whose
+level the data pattern sets. The patterns are every bitcell storing 0, every bitcell storing 1,
+and a random pattern from numpy seed 8690 in the flat netlist's order; replica and dummy cells
+keep their own state.
+
+Settling from precharge
+~~~~~~~~~~~~~~~~~~~~~~~
+
+whetleak/decks/periphery.sp holds every table net and both latch nodes of every sense amplifier
+at VDD through a switch (1 kOhm on, 1e20 Ohm off) until 1 us, and the transient continues from
+there. Its length is 30 ms at 25 C, ten times shorter for every 40 C hotter, and its largest
+step is that length over 200. The periphery and column runs integrate by Gear's method, because
+the trapezoidal rule rang in the supply current through the hold. The whole macro stopped on a
+time step too small just after the clock edge under Gear's method, so it keeps the trapezoidal
+rule; its precharged figure is not used. The precharged figure is the supply current at the release,
+and the settling time is the time after it from which the supply current stays within 1% of its
+final value, interpolated between time points. A run whose supply still moves in the second half
+of its transient is void. The periphery and column runs are then refined by an operating point
+with a nodeset on every node from the transient's end, by direct Newton, which must keep the
+supply within 1% and every bitline, latch node and read-back node within 5 mV. The whole macro
+reads the transient's end, because its operating point from those nodesets had not finished
+after seven minutes.
+
+Every run reads back each flip-flop (its output must equal its input's level), each port's
+p_en_bar (high where the port is deselected) and wl_en (low), beyond 90% or within 10% of VDD.
+A run that reads back another state is void. The replica bitlines and the sense amplifiers'
+latch nodes are reported, and compared between parts and whole.
+
+Leaf cells
+~~~~~~~~~~
+
+whetleak/decks/cell_standby.sp holds 20 instances of each leaf cell kind in each stored state
+(the bitcell storing 0 and storing 1, the replica and the dummy), each on its own supply and
+bitline sources at VDD with the word lines low, its data set by .nodeset and read back, at every
+temperature of the corner. One deck is one sample on the corner's mismatch section (seeds
+8700 + k, 10 in CI and 50 otherwise), and one more runs at nominal. The dummy cell has no device
+on its supply and must draw exactly nothing. A cell's mean is over every instance of every
+sample. The parts' sum uses that mean; the check against the whole macro uses the nominal run.
+
+Checks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Second simulation
+     - Bound
+   * - whole macro
+     - the whole macro on shared models, every cell storing 0, clocked and settled the same way
+     - total within 5% of the parts' nominal sum, every table net within 20 mV, every sense
+       amplifier in the same state
+   * - settling
+     - the column run at 25 C
+     - supply settling time and each of the column's four bitlines' within 20%
+   * - time step
+     - the same run with the largest step halved (400 steps)
+     - settling time within 5%
+   * - 100 C
+     - the column run, where the whole macro does not run
+     - as the whole macro
+
+CI runs the deselected state with every cell storing 0 at 25 C and 10 cell_standby decks.
+``whetleak macro`` and ``whetleak run`` run every state, pattern and temperature of the corner,
+the whole macro and the half-step rerun in every state at 25 and 100 C, the column run in every
+state at 100 C, where it stands in for a whole macro that does not run, and the column run
+deselected at 25 C for the settling check.
+
 Checks
 ------
 

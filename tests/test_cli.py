@@ -27,8 +27,9 @@ LIMITS = [  # command, argument, just inside, just outside, allowed range
     ("slice", "--reads", 10, 9, "10 or more"),
     ("findings", "--samples", 10, 9, "10 or more"),
     ("findings", "--reads", 10, 9, "10 or more"),
+    ("macro", "--cells", 2, 1, "2 or more"),
 ] + [(command, "--jobs", 1, 0, "1 or more")
-     for command in ("sweep", "predict", "slice", "findings", "equivalence", "run")]
+     for command in ("sweep", "predict", "slice", "findings", "equivalence", "macro", "run")]
 
 
 @pytest.mark.parametrize("command, argument, inside, outside, allowed", LIMITS)
@@ -55,6 +56,8 @@ def test_count_not_a_number(capsys):
 
 
 def test_short_of_specification():
+    assert config.short_of_specification({"cell_standby": 10}) == ""
+    assert "9 cell_standby samples" in config.short_of_specification({"cell_standby": 9})
     assert config.short_of_specification({"fit": 50, "holdout": 20}) == ""
     assert config.short_of_specification({"slice": 50, "cell_read": 200}) == ""
     short = config.short_of_specification({"fit": 50, "holdout": 19})

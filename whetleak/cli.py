@@ -4,8 +4,8 @@ import shlex
 import sys
 import time
 
-from . import (benchmark, cards, column, config, equivalence, findings, fit, lognormal, netlist,
-               predict, spice, sweep)
+from . import (benchmark, bitlines, cards, cells, column, config, equivalence, findings, fit,
+               lognormal, macro, netlist, predict, spice, standby, sweep)
 from .steps import equivalence_step, extract_path, extract_step, fit_step
 from .bench import device_bench, slice_bench
 
@@ -97,6 +97,15 @@ def build_parser():
     command.add_argument("--kit-limit", type=float, default=benchmark.KIT_LIMIT,
                          help="seconds for the periphery on the kit's subcircuits")
 
+    command = commands.add_parser("macro", help="the macro's standby leakage from its parts, "
+                                  "checked against the whole macro")
+    _common(command)
+    command.add_argument("--cells", type=count(*config.CELL_RANGE), default=None,
+                         help="cell_standby samples (default 50, or 10 with --ci)")
+    command.add_argument("--ci", action="store_true",
+                         help="only the deselected state with every cell storing 0 at 25 C")
+    _jobs(command)
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
@@ -139,6 +148,10 @@ def main(argv=None):
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("findings", findings.findings_step, extraction, corner, args.samples,
                   args.reads, made_by, args.jobs)
+        elif args.command == "macro":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("macro", macro.macro_step, extraction, corner, args.cells, made_by, args.jobs,
+                  args.ci)
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -154,10 +167,13 @@ def main(argv=None):
                   args.jobs)
             timed("findings", findings.findings_step, extraction, corner, slices, reads, made_by,
                   args.jobs)
+            timed("macro", macro.macro_step, extraction, corner, None, made_by, args.jobs,
+                  args.ci)
     except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
             lognormal.LognormalError, predict.PredictError, column.SliceError,
             findings.FindingsError, cards.CardError, equivalence.EquivalenceError,
-            benchmark.BenchmarkError) as error:
+            benchmark.BenchmarkError, macro.MacroError, standby.StandbyError,
+            bitlines.TableError, cells.CellError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,7 +1,6 @@
 import math
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -323,18 +322,10 @@ def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
 
 def run_tasks(tasks, jobs, label, log=sys.stderr):
     results, seconds = {}, {}
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(run_one, task): task for task in tasks}
-        for done, future in enumerate(as_completed(futures), 1):
-            if future.exception() is not None:
-                pool.shutdown(cancel_futures=True)
-                raise future.exception()
-            task = futures[future]
-            _, result, elapsed = future.result()
-            results[task[5]] = result
-            if elapsed:
-                seconds.setdefault(task[0], []).append(elapsed)
-            sweep.progress(log, label, done, len(tasks))
+    for task, (_, result, elapsed) in sweep.pooled(run_one, tasks, jobs, label, log):
+        results[task[5]] = result
+        if elapsed:
+            seconds.setdefault(task[0], []).append(elapsed)
     return [(task[0], task[3][2], results[task[5]]) for task in tasks], seconds
 
 

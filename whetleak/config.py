@@ -55,6 +55,11 @@ CI_SLICE_SAMPLES = 50
 CI_READ_SAMPLES = 50
 FULL_SLICE_SAMPLES = 200
 FULL_READ_SAMPLES = 200
+CELL_SEED = 8700  # cell_standby samples
+CI_CELL_SAMPLES = 10
+FULL_CELL_SAMPLES = 50
+CELL_INSTANCES = 20  # of each leaf cell kind and stored state in one cell_standby deck
+PATTERN_SEED = 8690  # the random data pattern of the macro's bitcells
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
 
@@ -65,10 +70,11 @@ FIT_SAMPLES_RANGE = (50, 200)  # the specification's
 HOLDOUT_RANGE = (1, None)
 SLICE_RANGE = (10, None)  # slice and cell_read samples
 JOBS_RANGE = (1, None)
+CELL_RANGE = (2, None)  # cell_standby samples, two for a standard error
 
 # A run with fewer than these leaves reports/ alone
 SPECIFIED = {"fit": CI_FIT_SAMPLES, "holdout": CI_HOLDOUT_SAMPLES, "slice": CI_SLICE_SAMPLES,
-             "cell_read": CI_READ_SAMPLES}
+             "cell_read": CI_READ_SAMPLES, "cell_standby": CI_CELL_SAMPLES}
 
 
 def short_of_specification(counts):

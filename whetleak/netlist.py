@@ -517,18 +517,22 @@ def _net(name, mapping, prefix):
     return f"{prefix}.{name}" if prefix else name
 
 
-def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=frozenset()):
+def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=frozenset(),
+                 rewire=None, keep=frozenset()):
     """Every kit device under some top-level instances as ("device", path, instance, nodes),
     the state resistors of the cells in store as ("resistor", name, node, node), and each
     instance of a marked cell as ("cell", path, cell, {port: net}), with every net named as
-    ngspice names it when it expands the subcircuits."""
+    ngspice names it when it expands the subcircuits. Instances of the empty cells are left
+    out unless their path is in keep, and rewire moves some ports of the instance at a path
+    onto other nets ({path: {port: net}})."""
     store = store or {}
+    rewire = rewire or {}
 
     def walk(instances, mapping, prefix, above):
         for instance in instances:
             path = f"{prefix}.{instance.name}" if prefix else instance.name
             nodes = [_net(node, mapping, prefix) for node in instance.nodes]
-            if instance.cell in empty:
+            if instance.cell in empty and path not in keep:
                 continue
             if instance.cell in subckts:
                 child = subckts[instance.cell]
@@ -538,6 +542,10 @@ def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=froze
                     raise NetlistError(f"{path}: {len(nodes)} nodes for the {len(child.ports)} "
                                        f"ports of {child.name}")
                 inner = dict(zip(child.ports, nodes))
+                for port, net in rewire.get(path, {}).items():
+                    if port not in inner:
+                        raise NetlistError(f"{path}: {child.name} has no port {port}")
+                    inner[port] = net
                 if instance.cell in marked:
                     yield ("cell", path, instance.cell, inner)
                 yield from walk(child.instances, inner, path, above | {instance.cell})
@@ -573,11 +581,12 @@ class SharedNetlist:
 
 
 def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=frozenset(),
-                 store=None, seed=None):
+                 store=None, seed=None, rewire=None, keep=frozenset()):
     """A flat netlist of the instances on one top-level copy of the kit's cards per device
     kind and size. With a seed, every instance draws its own value of each random term of
     the kit's device line, in the order of the flat netlist."""
-    items = list(flat_devices(subckts, instances, frozenset(empty), store))
+    items = list(flat_devices(subckts, instances, frozenset(empty), store, rewire=rewire,
+                              keep=keep))
     kinds = sorted({item[2].cell for item in items if item[0] == "device"})
     try:
         definitions = cards.definitions(kinds, section, kit)
@@ -662,6 +671,58 @@ def macro_parts(path, macro, extraction):
 
 
 FLIP_FLOP = "sky130_fd_bd_sram__openram_dff"
+SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
+CONTROL_PREFIX = "control_logic"
+
+
+def supply_groups(subckts, instances):
+    """The instances whose supply gets a net of its own, so that a deck can read its share:
+    every array of sense amplifiers and every control block, as {path: net}."""
+    groups = {}
+
+    def walk(instances, prefix):
+        for instance in instances:
+            if instance.cell not in subckts:
+                continue
+            path = f"{prefix}.{instance.name}" if prefix else instance.name
+            children = subckts[instance.cell].instances
+            if (instance.cell.startswith(CONTROL_PREFIX)
+                    or any(child.cell == SENSE_AMP for child in children)):
+                if SUPPLY not in subckts[instance.cell].ports:
+                    raise NetlistError(f"{path}: {instance.cell} has no port {SUPPLY}")
+                groups[path] = "vdd_" + path.replace(".", "_")
+                continue
+            walk(children, path)
+
+    walk(instances, "")
+    return groups
+
+
+def latch_pair(subckts, cell=SENSE_AMP):
+    """The latch nodes of a cell as (BL side, BR side): the two nodes of its cross-coupled
+    p-channel pair, each named by the bitline port that its pass device reaches."""
+    subckt = subckts.get(cell)
+    if subckt is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    devices = [_device(instance, cell, "sky130A") for instance in subckt.instances]
+    pfets = [device for device in devices if p_channel(device.model)]
+    pair = set()
+    for first in pfets:
+        for second in pfets:
+            if (first is not second and first.gate in (second.drain, second.source)
+                    and second.gate in (first.drain, first.source)):
+                pair |= {first.gate, second.gate}
+    if len(pair) != 2:
+        raise NetlistError(f"{cell}: no cross-coupled pair ({sorted(pair)})")
+    sides = {}
+    for device in devices:
+        for end, other in ((device.drain, device.source), (device.source, device.drain)):
+            if end in pair and other.lower() in ("bl", "br"):
+                sides[other.lower()] = end
+    if set(sides) != {"bl", "br"} or sides["bl"] == sides["br"]:
+        raise NetlistError(f"{cell}: its latch nodes {sorted(pair)} do not reach BL and BR "
+                           f"through one device each")
+    return sides["bl"], sides["br"]
 
 
 def pin_directions(path, macro):

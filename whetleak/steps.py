@@ -33,9 +33,17 @@ def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     extraction = netlist.extract(source, macro, kit)
     extraction.save(extract_path(macro))
     print(netlist.describe(extraction))
+    from . import bitlines, standby
+
     subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
+    rewire = standby.rewire_for(subckts, top.instances)
+    kept = bitlines.first_column(subckts, top.instances, extraction.cells)
     folder = shared_folder(macro, corner)
-    for part, options in (("periphery", {"empty": empty}), ("whole", {"store": store})):
+    # Only the periphery's supplies are split for reading shares. A 0 V source in the supplies
+    # of a deck with real bitcells made its transient crawl after the clock edge.
+    parts = (("periphery", {"empty": empty, "rewire": rewire}), ("whole", {"store": store}),
+             ("column", {"empty": empty, "store": store, "keep": kept}))
+    for part, options in parts:
         written = netlist.write_shared(
             subckts, top.instances, folder / f"{part}.sp", corner.process,
             f"{macro} {part} on shared models, section {corner.process}, written by whetleak "

@@ -251,16 +251,22 @@ def sweep(extraction, corner, counts, jobs, log=sys.stderr):
             folder = config.BUILD / "run" / extraction.macro / corner.name / f"{kind}_{seed}"
             title = (extraction.macro, corner.name, f"{kind} seed {seed}")
             tasks.append((layout, kit_models(corner, seed), title, folder, output, config.GMIN))
-    done = 0
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run_one, task) for task in tasks]
-        for future in as_completed(futures):
+    for _ in pooled(run_one, tasks, jobs, f"sweep {extraction.macro} {corner.name}", log):
+        pass
+    return layout
+
+
+def pooled(function, tasks, jobs, label, log=sys.stderr):
+    """Run function on every task in a pool of jobs processes, yielding (task, result) as each
+    finishes. The first failure stops the pool and is raised."""
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {pool.submit(function, task): task for task in tasks}
+        for done, future in enumerate(as_completed(futures), 1):
             if future.exception() is not None:
                 pool.shutdown(cancel_futures=True)
                 raise future.exception()
-            done += 1
-            progress(log, f"sweep {extraction.macro} {corner.name}", done, len(tasks))
-    return layout
+            yield futures[future], future.result()
+            progress(log, label, done, len(tasks))
 
 
 def progress(log, label, done, total, width=30):

@@ -1,0 +1,315 @@
+import re
+import struct
+
+import numpy as np
+import pytest
+
+from whetleak import bitlines, cells, column, config, macro, netlist, spice, standby, sweep
+from whetleak.steps import shared_folder
+
+from conftest import MACRO, TT
+
+NETS = ("bl_a", "bl_b")
+
+
+def result(supply=1e-6, settle=1e-3, volts=(1.2, 1.5), latches=((0.3, 1.8),), steps=200,
+           bitline_settle=(1e-3, 2e-3)):
+    return standby.Result("parts", "deselected", "all 0", 25, steps, supply, supply, supply / 2,
+                          settle, 0.03, {}, dict(zip(NETS, volts)),
+                          dict(zip(NETS, bitline_settle)),
+                          {f"sa{k}": list(pair) for k, pair in enumerate(latches)}, {}, 1.0)
+
+
+def leakage(total, state="deselected", pattern="all 0"):
+    return macro.Leakage(state, pattern, 25, result(supply=total / 1.8), 0.0, 0.0, 0.0, 0.0, 0.0,
+                         1.8)
+
+
+# LIMITS
+def test_whole_check_just_inside_and_outside():
+    whole = result(supply=1e-6)
+    parts = result(supply=1e-6, volts=(1.2 + 0.0199, 1.5))
+    assert macro.whole_misses(whole, 1.8e-6 * 1.0499, parts, 1.8, NETS) == []
+    assert len(macro.whole_misses(whole, 1.8e-6 * 1.0501, parts, 1.8, NETS)) == 1
+    assert len(macro.whole_misses(whole, 1.8e-6 * 0.9499, parts, 1.8, NETS)) == 1
+    far = result(supply=1e-6, volts=(1.2, 1.5 - 0.0201))
+    assert "bl_b" in macro.whole_misses(whole, 1.8e-6, far, 1.8, NETS)[0]
+
+
+def test_whole_check_sees_a_sense_amplifier_in_the_other_state():
+    whole = result(latches=((0.3, 1.8), (0.3, 1.8)))
+    parts = result(latches=((0.3, 1.8), (1.8, 0.3)))
+    misses = macro.whole_misses(whole, 1.8e-6, parts, 1.8, NETS)
+    assert misses == ["1 sense amplifiers in another state, first sa1"]
+
+
+def test_half_step_just_inside_and_outside():
+    halved = result(settle=1e-3, steps=400)
+    assert macro.half_step_misses(result(settle=1.0499e-3), halved) == []
+    assert len(macro.half_step_misses(result(settle=1.0501e-3), halved)) == 1
+    assert len(macro.half_step_misses(result(settle=0.9499e-3), halved)) == 1
+
+
+def test_settling_check_just_inside_and_outside():
+    real = result(settle=1e-3)
+    assert macro.settle_misses(result(settle=1.199e-3), real, NETS) == []
+    assert len(macro.settle_misses(result(settle=1.201e-3), real, NETS)) == 1
+    slow_bitline = result(settle=1e-3, bitline_settle=(1e-3, 2.41e-3))
+    assert "bl_b" in macro.settle_misses(slow_bitline, real, NETS)[0]
+
+
+def test_largest_and_least_in_both_orders():
+    small, big = leakage(1e-6, pattern="all 0"), leakage(3e-6, pattern="random")
+    for order in ([small, big], [big, small]):
+        assert macro.largest(order) is big
+        assert macro.least(order) is small
+    with pytest.raises(macro.MacroError):
+        macro.largest([])
+
+
+def test_cell_current_sums_counts_and_needs_every_cell():
+    figures = {("bit", "0", 25): cells.Figure(2e-13, 1e-15, 10, 1.5e-13),
+               ("dummy", "fixed", 25): cells.Figure(0.0, 0.0, 10, 0.0)}
+    mean, error = macro.cell_current({("bit", "0"): 100, ("dummy", "fixed"): 3}, figures, 25,
+                                     "mean")
+    assert mean == pytest.approx(2e-11, rel=1e-12, abs=0)
+    assert error == pytest.approx(1e-13, rel=1e-12, abs=0)
+    nominal, _ = macro.cell_current({("bit", "0"): 100}, figures, 25, "nominal")
+    assert nominal == pytest.approx(1.5e-11, rel=1e-12, abs=0)
+    with pytest.raises(macro.MacroError, match="state 1"):
+        macro.cell_current({("bit", "1"): 1}, figures, 25, "mean")
+
+
+# TRANSIENT READING
+def test_settle_time_by_hand():
+    times = np.array([0.0, 1e-6, 2e-6, 3e-6, 4e-6])
+    values = np.array([5.0, 5.0, 2.0, 1.02, 1.0])
+    # Leaves the 1% band (1.01) between 3 and 4 us: 1.02 - 0.01 over 0.02 of the way.
+    assert standby.settle_time(times, values, 0.01, start=1e-6) == pytest.approx(2.5e-6, rel=1e-9,
+                                                                                  abs=0)
+    assert standby.settle_time(times, np.full(5, 3.0), 0.01, start=1e-6) == 0.0
+
+
+def test_stop_time_follows_temperature():
+    assert standby.stop_time(25) == pytest.approx(0.03, rel=1e-12, abs=0)
+    assert standby.stop_time(65) == pytest.approx(0.003, rel=1e-12, abs=0)
+
+
+def _raw(path, names, rows, flags="real", points=None):
+    header = [f"Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    header.append("Binary:")
+    data = b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\n").encode() + data)
+
+
+def test_raw_file_read_back(tmp_path):
+    _raw(tmp_path / "a.raw", ["time", "v(x[0])", "i(vsupply)"], [[0, 1, 2], [1, 3, 4]])
+    names, values = standby.read_raw(tmp_path / "a.raw")
+    assert names == ["time", "v(x[0])", "i(vsupply)"]
+    assert values[1].tolist() == [1, 3, 4]
+
+
+def test_truncated_garbled_or_missing_raw_fails(tmp_path):
+    _raw(tmp_path / "short.raw", ["time", "i(vsupply)"], [[0, 1]], points=2)
+    with pytest.raises(standby.StandbyError, match="values for 2 points"):
+        standby.read_raw(tmp_path / "short.raw")
+    _raw(tmp_path / "complex.raw", ["time", "i(vsupply)"], [[0, 1]], flags="complex")
+    with pytest.raises(standby.StandbyError, match="not real"):
+        standby.read_raw(tmp_path / "complex.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: two\n")
+    with pytest.raises(standby.StandbyError):
+        standby.read_raw(tmp_path / "text.raw")
+    with pytest.raises(standby.StandbyError, match="cannot read"):
+        standby.read_raw(tmp_path / "none.raw")
+    _raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 1]])
+    names, values = standby.read_raw(tmp_path / "b.raw")
+    with pytest.raises(standby.StandbyError, match="no i\\(vsupply\\)"):
+        standby._column(names, values, "i(vsupply)")
+
+
+# STATES
+def test_leakage_states_and_their_read_back():
+    directions = {"csb0": "i", "csb1": "i", "web0": "i", "clk0": "i", "addr0": "i", "vdd": "b"}
+    states = standby.leakage_states(directions)
+    assert states == {"deselected": {"csb0": 1, "csb1": 1},
+                      "port 0 selected": {"csb0": 0, "csb1": 1},
+                      "port 1 selected": {"csb0": 1, "csb1": 0}}
+    circuit = standby.Circuit("m", 1.8, tuple(directions.items()), "vdd", "vss", (), (), (),
+                              (("q0", "csb0"), ("q1", "addr0")),
+                              (standby.Control(0, "csb0", "pen0", "wlen0", "rbl0"),
+                               standby.Control(1, "csb1", "pen1", "wlen1", "rbl1")), ())
+    wanted = standby.expected(circuit, states["port 1 selected"])
+    assert wanted == {"q0": 1, "q1": 0, "pen0": 1, "wlen0": 0, "wlen1": 0}
+    good = {"q0": 1.8, "q1": 0.0, "pen0": 1.8, "wlen0": 0.0, "pen1": 0.0, "wlen1": 0.0}
+    assert standby.state_misses(circuit, states["port 1 selected"], good) == []
+    forced = dict(good, q0=0.0)
+    assert standby.state_misses(circuit, states["port 1 selected"], forced) == [
+        "q0 at 0.000 V, not high"]
+    assert standby.state_misses(circuit, states["deselected"], good) == [
+        "pen1 at 0.000 V, not high"]
+
+
+def test_refine_check_just_inside_and_outside():
+    end = {"a": 1.0}
+    assert standby.refine_misses(end, {"a": 1.0049}, 1e-6, 1.0099e-6) == []
+    assert len(standby.refine_misses(end, {"a": 1.0051}, 1e-6, 1e-6)) == 1
+    assert len(standby.refine_misses(end, {"a": 1.0}, 1e-6, 1.0101e-6)) == 1
+
+
+# TABLES
+def test_table_voltages():
+    points = bitlines.volts(1.8)
+    assert points[0] == 0 and points[1] == pytest.approx(0.005, rel=0, abs=1e-12)
+    assert np.all(np.diff(points[points < 0.1]) == pytest.approx(0.005, rel=0, abs=1e-9))
+    assert np.all(np.diff(points[points >= 0.1]) == pytest.approx(0.01, rel=0, abs=1e-9))
+    assert points[-1] == 1.8 and len(points) == 20 + 171
+    with pytest.raises(bitlines.TableError):
+        bitlines.volts(1.805)
+
+
+@pytest.fixture(scope="module")
+def role_runs(extraction, tmp_path_factory):
+    """The nominal role deck, and a direct run of the same roles at the mid-points between the
+    table's steps."""
+    folder = tmp_path_factory.mktemp("roles")
+    layout = bitlines.role_layout(extraction, TT)
+    layout = bitlines.RoleLayout(layout.geometry, (25, 100), layout.vdd)
+    models = sweep.library_models("tt")
+    text = bitlines.role_deck(layout, models, (MACRO, "tt", "tt"))
+    curves = bitlines.collect_roles(spice.run(text, folder / "table"), layout, "table")
+    points = layout.volts
+    middles = np.concatenate([(points[:-1] + points[1:]) / 2])
+    control = []
+    for temp in layout.temps:
+        control.append(f"option temp={temp:g}")
+        for k, middle in enumerate(middles):
+            control += [f"alter vbitline dc={middle:.6g}", "op"]
+            for role, *_ in layout.geometry:
+                tag = bitlines.TAGS[role]
+                control += [f"let tmp = i(vm{tag})", f"echo m_{tag}_{temp:g}_{k} = $&tmp"]
+    body, _, _ = text.partition(".control\n")
+    direct = spice.run(body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n",
+                       folder / "direct")
+    return layout, curves, middles, direct
+
+
+def test_table_against_direct_runs_between_its_steps(role_runs):
+    layout, curves, middles, direct = role_runs
+    counts = {bitlines.LOW: 128, bitlines.DUMMY: 260, bitlines.STACK: 2}
+    checked = 0
+    for t, temp in enumerate(layout.temps):
+        table, _ = bitlines.column_table(counts, curves, t)
+        truth = np.array([sum(count * direct[f"m_{bitlines.TAGS[role]}_{temp:g}_{k}"][0]
+                              for role, count in counts.items()) for k in range(len(middles))])
+        read = np.interp(middles, layout.volts, table)
+        above = middles > 0.1
+        error = np.abs(read[above] / truth[above] - 1)
+        assert error.max() < 0.005, (temp, middles[above][np.argmax(error)], error.max())
+        # The last interval, between VDD - 10 mV and VDD.
+        assert abs(read[-1] / truth[-1] - 1) < 0.005
+        checked += above.sum()
+    assert checked > 300
+
+
+def test_table_element_read_by_ngspice(tmp_path):
+    points = np.array([0.0, 0.005, 0.01, 0.02, 0.03])
+    current = np.array([0.0, 1e-15, 3e-15, 7e-15, 1.5e-14])  # every corner differs
+    element = bitlines.element("t", "bl", points, current, 2e-15)
+    deck = (f"* whetleak table element test\nvbl bl 0 0\n{element}\n.control\n"
+            "dc vbl 0.0025 0.0275 0.005\nlet tmp = -i(vbl)\necho i = $&tmp\n"
+            "let tmp = v(bl)\necho v = $&tmp\n.endc\n.end\n")
+    figures = spice.run(deck, tmp_path)
+    assert figures["i"] == pytest.approx(np.interp(figures["v"], points, current), rel=1e-6,
+                                         abs=0)
+    assert "ct bl 0 2.000000e-15" in element
+
+
+def test_element_refuses_unequal_lengths():
+    with pytest.raises(bitlines.TableError):
+        bitlines.element("t", "bl", np.array([0, 1.0]), np.array([0.0]), 1e-15)
+
+
+def test_column_table_needs_every_role():
+    curves = {"currents": {bitlines.LOW: np.ones((1, 3))},
+              "capacitance": {bitlines.LOW: np.ones(1)}}
+    current, capacitance = bitlines.column_table({bitlines.LOW: 2}, curves, 0)
+    assert current.tolist() == [2, 2, 2] and capacitance == 2
+    with pytest.raises(bitlines.TableError, match="bitline dummy"):
+        bitlines.column_table({bitlines.DUMMY: 1}, curves, 0)
+
+
+def test_role_figures_missing_or_garbled_fail(role_runs):
+    layout, _, _, _ = role_runs
+    with pytest.raises(spice.SpiceError, match="missing"):
+        bitlines.collect_roles({}, layout, "empty")
+    with pytest.raises(spice.SpiceError, match="not a number"):
+        spice.parse("q_low_t25 = 1.0x\n", "garbled")
+
+
+# MAKEUP
+def test_bitline_makeup_per_pattern(extraction):
+    path = config.macro_netlist(MACRO)
+    subckts = netlist.parse(path)
+    found = bitlines.leaves(subckts, subckts[MACRO].instances, extraction.cells)
+    roles = {cell: bitlines.port_roles(path, cell, subckts) for cell in extraction.cells}
+    states = {cell: cells.cell_states(path, cell, subckts) for cell in extraction.cells}
+    nets = ["xbank0.bl_1_0", "xbank0.br_0_0", "rbl_bl1"]
+    zero = bitlines.makeup(found, roles, bitlines.pattern_states(found, states, "all 0"), nets)
+    assert zero["xbank0.bl_1_0"] == {bitlines.LOW: 128, bitlines.DUMMY: 260, bitlines.STACK: 2}
+    assert zero["xbank0.br_0_0"] == {bitlines.HIGH: 128, bitlines.STACK: 2}
+    one = bitlines.makeup(found, roles, bitlines.pattern_states(found, states, "all 1"), nets)
+    assert one["xbank0.br_0_0"] == {bitlines.LOW: 128, bitlines.STACK: 2}
+    assert one["rbl_bl1"] == zero["rbl_bl1"]  # the replica cells hold their own data
+    first = bitlines.pattern_states(found, states, "random")
+    assert first == bitlines.pattern_states(found, states, "random")
+    drawn = bitlines.makeup(found, roles, first, nets)["xbank0.br_0_0"]
+    assert 0 < drawn[bitlines.LOW] < 128 and drawn[bitlines.LOW] + drawn[bitlines.HIGH] == 128
+    with pytest.raises(bitlines.TableError, match="no data pattern"):
+        bitlines.pattern_states(found, states, "checkerboard")
+
+
+# KIT LIBERTY
+def test_kit_liberty_read_for_comparison():
+    watts, name = macro.kit_leakage(MACRO, TT)
+    assert watts == pytest.approx(9.516e-6, rel=1e-9, abs=0)
+    assert name == f"{MACRO}_TT_1p8V_25C.lib"
+    with pytest.raises(config.KitError):
+        macro.kit_leakage(MACRO, TT, kit="nokit")
+
+
+# RUNS OF THE CI SAMPLE
+def _built_report():
+    path = config.BUILD / "macro" / MACRO / "tt" / "report.txt"
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run `whetleak run --ci` before the tests")
+    return path.read_text()
+
+
+def test_sum_by_hand_from_the_printed_parts():
+    text = _built_report()
+    section = text.split("LEAKAGE\n", 1)[1]
+    header, row = section.splitlines()[0], section.splitlines()[1]
+    columns = re.split(r"\s{2,}", header.strip())
+    values = dict(zip(columns, re.split(r"\s{2,}", row.strip())))
+    assert values["state"] == "deselected" and values["pattern"] == "all 0"
+    by_hand = float(values["periphery supply (uA)"]) * 1.8 + float(values["cells (uW)"])
+    assert float(values["settled (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
+    assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)
+
+
+def test_forced_register_voids_the_run(extraction, tmp_path):
+    path = config.macro_netlist(MACRO)
+    periphery = shared_folder(MACRO, TT) / "periphery.sp"
+    nodes = macro.periphery_nodes(periphery)
+    array = macro.array_for(path, MACRO, extraction, nodes)
+    circuit = standby.circuit_for(path, MACRO, extraction, TT.vdd, array.nets)
+    states = standby.leakage_states(dict(circuit.directions))
+    forced = (config.ROOT / "tests" / "cases" / "forced_register.sp").read_text()
+    task = (circuit, periphery, sweep.library_models("tt"), "parts", "deselected",
+            states["deselected"], "all 0", 100, "", 50, tmp_path / "run", tmp_path / "out.json",
+            forced, True, True)
+    with pytest.raises(standby.StandbyError, match="void, the state read back is not "
+                                                   "deselected: xcontrol1"):
+        standby.run(task)

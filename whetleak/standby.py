@@ -1,0 +1,448 @@
+import hashlib
+import json
+import re
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import config, netlist, spice, sweep
+
+# TRANSIENT
+EDGE = 1e-9  # the clock's one rising edge
+RISE = 1e-10
+RELEASE = 1e-6  # the precharged start ends here
+STEPS = 200  # the largest time step is the transient's length over this count
+STOP_AT_25 = 0.03  # s; ten times shorter for every 40 C hotter
+SETTLE_BAND = 0.01  # the supply current within 1% of its settled value
+SETTLED_SHARE = 0.5  # a run must settle within this share of its transient
+REFINE_BOUNDS = (0.01, 0.005)  # operating point against the transient's end, share and V
+LOGIC = 0.1  # a level reads high above 90% of VDD and low below 10%
+
+SELECT = "csb"
+WRITE = "web"
+CLOCK = "clk"
+DESELECTED = "deselected"
+
+
+class StandbyError(RuntimeError):
+    pass
+
+
+def stop_time(temp):
+    return STOP_AT_25 * 10 ** ((25 - temp) / 40)
+
+
+def _port(name):
+    match = re.search(r"(\d+)$", name)
+    if not match:
+        raise StandbyError(f"input {name} names no port")
+    return int(match[1])
+
+
+def leakage_states(directions):
+    """The leakage states as {state: {select input: level}}: every port deselected, then each
+    port selected alone."""
+    selects = sorted((port for port, direction in directions.items()
+                      if direction == "i" and port.startswith(SELECT)), key=_port)
+    if not selects:
+        raise StandbyError("the macro has no select input")
+    states = {DESELECTED: {select: 1 for select in selects}}
+    for select in selects:
+        states[f"port {_port(select)} selected"] = {other: int(other != select)
+                                                    for other in selects}
+    return states
+
+
+# CIRCUIT
+@dataclass(frozen=True)
+class Control:
+    port: int
+    select: str
+    p_en_bar: str
+    wl_en: str
+    replica: str  # the replica bitline that the control block reads
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """What a standby deck of one macro drives, holds and reads back."""
+    macro: str
+    vdd: float
+    directions: tuple  # (port, direction)
+    supply: str  # the supply port
+    ground: str
+    groups: tuple  # (path, net) of the supplies read on their own
+    held: tuple  # nets held at VDD until the release: the bitlines with tables
+    latches: tuple  # (sense amplifier path, BL-side node, BR-side node)
+    flip_flops: tuple  # (output, input)
+    controls: tuple  # Control per port
+    saved: tuple  # nodes kept in the transient and set from its end
+
+    def latch_nodes(self):
+        return [f"{path}.{node}" for path, bl_side, br_side in self.latches
+                for node in (bl_side, br_side)]
+
+
+def circuit_for(path, macro, extraction, vdd, nets):
+    """The standby circuit of a macro whose periphery holds the bitline nets in nets."""
+    subckts = netlist.parse(path)
+    top = subckts.get(macro.lower())
+    if top is None:
+        raise StandbyError(f"{path}: no subcircuit {macro}")
+    directions = netlist.pin_directions(path, macro)
+    supplies = [port for port, kind in directions.items()
+                if kind == "b" and port.startswith(("vcc", "vdd"))]
+    grounds = [port for port, kind in directions.items()
+               if kind == "b" and port.startswith(("vss", "gnd"))]
+    if len(supplies) != 1 or len(grounds) != 1:
+        raise StandbyError(f"{macro}: supplies {supplies} and grounds {grounds}, not one each")
+    empty = frozenset(cell.lower() for cell in extraction.cells)
+    groups = netlist.supply_groups(subckts, top.instances)
+    bl_side, br_side = netlist.latch_pair(subckts)
+    latches, flip_flops, saved = [], [], set()
+    for item in netlist.flat_devices(subckts, top.instances, empty, rewire=_rewire(groups),
+                                     marked=frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})):
+        if item[0] == "device":
+            saved.update(node for node in item[3] if node != "0")
+        elif item[2] == netlist.SENSE_AMP:
+            latches.append((item[1], bl_side, br_side))
+        else:
+            flip_flops.append((item[3]["q"], item[3]["d"]))
+    unknown = [d for _, d in flip_flops if d not in directions]
+    if unknown:
+        raise StandbyError(f"{macro}: flip-flop inputs {unknown[:3]} are not inputs of the macro")
+    controls = []
+    for instance in top.instances:
+        if instance.cell.startswith(netlist.CONTROL_PREFIX):
+            ports = dict(zip(subckts[instance.cell].ports, instance.nodes))
+            controls.append(Control(_port(ports["csb"]), ports["csb"], ports["p_en_bar"],
+                                    ports["wl_en"], ports["rbl_bl"]))
+    if not controls:
+        raise StandbyError(f"{macro}: no control block")
+    missing = sorted(set(nets) - saved)
+    if missing:
+        raise StandbyError(f"{macro}: bitlines {missing[:3]} meet no device of the periphery")
+    return Circuit(macro, vdd, tuple(directions.items()), supplies[0], grounds[0],
+                   tuple(sorted(groups.items())), tuple(nets), tuple(latches),
+                   tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
+                   tuple(sorted(saved)))
+
+
+def _rewire(groups):
+    return {path: {netlist.SUPPLY: net} for path, net in groups.items()}
+
+
+def rewire_for(subckts, instances):
+    return _rewire(netlist.supply_groups(subckts, instances))
+
+
+def saved_nodes(circuit, split):
+    """The nodes a run keeps; the split supply nets exist only where the supplies are split."""
+    own = set() if split else {net for _, net in circuit.groups}
+    return [node for node in circuit.saved if node not in own]
+
+
+def watched(circuit, state_levels):
+    """The nodes whose settled value the refining operating point must keep: the bitlines, the
+    sense amplifiers' latch nodes and every read-back node."""
+    return (list(circuit.held) + circuit.latch_nodes() + list(expected(circuit, state_levels))
+            + [node for control in circuit.controls for node in (control.replica,
+                                                                  control.p_en_bar)])
+
+
+def input_levels(circuit, state_levels):
+    """The static level of every input in a state: the selects as the state gives them, the
+    write enables high (no write), the clock high after its edge, the rest low."""
+    levels = {}
+    for port, direction in circuit.directions:
+        if direction != "i":
+            continue
+        if port.startswith(SELECT):
+            if port not in state_levels:
+                raise StandbyError(f"the state sets no level for {port}")
+            levels[port] = state_levels[port]
+        else:
+            levels[port] = int(port.startswith((WRITE, CLOCK)))
+    return levels
+
+
+def expected(circuit, state_levels):
+    """The level each read-back node must hold in a state: every flip-flop its input, each
+    port's wl_en low with the clock high, and p_en_bar high (precharge off) in a deselected
+    port. In a selected port p_en_bar follows the delayed replica bitline, which is inverted
+    by the delay chain, so it is read back but not asked for."""
+    levels = input_levels(circuit, state_levels)
+    wanted = {q: levels[d] for q, d in circuit.flip_flops}
+    for control in circuit.controls:
+        if levels[control.select] == 1:
+            wanted[control.p_en_bar] = 1
+        wanted[control.wl_en] = 0
+    return wanted
+
+
+# DECK
+def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables="",
+         kind="settling", steps=STEPS, nodesets=(), extra="", split=True):
+    vdd = circuit.vdd
+    groups = circuit.groups if split else ()
+    supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
+    supplies += [f"vshare{k} {circuit.supply} {net} 0" for k, (_, net) in enumerate(groups)]
+    # A static input is tied to its rail through 1 Ohm. As a voltage source its branch current,
+    # attoamperes into gates, never met abstol and stopped transients on a time step too small.
+    inputs = []
+    for k, (port, level) in enumerate(input_levels(circuit, state_levels).items()):
+        if port.startswith(CLOCK) and kind == "settling":
+            inputs.append(f"vin{k} {port} 0 pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {vdd:g})")
+        else:
+            inputs.append(f"rin{k} {port} {circuit.supply if level else 0} 1")
+    holds = [f"shold{k} {net} {circuit.supply} hold 0 precharged"
+             for k, net in enumerate(list(circuit.held) + circuit.latch_nodes())]
+    saved = ["i(vsupply)"] + [f"i(vshare{k})" for k in range(len(groups))]
+    saved += [f"v({node})" for node in saved_nodes(circuit, split)]
+    saved_lines = [".save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
+    if kind == "settling":
+        stop = stop_time(temp)
+        analysis = f"tran {stop / steps:g} {stop:g} 0 {stop / steps:g}"
+        hold = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 1e-9:g} 0)"
+        solver = "noopiter"  # gmin stepping first, as the periphery needs from its zero start
+    elif kind == "refined":
+        # Direct Newton from the transient's end; gmin stepping would leave the nodesets and
+        # can land on another of the latches' states.
+        analysis, hold, solver = "op", "0", ""
+    else:
+        raise StandbyError(f"no standby analysis {kind!r}")
+    # The trapezoidal rule rang by 0.16 mA in the periphery's supply current through the
+    # precharged hold, so the periphery takes Gear's. The whole macro under Gear stopped on a
+    # time step too small just after the clock edge, so it keeps the trapezoidal rule and gives
+    # no precharged figure that the checks use.
+    method = "trap" if part == "whole" else "gear"
+    settings = [f".nodeset v({node})={value:.9g}" for node, value in nodesets]
+    return spice.render("periphery.sp", macro=circuit.macro, part=part, state=state,
+                        pattern=pattern, temp=temp, kind=kind, models=models,
+                        gmin=f"{config.GMIN:g}", method=method, solver=solver,
+                        netlist=netlist_path,
+                        supplies="\n".join(supplies), inputs="\n".join(inputs),
+                        tables=tables, hold=hold, half=vdd / 2, holds="\n".join(holds),
+                        extra="\n".join([extra] + settings), saved="\n".join(saved_lines),
+                        analysis=analysis, raw=f"{kind}.raw")
+
+
+# RAW FILES
+def read_raw(path):
+    """Names and values (points, names) of an ngspice binary raw file."""
+    try:
+        with open(path, "rb") as handle:
+            header = {}
+            names = []
+            while True:
+                line = handle.readline()
+                if not line:
+                    raise StandbyError(f"{path}: no binary data")
+                text = line.decode("ascii", "replace").strip()
+                if text == "Binary:":
+                    break
+                key, _, value = text.partition(":")
+                if key == "Variables":
+                    count = int(header["No. Variables"])
+                    for _ in range(count):
+                        words = handle.readline().decode("ascii", "replace").split()
+                        if len(words) < 3:
+                            raise StandbyError(f"{path}: garbled variable line")
+                        names.append(words[1])
+                else:
+                    header[key] = value.strip()
+            if header.get("Flags") != "real":
+                raise StandbyError(f"{path}: flags {header.get('Flags')!r}, not real")
+            points = int(header["No. Points"])
+            values = np.frombuffer(handle.read(), dtype="<f8")
+    except OSError as error:
+        raise StandbyError(f"cannot read {path}: {error.strerror}") from None
+    except (KeyError, ValueError) as error:
+        raise StandbyError(f"{path}: garbled header ({error})") from None
+    if not names or values.size != points * len(names):
+        raise StandbyError(f"{path}: {values.size} values for {points} points of "
+                           f"{len(names)} names")
+    return names, values.reshape(points, len(names))
+
+
+def _column(names, values, name):
+    try:
+        return values[:, names.index(name)]
+    except ValueError:
+        raise StandbyError(f"the run saved no {name}") from None
+
+
+def settle_time(times, values, band, start=RELEASE):
+    """The time after start from which values stay within band of their last value, with
+    the crossing interpolated."""
+    after = times >= start
+    times, values = times[after], values[after]
+    outside = np.abs(values - values[-1]) > band
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(times) - 1:
+        return float(times[-1] - start)
+    target = values[-1] + np.sign(values[last] - values[-1]) * band
+    share = (values[last] - target) / (values[last] - values[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+# RUNS
+@dataclass
+class Result:
+    part: str
+    state: str
+    pattern: str
+    temp: float
+    steps: int
+    supply: float  # A, settled, from the refining operating point
+    supply_end: float  # A, at the transient's end
+    precharged: float  # A, just before the release
+    settle: float  # s after the release
+    stop: float  # s, the transient's length
+    shares: dict  # group path -> A
+    bitlines: dict  # net -> V settled
+    bitline_settle: dict  # net -> s after the release, within 1% of its own swing
+    latches: dict  # sense amplifier path -> [V BL side, V BR side]
+    readback: dict  # node -> V
+    seconds: float
+    key: str = ""
+
+    def latch_states(self):
+        return {path: "BL low" if bl < br else "BR low" for path, (bl, br) in self.latches.items()}
+
+    def save(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            return cls(**json.loads(Path(path).read_text()))
+        except (OSError, ValueError, TypeError) as error:
+            raise StandbyError(f"cannot read standby run {path}: {error}") from None
+
+
+def key_of(text):
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def state_misses(circuit, state_levels, values):
+    """Read-back nodes that do not hold their state's level, as text."""
+    misses = []
+    for node, level in expected(circuit, state_levels).items():
+        volts = values[node]
+        good = volts > (1 - LOGIC) * circuit.vdd if level else volts < LOGIC * circuit.vdd
+        if not good:
+            misses.append(f"{node} at {volts:.3f} V, not {'high' if level else 'low'}")
+    return misses
+
+
+def void(folder, circuit, state, state_levels, values):
+    misses = state_misses(circuit, state_levels, values)
+    if misses:
+        raise StandbyError(f"{folder}: void, the state read back is not {state}: "
+                           + "; ".join(misses[:5]))
+
+
+def refine_misses(end, refined, supply_end, supply):
+    share, volts = REFINE_BOUNDS
+    misses = []
+    if abs(supply - supply_end) > share * abs(supply_end):
+        misses.append(f"supply {supply:.6g} A against {supply_end:.6g} A at the transient's end")
+    for node, value in refined.items():
+        if abs(value - end[node]) > volts:
+            misses.append(f"{node} {value:.4f} V against {end[node]:.4f} V")
+    return misses
+
+
+def run(task):
+    """One standby run: the settling transient, then, where it refines, the operating point
+    from its end. The whole macro is not refined, because its operating point from 3,600
+    nodesets had not finished after seven minutes; it reads the transient's end."""
+    (circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables, steps,
+     folder, output, extra, split, refine) = task
+    text = deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables,
+                steps=steps, extra=extra, split=split)
+    key = key_of(text)
+    if output.exists():
+        try:
+            stored = Result.load(output)
+            if stored.key == key:
+                return stored
+        except StandbyError:
+            pass
+    start = time.monotonic()
+    folder = Path(folder)
+    spice.output(text, folder)
+    names, values = read_raw(folder / "settling.raw")
+    times = _column(names, values, "time")
+    supply_wave = -_column(names, values, "i(vsupply)")
+    wanted = saved_nodes(circuit, split)
+    nodes = [node for node in wanted if f"v({node})" in names]
+    if len(nodes) != len(wanted):
+        raise StandbyError(f"{folder}: the transient saved {len(nodes)} of {len(wanted)} nodes")
+    end = {node: float(values[-1, names.index(f"v({node})")]) for node in nodes}
+    void(folder, circuit, state, state_levels, end)
+    before = np.nonzero(times <= RELEASE)[0]
+    if not len(before):
+        raise StandbyError(f"{folder}: no time point before the release")
+    precharged = float(supply_wave[before[-1]])
+    settle = settle_time(times, supply_wave, SETTLE_BAND * abs(supply_wave[-1]))
+    (folder / "settling.raw").unlink()
+    bitline_settle = {}
+    for net in circuit.held:
+        wave = _column(names, values, f"v({net})")
+        swing = abs(wave[np.nonzero(times <= RELEASE)[0][-1]] - wave[-1])
+        bitline_settle[net] = settle_time(times, wave, SETTLE_BAND * swing) if swing > 1e-3 else 0.0
+
+    if refine:
+        refined_text = deck(circuit, netlist_path, models, part, state, state_levels, pattern,
+                            temp, tables, kind="refined", nodesets=sorted(end.items()),
+                            extra=extra, split=split)
+        spice.output(refined_text, folder, "refined.sp")
+        names, values = read_raw(folder / "refined.raw")
+    point = dict(zip(names, values[-1]))
+    refined = {node: float(point[f"v({node})"]) for node in nodes}
+    supply = -float(point["i(vsupply)"])
+    void(folder, circuit, state, state_levels, refined)
+    stop = stop_time(temp)
+    if settle > SETTLED_SHARE * (stop - RELEASE):
+        raise StandbyError(f"{folder}: the supply current is still moving {settle:.3g} s after "
+                           f"the release of a {stop:.3g} s transient")
+    misses = refine_misses(end, {node: refined[node] for node in watched(circuit, state_levels)},
+                           float(supply_wave[-1]), supply)
+    if misses:
+        raise StandbyError(f"{folder}: the operating point left the transient's end: "
+                           + "; ".join(misses[:5]))
+    groups = circuit.groups if split else ()
+    shares = {path: float(point[f"i(vshare{k})"]) for k, (path, _) in enumerate(groups)}
+    readback = {node: refined[node] for node in expected(circuit, state_levels)}
+    readback.update({node: refined[node] for control in circuit.controls
+                     for node in (control.replica, control.p_en_bar)})
+    result = Result(part, state, pattern, temp, steps, supply, float(supply_wave[-1]),
+                    precharged, settle, stop, shares,
+                    {net: refined[net] for net in circuit.held}, bitline_settle,
+                    {path: [refined[f"{path}.{bl}"], refined[f"{path}.{br}"]]
+                     for path, bl, br in circuit.latches},
+                    readback, time.monotonic() - start, key)
+    result.save(output)
+    return result
+
+
+def run_folder(macro, corner, name):
+    return config.BUILD / "run" / macro / corner.name / name
+
+
+def result_path(macro, corner, name):
+    return config.BUILD / "macro" / macro / corner.name / f"{name}.json"
+
+
+def run_name(part, state, pattern, temp, steps=STEPS):
+    words = [part, state, pattern, sweep.Layout.temp_tag(temp)]
+    if steps != STEPS:
+        words.append(f"steps{steps}")
+    return "_".join(re.sub(r"[^a-z0-9]+", "", word.lower()) for word in words)
