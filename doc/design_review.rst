@@ -6,7 +6,7 @@ and a second time by reading the plan and the specification (cases 3.1 to 3.6). 
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
 building the shared-model netlists in E1 to E9, and building the macro's standby leakage in
-H1, J1 to J4 and M1 to M6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+H1, J1 to J4 and M1 to M7. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -609,7 +609,7 @@ Figures come from reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt and the f
 Building the macro's standby leakage
 ------------------------------------
 
-H1 and J1 to J4 come from the review of the changed plan and its sense-amplifier probe. M1 to M6
+H1 and J1 to J4 come from the review of the changed plan and its sense-amplifier probe. M1 to M7
 were found while building. Figures come from reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt
 (``whetleak macro``) unless a row names another run.
 
@@ -709,3 +709,15 @@ were found while building. Figures come from reports/macro_leakage_sky130_sram_1
      - Not fixed. The full run takes the check temperatures (25 and 100 C), and 0 C stands in
        signoff/pending.
      - pending macro:standby_0C
+   * - M7
+     - A table element sits between its bitline and ground, so the channel current of an access
+       device with VDD inside, which the real cell feeds from its supply into a sagging bitline,
+       is fed from ground and left out of the supply current.
+     - low
+     - Not fixed, because it is far below every figure. In the nominal role run at 100 C that
+       role's current at 0.6 V and above stays within 1e-18 A of its junction current, and every
+       bitline settled at 0.86 V or above, so 128 such devices on each of 260 nets move the
+       supply by under 4e-14 A against about 40 uA. A bitline that settles near 0 V would need
+       a second element from the supply.
+     - the role run of tests/test_macro.py (the table at 25 and 100 C)
+

@@ -521,8 +521,8 @@ from 0 V in 5 mV steps to 0.1 V and in 10 mV steps above to VDD:
 
 Each role's current into its bitline terminal, junction included, is multiplied by the role's
 count on the net and summed, so the floor is carried. A role that sinks to ground has I(0) = 0
-from its own run; an access device with VDD inside sources current into a bitline near 0 V, and
-its table keeps that. The same run steps the bitline from VDD to VDD/2 in 1 ns, and each role's
+from its own run. An access device with VDD inside sources current into a bitline near 0 V, and
+its table keeps that value. The same run steps the bitline from VDD to VDD/2 in 1 ns, and each role's
 charge over that swing gives its capacitance, 66 aF for every role of the first macro, which the
 element carries beside its current. The role of an access device comes from its inner node:
 ground, the supply, a node tied to a rail by a device that is always on, or a latch node whose
@@ -588,10 +588,11 @@ Checks
      - as the whole macro
 
 CI runs the deselected state with every cell storing 0 at 25 C and 10 cell_standby decks.
-``whetleak macro`` and ``whetleak run`` run every state, pattern and temperature of the corner,
-the whole macro and the half-step rerun in every state at 25 and 100 C, the column run in every
-state at 100 C, where it stands in for a whole macro that does not run, and the column run
-deselected at 25 C for the settling check.
+``whetleak macro`` and ``whetleak run`` run every state and pattern at 25 and 100 C, with the
+whole macro and the half-step rerun in every state. The column run goes in every state at 100 C,
+where it stands in for a whole macro that ngspice finds no solution for, and deselected at 25 C
+for the settling check. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
+core, so 0 C stands in signoff/pending.
 
 Checks
 ------

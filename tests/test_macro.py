@@ -63,6 +63,10 @@ def test_largest_and_least_in_both_orders():
     for order in ([small, big], [big, small]):
         assert macro.largest(order) is big
         assert macro.least(order) is small
+    quiet, busy = leakage(2e-6, state="deselected"), leakage(5e-6, state="port 1 selected")
+    for order in ([quiet, busy], [busy, quiet]):
+        assert macro.largest(order) is busy
+        assert macro.least(order) is quiet
     with pytest.raises(macro.MacroError):
         macro.largest([])
 
@@ -214,11 +218,12 @@ def test_table_against_direct_runs_between_its_steps(role_runs):
 
 
 def test_table_element_read_by_ngspice(tmp_path):
-    points = np.array([0.0, 0.005, 0.01, 0.02, 0.03])
+    points = np.array([0.0, 0.05, 0.1, 0.15, 0.2])
     current = np.array([0.0, 1e-15, 3e-15, 7e-15, 1.5e-14])  # every corner differs
     element = bitlines.element("t", "bl", points, current, 2e-15)
+    # mid-points, above 0.1 V and in the last interval among them
     deck = (f"* whetleak table element test\nvbl bl 0 0\n{element}\n.control\n"
-            "dc vbl 0.0025 0.0275 0.005\nlet tmp = -i(vbl)\necho i = $&tmp\n"
+            "dc vbl 0.025 0.175 0.05\nlet tmp = -i(vbl)\necho i = $&tmp\n"
             "let tmp = v(bl)\necho v = $&tmp\n.endc\n.end\n")
     figures = spice.run(deck, tmp_path)
     assert figures["i"] == pytest.approx(np.interp(figures["v"], points, current), rel=1e-6,
@@ -252,7 +257,7 @@ def test_role_figures_missing_or_garbled_fail(role_runs):
 def test_bitline_makeup_per_pattern(extraction):
     path = config.macro_netlist(MACRO)
     subckts = netlist.parse(path)
-    found = bitlines.leaves(subckts, subckts[MACRO].instances, extraction.cells)
+    found = netlist.leaves(subckts, subckts[MACRO].instances, extraction.cells)
     roles = {cell: bitlines.port_roles(path, cell, subckts) for cell in extraction.cells}
     states = {cell: cells.cell_states(path, cell, subckts) for cell in extraction.cells}
     nets = ["xbank0.bl_1_0", "xbank0.br_0_0", "rbl_bl1"]

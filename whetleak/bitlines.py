@@ -80,30 +80,6 @@ def port_roles(path, cell, subckts):
     return found
 
 
-@dataclass
-class Leaf:
-    path: str
-    cell: str
-    ports: dict  # bitline port -> net
-
-
-def leaves(subckts, instances, cells):
-    """Every instance of the array's leaf cells in the flat netlist's order."""
-    return [Leaf(item[1], item[2], {port: item[3][port] for port in netlist.BITLINE_PORTS})
-            for item in netlist.flat_devices(subckts, instances, marked=frozenset(cells))
-            if item[0] == "cell"]
-
-
-def first_column(subckts, instances, cells):
-    """The paths of the leaf cells on the first data column in the flat order: the column of
-    the first bitcell, with every cell that meets one of its bitlines."""
-    found = leaves(subckts, instances, cells)
-    bitcell = Counter(leaf.cell for leaf in found).most_common(1)[0][0]
-    first = next(leaf for leaf in found if leaf.cell == bitcell)
-    nets = set(first.ports.values())
-    return frozenset(leaf.path for leaf in found if nets & set(leaf.ports.values()))
-
-
 def pattern_states(found, patterns, pattern, seed=config.PATTERN_SEED):
     """The stored state of every leaf cell instance in one data pattern. Cells that hold data
     take it from the pattern in the flat order; the rest keep their one state."""

@@ -1,7 +1,6 @@
 import re
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -37,9 +36,7 @@ class Plan:
 
 def plan_for(corner, states, ci):
     """CI runs the deselected state with every cell storing 0 at 25 C; the full run takes
-    every state and pattern at the corner's check temperatures. Below 25 C the settling
-    transient did not finish (at 0 C it had covered 37 us of its 127 ms in 200 s), so those
-    temperatures stand in signoff/pending."""
+    every state and pattern at the corner's check temperatures."""
     checks = [temp for temp in CHECK_TEMPS if temp in corner.temps]
     if not checks:
         raise MacroError(f"corner {corner.name} has none of the check temperatures {CHECK_TEMPS}")
@@ -79,11 +76,11 @@ class Array:
 def array_for(path, macro, extraction, periphery_nodes):
     subckts = netlist.parse(path)
     top = subckts[macro.lower()]
-    found = bitlines.leaves(subckts, top.instances, extraction.cells)
+    found = netlist.leaves(subckts, top.instances, extraction.cells)
     roles = {cell: bitlines.port_roles(path, cell, subckts) for cell in extraction.cells}
     states = {cell: cells.cell_states(path, cell, subckts) for cell in extraction.cells}
     nets = sorted({net for leaf in found for net in leaf.ports.values()} & set(periphery_nodes))
-    kept = bitlines.first_column(subckts, top.instances, extraction.cells)
+    kept = netlist.first_column(subckts, top.instances, extraction.cells)
     first = next(leaf for leaf in found if leaf.path in kept
                  and set(states[leaf.cell]) == {"0", "1"})
     return Array(found, roles, states, tuple(nets), tuple(first.ports.values()))
@@ -148,19 +145,34 @@ def cell_current(counts, figures, temp, kind):
     return total, variance ** 0.5
 
 
-def largest(leakages, key=lambda leakage: leakage.total):
+def _pick(choose, leakages):
     if not leakages:
         raise MacroError("no leakage figures to pick from")
-    return max(leakages, key=key)
+    return choose(leakages, key=lambda leakage: leakage.total)
 
 
-def least(leakages, key=lambda leakage: leakage.total):
-    if not leakages:
-        raise MacroError("no leakage figures to pick from")
-    return min(leakages, key=key)
+def largest(leakages):
+    return _pick(max, leakages)
+
+
+def least(leakages):
+    return _pick(min, leakages)
 
 
 # CHECKS
+def second_parts(parts, array, figures, kind=WHOLE):
+    """The parts' nominal total that a second simulation is judged against: every leaf cell for
+    the whole macro, only the real column's cells for the column run, whose other bitlines are
+    tables."""
+    if kind == WHOLE:
+        return parts.nominal_total
+    column_leaves = [leaf for leaf in array.leaves if set(leaf.ports.values()) & set(array.column)]
+    states = bitlines.pattern_states(column_leaves, array.states, parts.pattern)
+    cells_nominal, _ = cell_current(bitlines.cell_counts(column_leaves, states), figures,
+                                    parts.temp, "nominal")
+    return (parts.run.supply + cells_nominal) * parts.vdd
+
+
 def whole_misses(whole, parts_total, parts_run, vdd, nets, bounds=WHOLE_BOUNDS):
     """A second simulation against the parts: total, every settled bitline and every sense
     amplifier's state."""
@@ -319,9 +331,11 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
         parts = by_point[(state, first, temp)]
         key = (WHOLE, state, first, temp, standby.STEPS)
         if key in failures:
-            # Only above 25 C may a column run stand in for a whole macro that did not run.
-            whole[(state, temp)] = failures[key]
-            if temp <= CHECK_TEMPS[0] or (state, temp) not in plan.column:
+            # A column run stands in only above 25 C and only where ngspice itself found no
+            # solution; a void or unsettled whole macro is a miss.
+            whole[(state, temp)] = str(failures[key])
+            if (temp <= CHECK_TEMPS[0] or (state, temp) not in plan.column
+                    or not isinstance(failures[key], spice.SpiceError)):
                 misses.append(f"whole macro {state} {temp:g} C did not run ({failures[key]})")
             continue
         whole[(state, temp)] = results[key]
@@ -336,7 +350,8 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
                        for text in settle_misses(parts.run, result, array.column)]
         if not isinstance(whole.get((state, temp)), standby.Result):
             misses += [f"column {state} {temp:g} C: {text}" for text in whole_misses(
-                result, parts.nominal_total, parts.run, corner.vdd, array.nets)]
+                result, second_parts(parts, array, found.figures), parts.run, corner.vdd,
+                array.nets)]
     for state, temp in plan.half_step:
         halved = results[(PARTS, state, first, temp, 2 * standby.STEPS)]
         half[(state, temp)] = halved
@@ -361,18 +376,17 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
 
 
 def run_all(tasks, jobs, label, log=sys.stderr):
-    """Every standby run, longest first. A run that fails is kept as its message."""
+    """Every standby run, longest first. A run that fails is kept as its exception."""
     results, failures = {}, {}
     order = sorted(tasks, key=lambda key: (key[0] != WHOLE, -key[4]))
-    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {pool.submit(standby.run, tasks[key]): key for key in order}
-        for done, future in enumerate(as_completed(futures), 1):
-            key = futures[future]
-            try:
-                results[key] = future.result()
-            except (standby.StandbyError, spice.SpiceError) as error:
-                failures[key] = str(error)
-            sweep.progress(log, label, done, len(tasks))
+    keys = {tasks[key][11]: key for key in order}
+    kept = (standby.StandbyError, spice.SpiceError)
+    for task, outcome in sweep.pooled(standby.run, [tasks[key] for key in order], jobs, label,
+                                      log, kept):
+        if isinstance(outcome, Exception):
+            failures[keys[task[11]]] = outcome
+        else:
+            results[keys[task[11]]] = outcome
     return results, failures
 
 
@@ -403,26 +417,25 @@ def report(extraction, outcome, circuit, array, made_by):
         f"current against its voltage, plus each leaf cell's instance count times its mean "
         f"supply current from cell_standby ({plan.cell_samples} samples, seeds "
         f"{config.CELL_SEED + 1} to {config.CELL_SEED + plan.cell_samples}).",
-        f"The kit's Liberty ({kit_file}) gives {_uw(kit_watts)} uW in every state and corner.",
+        f"The kit's Liberty ({kit_file}) gives {_uw(kit_watts)} uW in every state.",
         "",
         "LEAKAGE",
     ]
+    groups = [path for path, _ in circuit.groups]
     header = ["state", "pattern", "T (C)", "settled (uW)", "precharged (uW)",
               "periphery supply (uA)", "cells (uW)", "periphery at VDD (uW)",
-              "array settled (uW)", "settle (ms)", "sense amps (uA)", "control (uA)",
-              "kit (uW)"]
+              "array settled (uW)", "settle (ms)"]
+    header += [f"{path.split('.')[-1]} (uA)" for path in groups] + ["kit (uW)"]
     rows = []
     for item in outcome.leakages:
         run = item.run
-        senses = sum(value for path, value in run.shares.items() if "sense" in path)
-        controls = sum(value for path, value in run.shares.items() if "control" in path)
         rows.append([item.state, item.pattern, f"{item.temp:g}", _uw(item.total),
                      _uw(item.precharged_total), f"{run.supply * 1e6:.6f}",
                      _uw(item.cells_mean * vdd),
                      _uw((run.precharged - item.tables_at_vdd) * vdd),
                      _uw((item.tables_settled + item.cells_mean) * vdd),
-                     _ms(run.settle), f"{senses * 1e6:.4f}",
-                     f"{controls * 1e6:.4f}", _uw(kit_watts)])
+                     _ms(run.settle)]
+                    + [f"{run.shares[path] * 1e6:.4f}" for path in groups] + [_uw(kit_watts)])
     lines += plots.table(header, rows)
     lines.append("Settled is the periphery's supply current with its tables inside plus the "
                  "cells' supply current, times VDD. Precharged is the same just before the release. Periphery at "
@@ -444,22 +457,29 @@ def report(extraction, outcome, circuit, array, made_by):
     lines.append("")
     lines.append(cells.summary(outcome.cell_figures).rstrip())
     lines.append("")
-    lines.append("RUN TIME (s of one core)")
+    lines.append("RUN TIME (s of one core, each run with its parse, as run beside the others)")
     lines.append(f"bitline role deck: {outcome.seconds['roles']:.1f}")
+    header = ["state", "T (C)", "parts, every cell storing 0", "whole macro", "column run",
+              f"{2 * standby.STEPS} steps"]
+    rows = []
     for item in outcome.leakages:
         if item.pattern == bitlines.PATTERNS[0]:
-            whole = outcome.whole.get((item.state, item.temp))
-            beside = (f", whole macro {whole.seconds:.1f}"
-                      if isinstance(whole, standby.Result) else "")
-            lines.append(f"{item.state}, {item.temp:g} C: parts {item.run.seconds:.1f}{beside}")
+            point = (item.state, item.temp)
+            others = [group.get(point) for group in (outcome.whole, outcome.column, outcome.half)]
+            rows.append([item.state, f"{item.temp:g}", f"{item.run.seconds:.1f}"]
+                        + [f"{other.seconds:.1f}" if isinstance(other, standby.Result) else "-"
+                           for other in others])
+    lines += plots.table(header, rows)
     lines.append(f"macro step: {outcome.seconds['total']:.1f} wall")
     return "\n".join(lines) + "\n"
 
 
 def settled_section(outcome, circuit):
     lines = ["SETTLED NODES (every cell storing 0)"]
-    header = ["state", "T (C)"] + [f"rbl port {control.port} (V)" for control in circuit.controls]
-    header += ["lowest bitline (V)", "highest bitline (V)", "sense amps BL low", "BR low"]
+    header = ["state", "T (C)"] + [f"replica bitline port {control.port} (V)"
+                              for control in circuit.controls]
+    header += ["lowest bitline (V)", "highest bitline (V)", "sense amplifiers BL low",
+               "BR low"]
     rows = []
     for item in outcome.leakages:
         if item.pattern != bitlines.PATTERNS[0]:
@@ -527,26 +547,28 @@ def checks_section(outcome, circuit, array):
     by_point = {(item.state, item.temp): item for item in outcome.leakages
                 if item.pattern == bitlines.PATTERNS[0]}
     header = ["second simulation", "state", "T (C)", "parts (uW)", "second (uW)",
-              "difference (%)", "worst bitline (mV)", "sense amps differing", "verdict"]
+              "difference (%)", "worst bitline (mV)", "sense amplifiers differing", "verdict"]
     rows = []
     for kind, group in ((WHOLE, outcome.whole), (COLUMN, outcome.column)):
         for (state, temp), result in group.items():
             parts = by_point[(state, temp)]
+            total = second_parts(parts, array, outcome.cell_figures.figures, kind)
             if not isinstance(result, standby.Result):
-                rows.append([kind, state, f"{temp:g}", _uw(parts.nominal_total), "-", "-", "-",
+                rows.append([kind, state, f"{temp:g}", _uw(total), "-", "-", "-",
                              "-", f"did not run: {result[:120]}"])
                 continue
             worst = max(abs(parts.run.bitlines[net] - result.bitlines[net]) for net in array.nets)
             ours, theirs = parts.run.latch_states(), result.latch_states()
             differing = sum(ours[path] != theirs.get(path) for path in ours)
-            misses = whole_misses(result, parts.nominal_total, parts.run, vdd, array.nets)
+            misses = whole_misses(result, total, parts.run, vdd, array.nets)
             second = result.supply * vdd
-            rows.append([kind, state, f"{temp:g}", _uw(parts.nominal_total), _uw(second),
-                         f"{(parts.nominal_total - second) / second * 100:+.3f}",
+            rows.append([kind, state, f"{temp:g}", _uw(total), _uw(second),
+                         f"{(total - second) / second * 100:+.3f}",
                          f"{worst * 1e3:.3f}", str(differing), "missed" if misses else "met"])
     lines += plots.table(header, rows)
     lines.append(f"The column runs hold the data column {', '.join(array.column)} as the macro's "
-                 f"own cells and every other bitline as its table.")
+                 f"own cells and every other bitline as its table; their parts are the periphery "
+                 f"with tables plus that column's cells.")
     lines.append("")
     lines.append(f"Settling time with tables against the column of real cells (within "
                  f"{SETTLE_BOUND:.0%}), and at half the largest step (within "

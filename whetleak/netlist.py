@@ -698,6 +698,35 @@ def supply_groups(subckts, instances):
     return groups
 
 
+def supply_rewire(subckts, instances):
+    """Each supply group's supply port moved onto its own net, as flat_devices takes it."""
+    return {path: {SUPPLY: net} for path, net in supply_groups(subckts, instances).items()}
+
+
+@dataclass
+class Leaf:
+    path: str
+    cell: str
+    ports: dict  # bitline port -> net
+
+
+def leaves(subckts, instances, cells):
+    """Every instance of the array's leaf cells in the flat netlist's order."""
+    return [Leaf(item[1], item[2], {port: item[3][port] for port in BITLINE_PORTS})
+            for item in flat_devices(subckts, instances, marked=frozenset(cells))
+            if item[0] == "cell"]
+
+
+def first_column(subckts, instances, cells):
+    """The paths of the leaf cells on the first data column in the flat order: the column of
+    the first bitcell, with every cell that meets one of its bitlines."""
+    found = leaves(subckts, instances, cells)
+    bitcell = Counter(leaf.cell for leaf in found).most_common(1)[0][0]
+    first = next(leaf for leaf in found if leaf.cell == bitcell)
+    nets = set(first.ports.values())
+    return frozenset(leaf.path for leaf in found if nets & set(leaf.ports.values()))
+
+
 def latch_pair(subckts, cell=SENSE_AMP):
     """The latch nodes of a cell as (BL side, BR side): the two nodes of its cross-coupled
     p-channel pair, each named by the bitline port that its pass device reaches."""

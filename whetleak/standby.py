@@ -18,7 +18,7 @@ STOP_AT_25 = 0.03  # s; ten times shorter for every 40 C hotter
 SETTLE_BAND = 0.01  # the supply current within 1% of its settled value
 SETTLED_SHARE = 0.5  # a run must settle within this share of its transient
 REFINE_BOUNDS = (0.01, 0.005)  # operating point against the transient's end, share and V
-LOGIC = 0.1  # a level reads high above 90% of VDD and low below 10%
+LEVEL_MARGIN = 0.1  # a level reads high above 90% of VDD and low below 10%
 
 SELECT = "csb"
 WRITE = "web"
@@ -100,10 +100,12 @@ def circuit_for(path, macro, extraction, vdd, nets):
         raise StandbyError(f"{macro}: supplies {supplies} and grounds {grounds}, not one each")
     empty = frozenset(cell.lower() for cell in extraction.cells)
     groups = netlist.supply_groups(subckts, top.instances)
+    rewire = netlist.supply_rewire(subckts, top.instances)
     bl_side, br_side = netlist.latch_pair(subckts)
     latches, flip_flops, saved = [], [], set()
-    for item in netlist.flat_devices(subckts, top.instances, empty, rewire=_rewire(groups),
-                                     marked=frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})):
+    marked = frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})
+    for item in netlist.flat_devices(subckts, top.instances, empty, rewire=rewire,
+                                     marked=marked):
         if item[0] == "device":
             saved.update(node for node in item[3] if node != "0")
         elif item[2] == netlist.SENSE_AMP:
@@ -128,14 +130,6 @@ def circuit_for(path, macro, extraction, vdd, nets):
                    tuple(sorted(groups.items())), tuple(nets), tuple(latches),
                    tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
                    tuple(sorted(saved)))
-
-
-def _rewire(groups):
-    return {path: {netlist.SUPPLY: net} for path, net in groups.items()}
-
-
-def rewire_for(subckts, instances):
-    return _rewire(netlist.supply_groups(subckts, instances))
 
 
 def saved_nodes(circuit, split):
@@ -170,9 +164,8 @@ def input_levels(circuit, state_levels):
 
 def expected(circuit, state_levels):
     """The level each read-back node must hold in a state: every flip-flop its input, each
-    port's wl_en low with the clock high, and p_en_bar high (precharge off) in a deselected
-    port. In a selected port p_en_bar follows the delayed replica bitline, which is inverted
-    by the delay chain, so it is read back but not asked for."""
+    port's wl_en low with the clock high, and p_en_bar high in a deselected port. In a
+    selected port p_en_bar follows the replica bitline, so it is only read back."""
     levels = input_levels(circuit, state_levels)
     wanted = {q: levels[d] for q, d in circuit.flip_flops}
     for control in circuit.controls:
@@ -264,6 +257,8 @@ def read_raw(path):
     if not names or values.size != points * len(names):
         raise StandbyError(f"{path}: {values.size} values for {points} points of "
                            f"{len(names)} names")
+    if not np.all(np.isfinite(values)):
+        raise StandbyError(f"{path}: values that are not finite")
     return names, values.reshape(points, len(names))
 
 
@@ -326,8 +321,14 @@ class Result:
             raise StandbyError(f"cannot read standby run {path}: {error}") from None
 
 
-def key_of(text):
-    return hashlib.sha256(text.encode()).hexdigest()
+def key_of(text, netlist_path):
+    """The deck's text and the content of the netlist it includes."""
+    digest = hashlib.sha256(text.encode())
+    try:
+        digest.update(Path(netlist_path).read_bytes())
+    except OSError as error:
+        raise StandbyError(f"cannot read netlist {netlist_path}: {error.strerror}") from None
+    return digest.hexdigest()
 
 
 def state_misses(circuit, state_levels, values):
@@ -335,7 +336,8 @@ def state_misses(circuit, state_levels, values):
     misses = []
     for node, level in expected(circuit, state_levels).items():
         volts = values[node]
-        good = volts > (1 - LOGIC) * circuit.vdd if level else volts < LOGIC * circuit.vdd
+        good = (volts > (1 - LEVEL_MARGIN) * circuit.vdd if level
+                else volts < LEVEL_MARGIN * circuit.vdd)
         if not good:
             misses.append(f"{node} at {volts:.3f} V, not {'high' if level else 'low'}")
     return misses
@@ -361,13 +363,12 @@ def refine_misses(end, refined, supply_end, supply):
 
 def run(task):
     """One standby run: the settling transient, then, where it refines, the operating point
-    from its end. The whole macro is not refined, because its operating point from 3,600
-    nodesets had not finished after seven minutes; it reads the transient's end."""
+    from its end."""
     (circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables, steps,
      folder, output, extra, split, refine) = task
     text = deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables,
                 steps=steps, extra=extra, split=split)
-    key = key_of(text)
+    key = key_of(text, netlist_path)
     if output.exists():
         try:
             stored = Result.load(output)
@@ -380,6 +381,9 @@ def run(task):
     spice.output(text, folder)
     names, values = read_raw(folder / "settling.raw")
     times = _column(names, values, "time")
+    if abs(times[-1] - stop_time(temp)) > 1e-6 * stop_time(temp):
+        raise StandbyError(f"{folder}: the transient ended at {times[-1]:.6g} s, not at "
+                           f"{stop_time(temp):.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
     wanted = saved_nodes(circuit, split)
     nodes = [node for node in wanted if f"v({node})" in names]
@@ -390,13 +394,14 @@ def run(task):
     before = np.nonzero(times <= RELEASE)[0]
     if not len(before):
         raise StandbyError(f"{folder}: no time point before the release")
-    precharged = float(supply_wave[before[-1]])
+    release = before[-1]
+    precharged = float(supply_wave[release])
     settle = settle_time(times, supply_wave, SETTLE_BAND * abs(supply_wave[-1]))
     (folder / "settling.raw").unlink()
     bitline_settle = {}
     for net in circuit.held:
         wave = _column(names, values, f"v({net})")
-        swing = abs(wave[np.nonzero(times <= RELEASE)[0][-1]] - wave[-1])
+        swing = abs(wave[release] - wave[-1])
         bitline_settle[net] = settle_time(times, wave, SETTLE_BAND * swing) if swing > 1e-3 else 0.0
 
     if refine:
@@ -408,7 +413,8 @@ def run(task):
     point = dict(zip(names, values[-1]))
     refined = {node: float(point[f"v({node})"]) for node in nodes}
     supply = -float(point["i(vsupply)"])
-    void(folder, circuit, state, state_levels, refined)
+    if refine:
+        void(folder, circuit, state, state_levels, refined)
     stop = stop_time(temp)
     if settle > SETTLED_SHARE * (stop - RELEASE):
         raise StandbyError(f"{folder}: the supply current is still moving {settle:.3g} s after "

@@ -33,11 +33,9 @@ def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     extraction = netlist.extract(source, macro, kit)
     extraction.save(extract_path(macro))
     print(netlist.describe(extraction))
-    from . import bitlines, standby
-
     subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
-    rewire = standby.rewire_for(subckts, top.instances)
-    kept = bitlines.first_column(subckts, top.instances, extraction.cells)
+    rewire = netlist.supply_rewire(subckts, top.instances)
+    kept = netlist.first_column(subckts, top.instances, extraction.cells)
     folder = shared_folder(macro, corner)
     # Only the periphery's supplies are split for reading shares. A 0 V source in the supplies
     # of a deck with real bitcells made its transient crawl after the clock edge.

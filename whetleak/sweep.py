@@ -256,16 +256,18 @@ def sweep(extraction, corner, counts, jobs, log=sys.stderr):
     return layout
 
 
-def pooled(function, tasks, jobs, label, log=sys.stderr):
+def pooled(function, tasks, jobs, label, log=sys.stderr, kept=()):
     """Run function on every task in a pool of jobs processes, yielding (task, result) as each
-    finishes. The first failure stops the pool and is raised."""
+    finishes. An exception of a kind in kept is yielded as the result; any other stops the
+    pool and is raised."""
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = {pool.submit(function, task): task for task in tasks}
         for done, future in enumerate(as_completed(futures), 1):
-            if future.exception() is not None:
+            error = future.exception()
+            if error is not None and not isinstance(error, tuple(kept)):
                 pool.shutdown(cancel_futures=True)
-                raise future.exception()
-            yield futures[future], future.result()
+                raise error
+            yield futures[future], error if error is not None else future.result()
             progress(log, label, done, len(tasks))
 
 
