@@ -6,7 +6,7 @@ and a second time by reading the plan and the specification (cases 3.1 to 3.6). 
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
 building the shared-model netlists in E1 to E9, and building the macro's standby leakage in
-H1, J1 to J4 and M1 to M7. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+H1, J1 to J4 and M1 to M8. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -609,7 +609,7 @@ Figures come from reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt and the f
 Building the macro's standby leakage
 ------------------------------------
 
-H1 and J1 to J4 come from the review of the changed plan and its sense-amplifier probe. M1 to M7
+H1 and J1 to J4 come from the review of the changed plan and its sense-amplifier probe. M1 to M8
 were found while building. Figures come from reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt
 (``whetleak macro``) unless a row names another run.
 
@@ -720,4 +720,15 @@ were found while building. Figures come from reports/macro_leakage_sky130_sram_1
        supply by under 4e-14 A against about 40 uA. A bitline that settles near 0 V would need
        a second element from the supply.
      - the role run of tests/test_macro.py (the table at 25 and 100 C)
+   * - M8
+     - Port 1 selected at 25 C reaches no settled state. With the clock high the precharge of a
+       selected port follows its replica bitline through the inverting delay chain. Port 1's
+       replica bitline leaks from 1.79 V down to 0.884 V in 3.29 ms, the chain fires, p_en_bar1
+       pulses the precharge on and the bitline is recharged, so the supply current repeats every
+       3.29 ms (a transient of the periphery with tables, every cell storing 0). A first run
+       stopped on a time step too small at the second pulse.
+     - high
+     - Not fixed. The point is left out of the full run by name (config.STANDBY_LEFT_OUT) and
+       stands in signoff/pending; its leakage needs the mean over one cycle of the precharge.
+     - pending macro:port1_selected_25C
 

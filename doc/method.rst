@@ -592,7 +592,10 @@ CI runs the deselected state with every cell storing 0 at 25 C and 10 cell_stand
 whole macro and the half-step rerun in every state. The column run goes in every state at 100 C,
 where it stands in for a whole macro that ngspice finds no solution for, and deselected at 25 C
 for the settling check. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
-core, so 0 C stands in signoff/pending.
+core, so 0 C stands in signoff/pending. Port 1 selected at 25 C reaches no settled state. The precharge of a selected
+port follows its replica bitline through the inverting delay chain, and port 1's replica bitline
+leaks from 1.79 V to 0.884 V in 3.29 ms, where the chain fires and the precharge pulses on. That
+point stands in signoff/pending as well.
 
 Checks
 ------
@@ -635,7 +638,7 @@ lines for the shared-model netlists, each measured on two cores:
 
    * - Part
      - Time
-   * - ``whetleak extract``, both shared-model netlists written
+   * - ``whetleak extract``, the shared-model netlists written (two then, three now)
      - 2.7 s for the whole step
    * - ``whetleak equivalence``, 6 block decks and 24 mismatch-draw decks
      - 57 s
@@ -650,6 +653,27 @@ findings`` took 62 s on two cores with the naive sum of three kinds on BL1.
 
 The whole macro on shared models takes 77 s of one core with KLU (reports/shared_models.txt),
 which leaves room in CI for the whole-macro check of the macro's leakage from parts.
+
+The macro's standby leakage adds these lines, measured in a clean-clone CI run on two cores
+(taskset, an empty HOME, commit f78d1b1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Time
+   * - ``whetleak macro --ci``: the role deck, 11 cell_standby decks, the settling run with its
+       refinement, its 400-step rerun, the column run and the whole macro
+     - 454 s for the whole step, the whole macro's run (about 9.5 minutes of one core) on one
+       core beside the rest on the other
+   * - tests/test_macro.py and test_cell_standby.py
+     - the README's pytest took 352 s against about 210 s before, most of the difference the
+       forced-register run (one periphery transient at 100 C, 50 steps) and the role decks
+
+In ``whetleak macro`` on six cores beside other work, the parts of one state at 25 C took 128 s
+of one core (the settling transient and its refinement) against 573 s for the whole macro, and at
+100 C 68 s against 345 s. The goal of under one minute of one core per state is met at 100 C
+only.
 
 Rules for the parts to come
 ---------------------------

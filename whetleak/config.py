@@ -60,6 +60,11 @@ CI_CELL_SAMPLES = 10
 FULL_CELL_SAMPLES = 50
 CELL_INSTANCES = 20  # of each leaf cell kind and stored state in one cell_standby deck
 PATTERN_SEED = 8690  # the random data pattern of the macro's bitcells
+
+# Standby points with no settled state, each left out under its row of signoff/pending
+STANDBY_LEFT_OUT = {
+    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 25): "macro:port1_selected_25C",
+}
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
 

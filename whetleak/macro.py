@@ -32,9 +32,13 @@ class Plan:
     whole: tuple  # (state, temp) of the whole macro
     column: tuple  # (state, temp) of the periphery with one data column of real cells
     cell_samples: int
+    left_out: dict = None  # (state, temp) -> its row of signoff/pending
+
+    def has(self, state, temp):
+        return (state, temp) not in (self.left_out or {})
 
 
-def plan_for(corner, states, ci):
+def plan_for(corner, states, ci, macro=""):
     """CI runs the deselected state with every cell storing 0 at 25 C; the full run takes
     every state and pattern at the corner's check temperatures."""
     checks = [temp for temp in CHECK_TEMPS if temp in corner.temps]
@@ -45,10 +49,13 @@ def plan_for(corner, states, ci):
         point = ((first, checks[0]),)
         return Plan((first,), (bitlines.PATTERNS[0],), (checks[0],), point, point, point,
                     config.CI_CELL_SAMPLES)
-    pairs = tuple((state, temp) for state in states for temp in checks)
+    left_out = {(state, temp): row for (name, corner_name, state, temp), row
+                in config.STANDBY_LEFT_OUT.items() if (name, corner_name) == (macro, corner.name)}
+    pairs = tuple((state, temp) for state in states for temp in checks
+                  if (state, temp) not in left_out)
     hot = tuple(pair for pair in pairs if pair[1] != checks[0])
     return Plan(tuple(states), bitlines.PATTERNS, tuple(checks), pairs, pairs,
-                ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES)
+                ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES, left_out)
 
 
 # ROLE RUNS AND TABLES
@@ -262,7 +269,7 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     array = array_for(path, extraction.macro, extraction, periphery_nodes(netlists[PARTS]))
     circuit = standby.circuit_for(path, extraction.macro, extraction, corner.vdd, array.nets)
     states = standby.leakage_states(dict(circuit.directions))
-    plan = plan_for(corner, list(states), ci)
+    plan = plan_for(corner, list(states), ci, extraction.macro)
     if cell_samples is not None:
         plan = replace(plan, cell_samples=cell_samples)
 
@@ -297,7 +304,8 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     for state in plan.states:
         for pattern in plan.patterns:
             for temp in plan.temps:
-                task(PARTS, state, pattern, temp)
+                if plan.has(state, temp):
+                    task(PARTS, state, pattern, temp)
     for state, temp in plan.half_step:
         task(PARTS, state, first, temp, 2 * standby.STEPS)
     for state, temp in plan.column:
@@ -314,6 +322,8 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     for state in plan.states:
         for pattern in plan.patterns:
             for temp in plan.temps:
+                if not plan.has(state, temp):
+                    continue
                 result = results[(PARTS, state, pattern, temp, standby.STEPS)]
                 mean, error = cell_current(counts[(pattern, temp)], found.figures, temp, "mean")
                 nominal, _ = cell_current(counts[(pattern, temp)], found.figures, temp, "nominal")
@@ -445,6 +455,10 @@ def report(extraction, outcome, circuit, array, made_by):
     lines.append("LARGEST PATTERN")
     for state in plan.states:
         for temp in plan.temps:
+            if not plan.has(state, temp):
+                lines.append(f"{state}, {temp:g} C: left out, {plan.left_out[(state, temp)]} "
+                             f"in signoff/pending")
+                continue
             group = [item for item in outcome.leakages
                      if item.state == state and item.temp == temp]
             top = largest(group)

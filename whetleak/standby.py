@@ -381,7 +381,7 @@ def run(task):
     spice.output(text, folder)
     names, values = read_raw(folder / "settling.raw")
     times = _column(names, values, "time")
-    if abs(times[-1] - stop_time(temp)) > 1e-6 * stop_time(temp):
+    if abs(times[-1] - stop_time(temp)) > 1e-5 * stop_time(temp):  # printed to six digits
         raise StandbyError(f"{folder}: the transient ended at {times[-1]:.6g} s, not at "
                            f"{stop_time(temp):.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
