@@ -1,5 +1,4 @@
 import re
-import struct
 
 import numpy as np
 import pytest
@@ -97,40 +96,6 @@ def test_settle_time_by_hand():
 def test_stop_time_follows_temperature():
     assert standby.stop_time(25) == pytest.approx(0.03, rel=1e-12, abs=0)
     assert standby.stop_time(65) == pytest.approx(0.003, rel=1e-12, abs=0)
-
-
-def _raw(path, names, rows, flags="real", points=None):
-    header = [f"Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
-              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
-    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
-    header.append("Binary:")
-    data = b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows)
-    path.write_bytes(("\n".join(header) + "\n").encode() + data)
-
-
-def test_raw_file_read_back(tmp_path):
-    _raw(tmp_path / "a.raw", ["time", "v(x[0])", "i(vsupply)"], [[0, 1, 2], [1, 3, 4]])
-    names, values = standby.read_raw(tmp_path / "a.raw")
-    assert names == ["time", "v(x[0])", "i(vsupply)"]
-    assert values[1].tolist() == [1, 3, 4]
-
-
-def test_truncated_garbled_or_missing_raw_fails(tmp_path):
-    _raw(tmp_path / "short.raw", ["time", "i(vsupply)"], [[0, 1]], points=2)
-    with pytest.raises(standby.StandbyError, match="values for 2 points"):
-        standby.read_raw(tmp_path / "short.raw")
-    _raw(tmp_path / "complex.raw", ["time", "i(vsupply)"], [[0, 1]], flags="complex")
-    with pytest.raises(standby.StandbyError, match="not real"):
-        standby.read_raw(tmp_path / "complex.raw")
-    (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: two\n")
-    with pytest.raises(standby.StandbyError):
-        standby.read_raw(tmp_path / "text.raw")
-    with pytest.raises(standby.StandbyError, match="cannot read"):
-        standby.read_raw(tmp_path / "none.raw")
-    _raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 1]])
-    names, values = standby.read_raw(tmp_path / "b.raw")
-    with pytest.raises(standby.StandbyError, match="no i\\(vsupply\\)"):
-        standby._column(names, values, "i(vsupply)")
 
 
 # STATES

@@ -1,6 +1,8 @@
+import struct
+
 import pytest
 
-from whetleak import spice
+from whetleak import spice, standby
 
 
 def test_parse_scalars_and_vectors():
@@ -67,4 +69,97 @@ def test_run_fails_on_an_ngspice_error(tmp_path):
 def test_run_fails_on_a_failed_measure(tmp_path):
     text = DIVIDER.format(extra="dc v1 0 1 0.1\nmeas dc vx when v(out)=2")
     with pytest.raises(spice.SpiceError, match="deck"):
+        spice.run(text, tmp_path)
+
+
+# RAW FILES
+def _raw(path, names, rows, flags="real", points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points or len(rows)}", "Variables:"]
+    header += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    header.append("Binary:")
+    data = b"".join(struct.pack("<" + "d" * len(row), *row) for row in rows)
+    path.write_bytes(("\n".join(header) + "\n").encode() + data)
+
+
+def test_raw_file_read_back(tmp_path):
+    _raw(tmp_path / "a.raw", ["time", "v(x[0])", "i(vsupply)"], [[0, 1, 2], [1, 3, 4]])
+    names, values = spice.read_raw(tmp_path / "a.raw")
+    assert names == ["time", "v(x[0])", "i(vsupply)"]
+    assert values[1].tolist() == [1, 3, 4]
+
+
+def test_truncated_garbled_or_missing_raw_fails(tmp_path):
+    _raw(tmp_path / "short.raw", ["time", "i(vsupply)"], [[0, 1]], points=2)
+    with pytest.raises(spice.SpiceError, match="values for 2 points"):
+        spice.read_raw(tmp_path / "short.raw")
+    _raw(tmp_path / "complex.raw", ["time", "i(vsupply)"], [[0, 1]], flags="complex")
+    with pytest.raises(spice.SpiceError, match="not real"):
+        spice.read_raw(tmp_path / "complex.raw")
+    _raw(tmp_path / "nan.raw", ["time", "i(vsupply)"], [[0, float("nan")]])
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.read_raw(tmp_path / "nan.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: two\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(tmp_path / "text.raw")
+    with pytest.raises(spice.SpiceError, match="cannot read"):
+        spice.read_raw(tmp_path / "none.raw")
+    _raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 1]])
+    names, values = spice.read_raw(tmp_path / "b.raw")
+    with pytest.raises(standby.StandbyError, match="no i\\(vsupply\\)"):
+        standby._column(names, values, "i(vsupply)")
+
+
+# KEPT FIGURES
+KEPT = """* divider
+v1 in 0 1
+r1 in out 1k
+r2 out 0 3k
+.control
+{control}
+.endc
+.end
+"""
+
+
+def _kept(*lines):
+    return KEPT.format(control="\n".join(lines))
+
+
+def test_kept_figures_by_hand(tmp_path):
+    text = _kept(*spice.kept("op", "point"), spice.figure("v_out", "v(out)"),
+                 spice.figure("i_in", "-i(v1)"),
+                 *spice.kept("dc v1 0 1 0.5", "sweep"), spice.figure("v_swept", "v(out)"))
+    figures = spice.run(text, tmp_path)
+    assert figures["v_out"].tolist() == [0.75]
+    assert figures["i_in"].tolist() == [0.00025]
+    assert figures["v_swept"].tolist() == [0, 0.375, 0.75]
+    assert not list(tmp_path.glob("*.raw"))
+
+
+def test_kept_figures_rounded_as_echo_printed(tmp_path):
+    # 1/3 of a volt, which echo printed as 0.333333 and the raw file keeps in full
+    text = _kept("alter r2 2k", *spice.kept("op", "point"), spice.figure("v_out", "v(out)"),
+                 "let tmp = v(out)", "echo v_echo = $&tmp")
+    figures = spice.run(text, tmp_path)
+    assert figures["v_out"].tolist() == figures["v_echo"].tolist() == [0.666667]
+
+
+@pytest.mark.parametrize("lines, says", [
+    ((spice.figure("v_out", "v(out)"), "op"), "follows no write"),
+    ((*spice.kept("op", "point"), spice.figure("v_out", "v(nowhere)")), "holds no v\\(nowhere\\)"),
+    ((*spice.kept("op", "point"), spice.figure("v_out", "v(out)"),
+      spice.figure("v_out", "v(in)")), "printed twice"),
+    ((*spice.kept("op", "point"), "* figure v_out = 2*v(out)"), "garbled figure line"),
+    ((*spice.kept("op", "point"), spice.figure("v_out", "v(out)"), "echo v_out = 1"),
+     "printed twice"),
+])
+def test_bad_kept_figures_fail(tmp_path, lines, says):
+    with pytest.raises(spice.SpiceError, match=says):
+        spice.run(_kept(*lines), tmp_path)
+
+
+def test_a_missing_raw_file_fails(tmp_path):
+    text = _kept("op", "write elsewhere/point.raw", spice.figure("v_out", "v(out)"))
+    with pytest.raises(spice.SpiceError):
         spice.run(text, tmp_path)

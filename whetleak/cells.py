@@ -122,13 +122,14 @@ def deck(layout, models, title, gmin=config.GMIN):
     control = []
     for temp in layout.temps:
         temp_tag = layout.tag(temp)
-        control += [f"option temp={temp:g}", "op"]
+        control.append(f"option temp={temp:g}")
+        control += spice.kept("op", f"standby_{temp_tag}")
         for c, s, cell, state, nodes in layout.entries():
             for k in range(layout.instances):
                 tag = instance_tag(c, s, k)
-                control += column._echo(f"i_{tag}_{temp_tag}", f"-i(vvdd_{tag})")
+                control.append(spice.figure(f"i_{tag}_{temp_tag}", f"-i(vvdd_{tag})"))
                 for node, _ in nodes:
-                    control += column._echo(f"v_{tag}_{node}_{temp_tag}", f"v(x{tag}.{node})")
+                    control.append(spice.figure(f"v_{tag}_{node}_{temp_tag}", f"v(x{tag}.{node})"))
     return spice.render("cell_standby.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", cells=layout.leaf_text.strip(),
                         instances="\n".join(instances), nodesets="\n".join(nodesets),

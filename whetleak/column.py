@@ -77,10 +77,6 @@ def _reader(figures, deck):
     return value
 
 
-def _echo(name, expression):
-    return [f"let tmp = {expression}", f"echo {name} = $&tmp"]
-
-
 # BITLINE SLICE
 @dataclass(frozen=True)
 class Slice:
@@ -117,20 +113,24 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
     control = []
     for temp in layout.temps:
         tag = layout.tag(temp)
-        control += [f"option temp={temp:g}", "op"]
+        control.append(f"option temp={temp:g}")
+        control += spice.kept("op", f"standby_{tag}")
         for c in range(layout.columns):
             for line in LINES:
-                control += _echo(f"i_{line.lower()}_c{c}_{tag}", f"-i(v{line.lower()}_c{c})")
+                control.append(spice.figure(f"i_{line.lower()}_c{c}_{tag}",
+                                            f"-i(v{line.lower()}_c{c})"))
             for r in range(column.rows):
-                control += _echo(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})")
-                control += _echo(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})")
+                control.append(spice.figure(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})"))
+                control.append(spice.figure(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})"))
         if layout.reads and temp == READ_TEMP:
             for port in PORTS:
                 for r in column.read_rows:
-                    control += [f"alter vwl{port}_r{r} dc={vdd:g}", "op"]
+                    control.append(f"alter vwl{port}_r{r} dc={vdd:g}")
+                    control += spice.kept("op", f"read{port}_r{r}")
                     for c in range(layout.columns):
-                        control += _echo(f"i_read{port}_r{r}_c{c}", f"-i(vbl{port}_c{c})")
-                        control += _echo(f"q_read{port}_r{r}_c{c}", f"v(xc{c}r{r}.{bl_side})")
+                        control.append(spice.figure(f"i_read{port}_r{r}_c{c}", f"-i(vbl{port}_c{c})"))
+                        control.append(spice.figure(f"q_read{port}_r{r}_c{c}",
+                                                    f"v(xc{c}r{r}.{bl_side})"))
                     control.append(f"alter vwl{port}_r{r} dc=0")
     return spice.render("bitline_slice.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", cells=column.cells.strip(),
@@ -201,17 +201,19 @@ def read_deck(layout, models, title, gmin=config.GMIN):
     control = []
     for temp in layout.temps:
         tag = layout.tag(temp)
-        control += [f"option temp={temp:g}", "op"]
+        control.append(f"option temp={temp:g}")
+        control += spice.kept("op", f"off_{tag}")
         for k in range(layout.cells):
             for port in PORTS:
-                control += _echo(f"i_bl{port}_k{k}_off_{tag}", f"-i(vbl{port}_k{k})")
-            control += _echo(f"q_k{k}_off_{tag}", f"v(xk{k}.{bl_side})")
-            control += _echo(f"qb_k{k}_off_{tag}", f"v(xk{k}.{br_side})")
+                control.append(spice.figure(f"i_bl{port}_k{k}_off_{tag}", f"-i(vbl{port}_k{k})"))
+            control.append(spice.figure(f"q_k{k}_off_{tag}", f"v(xk{k}.{bl_side})"))
+            control.append(spice.figure(f"qb_k{k}_off_{tag}", f"v(xk{k}.{br_side})"))
         for port in PORTS:
-            control += [f"alter vwl{port} dc={vdd:g}", "op"]
+            control.append(f"alter vwl{port} dc={vdd:g}")
+            control += spice.kept("op", f"read{port}_{tag}")
             for k in range(layout.cells):
-                control += _echo(f"i_bl{port}_k{k}_read_{tag}", f"-i(vbl{port}_k{k})")
-                control += _echo(f"q_k{k}_read{port}_{tag}", f"v(xk{k}.{bl_side})")
+                control.append(spice.figure(f"i_bl{port}_k{k}_read_{tag}", f"-i(vbl{port}_k{k})"))
+                control.append(spice.figure(f"q_k{k}_read{port}_{tag}", f"v(xk{k}.{bl_side})"))
             control.append(f"alter vwl{port} dc=0")
     return spice.render("cell_read.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", cells=column.cells.strip(),

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 DECKS = Path(__file__).resolve().parent / "decks"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+# ng_nomodcheck, as the kit's own spinit sets it, skips the model parameter check that ngspice
+# otherwise repeats at every analysis; it took half of a slice deck's analysis time.
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=binary\n"
 
 FIGURE = re.compile(r'^"?([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)"?\s*$')
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -14,6 +16,11 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FAILURE = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|"
                      r"gmin stepping failed|source stepping failed|no convergence|"
                      r"\bfailed\b|out of interval|not found", re.IGNORECASE)
+
+
+# A figure kept in the binary raw file of the analysis above it, read back by run
+KEPT = re.compile(r"^write (\S+\.raw)$")
+DECLARED = re.compile(r"^\* figure (\S+) = (-?)([vi]\(\S+\))$")
 
 
 class SpiceError(RuntimeError):
@@ -64,9 +71,103 @@ def failures(text):
     return [line.strip() for line in text.splitlines() if FAILURE.search(line)]
 
 
+def kept(analysis, raw):
+    """An analysis and the write that keeps its vectors for the figures below it."""
+    return [analysis, f"write {raw}.raw"]
+
+
+def figure(name, expression):
+    """A figure of the analysis above it, as a vector of its raw file or that vector negated.
+    ngspice took about half of a sweep deck's run time over a let and an echo per figure."""
+    return f"* figure {name} = {expression}"
+
+
 def run(deck_text, folder, name="deck.sp"):
-    """Run one deck with ngspice in its own folder and return its printed figures."""
-    return parse(output(deck_text, folder, name), Path(folder) / name)
+    """Run one deck with ngspice in its own folder and return its figures, printed or kept."""
+    figures = parse(output(deck_text, folder, name), Path(folder) / name)
+    for key, values in kept_figures(deck_text, folder, Path(folder) / name).items():
+        if key in figures:
+            raise SpiceError(f"deck {Path(folder) / name}: figure {key} printed twice")
+        figures[key] = values
+    return figures
+
+
+def kept_figures(deck_text, folder, deck):
+    """The figures that a deck declares, each from the raw file written above it. They are
+    rounded to six significant digits, the precision of ngspice's echo with which the decks
+    printed them before, so every figure downstream stays as it was."""
+    figures, raws, raw = {}, {}, None
+    for line in deck_text.splitlines():
+        line = line.strip()
+        match = KEPT.match(line)
+        if match:
+            raw = match[1]
+            raws[raw] = None
+            continue
+        match = DECLARED.match(line)
+        if not match:
+            if line.startswith("* figure"):
+                raise SpiceError(f"deck {deck}: garbled figure line {line!r}")
+            continue
+        name, sign, vector = match.groups()
+        if raw is None:
+            raise SpiceError(f"deck {deck}: figure {name} follows no write")
+        if raws[raw] is None:
+            raws[raw] = read_raw(Path(folder) / raw)
+        names, values = raws[raw]
+        vector = vector.lower()
+        if vector not in names:
+            raise SpiceError(f"deck {deck}: {raw} holds no {vector} for figure {name}")
+        if name in figures:
+            raise SpiceError(f"deck {deck}: figure {name} printed twice")
+        column = values[:, names.index(vector)]
+        figures[name] = printed(-column if sign else column)
+    for raw in raws:
+        (Path(folder) / raw).unlink(missing_ok=True)
+    return figures
+
+
+def printed(values):
+    return np.array([float(f"{value:.6G}") for value in values])
+
+
+def read_raw(path):
+    """Names and values (points, names) of an ngspice binary raw file."""
+    try:
+        with open(path, "rb") as handle:
+            header = {}
+            names = []
+            while True:
+                line = handle.readline()
+                if not line:
+                    raise SpiceError(f"{path}: no binary data")
+                text = line.decode("ascii", "replace").strip()
+                if text == "Binary:":
+                    break
+                key, _, value = text.partition(":")
+                if key == "Variables":
+                    count = int(header["No. Variables"])
+                    for _ in range(count):
+                        words = handle.readline().decode("ascii", "replace").split()
+                        if len(words) < 3:
+                            raise SpiceError(f"{path}: garbled variable line")
+                        names.append(words[1])
+                else:
+                    header[key] = value.strip()
+            if header.get("Flags") != "real":
+                raise SpiceError(f"{path}: flags {header.get('Flags')!r}, not real")
+            points = int(header["No. Points"])
+            values = np.frombuffer(handle.read(), dtype="<f8")
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from None
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"{path}: garbled header ({error})") from None
+    if not names or values.size != points * len(names):
+        raise SpiceError(f"{path}: {values.size} values for {points} points of "
+                         f"{len(names)} names")
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: values that are not finite")
+    return names, values.reshape(points, len(names))
 
 
 def output(deck_text, folder, name="deck.sp"):

@@ -79,6 +79,7 @@ class Circuit:
     flip_flops: tuple  # (output, input)
     controls: tuple  # Control per port
     saved: tuple  # nodes kept in the transient and set from its end
+    column_nodes: tuple = ()  # the nodes of the column runs' real cells, kept in those runs
 
     def latch_nodes(self):
         return [f"{path}.{node}" for path, bl_side, br_side in self.latches
@@ -126,16 +127,25 @@ def circuit_for(path, macro, extraction, vdd, nets):
     missing = sorted(set(nets) - saved)
     if missing:
         raise StandbyError(f"{macro}: bitlines {missing[:3]} meet no device of the periphery")
+    # The refining operating point starts from every node that the transient ends on. Without
+    # the real column's own nodes it took 45 Newton iterations against 9, each about 2 s,
+    # because ngspice scans every node of the circuit for each nodeset in every iteration.
+    kept = netlist.first_column(subckts, top.instances, extraction.cells)
+    column_nodes = {node for item in netlist.flat_devices(subckts, top.instances, empty,
+                                                          keep=kept)
+                    if item[0] == "device" for node in item[3]} - saved - {"0"}
     return Circuit(macro, vdd, tuple(directions.items()), supplies[0], grounds[0],
                    tuple(sorted(groups.items())), tuple(nets), tuple(latches),
                    tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
-                   tuple(sorted(saved)))
+                   tuple(sorted(saved)), tuple(sorted(column_nodes)))
 
 
-def saved_nodes(circuit, split):
-    """The nodes a run keeps; the split supply nets exist only where the supplies are split."""
+def saved_nodes(circuit, split, part=""):
+    """The nodes a run keeps; the split supply nets exist only where the supplies are split,
+    and the real column's nodes only in the column runs."""
     own = set() if split else {net for _, net in circuit.groups}
-    return [node for node in circuit.saved if node not in own]
+    column = list(circuit.column_nodes) if part == "column" else []
+    return [node for node in circuit.saved if node not in own] + column
 
 
 def watched(circuit, state_levels):
@@ -193,7 +203,7 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
     holds = [f"shold{k} {net} {circuit.supply} hold 0 precharged"
              for k, net in enumerate(list(circuit.held) + circuit.latch_nodes())]
     saved = ["i(vsupply)"] + [f"i(vshare{k})" for k in range(len(groups))]
-    saved += [f"v({node})" for node in saved_nodes(circuit, split)]
+    saved += [f"v({node})" for node in saved_nodes(circuit, split, part)]
     saved_lines = [".save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
     if kind == "settling":
         stop = stop_time(temp)
@@ -223,45 +233,6 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
 
 
 # RAW FILES
-def read_raw(path):
-    """Names and values (points, names) of an ngspice binary raw file."""
-    try:
-        with open(path, "rb") as handle:
-            header = {}
-            names = []
-            while True:
-                line = handle.readline()
-                if not line:
-                    raise StandbyError(f"{path}: no binary data")
-                text = line.decode("ascii", "replace").strip()
-                if text == "Binary:":
-                    break
-                key, _, value = text.partition(":")
-                if key == "Variables":
-                    count = int(header["No. Variables"])
-                    for _ in range(count):
-                        words = handle.readline().decode("ascii", "replace").split()
-                        if len(words) < 3:
-                            raise StandbyError(f"{path}: garbled variable line")
-                        names.append(words[1])
-                else:
-                    header[key] = value.strip()
-            if header.get("Flags") != "real":
-                raise StandbyError(f"{path}: flags {header.get('Flags')!r}, not real")
-            points = int(header["No. Points"])
-            values = np.frombuffer(handle.read(), dtype="<f8")
-    except OSError as error:
-        raise StandbyError(f"cannot read {path}: {error.strerror}") from None
-    except (KeyError, ValueError) as error:
-        raise StandbyError(f"{path}: garbled header ({error})") from None
-    if not names or values.size != points * len(names):
-        raise StandbyError(f"{path}: {values.size} values for {points} points of "
-                           f"{len(names)} names")
-    if not np.all(np.isfinite(values)):
-        raise StandbyError(f"{path}: values that are not finite")
-    return names, values.reshape(points, len(names))
-
-
 def _column(names, values, name):
     try:
         return values[:, names.index(name)]
@@ -379,13 +350,13 @@ def run(task):
     start = time.monotonic()
     folder = Path(folder)
     spice.output(text, folder)
-    names, values = read_raw(folder / "settling.raw")
+    names, values = spice.read_raw(folder / "settling.raw")
     times = _column(names, values, "time")
     if abs(times[-1] - stop_time(temp)) > 1e-5 * stop_time(temp):  # printed to six digits
         raise StandbyError(f"{folder}: the transient ended at {times[-1]:.6g} s, not at "
                            f"{stop_time(temp):.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
-    wanted = saved_nodes(circuit, split)
+    wanted = saved_nodes(circuit, split, part)
     nodes = [node for node in wanted if f"v({node})" in names]
     if len(nodes) != len(wanted):
         raise StandbyError(f"{folder}: the transient saved {len(nodes)} of {len(wanted)} nodes")
@@ -409,7 +380,7 @@ def run(task):
                             temp, tables, kind="refined", nodesets=sorted(end.items()),
                             extra=extra, split=split)
         spice.output(refined_text, folder, "refined.sp")
-        names, values = read_raw(folder / "refined.raw")
+        names, values = spice.read_raw(folder / "refined.raw")
     point = dict(zip(names, values[-1]))
     refined = {node: float(point[f"v({node})"]) for node in nodes}
     supply = -float(point["i(vsupply)"])

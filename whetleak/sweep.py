@@ -90,11 +90,12 @@ def deck(layout, models, title, gmin=config.GMIN):
         for kind, vds_values, vgs in sweeps:
             for index, vds in enumerate(vds_values):
                 control.append(f"alter vd dc={vds:g}")
-                control.append(f"dc vg {vgs[0]:g} {vgs[-1]:g} {step:g}")
+                control += spice.kept(f"dc vg {vgs[0]:g} {vgs[-1]:g} {step:g}",
+                                      f"{tag}_{kind}{index}")
                 for _, name, *_ in layout.devices():
                     for terminal in ("d", "s"):
-                        control.append(f"let tmp = i(v{terminal}{name})")
-                        control.append(f"echo i{terminal}_{name}_{tag}_{kind}{index} = $&tmp")
+                        control.append(spice.figure(f"i{terminal}_{name}_{tag}_{kind}{index}",
+                                                    f"i(v{terminal}{name})"))
         start, stop, vtcc_step = config.VTCC_SWEEP
         control.append(f"alter vd dc={config.VDS_REF:g}")
         control.append(f"dc vg {start:g} {stop:g} {vtcc_step:g}")
@@ -104,13 +105,14 @@ def deck(layout, models, title, gmin=config.GMIN):
             control.append(f"meas dc vtcc_{name}_{tag} when i(vd{name})={sign}{target:.6g}")
         if layout.stacks:
             control += [f"alter rhold{k} = {HOLD[1]:g}" for k in range(layout.stacks)]
-            control += [f"alter vbitline dc={layout.vdd:g}", "op", "alter vbitline dc=0"]
+            control.append(f"alter vbitline dc={layout.vdd:g}")
+            control += spice.kept("op", f"{tag}_stacks")
+            for k in range(layout.stacks):
+                values = (f"i(vtop{k})", f"i(vbottom{k})", f"v(inner{k})")
+                for figure, value in zip(STACK_FIGURES, values):
+                    control.append(spice.figure(f"stack_{figure}{k}_{tag}", value))
+            control.append("alter vbitline dc=0")
             control += [f"alter rhold{k} = {HOLD[0]:g}" for k in range(layout.stacks)]
-        for k in range(layout.stacks):
-            values = (f"i(vtop{k})", f"i(vbottom{k})", f"v(inner{k})")
-            for figure, value in zip(STACK_FIGURES, values):
-                control.append(f"let tmp = {value}")
-                control.append(f"echo stack_{figure}{k}_{tag} = $&tmp")
     return spice.render("device_sweep.sp", macro=title[0], corner=title[1], sample=title[2],
                         models=models, gmin=f"{gmin:g}", vds_ref=f"{config.VDS_REF:g}",
                         devices="\n".join(devices), control="\n".join(control))
@@ -120,11 +122,12 @@ def point_deck(layout, models, title, points, gmin=config.GMIN):
     """The sweep deck's devices at single operating points (temp, Vgs, Vds)."""
     control = []
     for index, (temp, vgs, vds) in enumerate(points):
-        control += [f"option temp={temp:g}", f"alter vg dc={vgs:g}", f"alter vd dc={vds:g}", "op"]
+        control += [f"option temp={temp:g}", f"alter vg dc={vgs:g}", f"alter vd dc={vds:g}"]
+        control += spice.kept("op", f"p{index}")
         for _, name, *_ in layout.devices():
             for terminal in ("d", "s"):
-                control.append(f"let tmp = i(v{terminal}{name})")
-                control.append(f"echo i{terminal}_{name}_p{index} = $&tmp")
+                control.append(spice.figure(f"i{terminal}_{name}_p{index}",
+                                            f"i(v{terminal}{name})"))
     text = deck(layout, models, title, gmin)
     body, _, _ = text.partition(".control\n")
     return body + ".control\n" + "\n".join(control) + "\n.endc\n.end\n"
@@ -254,6 +257,12 @@ def sweep(extraction, corner, counts, jobs, log=sys.stderr):
     for _ in pooled(run_one, tasks, jobs, f"sweep {extraction.macro} {corner.name}", log):
         pass
     return layout
+
+
+def call(job):
+    """One (function, task) pair, so that one pool can run tasks of several kinds."""
+    function, task = job
+    return function(task)
 
 
 def pooled(function, tasks, jobs, label, log=sys.stderr, kept=()):

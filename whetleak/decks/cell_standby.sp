@@ -1,6 +1,6 @@
 * whetleak cell standby {macro} {corner} sample {sample}
 {models}
-.option gmin={gmin} abstol=1e-18 reltol=1e-4
+.option gmin={gmin} abstol=1e-18 reltol=1e-4 klu
 
 * LEAF CELLS OF THE MACRO
 {cells}

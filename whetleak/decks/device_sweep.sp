@@ -1,6 +1,6 @@
 * whetleak device sweep {macro} {corner} sample {sample}
 {models}
-.option gmin={gmin} abstol=1e-18 reltol=1e-4
+.option gmin={gmin} abstol=1e-18 reltol=1e-4 klu
 
 * BIAS
 * The p-channel devices see the negated gate and drain buses.
