@@ -129,3 +129,37 @@ def test_periphery_of_the_first_macro_in_both_forms(tmp_path):
     assert shared.supply_a > 1e-8
     assert shared.supply_a == pytest.approx(kit.supply_a, rel=1e-3, abs=0)
     assert kit.peak_mb > 10 * shared.peak_mb
+
+
+# ONE DECK OF EACH KIND
+PLAIN = "* plain probe\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+
+
+def test_a_deck_is_timed_by_ngspices_own_figures(tmp_path):
+    timing = benchmark.time_deck("probe", small_deck().replace("rusage all\n", ""), tmp_path)
+    assert timing.parse_s > 0 and timing.analysis_s >= 0 and timing.iterations > 0
+    assert timing.parse_s + timing.analysis_s <= timing.wall_s
+    assert 10 < timing.peak_mb < 2000
+
+
+def test_runs_per_core_minute_by_hand():
+    timing = benchmark.DeckTiming("sweep", 7.5, 5.0, 2.5, 100, 160.0)
+    assert timing.per_core_minute == pytest.approx(8.0, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("* no control\nv1 a 0 1\nr1 a 0 1k\n.end\n", "one control block"),
+    ("* two\n.control\nop\n.endc\n.control\nop\n.endc\n.end\n", "one control block"),
+])
+def test_a_deck_without_one_control_block_is_refused(text, says):
+    with pytest.raises(benchmark.BenchmarkError, match=says):
+        benchmark.with_rusage(text)
+
+
+def test_a_deck_that_fails_is_no_timing(tmp_path):
+    text = PLAIN.replace("r1 a 0 1k", "x1 a 0 no_such_cell")
+    with pytest.raises(benchmark.BenchmarkError, match="exited with 1"):
+        benchmark.time_deck("probe", text, tmp_path / "exit")
+    text = PLAIN.replace("op\n", "dc v1 0 1 0.5\nmeas dc vx when v(a)=2\n")
+    with pytest.raises(benchmark.BenchmarkError, match="ngspice reported"):
+        benchmark.time_deck("probe", text, tmp_path / "measure")

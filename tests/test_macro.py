@@ -283,3 +283,17 @@ def test_forced_register_voids_the_run(extraction, tmp_path):
     with pytest.raises(standby.StandbyError, match="void, the state read back is not "
                                                    "deselected: xcontrol1"):
         standby.run(task)
+
+
+def test_column_runs_keep_their_own_cells_nodes(extraction):
+    path = config.macro_netlist(MACRO)
+    nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
+    array = macro.array_for(path, MACRO, extraction, nodes)
+    circuit = standby.circuit_for(path, MACRO, extraction, TT.vdd, array.nets)
+    cell = "xbank0.xbitcell_array.xbitcell_array.xbit_r0_c0"
+    assert {f"{cell}.q", f"{cell}.q_bar"} <= set(circuit.column_nodes)
+    assert not any(".xbit_r0_c1." in node for node in circuit.column_nodes)
+    assert not set(circuit.column_nodes) & set(circuit.saved)
+    column_run = standby.saved_nodes(circuit, False, macro.COLUMN)
+    assert f"{cell}.q" in column_run
+    assert f"{cell}.q" not in standby.saved_nodes(circuit, True, macro.PARTS)

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import config, netlist, plots, spice, sweep
+from . import bitlines, cells, column, config, macro, netlist, plots, spice, standby, sweep
 
 TEMP = 25
 KIT_LIMIT = 1200  # seconds for the periphery on the kit's subcircuits
@@ -103,9 +103,9 @@ class Timing:
     warnings: tuple = ()
 
 
-def run_limited(text, folder, limit):
-    """Run one deck with a wall-clock limit; the output, wall time, peak memory and whether
-    ngspice finished in time."""
+def run_limited(text, folder, limit=None):
+    """Run one deck with a wall-clock limit, or none; the output, wall time, peak memory and
+    whether ngspice finished in time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
@@ -124,7 +124,7 @@ def run_limited(text, folder, limit):
             pid, status = os.waitpid(process.pid, os.WNOHANG)
             if pid:
                 break
-            if time.monotonic() - start > limit:
+            if limit is not None and time.monotonic() - start > limit:
                 process.kill()
                 pid, status = os.waitpid(process.pid, 0)
                 finished = False
@@ -159,12 +159,9 @@ def read_timing(timing, stdout, stderr, vdd, deck):
               if ERROR.search(line)]
     if errors:
         raise BenchmarkError(f"deck {deck}: ngspice reported: {errors[0]}")
-    found, supplies = {}, []
+    found, supplies = rusage(stdout), []
     for line in stdout.splitlines():
         line = line.strip()
-        for key, label in RUSAGE.items():
-            if line.startswith(label + " ="):
-                found[key] = float(line.split("=")[1])
         match = FIGURE.match(line)
         if match:
             try:
@@ -193,6 +190,17 @@ def read_timing(timing, stdout, stderr, vdd, deck):
     timing.warnings = tuple(sorted({line.strip() for line in stdout.splitlines()
                                     + stderr.splitlines() if spice.FAILURE.search(line)}))
     return timing
+
+
+def rusage(stdout):
+    """ngspice's own elapsed and analysis time and iterations, where it printed them."""
+    found = {}
+    for line in stdout.splitlines():
+        line = line.strip()
+        for key, label in RUSAGE.items():
+            if line.startswith(label + " ="):
+                found[key] = float(line.split("=")[1])
+    return found
 
 
 def benchmark(macro, parts, kit_limit, limit, vdd=1.8, kit=config.KIT, folder=None, path=None):
@@ -271,4 +279,131 @@ def report(macro, timings, made_by):
     for timing in timings:
         for warning in timing.warnings:
             lines.append(f"ngspice, {timing.part} {timing.form} {timing.solver}: {warning}")
+    return "\n".join(lines) + "\n"
+
+
+# ONE DECK OF EACH KIND
+SAMPLE_KINDS = ("sweep", "slice", "cell_read", "cell_standby")  # one deck is one sample
+
+
+@dataclass
+class DeckTiming:
+    kind: str
+    wall_s: float
+    parse_s: float
+    analysis_s: float
+    iterations: int
+    peak_mb: float
+
+    @property
+    def per_core_minute(self):
+        return 60 / self.wall_s
+
+
+def with_rusage(text):
+    """A deck that also prints ngspice's own times at the end of its control block."""
+    if text.count("\n.endc") != 1:
+        raise BenchmarkError("a deck to time needs exactly one control block")
+    return text.replace("\n.endc", "\nrusage all\n.endc")
+
+
+def time_deck(kind, text, folder):
+    stdout, stderr, wall, peak, _ = run_limited(with_rusage(text), folder)
+    bad = spice.failures(stdout) + spice.failures(stderr)
+    if bad:
+        raise BenchmarkError(f"{kind} in {folder}: ngspice reported: {bad[0]}")
+    found = rusage(stdout)
+    missing = [key for key in RUSAGE if key not in found]
+    if missing:
+        raise BenchmarkError(f"{kind} in {folder}: no {', '.join(missing)} in its output")
+    return DeckTiming(kind, wall, found["elapsed"] - found["analysis"], found["analysis"],
+                      int(found["iterations"]), peak)
+
+
+def plain_decks(extraction, corner, path):
+    """One deck of each kind that runs alone, with the first seed of each sample kind, as
+    (kind, text)."""
+    nominal = sweep.library_models(column.nominal_section(corner))
+    found = column.column_for(extraction, path)
+    title = (extraction.macro, corner.name)
+    yield "sweep", sweep.deck(sweep.layout_for(extraction, corner),
+                              sweep.kit_models(corner, config.FIT_SEED + 1),
+                              title + (f"fit seed {config.FIT_SEED + 1}",))
+    yield "slice", column.slice_deck(
+        column.Slice(found, tuple(corner.temps), corner.vdd),
+        sweep.library_models(corner.section, config.SLICE_SEED + 1),
+        title + (f"slice seed {config.SLICE_SEED + 1}",))
+    yield "cell_read", column.read_deck(
+        column.ReadLayout(found, column.READ_CELLS, corner.vdd, tuple(corner.temps)),
+        sweep.library_models(corner.section, config.READ_SEED + 1),
+        title + (f"cell read seed {config.READ_SEED + 1}",))
+    yield "cell_standby", cells.deck(cells.layout_for(extraction, corner, path),
+                                     sweep.library_models(corner.section, config.CELL_SEED + 1),
+                                     title + (f"cell standby seed {config.CELL_SEED + 1}",))
+    yield "bitline roles", bitlines.role_deck(bitlines.role_layout(extraction, corner), nominal,
+                                              title + (column.nominal_section(corner),))
+
+
+def standby_tasks(extraction, corner, path):
+    """The standby runs of the macro step's CI point, as (kind, task)."""
+    setup = macro.setup_for(extraction, corner, path)
+    for kind, part in (("periphery with tables", macro.PARTS), ("column run", macro.COLUMN),
+                       ("whole macro", macro.WHOLE)):
+        yield kind, macro.standby_task(setup, part, standby.DESELECTED, bitlines.PATTERNS[0],
+                                       macro.CHECK_TEMPS[0])[0]
+
+
+def deck_benchmark(extraction, corner, path=None, folder=None):
+    """Every kind of deck run alone, one after another. A standby run is its settling
+    transient and, where it refines, the operating point from its end."""
+    path = path or extraction.netlist
+    base = Path(folder or config.BUILD / "run" / extraction.macro / "benchmark_decks")
+    timings = [time_deck(kind, text, base / kind.replace(" ", "_"))
+               for kind, text in plain_decks(extraction, corner, path)]
+    for kind, task in standby_tasks(extraction, corner, path):
+        run_folder = base / kind.replace(" ", "_")
+        (circuit, netlist_path, models, part, state, levels, pattern, temp, tables, steps, _, _,
+         extra, split, refine) = task
+        text = standby.deck(circuit, netlist_path, models, part, state, levels, pattern, temp,
+                            tables, steps=steps, extra=extra, split=split)
+        timings.append(time_deck(f"{kind}, settling transient", text, run_folder))
+        if not refine:
+            continue
+        names, values = spice.read_raw(run_folder / "settling.raw")
+        end = {node: float(values[-1, names.index(f"v({node})")])
+               for node in standby.saved_nodes(circuit, split, part)}
+        text = standby.deck(circuit, netlist_path, models, part, state, levels, pattern, temp,
+                            tables, kind="refined", nodesets=sorted(end.items()), extra=extra,
+                            split=split)
+        timings.append(time_deck(f"{kind}, refining operating point", text,
+                                 run_folder.with_name(run_folder.name + "_refined")))
+    return timings
+
+
+def processor():
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("model name"):
+            return line.split(":", 1)[1].strip()
+    return "unknown processor"
+
+
+def deck_report(macro, corner, timings, made_by):
+    lines = [f"One deck of each kind of {macro} at corner {corner.name}, run alone on one core, "
+             f"one after another.",
+             f"Made by: {made_by}",
+             f"Host: {processor()}, {os.cpu_count()} cores.",
+             "Wall is the whole ngspice run. Parse is ngspice's elapsed time less its analysis "
+             "time, so it holds the kit's library, the subcircuit expansion and the control "
+             "block's own work. Peak memory is the run's VmHWM.",
+             "A sweep, slice, cell_read or cell_standby deck is one sample; for the other kinds "
+             "a run per core-minute is given.",
+             ""]
+    header = ["deck", "wall (s)", "parse (s)", "analysis (s)", "iterations", "peak memory (MB)",
+              "per core-minute"]
+    rows = [[timing.kind, f"{timing.wall_s:.1f}", f"{timing.parse_s:.1f}",
+             f"{timing.analysis_s:.1f}", str(timing.iterations), f"{timing.peak_mb:.0f}",
+             f"{timing.per_core_minute:.2f}" + (" samples" if timing.kind in SAMPLE_KINDS
+                                                else " runs")]
+            for timing in timings]
+    lines += plots.table(header, rows)
     return "\n".join(lines) + "\n"

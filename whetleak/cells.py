@@ -1,5 +1,4 @@
 import math
-import sys
 import time
 from dataclasses import dataclass
 
@@ -258,21 +257,15 @@ def standby(layout, samples, nominal, runs=(), seconds=None):
     return Standby(layout, figures, tuple(runs), dict(seconds or {}))
 
 
-def run(extraction, corner, samples, jobs=1, path=None, log=sys.stderr,
-        instances=config.CELL_INSTANCES, temps=None):
-    if samples < 1:
-        raise CellError(f"cell standby needs a sample, not {samples}")
-    layout = layout_for(extraction, corner, path, instances, temps)
-    tasks = tasks_for(layout, extraction.macro, corner, samples)
-    label = f"cell standby {extraction.macro} {corner.name}"
-    results, seconds = {}, {}
-    for task, (result, elapsed) in sweep.pooled(run_one, tasks, jobs, label, log):
-        results[task[2][2]] = result
-        if elapsed is not None:
-            seconds[task[2][2]] = elapsed
+def assemble(layout, tasks, outcomes):
+    """The figures of every run of tasks, from outcomes {title: (arrays, seconds)}."""
     titles = [task[2][2] for task in tasks]
-    return standby(layout, [results[title]["currents"] for title in titles[:-1]],
-                   results[titles[-1]]["currents"], titles, seconds)
+    missing = [title for title in titles if title not in outcomes]
+    if missing:
+        raise CellError(f"cell_standby runs without a result: {', '.join(missing)}")
+    seconds = {title: outcomes[title][1] for title in titles if outcomes[title][1] is not None}
+    return standby(layout, [outcomes[title][0]["currents"] for title in titles[:-1]],
+                   outcomes[titles[-1]][0]["currents"], titles, seconds)
 
 
 def summary(found):

@@ -96,6 +96,8 @@ def build_parser():
     _common(command)
     command.add_argument("--kit-limit", type=float, default=benchmark.KIT_LIMIT,
                          help="seconds for the periphery on the kit's subcircuits")
+    command.add_argument("--decks", action="store_true",
+                         help="one deck of each kind alone, into reports/benchmarks.txt")
 
     command = commands.add_parser("macro", help="the macro's standby leakage from its parts, "
                                   "checked against the whole macro")
@@ -128,6 +130,9 @@ def main(argv=None):
             timed("extract", extract_step, args.macro, args.kit, args.netlist, corner)
         elif args.command == "equivalence":
             timed("equivalence", equivalence_step, args.macro, args.kit, made_by, args.jobs)
+        elif args.command == "benchmark" and args.decks:
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("benchmark", deck_benchmark_step, extraction, corner, made_by)
         elif args.command == "benchmark":
             timed("benchmark", benchmark_step, args.macro, args.kit, args.kit_limit, made_by)
         elif args.command == "sweep":
@@ -186,6 +191,13 @@ def benchmark_step(macro, kit, kit_limit, made_by):
     timings = benchmark.benchmark(macro, parts, kit_limit, benchmark.SHARED_LIMIT, kit=kit)
     text = benchmark.report(macro, timings, made_by)
     config.publish("shared_models.txt", text)
+    print(text, end="")
+
+
+def deck_benchmark_step(extraction, corner, made_by):
+    timings = benchmark.deck_benchmark(extraction, corner)
+    text = benchmark.deck_report(extraction.macro, corner, timings, made_by)
+    config.publish("benchmarks.txt", text)
     print(text, end="")
 
 

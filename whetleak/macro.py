@@ -256,10 +256,22 @@ class Outcome:
     seconds: dict
 
 
-def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
-               log=sys.stdout):
-    start = time.monotonic()
-    path = path or config.macro_netlist(extraction.macro)
+@dataclass
+class Setup:
+    """What every standby run of one macro at one corner shares."""
+    macro: str
+    corner: config.Corner
+    netlists: dict  # part -> shared-model netlist
+    array: Array
+    circuit: standby.Circuit
+    states: dict  # state -> {select input: level}
+    role_layout: bitlines.RoleLayout
+    curves: dict
+    role_seconds: float
+    models: str
+
+
+def setup_for(extraction, corner, path):
     shared = shared_folder(extraction.macro, corner)
     netlists = {PARTS: shared / "periphery.sp", WHOLE: shared / "whole.sp",
                 COLUMN: shared / "column.sp"}
@@ -269,34 +281,49 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     array = array_for(path, extraction.macro, extraction, periphery_nodes(netlists[PARTS]))
     circuit = standby.circuit_for(path, extraction.macro, extraction, corner.vdd, array.nets)
     states = standby.leakage_states(dict(circuit.directions))
-    plan = plan_for(corner, list(states), ci, extraction.macro)
-    if cell_samples is not None:
-        plan = replace(plan, cell_samples=cell_samples)
-
     runs = config.BUILD / "run" / extraction.macro / corner.name
     role_layout, curves, role_seconds = role_curves(extraction, corner, runs / "bitline_roles")
-    volts = role_layout.volts
-    temp_index = {temp: role_layout.temps.index(temp) for temp in plan.temps}
-    found = cells.run(extraction, corner, plan.cell_samples, jobs, path, log=sys.stderr)
+    return Setup(extraction.macro, corner, netlists, array, circuit, states, role_layout, curves,
+                 role_seconds, sweep.library_models(column.nominal_section(corner)))
 
-    models = sweep.library_models(column.nominal_section(corner))
+
+def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS):
+    """The task of one standby run, with the makeup, table currents and cell counts of its
+    pattern."""
+    skip = setup.array.column if part == COLUMN else ()
+    tables, makeup, table_currents, cell_count = tables_text(
+        setup.array, setup.curves, pattern, setup.role_layout.temps.index(temp),
+        setup.role_layout.volts, skip)
+    name = standby.run_name(part, state, pattern, temp, steps)
+    task = (setup.circuit, setup.netlists[part], setup.models, part, state, setup.states[state],
+            pattern, temp, tables if part != WHOLE else "", steps,
+            standby.run_folder(setup.macro, setup.corner, name),
+            standby.result_path(setup.macro, setup.corner, name), "", part == PARTS,
+            part != WHOLE)
+    return task, makeup, table_currents, cell_count
+
+
+def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
+               log=sys.stdout):
+    start = time.monotonic()
+    path = path or config.macro_netlist(extraction.macro)
+    setup = setup_for(extraction, corner, path)
+    array, circuit = setup.array, setup.circuit
+    plan = plan_for(corner, list(setup.states), ci, extraction.macro)
+    if cell_samples is not None:
+        plan = replace(plan, cell_samples=cell_samples)
+    volts = setup.role_layout.volts
+    cell_layout = cells.layout_for(extraction, corner, path)
+    cell_tasks = cells.tasks_for(cell_layout, extraction.macro, corner, plan.cell_samples)
     tasks, makeups, counts, currents = {}, {}, {}, {}
 
     def task(part, state, pattern, temp, steps=standby.STEPS):
-        skip = array.column if part == COLUMN else ()
-        tables, makeup, table_currents, cell_count = tables_text(
-            array, curves, pattern, temp_index[temp], volts, skip)
+        tasks[(part, state, pattern, temp, steps)], makeup, table_currents, cell_count = \
+            standby_task(setup, part, state, pattern, temp, steps)
         if part == PARTS:
             makeups[pattern] = makeup
             counts[(pattern, temp)] = cell_count
             currents[(pattern, temp)] = table_currents
-        name = standby.run_name(part, state, pattern, temp, steps)
-        tasks[(part, state, pattern, temp, steps)] = (
-            circuit, netlists[part], models, part, state, states[state], pattern, temp,
-            tables if part != WHOLE else "", steps, standby.run_folder(extraction.macro, corner,
-                                                                        name),
-            standby.result_path(extraction.macro, corner, name), "", part == PARTS,
-            part != WHOLE)
 
     first = bitlines.PATTERNS[0]
     for state, temp in plan.whole:
@@ -311,7 +338,9 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     for state, temp in plan.column:
         task(COLUMN, state, first, temp)
 
-    results, failures = run_all(tasks, jobs, f"standby {extraction.macro} {corner.name}")
+    results, failures, cell_outcomes = run_all(tasks, cell_tasks, jobs,
+                                               f"standby {extraction.macro} {corner.name}")
+    found = cells.assemble(cell_layout, cell_tasks, cell_outcomes)
     wanted = [key for key in tasks if key[0] != WHOLE]
     broken = [f"{' '.join(map(str, key[:4]))}: {failures[key]}" for key in wanted
               if key in failures]
@@ -368,8 +397,9 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
         misses += [f"half step {state} {temp:g} C: {text}"
                    for text in half_step_misses(by_point[(state, first, temp)].run, halved)]
 
-    capacitance = {role: float(values[0]) for role, values in curves["capacitance"].items()}
-    seconds = {"roles": role_seconds, "total": time.monotonic() - start}
+    capacitance = {role: float(values[0])
+                   for role, values in setup.curves["capacitance"].items()}
+    seconds = {"roles": setup.role_seconds, "total": time.monotonic() - start}
     outcome = Outcome(corner, plan, leakages, makeups, capacitance, whole, columns, half,
                       misses, found, kit_leakage(extraction.macro, corner), seconds)
     text = report(extraction, outcome, circuit, array, made_by)
@@ -385,19 +415,25 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     return outcome
 
 
-def run_all(tasks, jobs, label, log=sys.stderr):
-    """Every standby run, longest first. A run that fails is kept as its exception."""
-    results, failures = {}, {}
+def run_all(tasks, cell_tasks, jobs, label, log=sys.stderr):
+    """Every standby run, longest first, then the cell_standby runs in the same pool. A standby
+    run that fails is kept as its exception; a cell_standby run that fails stops the step."""
+    results, failures, cell_outcomes = {}, {}, {}
     order = sorted(tasks, key=lambda key: (key[0] != WHOLE, -key[4]))
     keys = {tasks[key][11]: key for key in order}
+    work = [(standby.run, tasks[key]) for key in order]
+    work += [(cells.run_one, task) for task in cell_tasks]
     kept = (standby.StandbyError, spice.SpiceError)
-    for task, outcome in sweep.pooled(standby.run, [tasks[key] for key in order], jobs, label,
-                                      log, kept):
-        if isinstance(outcome, Exception):
+    for (function, task), outcome in sweep.pooled(sweep.call, work, jobs, label, log, kept):
+        if function is cells.run_one:
+            if isinstance(outcome, Exception):
+                raise outcome
+            cell_outcomes[task[2][2]] = outcome
+        elif isinstance(outcome, Exception):
             failures[keys[task[11]]] = outcome
         else:
             results[keys[task[11]]] = outcome
-    return results, failures
+    return results, failures, cell_outcomes
 
 
 # REPORT
