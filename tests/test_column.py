@@ -314,3 +314,17 @@ def test_bitline_figures_hold_at_a_lower_gmin(extraction, tmp_path, corner, temp
         currents.append(result["currents"])
     change = np.max(np.abs(currents[1] / currents[0] - 1))
     assert change <= 0.01, f"bitline figures moved {100 * change:.2f}% between gmin 1e-18 and 1e-19"
+
+
+def test_latch_decks_are_the_same_without_the_model_check(small, tmp_path):
+    # The check is skipped in the decks of the bitcell's devices alone. At ff the kit's
+    # nfet_01v8 and pfet_01v8 moved by up to 1.5% without it, so a deck must show it here.
+    # The slice holds every latch device size of the sweep.
+    corner = config.CORNERS["ff"]
+    text = column.slice_deck(column.Slice(small, (25,), VDD),
+                             sweep.library_models(corner.section, 8001), (MACRO, "ff", "check"))
+    assert "\nset ng_nomodcheck\n" in text
+    skipped = spice.run(text, tmp_path / "skipped")
+    checked = spice.run(text.replace("\nset ng_nomodcheck\n", "\n"), tmp_path / "checked")
+    assert set(skipped) == set(checked)
+    assert all(np.array_equal(skipped[name], checked[name]) for name in skipped)

@@ -323,8 +323,10 @@ def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
 
 
 def run_tasks(tasks, jobs, label, log=sys.stderr):
+    """Every run, the slice decks first because they take two to three times a cell_read's."""
     results, seconds = {}, {}
-    for task, (_, result, elapsed) in sweep.pooled(run_one, tasks, jobs, label, log):
+    slices_first = sorted(tasks, key=lambda task: task[0] in ("read", "nominal read"))
+    for task, (_, result, elapsed) in sweep.pooled(run_one, slices_first, jobs, label, log):
         results[task[5]] = result
         if elapsed:
             seconds.setdefault(task[0], []).append(elapsed)

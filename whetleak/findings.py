@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import stats
 
-from . import column, config, fit, lognormal, plots, predict, tail
+from . import column, config, fit, lognormal, plots, predict, sweep, tail
 from .steps import _pa, _table, instances_path
 
 # APPROXIMATION ERROR
@@ -312,7 +312,8 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
         tasks.append(([(p.role, p.count, p.samples) for p in line.populations], line.floor, rho,
                       found.draws(line.port, line.temp), row["tail"][1]["current"]))
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        judged = list(pool.map(judge_bitline, tasks))
+        judged = sweep.longest_first(pool, judge_bitline, tasks,
+                                     lambda task: sum(count for _, count, _ in task[0]))
 
     rows = []
     for line, result in zip(lines, judged):

@@ -208,11 +208,13 @@ def predict_step(extraction, corner, made_by, jobs=1, log=sys.stdout):
     for line in lines:
         distinct.setdefault(line.key, line)
     keys = list(distinct)
+    # A bitline's tail takes time in proportion to its devices; the checks go last.
+    work = [(_predict_task, (distinct[key], rho)) for key in keys]
+    work += [(_check_task, case) for case in DRAW_CASES]
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
-        predictions = pool.map(_predict_task, [(distinct[key], rho) for key in keys])
-        checks = pool.map(_check_task, DRAW_CASES)
-        results = dict(zip(keys, predictions))
-        checks = list(checks)
+        done = sweep.longest_first(pool, sweep.call, work, _cost)
+    results = dict(zip(keys, done[:len(keys)]))
+    checks = done[len(keys):]
 
     text = report(extraction, corner, made_by, rho, lines, results, checks)
     folder = predict_folder(extraction.macro, corner)
@@ -223,6 +225,11 @@ def predict_step(extraction, corner, made_by, jobs=1, log=sys.stdout):
     config.publish(f"predict_{extraction.macro}_{corner.name}.txt", text)
     log.write(text)
     return lines, results
+
+
+def _cost(job):
+    function, task = job
+    return sum(p.count for p in task[0].populations) if function is _predict_task else 0
 
 
 def _check_task(case):

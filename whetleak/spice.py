@@ -6,9 +6,7 @@ from pathlib import Path
 import numpy as np
 
 DECKS = Path(__file__).resolve().parent / "decks"
-# ng_nomodcheck, as the kit's own spinit sets it, skips the model parameter check that ngspice
-# otherwise repeats at every analysis; it took half of a slice deck's analysis time.
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset filetype=binary\n"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset filetype=binary\n"
 
 FIGURE = re.compile(r'^"?([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(.*?)"?\s*$')
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")

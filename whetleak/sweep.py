@@ -265,6 +265,13 @@ def call(job):
     return function(task)
 
 
+def longest_first(pool, function, tasks, cost):
+    """pool.map over tasks handed out in falling cost, with the results in the tasks' order."""
+    order = sorted(range(len(tasks)), key=lambda index: -cost(tasks[index]))
+    done = dict(zip(order, pool.map(function, [tasks[index] for index in order])))
+    return [done[index] for index in range(len(tasks))]
+
+
 def pooled(function, tasks, jobs, label, log=sys.stderr, kept=()):
     """Run function on every task in a pool of jobs processes, yielding (task, result) as each
     finishes. An exception of a kind in kept is yielded as the result; any other stops the

@@ -10,7 +10,10 @@ vhigh high 0 {vdd}
 * ROLES
 {devices}
 
+* The latch devices' figures are the same to the last digit without ngspice's model check,
+* which it repeats at every analysis.
 .control
+set ng_nomodcheck
 {control}
 .endc
 .end

@@ -17,7 +17,10 @@
 * STORED DATA
 {nodesets}
 {extra}
+* The latch devices' figures are the same to the last digit without ngspice's model check,
+* which it repeats at every analysis.
 .control
+set ng_nomodcheck
 {control}
 .endc
 .end

@@ -16,7 +16,10 @@ vwl1 wl1 0 0
 * STORED DATA
 {nodesets}
 
+* The latch devices' figures are the same to the last digit without ngspice's model check,
+* which it repeats at every analysis.
 .control
+set ng_nomodcheck
 {control}
 .endc
 .end

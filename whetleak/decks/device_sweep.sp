@@ -12,7 +12,10 @@ ed dp 0 dn 0 -1
 * DEVICES
 {devices}
 
+* The latch devices' figures are the same to the last digit without ngspice's model check,
+* which it repeats at every analysis.
 .control
+set ng_nomodcheck
 {control}
 .endc
 .end
