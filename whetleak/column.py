@@ -128,7 +128,8 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
                     control.append(f"alter vwl{port}_r{r} dc={vdd:g}")
                     control += spice.kept("op", f"read{port}_r{r}")
                     for c in range(layout.columns):
-                        control.append(spice.figure(f"i_read{port}_r{r}_c{c}", f"-i(vbl{port}_c{c})"))
+                        control.append(spice.figure(f"i_read{port}_r{r}_c{c}",
+                                                    f"-i(vbl{port}_c{c})"))
                         control.append(spice.figure(f"q_read{port}_r{r}_c{c}",
                                                     f"v(xc{c}r{r}.{bl_side})"))
                     control.append(f"alter vwl{port}_r{r} dc=0")
@@ -330,7 +331,9 @@ def run_tasks(tasks, jobs, label, log=sys.stderr):
         results[task[5]] = result
         if elapsed:
             seconds.setdefault(task[0], []).append(elapsed)
-    return [(task[0], task[3][2], results[task[5]]) for task in tasks], seconds
+    kinds = dict.fromkeys(task[0] for task in tasks)
+    return ([(task[0], task[3][2], results[task[5]]) for task in tasks],
+            {kind: seconds[kind] for kind in kinds if kind in seconds})
 
 
 # FIGURES
