@@ -5,8 +5,8 @@ The plan was reviewed once before any design work (R1 to R10 and three findings 
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
-building the shared-model netlists in E1 to E9, and building the macro's standby leakage in
-H1, J1 to J4 and M1 to M8. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+building the shared-model netlists in E1 to E9, building the macro's standby leakage in
+H1, J1 to J4 and M1 to M8, and bringing CI within its budget in N1 to N6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -732,3 +732,89 @@ were found while building. Figures come from reports/macro_leakage_sky130_sram_1
        stands in signoff/pending; its leakage needs the mean over one cycle of the precharge.
      - pending macro:port1_selected_25C
 
+
+Bringing CI within its budget
+-----------------------------
+
+Figures come from two clean-clone CI runs side by side on one host, each pinned to two cores of
+its own (taskset, an empty HOME, CI=true, each clone in its own Python environment): commit
+1e5db5e on cores 0 and 1 and commit 8a7607c on cores 2 and 3. That host runs the sweep deck of
+1e5db5e alone in 9.1 s (mean of three runs on an idle machine). The other times are of single
+decks run alone, on an idle core where a row cites reports/benchmarks.txt (``whetleak benchmark
+--decks``) and otherwise in a probe beside other work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - N1
+     - CI missed its 60 minutes on a slower host: 4393 s on two cores of a host that runs one
+       sweep deck alone in 11.7 s. Side by side on our host, 1e5db5e took 2323 s (the README's
+       test command 2101 s, signoff 222 s).
+     - high
+     - N2 to N5. 8a7607c took 1551 s on the same host (1404 s and 147 s), with every committed
+       report's figures unchanged; only the slice report's run-time lines differ.
+     - the paired runs; doc/method.rst, Budgets
+   * - N2
+     - ngspice spent about half of a sweep deck's time on the ``let`` and ``echo`` pair that
+       printed each figure (12.6 s with them and 8.0 s without, its ``meas`` lines kept, in a
+       probe).
+     - medium
+     - Each analysis is written to a binary raw file and its figures are declared beneath it as
+       comments. spice.py reads them back rounded to six significant digits, the precision of
+       ``echo``. All 128,160 values of one sweep deck and the 1,582 figures of one slice deck were
+       equal to the printed ones.
+     - tests/test_spice.py (figures by hand, rounding against ``echo``, missing, doubled and
+       garbled declarations, a missing raw file); the report comparison of N1
+   * - N3
+     - ngspice repeats its model check at every analysis. With a copy of the cards for every
+       instance it took 4.4 of 7.0 s of a slice deck's analysis in a probe (2.8 s are left in
+       reports/benchmarks.txt). Skipped in every deck, it moved
+       the equivalence report's ff rows in both forms of nfet_01v8 and pfet_01v8 (the dff
+       block's supply current by 1.5%, from 5.030 to 4.955 nA), so the check changes what those
+       cards compute at ff.
+     - medium
+     - The check is skipped only in the decks of the bitcell's latch devices (sweep, slice,
+       cell_read, cell_standby, bitline roles), whose figures were equal to the last bit with and
+       without it at tt_mm, ss_mm, ff_mm, sf_mm and fs_mm. Those decks other than the role deck
+       also use KLU, which left every figure of a sweep and a slice deck the same at six digits.
+     - tests/test_column.py (an ff slice with and without the check); the report comparison of N1
+   * - N4
+     - The column run crawled: its refining operating point took 45 Newton iterations of about
+       2 s each (99 s alone in a probe), because ngspice scans every node of the circuit for each
+       nodeset in every iteration, and the real column's own nodes had none.
+     - medium
+     - The column run also saves and nodesets its own cells' nodes. The refinement then takes 9
+       iterations (24.6 s in reports/benchmarks.txt), and the CI column run 89 s against 202 s.
+       Every figure of the CI macro report, and of a full ``whetleak macro`` run of 5215bc2 (every
+       state, 25 and 100 C), stayed as committed.
+     - tests/test_macro.py (the column's nodes kept in its runs only); the column checks of
+       ``whetleak macro``
+   * - N5
+     - The macro step ran its cell_standby decks before the standby runs, and the slice, predict
+       and findings pools handed their longest runs out last (the nominal slice after the 50
+       cell_read decks, a BL1 tail after the BR0 ones).
+     - low
+     - One pool for the standby runs and the cell_standby decks behind them. Slice decks go out
+       before cell_read decks, and the bitline tails of predict and findings by their device
+       count.
+     - tests/test_pool.py (order in both directions, results in the tasks' order)
+   * - N6
+     - Leads measured beside N2 to N5. A slice deck's operating points converge by direct Newton
+       from their nodesets, about 45 iterations each, and none stepped gmin in the probe. The
+       periphery's settling transient steps gmin for its first point by design (108 of 3,609
+       iterations) and the whole macro's for 111 of 1,443. The whole macro's transient (401 s in
+       reports/benchmarks.txt) is the macro step's longest run, with every other run of the step
+       on the second core beside it. Of the tests, only the two-point slope simulated again a
+       deck that ``whetleak run --ci`` had built.
+     - low
+     - The slope test fits sample 1001 from build/; the other tests that run ngspice are second
+       simulations by design. Starting points were left as they are, because the iterations they
+       could save are a small share. Loading the kit's library, about 3.5 s of every kit deck, is
+       now the largest share of a sweep, cell_read or cell_standby deck.
+     - tests/test_slope.py; reports/benchmarks.txt

@@ -60,8 +60,8 @@ Temperature is stepped inside the control block, so one sample keeps its mismatc
 temperature. For each temperature the deck sweeps Vgs from 0 to 0.5 V in 25 mV steps at the grid
 Vds (0.05, 0.1, 0.2, 0.45, 0.9, 1.35 and 1.8 V, plus the corner's VDD), sweeps the check points
 halfway between grid points in both axes, and measures the constant-current threshold
-(|Id| = 100 nA x W/L at |Vds| = 0.1 V). Each figure is one line, ``name = values``, holding a
-device's current over one Vgs sweep. Every deck sets ``gmin=1e-18 abstol=1e-18 reltol=1e-4``.
+(|Id| = 100 nA x W/L at |Vds| = 0.1 V). A figure holds a device's current over one Vgs sweep.
+Every deck sets ``gmin=1e-18 abstol=1e-18 reltol=1e-4``.
 
 The same deck holds 5 dummy-cell stacks, each an access device over an off device of the same
 size (X6 over X5 in sky130_fd_bd_sram__openram_dp_cell_dummy, in the cell's terminal order) with
@@ -71,14 +71,22 @@ current at each stack's bitline end, the lower device's source current and the i
 voltage. Through the sweeps the stacks' bitline source is at 0 V and each inner node is held to
 ground by 1 kOhm, raised to 1e20 Ohm for the operating point. A floating inner node, fed by
 femtoamperes, made every sweep point slower and the deck about a third longer, while the held
-stacks add about 4% to it (see Budgets). The stacks draw their own mismatch like every other
+stacks add about 6.5% to it (see Budgets). The stacks draw their own mismatch like every other
 instance, and the role figures of the deck are the same to the last digit with and without them.
 
 spice.py runs ``ngspice -b`` in the sample's own run folder with one thread, keeps standard output
 and error apart, and voids the run on a non-zero exit, an error line, a failed measure, or a
-figure that is missing, garbled, of the wrong length or of the wrong sign. A fit sample k uses seed
+figure that is missing, garbled, of the wrong length or of the wrong sign. Each analysis is
+written to a binary raw file, and the figures taken from it are declared below it in the control
+block as comments (``* figure is_access0_t25_g0 = i(vsaccess0)``). spice.py reads them back and
+rounds each to six significant digits, the precision at which the decks printed their figures
+with ``let`` and ``echo`` before, so every figure downstream is the same as then. A figure that
+names no vector of its raw file, or follows no analysis, voids the run. The constant-current
+threshold is still printed by ``meas``. The decks of the bitcell's devices (sweep, slice,
+cell_read, cell_standby and the bitline roles) skip ngspice's model check, and all but the last
+use KLU. Budgets gives what each change saved and why no figure moved. A fit sample k uses seed
 1000 + k and a holdout sample 5000 + k. The CI run (``whetleak run --ci`` on two cores) swept its
-70 samples in 326 s, about 9.3 s of one core each.
+70 samples in 174 s, about 5 s of one core each (commit 8a7607c; see Budgets).
 
 Fitted law
 ----------
@@ -629,51 +637,78 @@ inside one deck, and prints the worst over roles and temperatures.
 Budgets
 -------
 
-CI must end within 60 minutes on two cores. A clean-clone CI run on two cores (taskset, an empty
-HOME, commit 53ea758) took 1382 s for the README's test command and 187 s for signoff. Its
-lines for the shared-model netlists, each measured on two cores:
+CI must end within 60 minutes on two cores, and we hold it to 30 minutes on our host so that a
+host 1.6 times slower keeps room for the macro's mismatch and the Liberty. The table gives two
+clean-clone CI runs side by side on one host, each pinned to two cores of its own (taskset, an
+empty HOME, CI=true, each clone in its own Python environment): commit 1e5db5e before and
+commit 8a7607c after. The host runs the sweep deck of 1e5db5e alone in 9.1 s, against 11.7 s on
+the host where CI took 4393 s. Times are each step's own print, in seconds of wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Time
-   * - ``whetleak extract``, the shared-model netlists written (two then, three now)
-     - 2.7 s for the whole step
-   * - ``whetleak equivalence``, 6 block decks and 24 mismatch-draw decks
-     - 57 s
-   * - tests/test_shared.py, test_equivalence.py and test_benchmark.py
-     - 86 s, of which 47 s for the first macro's periphery in both forms
-   * - signoff's faults check with last_bin_on_an_edge and m_left_off
-     - 47 s for all seven faults
+     - 1e5db5e (s)
+     - 8a7607c (s)
+   * - pip install
+     - 6
+     - 7
+   * - ``whetleak extract``
+     - 3.5
+     - 3.5
+   * - ``whetleak equivalence`` (6 block decks, 24 mismatch-draw decks)
+     - 54.2
+     - 53.9
+   * - ``whetleak sweep`` (70 decks)
+     - 334.4
+     - 174.4
+   * - ``whetleak fit``
+     - 4.3
+     - 3.1
+   * - ``whetleak predict``
+     - 42.7
+     - 43.5
+   * - ``whetleak slice`` (102 decks)
+     - 809.4
+     - 367.1
+   * - ``whetleak findings``
+     - 64.8
+     - 67.4
+   * - ``whetleak macro --ci``
+     - 476.6
+     - 394.5
+   * - pytest (376 and 394 tests)
+     - 304.6
+     - 289.7
+   * - signoff (spec, faults)
+     - 222 (166, 56)
+     - 147 (88, 59)
+   * - the README's test command and signoff
+     - 2323
+     - 1551
+
+The changes, each leaving every figure of the committed reports as it was (doc/design_review.rst,
+N1 to N6):
+
+- Figures are read from binary raw files rather than printed by a ``let`` and an ``echo`` each,
+  which took about half of a sweep deck's time.
+- The decks of the bitcell's latch devices skip ngspice's model check, which it repeats at every
+  analysis and which took about 60% of a slice deck's analysis time. The other decks keep it,
+  because the kit's nfet_01v8 and pfet_01v8 give other figures at ff without it. The sweep,
+  slice, cell_read and cell_standby decks also use KLU.
+- The column run's refining operating point starts from every node of its real cells as well,
+  which cut it from 45 Newton iterations to 9.
+- The macro step runs cell_standby in the pool of its standby runs, and every pool hands out its
+  longest runs first.
+
+In the after run a slice deck took 10.0 s of one core on average, a cell_read deck 4.3 s and a
+cell_standby deck 4.1 s. In the macro step the whole macro took 388 s on one core while the
+parts (108 s), their 400-step rerun (143 s), the column run (89 s) and the 11 cell_standby decks
+shared the other. reports/benchmarks.txt gives every kind of deck alone on an idle core, and
+the kit's library takes about 3.5 s of each kit deck's parse.
 
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
-dummy-cell stacks, the mean of three runs each on an idle machine, 6.5% more. ``whetleak
-findings`` took 62 s on two cores with the naive sum of three kinds on BL1.
-
-The whole macro on shared models takes 77 s of one core with KLU (reports/shared_models.txt),
-which leaves room in CI for the whole-macro check of the macro's leakage from parts.
-
-The macro's standby leakage adds these lines, measured in a clean-clone CI run on two cores
-(taskset, an empty HOME, commit f78d1b1):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Time
-   * - ``whetleak macro --ci``: the role deck, 11 cell_standby decks, the settling run with its
-       refinement, its 400-step rerun, the column run and the whole macro
-     - 454 s for the whole step, the whole macro's run (about 9.5 minutes of one core) on one
-       core beside the rest on the other
-   * - tests/test_macro.py and test_cell_standby.py
-     - the README's pytest took 352 s against about 210 s before, most of the difference the
-       forced-register run (one periphery transient at 100 C, 50 steps) and the role decks
-
-In ``whetleak macro`` on six cores beside other work, the parts of one state at 25 C took 128 s
-of one core (the settling transient and its refinement) against 573 s for the whole macro, and at
-100 C 68 s against 345 s. The goal of under one minute of one core per state is met at 100 C
-only.
+dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.
 
 Rules for the parts to come
 ---------------------------

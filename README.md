@@ -11,11 +11,14 @@ Both commands do all set-up on a fresh machine, from the root of a clone. The fi
     python3 -m pip install -e . && whetleak run
     python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q
 
+In a clean-clone CI run of commit 8a7607c on two cores, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
+
 | Command | What it does |
 |---|---|
 | `whetleak extract` | device roles of the array's leaf cells, the makeup of each bitline, and the periphery and whole macro on shared models, into build/extract/ |
 | `whetleak equivalence --jobs J` | blocks of the macro at tt, ss and ff and a mismatch draw of nfet_01v8 and pfet_01v8, each on the kit's subcircuits and on shared models, into build/equivalence/ and reports/ |
 | `whetleak benchmark [--kit-limit S]` | parse and operating point of the periphery and the whole macro on shared models and of the periphery on the kit's subcircuits, one run at a time, into reports/shared_models.txt |
+| `whetleak benchmark --decks` | one deck of each kind alone, one after another (sweep, slice, cell_read, cell_standby, bitline roles, the periphery with tables, the column run and the whole macro), into reports/benchmarks.txt; benchmarks/decks.sh runs `whetleak extract` first and then this |
 | `whetleak sweep --samples N --holdout M --jobs J` | one sweep deck per sample, fit seeds 1000 + k and holdout seeds 5000 + k, each with 20 instances of every role and 5 dummy-cell stacks, in build/sweep/ |
 | `whetleak fit --samples N --holdout M` | the law per role and temperature, its gates, the dummy-cell stacks' mu_Y and sigma_Y with their holdout check, the report and the error histograms, in build/fit/ and reports/ |
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
@@ -42,6 +45,8 @@ numpy, scipy, matplotlib and liberty-parser come from PyPI, and pytest for the t
 ## Results
 
 The committed report reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt was made by `whetleak run --ci`. For each nominal section (tt, ss, ff) and block it gives the number of node voltages, device nodes and source currents compared and the worst difference, and for nfet_01v8 and pfet_01v8 the mean and sigma of ln(I) of 1,000 instances in each form with the difference in standard errors and the worst instance with the kit's own drawn delvto. The committed report reports/shared_models.txt was made by `whetleak benchmark` and names that command. It gives the run time, ngspice's parse and analysis times, the peak memory and the supply current of each operating point. `whetleak benchmark` is not part of CI. It takes about 8 minutes of one core, most of it the whole macro on ngspice's default solver, and the periphery on the kit's subcircuits needs over 5 GB. The tests run the first macro's periphery in both forms and compare their supply currents.
+
+The committed report reports/benchmarks.txt was made by `whetleak benchmark --decks` and names that command and the host. For each kind of deck it gives the wall time, ngspice's parse and analysis time, its Newton iterations, the peak memory and the samples (or runs) per core-minute; a standby run is its settling transient and its refining operating point, timed apart. It is a benchmark, not a test, and not part of CI. It took 625 s of one core, 401 s of it the whole macro's transient.
 
 The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci` and names that command. It gives I0, m, Vt and the constant-current Vt per role and temperature, the gate figures of the fit and holdout samples, the dummy-cell stacks with their holdout check, and text histograms of the error at the check points. The same run writes the histograms as a PNG into build/fit/.
 
