@@ -370,8 +370,7 @@ def deck_benchmark(extraction, corner, path=None, folder=None):
         if not refine:
             continue
         names, values = spice.read_raw(run_folder / "settling.raw")
-        end = {node: float(values[-1, names.index(f"v({node})")])
-               for node in standby.saved_nodes(circuit, split, part)}
+        end = standby.end_point(circuit, split, part, names, values, run_folder)
         text = standby.deck(circuit, netlist_path, models, part, state, levels, pattern, temp,
                             tables, kind="refined", nodesets=sorted(end.items()), extra=extra,
                             split=split)

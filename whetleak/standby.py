@@ -302,6 +302,15 @@ def key_of(text, netlist_path):
     return digest.hexdigest()
 
 
+def end_point(circuit, split, part, names, values, folder):
+    """Every kept node's voltage at the transient's end, which the refining run starts from."""
+    wanted = saved_nodes(circuit, split, part)
+    nodes = [node for node in wanted if f"v({node})" in names]
+    if len(nodes) != len(wanted):
+        raise StandbyError(f"{folder}: the transient saved {len(nodes)} of {len(wanted)} nodes")
+    return {node: float(values[-1, names.index(f"v({node})")]) for node in nodes}
+
+
 def state_misses(circuit, state_levels, values):
     """Read-back nodes that do not hold their state's level, as text."""
     misses = []
@@ -356,11 +365,8 @@ def run(task):
         raise StandbyError(f"{folder}: the transient ended at {times[-1]:.6g} s, not at "
                            f"{stop_time(temp):.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
-    wanted = saved_nodes(circuit, split, part)
-    nodes = [node for node in wanted if f"v({node})" in names]
-    if len(nodes) != len(wanted):
-        raise StandbyError(f"{folder}: the transient saved {len(nodes)} of {len(wanted)} nodes")
-    end = {node: float(values[-1, names.index(f"v({node})")]) for node in nodes}
+    end = end_point(circuit, split, part, names, values, folder)
+    nodes = list(end)
     void(folder, circuit, state, state_levels, end)
     before = np.nonzero(times <= RELEASE)[0]
     if not len(before):
