@@ -269,12 +269,17 @@ def test_sum_by_hand_from_the_printed_parts():
     assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)
 
 
-def test_forced_register_voids_the_run(extraction, tmp_path):
+@pytest.fixture(scope="module")
+def circuit(extraction):
+    """The first macro's standby circuit on the periphery that `whetleak run --ci` wrote."""
     path = config.macro_netlist(MACRO)
-    periphery = shared_folder(MACRO, TT) / "periphery.sp"
-    nodes = macro.periphery_nodes(periphery)
+    nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
     array = macro.array_for(path, MACRO, extraction, nodes)
-    circuit = standby.circuit_for(path, MACRO, extraction, TT.vdd, array.nets)
+    return standby.circuit_for(path, MACRO, extraction, TT.vdd, array.nets)
+
+
+def test_forced_register_voids_the_run(circuit, tmp_path):
+    periphery = shared_folder(MACRO, TT) / "periphery.sp"
     states = standby.leakage_states(dict(circuit.directions))
     forced = (config.ROOT / "tests" / "cases" / "forced_register.sp").read_text()
     task = (circuit, periphery, sweep.library_models("tt"), "parts", "deselected",
@@ -285,11 +290,7 @@ def test_forced_register_voids_the_run(extraction, tmp_path):
         standby.run(task)
 
 
-def test_column_runs_keep_their_own_cells_nodes(extraction):
-    path = config.macro_netlist(MACRO)
-    nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
-    array = macro.array_for(path, MACRO, extraction, nodes)
-    circuit = standby.circuit_for(path, MACRO, extraction, TT.vdd, array.nets)
+def test_column_runs_keep_their_own_cells_nodes(circuit):
     cell = "xbank0.xbitcell_array.xbitcell_array.xbit_r0_c0"
     assert {f"{cell}.q", f"{cell}.q_bar"} <= set(circuit.column_nodes)
     assert not any(".xbit_r0_c1." in node for node in circuit.column_nodes)

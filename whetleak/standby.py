@@ -366,7 +366,6 @@ def run(task):
                            f"{stop_time(temp):.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
     end = end_point(circuit, split, part, names, values, folder)
-    nodes = list(end)
     void(folder, circuit, state, state_levels, end)
     before = np.nonzero(times <= RELEASE)[0]
     if not len(before):
@@ -388,7 +387,7 @@ def run(task):
         spice.output(refined_text, folder, "refined.sp")
         names, values = spice.read_raw(folder / "refined.raw")
     point = dict(zip(names, values[-1]))
-    refined = {node: float(point[f"v({node})"]) for node in nodes}
+    refined = {node: float(point[f"v({node})"]) for node in end}
     supply = -float(point["i(vsupply)"])
     if refine:
         void(folder, circuit, state, state_levels, refined)
