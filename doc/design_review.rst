@@ -4,9 +4,11 @@ Design review
 The plan was reviewed once before any design work (R1 to R10 and three findings from probing),
 and a second time by reading the plan and the specification (cases 3.1 to 3.6). Building extract,
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
-listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4, and
-building the shared-model netlists in E1 to E9, building the macro's standby leakage in
-H1, J1 to J4 and M1 to M8, and bringing CI within its budget in N1 to N6. Those changes get the same review here. A row whose part is not built yet names its row in signoff/pending.
+listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4,
+building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
+to J4 and M1 to M8, bringing CI within its budget in N1 to N6, and repairing the macro's standby
+checks in Q1 to Q9. Those changes get the same review here. A row whose part is not built yet
+names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -818,3 +820,116 @@ decks run alone, on an idle core where a row cites reports/benchmarks.txt (``whe
        could save are a small share. Loading the kit's library, about 3.5 s of every kit deck, is
        now the largest share of a sweep, cell_read or cell_standby deck.
      - tests/test_slope.py; reports/benchmarks.txt
+
+Repairs of the macro's standby checks
+-------------------------------------
+
+These came from a review of the macro step by reading, with small experiments on a copy (cases J1,
+K2 and K3 of the plan's design review). Figures come from the CI macro report of ``whetleak run
+--ci`` and from reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt (``whetleak macro
+--jobs 6``) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - Q1
+     - The gate of the column run judged it against the whole macro's reference (the periphery
+       plus every leaf cell), although the column run holds one column of real cells. Four
+       columns of 128 cells at 0.2 nA beside a 1 uA periphery, with a column run equal to the
+       periphery plus its own cells, failed the gate (1.9843 against 1.8461 uW) while the report
+       said met.
+     - medium
+     - The gate and the report take one function, which judges the column run against the
+       periphery with tables plus the real column's own cells.
+     - tests/test_macro.py (that case met, and the column run 6% off missed)
+   * - Q2
+     - Any failure of the whole macro above 25 C handed its check to the weaker column run: a run
+       killed for memory, a deck error or any flagged line.
+     - high
+     - spice.py raises NonConvergence only where ngspice ended by itself and every flagged line is
+       its own non-convergence report (time step too small, gmin or source stepping failed, no
+       convergence) or its giving up. Only that lets the column run stand in; anything else is a
+       miss.
+     - tests/test_spice.py (a fake ngspice killed, with a deck error, with non-convergence and
+       another error, and exiting 3); tests/test_macro.py (the stand-in rule)
+   * - Q3
+     - With the random pattern, columns 8, 15, 42 and 63 carry equal makeups on their two sides,
+       so at nominal the latch race of their sense amplifiers is an exact tie that the solver
+       decided. Port 1's sense amplifier array drew 10.87 uA deselected and 13.92 uA with port 0
+       selected, with the same circuit and tables for port 1.
+     - high
+     - A bitline pair that a sense amplifier reads through the column mux is tied where both
+       sides carry the same makeup. Each run of such a pattern is made twice, with the tied
+       pairs' BL sides and then their BR sides starting from VDD/2, and the larger total is taken
+       and named in the report.
+     - tests/test_macro.py (the four tied columns of both ports, none in all 0 and all 1, both
+       starts, the larger of both orders); the random rows of ``whetleak macro``, where the
+       tied latches of port 1 follow their start in parts and whole alike
+   * - Q4
+     - A latch was read as "BL low" whenever its BL node lay below its BR node, with no margin.
+       Port 0's sense amplifiers, cut off from their bitlines by the column mux, sit at 1.781 and
+       1.797 V at 25 C and at 1.799 V on both nodes at 100 C, so their reading was noise.
+     - medium
+     - A latch whose nodes both lie above 90% of VDD reads both high. Otherwise nodes closer
+       than 10% of VDD void the run.
+     - tests/test_macro.py (just inside and outside the margin, both orders)
+   * - Q5
+     - The Liberty takes the largest pattern (every cell storing 1), but the whole-macro and
+       column checks ran only every cell storing 0, where the sense amplifiers carry 0.02 of
+       43.19 uA, so a fault in their share could not show (K3).
+     - high
+     - extract writes the whole macro and the column run for each pattern, each cell storing its
+       value through its state resistors. CI's whole-macro, column, settling and half-step checks
+       take every cell storing 1, and the full run checks every pattern against the whole macro
+       at 25 and 100 C. In CI the whole macro gives 192.3189 uW against 192.2955 uW from the
+       parts (-0.012%), with the worst bitline 0.005 mV apart and no sense amplifier in another
+       state.
+     - tests/test_macro.py (the all-1 parts against the whole macro); the fault
+       sense_amplifiers_seeded
+   * - Q6
+     - Port 1's sense amplifiers hold either state in standby whatever their bitlines. With
+       every cell storing 1 and port 1's BL sides starting from VDD/2, all 32 stay BL low and the
+       periphery draws 43.19 uA against 106.83 uA from the race that starts at VDD (a probe of
+       one parts run). The figures take the state of that race, not the state that a read
+       leaves behind.
+     - medium
+     - None yet; macro:sense_amp_history stands in signoff/pending. The Liberty takes the
+       largest pattern, whose race puts port 1's latches in the state that draws more.
+     - the probe above
+   * - Q7
+     - The standby, cell_standby, slice and sweep caches compared the deck's text, whose .lib
+       line names the model library but not its content, so after a kit update old results were
+       taken while the role tables were made afresh.
+     - medium
+     - Each cache key carries a hash of the library and of every file that its section
+       includes.
+     - tests/test_keys.py (a copied kit with one vth0 moved in its last digit, a missing model
+       file)
+   * - Q8
+     - build/ and reports/ sat beside the installed package, so a second clone sharing one
+       Python environment read and wrote the first clone's build/.
+     - medium
+     - build/ and reports/ sit under the working directory, which must hold
+       signoff/whetleak.limits.toml, else the step stops with that message.
+     - tests/test_keys.py (two checkouts in one environment, a folder that is no checkout)
+   * - Q9
+     - Beyond the exact ties, the random pattern's columns lie near balance (64 plus or minus a
+       few cells a side), and at 25 C their latch race is decided below the parts' precision.
+       The parts miss the whole macro by -5.4% with the tied columns started BL low and -15.6%
+       started BR low (6 and 7 of port 1's sense amplifiers in another state), the column run
+       misses the parts in the same way, and sense amplifier 8 of port 1 follows the start
+       deselected but not with port 0 selected. At 100 C every check of the random pattern
+       meets.
+     - high
+     - The random pattern at 25 C is left out of the figures that the Liberty may take, under
+       macro:random_pattern_25C with its measured error. The step fails where a point left out
+       meets every check, so that the row is removed then. The Liberty's largest pattern (every
+       cell storing 1) has no column near balance.
+     - tests/test_macro.py (the listed miss test_random_pattern_gives_one_figure_in_both_states
+       on the committed runs in tests/fixtures/standby_random, and the left-out rule)

@@ -85,7 +85,12 @@ names no vector of its raw file, or follows no analysis, voids the run. The cons
 threshold is still printed by ``meas``. The decks of the bitcell's devices (sweep, slice,
 cell_read, cell_standby and the bitline roles) skip ngspice's model check, and all but the last
 use KLU. Budgets gives what each change saved and why no figure moved. A fit sample k uses seed
-1000 + k and a holdout sample 5000 + k. The CI run (``whetleak run --ci`` on two cores) swept its
+1000 + k and a holdout sample 5000 + k.
+
+Every step works in the checkout it is started from. build/ and reports/ sit under the working
+directory, which must hold signoff/whetleak.limits.toml. A run kept in build/ is taken again only
+where its deck's text, a hash of every model file that the deck's library section reads and,
+for a standby run, the netlist it includes are all the same. The CI run (``whetleak run --ci`` on two cores) swept its
 70 samples in 174 s, about 5 s of one core each (commit 8a7607c; see Budgets).
 
 Fitted law
@@ -414,9 +419,10 @@ vary tox, vth0, voff and nfactor inside their cards, which one shared card canno
 instance, so their shared form holds those terms at their mean and is nominal only. The array's
 mismatch keeps coming from the slice and the cell decks.
 
-In the whole macro every bitcell stores 0 on its BL side through 1 kOhm from Q to ground and from
-Q_bar to VDD, because an operating point with no guidance leaves every cell at its metastable
-point and a .nodeset per cell costs setup time that grows about quadratically with the count.
+In the whole macro every bitcell stores its data pattern's value through 1 kOhm from each latch
+node to its rail (Q to ground and Q_bar to VDD for a cell storing 0), because an operating point
+with no guidance leaves every cell at its metastable point and a .nodeset per cell costs setup
+time that grows about quadratically with the count.
 
 Equivalence
 ~~~~~~~~~~~
@@ -501,8 +507,8 @@ than standby.
 Bitline tables
 ~~~~~~~~~~~~~~
 
-extract writes three netlists on shared models: the periphery, the whole macro with every bitcell
-storing 0, and the periphery with the first data column's 130 leaf cells kept (the column run).
+extract writes the periphery on shared models, and for each data pattern the whole macro and the
+periphery with the first data column's 130 leaf cells kept (the column run).
 Only the periphery has the supplies of its sense amplifier arrays and control blocks on nets of
 their own, each fed through a 0 V source whose current is that group's share.
 
@@ -558,8 +564,18 @@ after seven minutes.
 
 Every run reads back each flip-flop (its output must equal its input's level), each port's
 p_en_bar (high where the port is deselected) and wl_en (low), beyond 90% or within 10% of VDD.
-A run that reads back another state is void. The replica bitlines and the sense amplifiers'
-latch nodes are reported, and compared between parts and whole.
+A run that reads back another state is void. Each sense amplifier's latch reads BL low or BR
+low by its lower node. Nodes closer than 10% of VDD decide no state and void the run. Both
+nodes above 90% of VDD read both high, which is where the column mux cuts port 0's sense
+amplifiers off from their bitlines. The replica bitlines and the latch states are reported and
+compared between parts and whole.
+
+A bitline pair that a sense amplifier reads through the column mux is tied where both sides
+carry the same makeup. Its latch race is then an exact tie at nominal, so each run of such a
+pattern is made twice, with the tied pairs' BL sides and then their BR sides held at VDD/2
+rather than VDD until the release. The larger total is the pattern's figure, and the report
+names both. The random pattern ties columns 8, 15, 42 and 63 of both ports. Note that port 1's
+latches keep either state over much wider makeups than a tie (case Q6 of the design review).
 
 Leaf cells
 ~~~~~~~~~~
@@ -582,9 +598,10 @@ Checks
      - Second simulation
      - Bound
    * - whole macro
-     - the whole macro on shared models, every cell storing 0, clocked and settled the same way
+     - the whole macro on shared models, each cell storing its pattern's value, clocked and
+       settled the same way
      - total within 5% of the parts' nominal sum, every table net within 20 mV, every sense
-       amplifier in the same state
+       amplifier read in both and in the same state
    * - settling
      - the column run at 25 C
      - supply settling time and each of the column's four bitlines' within 20%
@@ -592,14 +609,19 @@ Checks
      - the same run with the largest step halved (400 steps)
      - settling time within 5%
    * - 100 C
-     - the column run, where the whole macro does not run
-     - as the whole macro
+     - the column run, where ngspice finds no solution for the whole macro
+     - as the whole macro, against the periphery with tables plus the column's own cells
 
-CI runs the deselected state with every cell storing 0 at 25 C and 10 cell_standby decks.
-``whetleak macro`` and ``whetleak run`` run every state and pattern at 25 and 100 C, with the
-whole macro and the half-step rerun in every state. The column run goes in every state at 100 C,
-where it stands in for a whole macro that ngspice finds no solution for, and deselected at 25 C
-for the settling check. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
+CI runs the deselected state with every cell storing 1 at 25 C and 10 cell_standby decks. That
+pattern is the Liberty's largest, and in it port 1's sense amplifiers carry 63.6 of the
+periphery's 106.8 uA, so the checks see their share. ``whetleak macro`` and ``whetleak run`` run
+every state and pattern at 25 and 100 C, with the whole macro for every pattern and the
+half-step rerun every cell storing 1 in every state. The column run goes for every pattern in
+every state at 100 C, and deselected at 25 C for the settling check. It stands in for the whole
+macro only above 25 C and only where ngspice reported that it found no solution. A killed run,
+a deck error or a void run of the whole macro is a miss. The random pattern at 25 C misses the
+whole macro (case Q9 of the design review), so it is left out of the figures under its row of
+signoff/pending, and the step fails once it meets every check while its row still stands. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
 core, so 0 C stands in signoff/pending. Port 1 selected at 25 C reaches no settled state. The precharge of a selected
 port follows its replica bitline through the inverting delay chain, and port 1's replica bitline
 leaks from 1.79 V to 0.884 V in 3.29 ms, where the chain fires and the precharge pulses on. That

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from whetleak import cli, column, config, findings, fit, netlist, predict, sweep
+from whetleak import cards, cli, column, config, findings, fit, netlist, predict, sweep
 from whetleak.netlist import Extraction
 from whetleak.steps import extract_path, instances_path, models_path
 
@@ -209,7 +209,7 @@ def first_slice(monkeypatch, tmp_path):
     monkeypatch.setattr(config, "BUILD", tmp_path)
     found = column.column_for(extraction, extraction.netlist)
     kind, layout, models, title, _, output, gmin = column.tasks_for(found, TT, 1, 1)[0]
-    return extraction, output, column.deck_for(kind, layout, models, title, gmin)[0]
+    return extraction, output, cards.keyed(column.deck_for(kind, layout, models, title, gmin)[0])
 
 
 def test_slice_result_without_array(first_slice):

@@ -1,4 +1,6 @@
 import re
+from collections import Counter
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -39,7 +41,130 @@ def test_whole_check_sees_a_sense_amplifier_in_the_other_state():
     whole = result(latches=((0.3, 1.8), (0.3, 1.8)))
     parts = result(latches=((0.3, 1.8), (1.8, 0.3)))
     misses = macro.whole_misses(whole, 1.8e-6, parts, 1.8, NETS)
-    assert misses == ["1 sense amplifiers in another state, first sa1"]
+    assert misses == ["1 sense amplifiers in another state, first sa1 (BR low from parts, "
+                      "BL low)"]
+
+
+def test_whole_check_needs_every_sense_amplifier_in_both_runs():
+    whole = result(latches=((0.3, 1.8), (0.3, 1.8)))
+    parts = result(latches=((0.3, 1.8),))
+    for ours, theirs in ((parts, whole), (whole, parts)):
+        misses = macro.whole_misses(theirs, 1.8e-6, ours, 1.8, NETS)
+        assert misses == ["sense amplifiers read in one run only: ['sa1']"]
+
+
+# THE COLUMN RUN'S OWN REFERENCE
+def _column_case(columns=4, rows=128, cell=0.2e-9, periphery=1e-6):
+    """Four data columns of 128 cells at 0.2 nA each beside a 1 uA periphery; the column run
+    holds the first column as real cells."""
+    leaves = [netlist.Leaf(f"x.c{c}r{r}", "bit", {"bl": f"bl_{c}", "br": f"br_{c}"})
+              for c in range(columns) for r in range(rows)]
+    nets = tuple(f"{side}_{c}" for c in range(columns) for side in ("bl", "br"))
+    array = macro.Array(leaves, {}, {"bit": {"0": {}, "1": {}}}, nets, ("bl_0", "br_0"))
+    figures = {("bit", "0", 25): cells.Figure(cell, 0.0, 10, cell)}
+    volts = tuple(1.5 for _ in nets)
+    run = standby.Result("parts", "deselected", "all 0", 25, 200, periphery, periphery,
+                         periphery, 1e-3, 0.03, {}, dict(zip(nets, volts)),
+                         dict.fromkeys(nets, 1e-3), {"sa0": [0.3, 1.8]}, {}, 1.0)
+    total_cells = columns * rows * cell
+    parts = macro.Leakage("deselected", "all 0", 25, run, total_cells, 0.0, total_cells, 0.0,
+                          0.0, 1.8)
+    return array, figures, parts, rows * cell
+
+
+def test_column_gate_takes_the_columns_own_reference():
+    array, figures, parts, own = _column_case()
+    # The whole macro's reference is the periphery plus all 512 cells: 1.9843 uW.
+    assert macro.second_parts(parts, array, figures) == pytest.approx(1.98432e-6, rel=1e-9,
+                                                                      abs=0)
+    exact = replace(parts.run, part="column", supply=parts.run.supply + own)
+    assert exact.supply * 1.8 == pytest.approx(1.84608e-6, rel=1e-9, abs=0)
+    assert macro.column_misses(exact, parts, array, figures, 1.8) == []
+    off = replace(exact, supply=exact.supply * 1.06)
+    misses = macro.column_misses(off, parts, array, figures, 1.8)
+    assert len(misses) == 1 and misses[0].startswith("total 1.8461 uW from parts")
+
+
+# PATTERNS LEFT OUT
+def test_a_left_out_pattern_is_excused_and_only_while_it_misses():
+    left = {("random", 25): "macro:random_pattern_25C"}
+    found = [(("random", 25), "whole macro deselected random 25 C: total"),
+             (("all 1", 25), "whole macro deselected all 1 25 C: total")]
+    misses, excused = macro.split_misses(found, left)
+    assert misses == ["whole macro deselected all 1 25 C: total"]
+    assert excused == ["whole macro deselected random 25 C: total (left out, "
+                       "macro:random_pattern_25C in signoff/pending)"]
+    misses, excused = macro.split_misses(found[1:], left)
+    assert misses[1] == ("random at 25 C meets every check, so macro:random_pattern_25C must "
+                         "leave signoff/pending") and excused == []
+    assert macro.split_misses([], {}) == ([], [])
+
+
+# STAND-IN OF THE COLUMN RUN
+def test_only_non_convergence_lets_the_column_stand_in():
+    stuck = spice.NonConvergence("deck d: ngspice found no solution: timestep too small")
+    killed = spice.SpiceError("deck d: ngspice exited with -9: ")
+    garbled = spice.SpiceError("deck d: ngspice reported: Error: unknown subckt")
+    unsettled = standby.StandbyError("d: the supply current is still moving")
+    assert macro.stands_in(stuck, 100, True)
+    for failure in (killed, garbled, unsettled):
+        assert not macro.stands_in(failure, 100, True)
+    assert not macro.stands_in(stuck, 25, True)
+    assert not macro.stands_in(stuck, 100, False)
+
+
+# LATCHES
+def test_latch_just_inside_and_outside_its_margin():
+    # 10% of 1.8 V is 0.18 V.
+    assert standby.latch_reading(1.2, 1.2 + 0.181, 1.8) == "BL low"
+    assert standby.latch_reading(1.2 + 0.181, 1.2, 1.8) == "BR low"
+    assert standby.latch_reading(1.2, 1.2 + 0.179, 1.8) is None
+    assert standby.latch_reading(1.2 + 0.179, 1.2, 1.8) is None
+    # Cut off from its bitlines: both nodes above 90% of VDD, 1.62 V.
+    assert standby.latch_reading(1.781, 1.797, 1.8) == standby.BOTH_HIGH
+    assert standby.latch_reading(1.615, 1.799, 1.8) == "BL low"
+    undecided = result(latches=((0.3, 1.8), (1.0, 1.05)))
+    with pytest.raises(standby.StandbyError, match="sa1 decides no state"):
+        undecided.latch_states(1.8)
+
+
+def test_read_pairs_through_a_mux_or_directly():
+    nets = {"bl_0", "br_0", "bl_1", "br_1", "bl_2", "br_2"}
+    devices = [("bl_0", "sel_0", "out_bl", "0"), ("out_br", "sel_0", "br_0", "0"),
+               ("bl_1", "sel_1", "out_bl", "0"), ("br_1", "sel_1", "out_br", "0"),
+               ("out_bl", "en", "dint", "vdd")]
+    reads = [("out_bl", "out_br"), ("bl_2", "br_2")]
+    assert standby.read_pairs(reads, devices, nets) == (("bl_0", "br_0"), ("bl_1", "br_1"),
+                                                        ("bl_2", "br_2"))
+    doubled = devices + [("bl_2", "sel_0", "out_bl", "0")]
+    with pytest.raises(standby.StandbyError, match="not one a side"):
+        standby.read_pairs(reads[:1], doubled, nets)
+    with pytest.raises(standby.StandbyError, match="no sense amplifier"):
+        standby.read_pairs([("a", "b")], devices, nets)
+
+
+def test_tied_pairs_and_their_two_starts():
+    makeup = {"bl_0": Counter({"low": 64, "high": 64}), "br_0": Counter({"high": 64, "low": 64}),
+              "bl_1": Counter({"low": 65, "high": 63}), "br_1": Counter({"low": 63, "high": 65}),
+              "bl_2": Counter({"low": 2, "dummy": 0}), "br_2": Counter({"low": 2})}
+    pairs = (("bl_0", "br_0"), ("bl_1", "br_1"), ("bl_2", "br_2"))
+    tied = macro.tied_pairs(makeup, pairs)
+    assert tied == (("bl_0", "br_0"), ("bl_2", "br_2"))
+    assert macro.steers_for(tied) == (("BL low", ("bl_0", "bl_2")), ("BR low", ("br_0", "br_2")))
+    assert macro.steers_for(()) == (("", ()),)
+
+
+def test_larger_steer_in_both_orders():
+    low = replace(leakage(2e-6), run=replace(result(supply=2e-6 / 1.8), steer="BL low"))
+    high = replace(leakage(3e-6), run=replace(result(supply=3e-6 / 1.8), steer="BR low"))
+    for order in ([low, high], [high, low]):
+        taken = macro.larger_steer(order)
+        assert taken.run.steer == "BR low"
+        assert taken.steered == {"BL low": pytest.approx(2e-6), "BR low": pytest.approx(3e-6)}
+    alone = leakage(1e-6)
+    assert macro.larger_steer([alone]) is alone and alone.steered is None
+    with pytest.raises(macro.MacroError):
+        macro.larger_steer([])
 
 
 def test_half_step_just_inside_and_outside():
@@ -263,7 +388,7 @@ def test_sum_by_hand_from_the_printed_parts():
     header, row = section.splitlines()[0], section.splitlines()[1]
     columns = re.split(r"\s{2,}", header.strip())
     values = dict(zip(columns, re.split(r"\s{2,}", row.strip())))
-    assert values["state"] == "deselected" and values["pattern"] == "all 0"
+    assert values["state"] == "deselected" and values["pattern"] == macro.CHECK_PATTERN
     by_hand = float(values["periphery supply (uA)"]) * 1.8 + float(values["cells (uW)"])
     assert float(values["settled (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
     assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)
@@ -284,7 +409,7 @@ def test_forced_register_voids_the_run(circuit, tmp_path):
     forced = (config.ROOT / "tests" / "cases" / "forced_register.sp").read_text()
     task = (circuit, periphery, sweep.library_models("tt"), "parts", "deselected",
             states["deselected"], "all 0", 100, "", 50, tmp_path / "run", tmp_path / "out.json",
-            forced, True, True)
+            forced, True, True, ("", ()))
     with pytest.raises(standby.StandbyError, match="void, the state read back is not "
                                                    "deselected: xcontrol1"):
         standby.run(task)
@@ -298,3 +423,109 @@ def test_column_runs_keep_their_own_cells_nodes(circuit):
     column_run = standby.saved_nodes(circuit, False, macro.COLUMN)
     assert f"{cell}.q" in column_run
     assert f"{cell}.q" not in standby.saved_nodes(circuit, True, macro.PARTS)
+
+
+def test_sense_amplifiers_read_pairs_through_the_column_mux(circuit):
+    pairs = set(circuit.pairs)
+    # 32 sense amplifiers a port, each reading two columns through the mux.
+    assert len(pairs) == 128
+    assert ("xbank0.bl_1_8", "xbank0.br_1_8") in pairs
+    assert ("xbank0.bl_0_63", "xbank0.br_0_63") in pairs
+    assert not any(bl.startswith("rbl") or br.startswith("rbl") for bl, br in pairs)
+
+
+def test_random_pattern_ties_the_columns_with_equal_sides(circuit, extraction):
+    path = config.macro_netlist(MACRO)
+    nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
+    array = macro.array_for(path, MACRO, extraction, nodes)
+    states = bitlines.pattern_states(array.leaves, array.states, "random")
+    makeup = bitlines.makeup(array.leaves, array.roles, states, array.nets)
+    tied = macro.tied_pairs(makeup, circuit.pairs)
+    columns = sorted({int(bl.rsplit("_", 1)[1]) for bl, _ in tied})
+    assert columns == [8, 15, 42, 63]
+    assert {bl.split("_")[1] for bl, _ in tied} == {"0", "1"}
+    for pattern in ("all 0", CHECK):
+        states = bitlines.pattern_states(array.leaves, array.states, pattern)
+        assert macro.tied_pairs(bitlines.makeup(array.leaves, array.roles, states, array.nets),
+                                circuit.pairs) == ()
+
+
+def test_steered_start_holds_one_side_at_half_vdd(circuit):
+    states = standby.leakage_states(dict(circuit.directions))
+    steer = ("BL low", ("xbank0.bl_1_8",))
+    text = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
+                        states["deselected"], "random", 25, steer=steer)
+    holds = [line for line in text.splitlines() if line.startswith("shold")]
+    assert [line for line in holds if " steer " in line] == [
+        next(line for line in holds if line.split()[1] == "xbank0.bl_1_8")]
+    assert "vsteer steer 0 0.9" in text and "random, BL low" in text.splitlines()[0]
+    plain = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
+                         states["deselected"], "random", 25)
+    assert "steer" not in plain
+    with pytest.raises(standby.StandbyError, match="not bitlines"):
+        standby.deck(circuit, "periphery.sp", "", "parts", "deselected", states["deselected"],
+                     "random", 25, steer=("BL low", ("xbank0.nothing",)))
+
+
+CHECK = macro.CHECK_PATTERN
+
+
+def test_all_1_parts_against_the_whole_macro(extraction):
+    """CI's second simulation of the largest pattern, from the runs that `whetleak run --ci`
+    left in build/: port 1's sense amplifiers carry most of the leakage here, so a fault in
+    their share shows."""
+    setup = macro.setup_for(extraction, TT, config.macro_netlist(MACRO))
+    whole_path = standby.result_path(MACRO, TT, standby.run_name(
+        macro.WHOLE, standby.DESELECTED, CHECK, 25))
+    if not whole_path.exists():
+        pytest.fail(f"{whole_path} is missing: run `whetleak run --ci` before the tests")
+    task, _, _, counts = macro.standby_task(setup, macro.PARTS, standby.DESELECTED, CHECK, 25)
+    parts = standby.run(task)
+    whole = standby.Result.load(whole_path)
+    figures = cells.assemble(*_cell_runs(extraction)).figures
+    nominal, _ = macro.cell_current(counts, figures, 25, "nominal")
+    total = (parts.supply + nominal) * TT.vdd
+    assert macro.whole_misses(whole, total, parts, TT.vdd, setup.array.nets) == []
+    states = list(parts.latch_states(TT.vdd).values())
+    assert states.count("BR low") == 32 and states.count(standby.BOTH_HIGH) == 32
+
+
+def _cell_runs(extraction):
+    layout = cells.layout_for(extraction, TT, config.macro_netlist(MACRO))
+    tasks = cells.tasks_for(layout, MACRO, TT, config.CI_CELL_SAMPLES)
+    outcomes = {}
+    for task in tasks:
+        outcomes[task[2][2]] = cells.run_one(task)
+    return layout, tasks, outcomes
+
+
+# THE RANDOM PATTERN'S TIED COLUMNS
+RANDOM_RUNS = config.ROOT / "tests" / "fixtures" / "standby_random"
+PORT_1_ARRAY = "xbank0.xport_data1.xsense_amp_array1"
+
+
+def _random_run(state, steer):
+    name = standby.run_name(macro.PARTS, state, "random", 25, steer=steer)
+    return standby.Result.load(RANDOM_RUNS / f"{name}.json")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss under macro:random_pattern_25C: columns near "
+                   "balance (sense amplifier 8 of port 1) settle by the race in one state and "
+                   "not in the other, so the larger start gives 99.90 uW deselected and "
+                   "102.66 uW with port 0 selected")
+def test_random_pattern_gives_one_figure_in_both_states():
+    """The tied columns' sense amplifiers follow their start in both states, and the larger
+    start gives port 1's sense amplifiers the same share deselected and with port 0
+    selected."""
+    taken, flipped = {}, {}
+    for state in (standby.DESELECTED, "port 0 selected"):
+        runs = {steer: _random_run(state, steer) for steer in standby.STEERS}
+        ours, theirs = (runs[steer].latch_states(1.8) for steer in standby.STEERS)
+        flipped[state] = {path for path in ours if ours[path] != theirs[path]}
+        taken[state] = max(runs.values(), key=lambda run: run.supply)
+    assert flipped[standby.DESELECTED] == flipped["port 0 selected"] != set()
+    assert all(".xport_data1." in path for path in flipped[standby.DESELECTED])
+    first, second = (taken[state] for state in (standby.DESELECTED, "port 0 selected"))
+    assert first.steer == second.steer
+    assert first.shares[PORT_1_ARRAY] == pytest.approx(second.shares[PORT_1_ARRAY], rel=1e-3,
+                                                       abs=0)

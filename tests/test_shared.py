@@ -21,13 +21,14 @@ def invented_kit(tmp_path, monkeypatch):
     return combined
 
 
-def written(tmp_path, text=None, part="periphery", seed=None, section="tt", kit=config.KIT):
+def written(tmp_path, text=None, part="periphery", seed=None, section="tt", kit=config.KIT,
+            flipped=frozenset()):
     path = tmp_path / "case.spice"
     array = str(config.ROOT / "tests/cases/small_array.spice")
     path.write_text((text or open(CASE).read()).replace("small_array.spice", array))
     extraction = netlist.extract(path, "shared_macro")
     subckts, top, empty, store = netlist.macro_parts(path, "shared_macro", extraction)
-    options = {"empty": empty} if part == "periphery" else {"store": store}
+    options = {"empty": empty} if part == "periphery" else {"store": store, "flipped": flipped}
     out = tmp_path / f"{part}.sp"
     record = netlist.write_shared(subckts, top.instances, out, section, "case", kit, seed=seed,
                                   **options)
@@ -80,6 +81,15 @@ def test_periphery_leaves_the_array_out_and_the_whole_sets_every_cell(tmp_path):
     assert f"r{cell}.state1 {cell}.q_bar vccd1 1000" in text
     assert whole.nominal_kinds == ["sky130_fd_pr__special_nfet_latch",
                                    "sky130_fd_pr__special_pfet_latch"]
+
+
+def test_a_flipped_cell_stores_the_other_value(tmp_path):
+    cell = "xarray.xbitcell_array.xbit_r0_c0"
+    other = "xarray.xbitcell_array.xbit_r0_c1"
+    _, text = written(tmp_path, part="whole", flipped=frozenset({cell}))
+    assert f"r{cell}.state0 {cell}.q vccd1 1000" in text
+    assert f"r{cell}.state1 {cell}.q_bar 0 1000" in text
+    assert f"r{other}.state0 {other}.q 0 1000" in text
 
 
 def test_an_unknown_device_is_refused_by_its_instance(tmp_path):

@@ -1,3 +1,4 @@
+import os
 import struct
 
 import pytest
@@ -163,3 +164,36 @@ def test_a_missing_raw_file_fails(tmp_path):
     text = _kept("op", "write elsewhere/point.raw", spice.figure("v_out", "v(out)"))
     with pytest.raises(spice.SpiceError):
         spice.run(text, tmp_path)
+
+
+# HOW A RUN FAILED
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that prints a given text and ends as told."""
+    def install(text, ending="exit 0"):
+        folder = tmp_path / "bin"
+        folder.mkdir(exist_ok=True)
+        script = folder / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n{ending}\n")
+        script.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return install
+
+
+def test_non_convergence_is_told_apart(tmp_path, fake_ngspice):
+    fake_ngspice('doAnalyses: TRAN:  Timestep too small; time = 1e-06: trouble with node "a"\n'
+                 "tran simulation(s) aborted", "exit 1")
+    with pytest.raises(spice.NonConvergence, match="no solution: doAnalyses"):
+        spice.output("* deck\n", tmp_path / "run")
+
+
+@pytest.mark.parametrize("text, ending", [
+    ("Circuit: * deck", "kill -9 $$"),
+    ("Error: unknown subckt: x1 a b nothing", "exit 1"),
+    ("Warning: gmin stepping failed\nError: no such vector v(x)", "exit 0"),
+    ("Warning: source stepping failed", "exit 3")])
+def test_other_failures_are_no_non_convergence(tmp_path, fake_ngspice, text, ending):
+    fake_ngspice(text, ending)
+    with pytest.raises(spice.SpiceError) as raised:
+        spice.output("* deck\n", tmp_path / "run")
+    assert not isinstance(raised.value, spice.NonConvergence)

@@ -349,7 +349,7 @@ def standby_tasks(extraction, corner, path):
     setup = macro.setup_for(extraction, corner, path)
     for kind, part in (("periphery with tables", macro.PARTS), ("column run", macro.COLUMN),
                        ("whole macro", macro.WHOLE)):
-        yield kind, macro.standby_task(setup, part, standby.DESELECTED, bitlines.PATTERNS[0],
+        yield kind, macro.standby_task(setup, part, standby.DESELECTED, macro.CHECK_PATTERN,
                                        macro.CHECK_TEMPS[0])[0]
 
 
@@ -363,9 +363,9 @@ def deck_benchmark(extraction, corner, path=None, folder=None):
     for kind, task in standby_tasks(extraction, corner, path):
         run_folder = base / kind.replace(" ", "_")
         (circuit, netlist_path, models, part, state, levels, pattern, temp, tables, steps, _, _,
-         extra, split, refine) = task
+         extra, split, refine, steer) = task
         text = standby.deck(circuit, netlist_path, models, part, state, levels, pattern, temp,
-                            tables, steps=steps, extra=extra, split=split)
+                            tables, steps=steps, extra=extra, split=split, steer=steer)
         timings.append(time_deck(f"{kind}, settling transient", text, run_folder))
         if not refine:
             continue
@@ -373,7 +373,7 @@ def deck_benchmark(extraction, corner, path=None, folder=None):
         end = standby.end_point(circuit, split, part, names, values, run_folder)
         text = standby.deck(circuit, netlist_path, models, part, state, levels, pattern, temp,
                             tables, kind="refined", nodesets=sorted(end.items()), extra=extra,
-                            split=split)
+                            split=split, steer=steer)
         timings.append(time_deck(f"{kind}, refining operating point", text,
                                  run_folder.with_name(run_folder.name + "_refined")))
     return timings

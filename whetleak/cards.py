@@ -1,4 +1,5 @@
 import ast
+import hashlib
 import math
 import re
 from dataclasses import dataclass, field
@@ -257,7 +258,11 @@ def _include_target(line, path, where):
 
 def library_files(section, kit=config.KIT):
     """Every file that the kit's library section includes, in the order ngspice reads them."""
-    library = config.model_library(kit)
+    return section_files(config.model_library(kit), section)
+
+
+def section_files(library, section):
+    """Every file that a library section of a model library includes, in reading order."""
     lines = spice_lines(library)
     inside, files = False, []
     for where, line in lines:
@@ -274,6 +279,29 @@ def library_files(section, kit=config.KIT):
             raise CardError(f"{library}: no library section {section}")
         raise CardError(f"{library}: section {section} has no .endl")
     return files
+
+
+LIBRARY_LINE = re.compile(r'^\.lib\s+"?([^"\s]+)"?\s+(\S+)\s*$', re.IGNORECASE | re.MULTILINE)
+
+
+def models_digest(deck_text):
+    """A hash of the content of every model file that a deck's .lib lines read: each library
+    and every file that its section includes. A cache keyed by the deck's text alone would
+    keep results made before a kit update."""
+    digest = hashlib.sha256()
+    for library, section in LIBRARY_LINE.findall(deck_text):
+        library = Path(library)
+        for path in [library] + section_files(library, section):
+            try:
+                digest.update(path.read_bytes())
+            except OSError as error:
+                raise CardError(f"cannot read model file {path}: {error.strerror}") from None
+    return digest.hexdigest()
+
+
+def keyed(deck_text):
+    """A deck's text with the hash of its model files, as the caches of build/ compare it."""
+    return f"{deck_text}\n* model files sha256 {models_digest(deck_text)}\n"
 
 
 def _included(path, seen):

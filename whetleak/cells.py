@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import column, config, netlist, plots, spice, sweep
+from . import cards, column, config, netlist, plots, spice, sweep
 from .steps import _pa
 
 FIXED = "fixed"  # the one state of a leaf cell with no free latch
@@ -200,17 +200,18 @@ def run_one(task):
     """One run's arrays and its seconds, or None for seconds where build/ held the run."""
     layout, models, title, folder, output, gmin = task
     text = deck(layout, models, title, gmin)
+    key = cards.keyed(text)
     if output.exists():
         try:
             result, stored_text = column.load(output)
-            if stored_text == text and all(name in result for name in ARRAYS):
+            if stored_text == key and all(name in result for name in ARRAYS):
                 return result, None
         except (OSError, ValueError, KeyError):
             pass
     start = time.monotonic()
     figures = spice.run(text, folder)
     result = collect(figures, layout, folder / "deck.sp")
-    column.save(output, result, text)
+    column.save(output, result, key)
     return result, time.monotonic() - start
 
 

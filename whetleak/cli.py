@@ -105,7 +105,7 @@ def build_parser():
     command.add_argument("--cells", type=count(*config.CELL_RANGE), default=None,
                          help="cell_standby samples (default 50, or 10 with --ci)")
     command.add_argument("--ci", action="store_true",
-                         help="only the deselected state with every cell storing 0 at 25 C")
+                         help="only the deselected state with every cell storing 1 at 25 C")
     _jobs(command)
 
     command = commands.add_parser("run", help="every built step")
@@ -174,8 +174,8 @@ def main(argv=None):
                   args.jobs)
             timed("macro", macro.macro_step, extraction, corner, None, made_by, args.jobs,
                   args.ci)
-    except (config.KitError, netlist.NetlistError, spice.SpiceError, fit.FitError,
-            lognormal.LognormalError, predict.PredictError, column.SliceError,
+    except (config.KitError, config.CheckoutError, netlist.NetlistError, spice.SpiceError,
+            fit.FitError, lognormal.LognormalError, predict.PredictError, column.SliceError,
             findings.FindingsError, cards.CardError, equivalence.EquivalenceError,
             benchmark.BenchmarkError, macro.MacroError, standby.StandbyError,
             bitlines.TableError, cells.CellError) as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from . import config, netlist, plots, spice, sweep
+from . import cards, config, netlist, plots, spice, sweep
 from .steps import _pa, _table
 
 BITLINES = ("BL0", "BR0", "BL1", "BR1")
@@ -277,17 +277,18 @@ def deck_for(kind, layout, models, title, gmin):
 def run_one(task):
     kind, layout, models, title, folder, output, gmin = task
     text, collect = deck_for(kind, layout, models, title, gmin)
+    key = cards.keyed(text)
     if output.exists():
         try:
             result, stored_text = load(output)
-            if stored_text == text and all(name in result for name in saved_arrays(kind, layout)):
+            if stored_text == key and all(name in result for name in saved_arrays(kind, layout)):
                 return output, result, 0.0
         except (OSError, ValueError, KeyError):
             pass
     start = time.monotonic()
     figures = spice.run(text, folder)
     result = collect(figures, layout, folder / "deck.sp")
-    save(output, result, text)
+    save(output, result, key)
     return output, result, time.monotonic() - start
 
 

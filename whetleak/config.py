@@ -7,10 +7,36 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
-REPORTS = ROOT / "reports"
-LIMITS = ROOT / "signoff" / "whetleak.limits.toml"
+CHECKOUT_MARK = Path("signoff") / "whetleak.limits.toml"
+
+
+class CheckoutError(RuntimeError):
+    pass
+
+
+def root():
+    """The project checkout that a step works in: the working directory, which must hold the
+    specification's limits. build/ and reports/ sit under it, never beside the installed
+    package, so two checkouts that share one Python environment keep their own."""
+    here = Path.cwd()
+    if not (here / CHECKOUT_MARK).is_file():
+        raise CheckoutError(f"{here} is not a whetleak checkout: it has no {CHECKOUT_MARK}; "
+                            f"run whetleak from the project's root")
+    return here
+
+
+def __getattr__(name):
+    # ROOT, BUILD, REPORTS and LIMITS follow the working directory at each use.
+    if name == "ROOT":
+        return root()
+    if name == "BUILD":
+        return root() / "build"
+    if name == "REPORTS":
+        return root() / "reports"
+    if name == "LIMITS":
+        return root() / CHECKOUT_MARK
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
+
 
 KIT = "sky130A"
 MACROS = (
@@ -65,6 +91,10 @@ PATTERN_SEED = 8690  # the random data pattern of the macro's bitcells
 STANDBY_LEFT_OUT = {
     ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 25): "macro:port1_selected_25C",
 }
+# Patterns whose parts miss the whole macro, each left out of the figures under its row
+PATTERN_LEFT_OUT = {
+    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "random", 25): "macro:random_pattern_25C",
+}
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
 
@@ -97,8 +127,9 @@ def publish(name, text, counts=None):
     if short:
         print(short, file=sys.stderr)
         return
-    REPORTS.mkdir(exist_ok=True)
-    (REPORTS / name).write_text(text)
+    reports = globals().get("REPORTS") or __getattr__("REPORTS")  # a test may set it
+    reports.mkdir(exist_ok=True)
+    (reports / name).write_text(text)
 
 
 # BIAS GRID

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import stats
 
-from . import column, config, fit, lognormal, plots, predict, sweep, tail
+from . import cards, column, config, fit, lognormal, plots, predict, sweep, tail
 from .steps import _pa, _table, instances_path
 
 # APPROXIMATION ERROR
@@ -180,7 +180,7 @@ def stored_outcome(extraction, corner, samples, reads):
             result, text = column.load(output)
         except (OSError, ValueError, KeyError) as error:
             raise FindingsError(f"cannot read {output}: {error}") from None
-        if text != column.deck_for(kind, layout, models, title, gmin)[0]:
+        if text != cards.keyed(column.deck_for(kind, layout, models, title, gmin)[0]):
             raise FindingsError(f"{output} was made by another deck: rerun `whetleak slice`")
         missing = [name for name in column.saved_arrays(kind, layout) if name not in result]
         if missing:

@@ -350,7 +350,8 @@ def statistics(model, pop, instances):
     }
 
 
-def limits(path=config.LIMITS):
+def limits(path=None):
+    path = path or config.LIMITS
     try:
         spec = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:

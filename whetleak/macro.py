@@ -7,7 +7,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import bitlines, cells, column, config, netlist, plots, spice, standby, sweep
-from .steps import shared_folder
+from .steps import shared_netlist
 
 WHOLE_BOUNDS = (0.05, 0.02)  # parts against a second simulation: total share, bitline V
 SETTLE_BOUND = 0.2  # settling time against a real column
@@ -23,39 +23,55 @@ class MacroError(RuntimeError):
 
 
 # PLAN
+# The pattern of CI's checks and of the settling checks: with every cell storing 1, port 1's
+# sense amplifiers carry most of the macro's leakage, so a fault in their share shows (K3).
+CHECK_PATTERN = "all 1"
+
+
 @dataclass(frozen=True)
 class Plan:
     states: tuple
     patterns: tuple
     temps: tuple
-    half_step: tuple  # (state, temp) of the all-0 runs repeated at half the largest step
-    whole: tuple  # (state, temp) of the whole macro
+    half_step: tuple  # (state, temp) of the check pattern's runs repeated at half the largest step
+    whole: tuple  # (state, temp) of the whole macro, at every check pattern
     column: tuple  # (state, temp) of the periphery with one data column of real cells
     cell_samples: int
     left_out: dict = None  # (state, temp) -> its row of signoff/pending
+    checks: tuple = (CHECK_PATTERN,)  # the patterns that the whole macro and column runs take
+    left_patterns: dict = None  # (pattern, temp) -> its row, left out of the figures
 
     def has(self, state, temp):
         return (state, temp) not in (self.left_out or {})
 
+    def counts(self, pattern, temp):
+        """Whether a pattern's figure at a temperature may be taken."""
+        return (pattern, temp) not in (self.left_patterns or {})
+
 
 def plan_for(corner, states, ci, macro=""):
-    """CI runs the deselected state with every cell storing 0 at 25 C; the full run takes
-    every state and pattern at the corner's check temperatures."""
+    """CI runs the deselected state with every cell storing 1 at 25 C; the full run takes
+    every state and pattern at the corner's check temperatures, and checks every pattern
+    against the whole macro."""
     checks = [temp for temp in CHECK_TEMPS if temp in corner.temps]
     if not checks:
         raise MacroError(f"corner {corner.name} has none of the check temperatures {CHECK_TEMPS}")
     first = standby.DESELECTED
     if ci:
         point = ((first, checks[0]),)
-        return Plan((first,), (bitlines.PATTERNS[0],), (checks[0],), point, point, point,
+        return Plan((first,), (CHECK_PATTERN,), (checks[0],), point, point, point,
                     config.CI_CELL_SAMPLES)
     left_out = {(state, temp): row for (name, corner_name, state, temp), row
                 in config.STANDBY_LEFT_OUT.items() if (name, corner_name) == (macro, corner.name)}
     pairs = tuple((state, temp) for state in states for temp in checks
                   if (state, temp) not in left_out)
     hot = tuple(pair for pair in pairs if pair[1] != checks[0])
+    left_patterns = {(pattern, temp): row for (name, corner_name, pattern, temp), row
+                     in config.PATTERN_LEFT_OUT.items()
+                     if (name, corner_name) == (macro, corner.name)}
     return Plan(tuple(states), bitlines.PATTERNS, tuple(checks), pairs, pairs,
-                ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES, left_out)
+                ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES, left_out,
+                bitlines.PATTERNS, left_patterns)
 
 
 # ROLE RUNS AND TABLES
@@ -114,6 +130,21 @@ def tables_text(array, curves, pattern, t, volts, skip=()):
     return "\n".join(lines), makeup, currents, bitlines.cell_counts(array.leaves, states)
 
 
+def tied_pairs(makeup, pairs):
+    """The bitline pairs that a sense amplifier can read whose two sides carry equal makeups.
+    At nominal their latch race is an exact tie, which the solver would decide."""
+    return tuple((bl, br) for bl, br in pairs if makeup[bl] == makeup[br])
+
+
+def steers_for(tied):
+    """The precharged starts of a pattern's runs: none where no column is tied, else both
+    states, each starting the tied columns' one side from VDD/2."""
+    if not tied:
+        return (("", ()),)
+    return tuple((name, tuple(pair[side] for pair in tied))
+                 for side, name in enumerate(standby.STEERS))
+
+
 # FIGURES
 @dataclass
 class Leakage:
@@ -127,6 +158,7 @@ class Leakage:
     tables_at_vdd: float  # A, every table at VDD
     tables_settled: float  # A, every table at its settled voltage
     vdd: float
+    steered: dict = None  # steer -> W, where the pattern has tied columns; run is the larger
 
     @property
     def total(self):
@@ -193,11 +225,29 @@ def whole_misses(whole, parts_total, parts_run, vdd, nets, bounds=WHOLE_BOUNDS):
     if abs(parts_run.bitlines[worst] - whole.bitlines[worst]) > volts:
         misses.append(f"{worst} at {parts_run.bitlines[worst]:.4f} V from parts against "
                       f"{whole.bitlines[worst]:.4f} V")
-    ours, theirs = parts_run.latch_states(), whole.latch_states()
-    flipped = sorted(path for path in ours if ours[path] != theirs.get(path))
+    ours, theirs = parts_run.latch_states(vdd), whole.latch_states(vdd)
+    if set(ours) != set(theirs):
+        misses.append(f"sense amplifiers read in one run only: "
+                      f"{sorted(set(ours) ^ set(theirs))[:3]}")
+    flipped = sorted(path for path in ours if path in theirs and ours[path] != theirs[path])
     if flipped:
-        misses.append(f"{len(flipped)} sense amplifiers in another state, first {flipped[0]}")
+        misses.append(f"{len(flipped)} sense amplifiers in another state, first {flipped[0]} "
+                      f"({ours[flipped[0]]} from parts, {theirs[flipped[0]]})")
     return misses
+
+
+def column_misses(column_run, parts, array, figures, vdd):
+    """The column run against its own parts: the periphery with tables plus the real
+    column's cells, never the whole macro's cells."""
+    return whole_misses(column_run, second_parts(parts, array, figures, COLUMN), parts.run, vdd,
+                        array.nets)
+
+
+def stands_in(failure, temp, has_column):
+    """Whether a column run may stand in for a whole macro that failed: only above 25 C, only
+    where a column run was made, and only where ngspice itself found no solution. A run
+    killed for memory, a deck error, a void or unsettled run is a miss."""
+    return temp > CHECK_TEMPS[0] and has_column and isinstance(failure, spice.NonConvergence)
 
 
 def settle_misses(tables, real, nets, bound=SETTLE_BOUND):
@@ -247,13 +297,15 @@ class Outcome:
     leakages: list
     makeups: dict  # pattern -> {net: Counter}
     capacitance: dict  # role -> F at the first temperature
-    whole: dict  # (state, temp) -> Result or the text of its failure
-    column: dict  # (state, temp) -> Result
-    half: dict  # (state, temp) -> Result at twice the steps
+    whole: dict  # (state, pattern, temp, steer) -> Result or the text of its failure
+    column: dict  # (state, pattern, temp, steer) -> Result
+    half: dict  # (state, pattern, temp, steer) -> Result at twice the steps
     misses: list
     cell_figures: object
     kit: tuple  # W, file name
     seconds: dict
+    tied: dict = None  # pattern -> tied bitline pairs
+    runs: dict = None  # (state, pattern, temp, steer) -> Leakage of each parts run
 
 
 @dataclass
@@ -261,7 +313,7 @@ class Setup:
     """What every standby run of one macro at one corner shares."""
     macro: str
     corner: config.Corner
-    netlists: dict  # part -> shared-model netlist
+    netlists: dict  # part, or (part, pattern) for the parts with real cells -> netlist
     array: Array
     circuit: standby.Circuit
     states: dict  # state -> {select input: level}
@@ -270,11 +322,15 @@ class Setup:
     role_seconds: float
     models: str
 
+    def netlist(self, part, pattern):
+        return self.netlists[PARTS] if part == PARTS else self.netlists[(part, pattern)]
+
 
 def setup_for(extraction, corner, path):
-    shared = shared_folder(extraction.macro, corner)
-    netlists = {PARTS: shared / "periphery.sp", WHOLE: shared / "whole.sp",
-                COLUMN: shared / "column.sp"}
+    netlists = {PARTS: shared_netlist(extraction.macro, corner, "periphery")}
+    for pattern in bitlines.PATTERNS:
+        for part in (WHOLE, COLUMN):
+            netlists[(part, pattern)] = shared_netlist(extraction.macro, corner, part, pattern)
     missing = [str(item) for item in netlists.values() if not item.exists()]
     if missing:
         raise MacroError(f"no {', '.join(missing)}: run `whetleak extract`")
@@ -287,20 +343,31 @@ def setup_for(extraction, corner, path):
                  role_seconds, sweep.library_models(column.nominal_section(corner)))
 
 
-def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS):
+def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS, steer=("", ())):
     """The task of one standby run, with the makeup, table currents and cell counts of its
     pattern."""
     skip = setup.array.column if part == COLUMN else ()
     tables, makeup, table_currents, cell_count = tables_text(
         setup.array, setup.curves, pattern, setup.role_layout.temps.index(temp),
         setup.role_layout.volts, skip)
-    name = standby.run_name(part, state, pattern, temp, steps)
-    task = (setup.circuit, setup.netlists[part], setup.models, part, state, setup.states[state],
-            pattern, temp, tables if part != WHOLE else "", steps,
+    name = standby.run_name(part, state, pattern, temp, steps, steer[0])
+    task = (setup.circuit, setup.netlist(part, pattern), setup.models, part, state,
+            setup.states[state], pattern, temp, tables if part != WHOLE else "", steps,
             standby.run_folder(setup.macro, setup.corner, name),
             standby.result_path(setup.macro, setup.corner, name), "", part == PARTS,
-            part != WHOLE)
+            part != WHOLE, steer)
     return task, makeup, table_currents, cell_count
+
+
+def larger_steer(candidates):
+    """Of a point's runs in both states of its tied columns, the Leakage with the larger
+    total, carrying every state's total; a point with no tied column has one run."""
+    if not candidates:
+        raise MacroError("no leakage figures to pick from")
+    top = max(candidates, key=lambda leakage: leakage.total)
+    if len(candidates) > 1:
+        top = replace(top, steered={item.run.steer: item.total for item in candidates})
+    return top
 
 
 def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
@@ -315,93 +382,112 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     volts = setup.role_layout.volts
     cell_layout = cells.layout_for(extraction, corner, path)
     cell_tasks = cells.tasks_for(cell_layout, extraction.macro, corner, plan.cell_samples)
-    tasks, makeups, counts, currents = {}, {}, {}, {}
+    tasks, makeups, counts, currents, tied = {}, {}, {}, {}, {}
+
+    def steers(pattern):
+        if pattern not in tied:
+            makeup = tables_text(array, setup.curves, pattern, 0, volts)[1]
+            tied[pattern] = tied_pairs(makeup, circuit.pairs)
+        return steers_for(tied[pattern])
 
     def task(part, state, pattern, temp, steps=standby.STEPS):
-        tasks[(part, state, pattern, temp, steps)], makeup, table_currents, cell_count = \
-            standby_task(setup, part, state, pattern, temp, steps)
-        if part == PARTS:
-            makeups[pattern] = makeup
-            counts[(pattern, temp)] = cell_count
-            currents[(pattern, temp)] = table_currents
+        for steer in steers(pattern):
+            key = (part, state, pattern, temp, steps, steer[0])
+            tasks[key], makeup, table_currents, cell_count = \
+                standby_task(setup, part, state, pattern, temp, steps, steer)
+            if part == PARTS:
+                makeups[pattern] = makeup
+                counts[(pattern, temp)] = cell_count
+                currents[(pattern, temp)] = table_currents
 
-    first = bitlines.PATTERNS[0]
-    for state, temp in plan.whole:
-        task(WHOLE, state, first, temp)
+    for pattern in plan.checks:
+        for state, temp in plan.whole:
+            task(WHOLE, state, pattern, temp)
     for state in plan.states:
         for pattern in plan.patterns:
             for temp in plan.temps:
                 if plan.has(state, temp):
                     task(PARTS, state, pattern, temp)
     for state, temp in plan.half_step:
-        task(PARTS, state, first, temp, 2 * standby.STEPS)
-    for state, temp in plan.column:
-        task(COLUMN, state, first, temp)
+        task(PARTS, state, CHECK_PATTERN, temp, 2 * standby.STEPS)
+    for pattern in plan.checks:
+        for state, temp in plan.column:
+            task(COLUMN, state, pattern, temp)
 
     results, failures, cell_outcomes = run_all(tasks, cell_tasks, jobs,
                                                f"standby {extraction.macro} {corner.name}")
     found = cells.assemble(cell_layout, cell_tasks, cell_outcomes)
     wanted = [key for key in tasks if key[0] != WHOLE]
-    broken = [f"{' '.join(map(str, key[:4]))}: {failures[key]}" for key in wanted
+    broken = [f"{' '.join(map(str, key[:4] + key[5:]))}: {failures[key]}" for key in wanted
               if key in failures]
     if broken:
         raise MacroError("standby runs failed: " + " | ".join(broken))
 
-    leakages = []
+    leakages, by_run = [], {}
     for state in plan.states:
         for pattern in plan.patterns:
             for temp in plan.temps:
                 if not plan.has(state, temp):
                     continue
-                result = results[(PARTS, state, pattern, temp, standby.STEPS)]
                 mean, error = cell_current(counts[(pattern, temp)], found.figures, temp, "mean")
                 nominal, _ = cell_current(counts[(pattern, temp)], found.figures, temp, "nominal")
                 table = currents[(pattern, temp)]
                 at_vdd = sum(values[-1] for values in table.values())
-                settled = sum(float(np.interp(result.bitlines[net], volts, values))
-                              for net, values in table.items())
-                leakages.append(Leakage(state, pattern, temp, result, mean, error, nominal,
-                                        at_vdd, settled, corner.vdd))
+                candidates = []
+                for steer, _ in steers(pattern):
+                    result = results[(PARTS, state, pattern, temp, standby.STEPS, steer)]
+                    settled = sum(float(np.interp(result.bitlines[net], volts, values))
+                                  for net, values in table.items())
+                    leakage = Leakage(state, pattern, temp, result, mean, error, nominal,
+                                      at_vdd, settled, corner.vdd)
+                    by_run[(state, pattern, temp, steer)] = leakage
+                    candidates.append(leakage)
+                leakages.append(larger_steer(candidates))
 
-    misses = []
+    found_misses = []  # ((pattern, temp), text)
+
+    def missed(what, key, texts):
+        _, state, pattern, temp, _, steer = key
+        found_misses.extend(((pattern, temp), f"{what} {state} {pattern} {temp:g} C"
+                             f"{_steer(steer)}: {text}") for text in texts)
+
     whole, columns, half = {}, {}, {}
-    by_point = {(item.state, item.pattern, item.temp): item for item in leakages}
-    for state, temp in plan.whole:
-        parts = by_point[(state, first, temp)]
-        key = (WHOLE, state, first, temp, standby.STEPS)
+    for key in [key for key in tasks if key[0] == WHOLE]:
+        _, state, pattern, temp, _, steer = key
+        point = (state, pattern, temp, steer)
+        parts = by_run[point]
         if key in failures:
-            # A column run stands in only above 25 C and only where ngspice itself found no
-            # solution; a void or unsettled whole macro is a miss.
-            whole[(state, temp)] = str(failures[key])
-            if (temp <= CHECK_TEMPS[0] or (state, temp) not in plan.column
-                    or not isinstance(failures[key], spice.SpiceError)):
-                misses.append(f"whole macro {state} {temp:g} C did not run ({failures[key]})")
+            whole[point] = str(failures[key])
+            if not stands_in(failures[key], temp, (state, temp) in plan.column):
+                missed("whole macro", key, [f"did not run ({failures[key]})"])
             continue
-        whole[(state, temp)] = results[key]
-        misses += [f"whole macro {state} {temp:g} C: {text}" for text in whole_misses(
-            results[key], parts.nominal_total, parts.run, corner.vdd, array.nets)]
-    for state, temp in plan.column:
-        result = results[(COLUMN, state, first, temp, standby.STEPS)]
-        columns[(state, temp)] = result
-        parts = by_point[(state, first, temp)]
-        if temp == CHECK_TEMPS[0]:
-            misses += [f"settling {state} {temp:g} C: {text}"
-                       for text in settle_misses(parts.run, result, array.column)]
-        if not isinstance(whole.get((state, temp)), standby.Result):
-            misses += [f"column {state} {temp:g} C: {text}" for text in whole_misses(
-                result, second_parts(parts, array, found.figures), parts.run, corner.vdd,
-                array.nets)]
-    for state, temp in plan.half_step:
-        halved = results[(PARTS, state, first, temp, 2 * standby.STEPS)]
-        half[(state, temp)] = halved
-        misses += [f"half step {state} {temp:g} C: {text}"
-                   for text in half_step_misses(by_point[(state, first, temp)].run, halved)]
+        whole[point] = results[key]
+        missed("whole macro", key, whole_misses(results[key], parts.nominal_total, parts.run,
+                                                corner.vdd, array.nets))
+    for key in [key for key in tasks if key[0] == COLUMN]:
+        _, state, pattern, temp, _, steer = key
+        point = (state, pattern, temp, steer)
+        columns[point] = results[key]
+        parts = by_run[point]
+        if temp == CHECK_TEMPS[0] and pattern == CHECK_PATTERN:
+            missed("settling", key, settle_misses(parts.run, results[key], array.column))
+        if not isinstance(whole.get(point), standby.Result):
+            missed("column", key, column_misses(results[key], parts, array, found.figures,
+                                                corner.vdd))
+    for key in [key for key in tasks if key[0] == PARTS and key[4] != standby.STEPS]:
+        _, state, pattern, temp, _, steer = key
+        point = (state, pattern, temp, steer)
+        half[point] = results[key]
+        missed("half step", key, half_step_misses(by_run[point].run, results[key]))
+
+    misses, excused = split_misses(found_misses, plan.left_patterns or {})
 
     capacitance = {role: float(values[0])
                    for role, values in setup.curves["capacitance"].items()}
     seconds = {"roles": setup.role_seconds, "total": time.monotonic() - start}
     outcome = Outcome(corner, plan, leakages, makeups, capacitance, whole, columns, half,
-                      misses, found, kit_leakage(extraction.macro, corner), seconds)
+                      misses + excused, found, kit_leakage(extraction.macro, corner), seconds,
+                      {pattern: pairs for pattern, pairs in tied.items() if pairs}, by_run)
     text = report(extraction, outcome, circuit, array, made_by)
     folder = config.BUILD / "macro" / extraction.macro / corner.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -413,6 +499,24 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     if misses:
         raise MacroError("the macro's leakage misses its checks: " + "; ".join(misses))
     return outcome
+
+
+def split_misses(found, left_patterns):
+    """The misses that fail the step, and those of a pattern and temperature left out under
+    its row of signoff/pending. A point left out whose checks all meet fails the step too, so
+    that its row is removed."""
+    misses = [text for point, text in found if point not in left_patterns]
+    excused = [f"{text} (left out, {left_patterns[point]} in signoff/pending)"
+               for point, text in found if point in left_patterns]
+    missed = {point for point, _ in found}
+    misses += [f"{pattern} at {temp:g} C meets every check, so {row} must leave signoff/pending"
+               for (pattern, temp), row in sorted(left_patterns.items()) if (pattern, temp)
+               not in missed]
+    return misses, excused
+
+
+def _steer(steer):
+    return f", tied columns {steer}" if steer else ""
 
 
 def run_all(tasks, cell_tasks, jobs, label, log=sys.stderr):
@@ -445,6 +549,11 @@ def _ms(seconds):
     return f"{seconds * 1e3:.3f}"
 
 
+def _label(item):
+    """A leakage row's pattern, with the state of its tied columns where it has any."""
+    return f"{item.pattern} ({item.run.steer})" if item.run.steer else item.pattern
+
+
 def report(extraction, outcome, circuit, array, made_by):
     corner, plan = outcome.corner, outcome.plan
     vdd = corner.vdd
@@ -463,6 +572,10 @@ def report(extraction, outcome, circuit, array, made_by):
         f"current against its voltage, plus each leaf cell's instance count times its mean "
         f"supply current from cell_standby ({plan.cell_samples} samples, seeds "
         f"{config.CELL_SEED + 1} to {config.CELL_SEED + plan.cell_samples}).",
+        f"A sense amplifier whose latch nodes lie closer than {standby.LATCH_MARGIN:.0%} of VDD "
+        f"decides no state and voids its run; one whose nodes both lie above "
+        f"{1 - standby.LEVEL_MARGIN:.0%} of VDD reads {standby.BOTH_HIGH}, cut off from its "
+        f"bitlines.",
         f"The kit's Liberty ({kit_file}) gives {_uw(kit_watts)} uW in every state.",
         "",
         "LEAKAGE",
@@ -475,18 +588,23 @@ def report(extraction, outcome, circuit, array, made_by):
     rows = []
     for item in outcome.leakages:
         run = item.run
-        rows.append([item.state, item.pattern, f"{item.temp:g}", _uw(item.total),
-                     _uw(item.precharged_total), f"{run.supply * 1e6:.6f}",
-                     _uw(item.cells_mean * vdd),
-                     _uw((run.precharged - item.tables_at_vdd) * vdd),
-                     _uw((item.tables_settled + item.cells_mean) * vdd),
-                     _ms(run.settle)]
+        # A steered start feeds its VDD/2 holds from the supply, so it has no precharged figure.
+        precharged = ["-", "-"] if run.steer else [
+            _uw(item.precharged_total), _uw((run.precharged - item.tables_at_vdd) * vdd)]
+        label = _label(item)
+        if not plan.counts(item.pattern, item.temp):
+            label += ", left out"
+        rows.append([item.state, label, f"{item.temp:g}", _uw(item.total), precharged[0],
+                     f"{run.supply * 1e6:.6f}", _uw(item.cells_mean * vdd), precharged[1],
+                     _uw((item.tables_settled + item.cells_mean) * vdd), _ms(run.settle)]
                     + [f"{run.shares[path] * 1e6:.4f}" for path in groups] + [_uw(kit_watts)])
     lines += plots.table(header, rows)
     lines.append("Settled is the periphery's supply current with its tables inside plus the "
-                 "cells' supply current, times VDD. Precharged is the same just before the release. Periphery at "
-                 "VDD is the precharged supply current less every table's current at VDD; array "
-                 "settled is every table at its settled voltage plus the cells.")
+                 "cells' supply current, times VDD. Precharged is the same just before the "
+                 "release. Periphery at VDD is the precharged supply current less every table's "
+                 "current at VDD; array settled is every table at its settled voltage plus the "
+                 "cells. A row left out misses its check against the whole macro and is not "
+                 "taken below.")
     lines.append("")
     lines.append("LARGEST PATTERN")
     for state in plan.states:
@@ -495,12 +613,15 @@ def report(extraction, outcome, circuit, array, made_by):
                 lines.append(f"{state}, {temp:g} C: left out, {plan.left_out[(state, temp)]} "
                              f"in signoff/pending")
                 continue
-            group = [item for item in outcome.leakages
-                     if item.state == state and item.temp == temp]
+            group = [item for item in outcome.leakages if item.state == state
+                     and item.temp == temp and plan.counts(item.pattern, temp)]
             top = largest(group)
-            lines.append(f"{state}, {temp:g} C: {top.pattern}, {_uw(top.total)} uW "
+            lines.append(f"{state}, {temp:g} C: {_label(top)}, {_uw(top.total)} uW "
                          f"(least {_uw(least(group).total)} uW)")
+    for (pattern, temp), row in sorted((plan.left_patterns or {}).items()):
+        lines.append(f"{pattern} at {temp:g} C is left out of these, {row} in signoff/pending")
     lines.append("")
+    lines += tied_section(outcome, array)
     lines += settled_section(outcome, circuit)
     lines += makeup_section(outcome, array)
     lines += checks_section(outcome, circuit, array)
@@ -509,47 +630,68 @@ def report(extraction, outcome, circuit, array, made_by):
     lines.append("")
     lines.append("RUN TIME (s of one core, each run with its parse, as run beside the others)")
     lines.append(f"bitline role deck: {outcome.seconds['roles']:.1f}")
-    header = ["state", "T (C)", "parts, every cell storing 0", "whole macro", "column run",
+    header = ["state", "pattern", "T (C)", "parts", "whole macro", "column run",
               f"{2 * standby.STEPS} steps"]
     rows = []
-    for item in outcome.leakages:
-        if item.pattern == bitlines.PATTERNS[0]:
-            point = (item.state, item.temp)
-            others = [group.get(point) for group in (outcome.whole, outcome.column, outcome.half)]
-            rows.append([item.state, f"{item.temp:g}", f"{item.run.seconds:.1f}"]
-                        + [f"{other.seconds:.1f}" if isinstance(other, standby.Result) else "-"
-                           for other in others])
+    for point, item in outcome.runs.items():
+        others = [group.get(point) for group in (outcome.whole, outcome.column, outcome.half)]
+        if not any(isinstance(other, standby.Result) for other in others):
+            continue
+        rows.append([item.state, _label(item), f"{item.temp:g}", f"{item.run.seconds:.1f}"]
+                    + [f"{other.seconds:.1f}" if isinstance(other, standby.Result) else "-"
+                       for other in others])
     lines += plots.table(header, rows)
     lines.append(f"macro step: {outcome.seconds['total']:.1f} wall")
     return "\n".join(lines) + "\n"
 
 
-def settled_section(outcome, circuit):
-    lines = ["SETTLED NODES (every cell storing 0)"]
-    header = ["state", "T (C)"] + [f"replica bitline port {control.port} (V)"
-                              for control in circuit.controls]
-    header += ["lowest bitline (V)", "highest bitline (V)", "sense amplifiers BL low",
-               "BR low"]
+def tied_section(outcome, array):
+    lines = ["TIED COLUMNS",
+             "A bitline pair that a sense amplifier can read, whose two sides carry equal "
+             "makeups, is a tie at nominal. Each run of such a pattern is made in both states, "
+             "the tied columns' one side starting from VDD/2, and the larger total is taken."]
+    if not outcome.tied:
+        lines.append("No pattern of this run has a tied column.")
+        return lines + [""]
+    for pattern, pairs in outcome.tied.items():
+        lines.append(f"{pattern}: {len(pairs)} tied pairs: "
+                     + ", ".join(f"{bl}/{br}" for bl, br in pairs))
+    header = ["state", "pattern", "T (C)"] + [f"{steer} (uW)" for steer in standby.STEERS]
+    header += ["taken"]
     rows = []
     for item in outcome.leakages:
-        if item.pattern != bitlines.PATTERNS[0]:
-            continue
+        if item.steered:
+            rows.append([item.state, item.pattern, f"{item.temp:g}"]
+                        + [_uw(item.steered[steer]) for steer in standby.STEERS]
+                        + [item.run.steer])
+    lines += plots.table(header, rows)
+    return lines + [""]
+
+
+def settled_section(outcome, circuit):
+    vdd = outcome.corner.vdd
+    checked = [item for item in outcome.runs.values() if item.pattern == CHECK_PATTERN]
+    lines = [f"SETTLED NODES (pattern {CHECK_PATTERN})"]
+    header = ["state", "pattern", "T (C)"] + [f"replica bitline port {control.port} (V)"
+                                              for control in circuit.controls]
+    header += ["lowest bitline (V)", "highest bitline (V)", "sense amplifiers BL low",
+               "BR low", standby.BOTH_HIGH]
+    rows = []
+    for item in checked:
         run = item.run
         volts = list(run.bitlines.values())
-        latch = list(run.latch_states().values())
-        rows.append([item.state, f"{item.temp:g}"]
+        latch = list(run.latch_states(vdd).values())
+        rows.append([item.state, _label(item), f"{item.temp:g}"]
                     + [f"{run.readback[control.replica]:.4f}" for control in circuit.controls]
                     + [f"{min(volts):.4f}", f"{max(volts):.4f}", str(latch.count("BL low")),
-                       str(latch.count("BR low"))])
+                       str(latch.count("BR low")), str(latch.count(standby.BOTH_HIGH))])
     lines += plots.table(header, rows)
     lines.append("")
-    lines.append("BITLINES BY KIND (every cell storing 0): each kind's nets, the lowest and "
+    lines.append(f"BITLINES BY KIND (pattern {CHECK_PATTERN}): each kind's nets, the lowest and "
                  "highest settled voltage and the longest settling time")
     header = ["state", "T (C)", "nets", "count", "lowest (V)", "highest (V)", "settle (ms)"]
     rows = []
-    for item in outcome.leakages:
-        if item.pattern != bitlines.PATTERNS[0]:
-            continue
+    for item in checked:
         for kind, nets in bitline_kinds(item.run.bitlines).items():
             volts = [item.run.bitlines[net] for net in nets]
             rows.append([item.state, f"{item.temp:g}", kind, str(len(nets)), f"{min(volts):.4f}",
@@ -590,29 +732,31 @@ def makeup_section(outcome, array):
 def checks_section(outcome, circuit, array):
     vdd = outcome.corner.vdd
     lines = ["CHECKS AGAINST A SECOND SIMULATION",
-             f"Whole macro on shared models (every cell storing 0, state set by 1 kOhm per latch "
-             f"node) against the parts at nominal: total within {WHOLE_BOUNDS[0]:.0%}, every "
-             f"settled bitline within {WHOLE_BOUNDS[1] * 1e3:g} mV, every sense amplifier in the "
-             f"same state."]
-    by_point = {(item.state, item.temp): item for item in outcome.leakages
-                if item.pattern == bitlines.PATTERNS[0]}
-    header = ["second simulation", "state", "T (C)", "parts (uW)", "second (uW)",
+             f"Whole macro on shared models (each cell storing its pattern's value, set by 1 kOhm "
+             f"per latch node) against the parts at nominal: total within "
+             f"{WHOLE_BOUNDS[0]:.0%}, every settled bitline within {WHOLE_BOUNDS[1] * 1e3:g} mV, "
+             f"every sense amplifier read in both and in the same state. A column run stands "
+             f"in for the whole macro only above {CHECK_TEMPS[0]} C and only where ngspice found "
+             f"no solution for the whole macro."]
+    header = ["second simulation", "state", "pattern", "T (C)", "parts (uW)", "second (uW)",
               "difference (%)", "worst bitline (mV)", "sense amplifiers differing", "verdict"]
     rows = []
     for kind, group in ((WHOLE, outcome.whole), (COLUMN, outcome.column)):
-        for (state, temp), result in group.items():
-            parts = by_point[(state, temp)]
+        for point, result in group.items():
+            state, pattern, temp, steer = point
+            parts = outcome.runs[point]
             total = second_parts(parts, array, outcome.cell_figures.figures, kind)
+            label = f"{pattern} ({steer})" if steer else pattern
             if not isinstance(result, standby.Result):
-                rows.append([kind, state, f"{temp:g}", _uw(total), "-", "-", "-",
+                rows.append([kind, state, label, f"{temp:g}", _uw(total), "-", "-", "-",
                              "-", f"did not run: {result[:120]}"])
                 continue
             worst = max(abs(parts.run.bitlines[net] - result.bitlines[net]) for net in array.nets)
-            ours, theirs = parts.run.latch_states(), result.latch_states()
+            ours, theirs = parts.run.latch_states(vdd), result.latch_states(vdd)
             differing = sum(ours[path] != theirs.get(path) for path in ours)
             misses = whole_misses(result, total, parts.run, vdd, array.nets)
             second = result.supply * vdd
-            rows.append([kind, state, f"{temp:g}", _uw(total), _uw(second),
+            rows.append([kind, state, label, f"{temp:g}", _uw(total), _uw(second),
                          f"{(total - second) / second * 100:+.3f}",
                          f"{worst * 1e3:.3f}", str(differing), "missed" if misses else "met"])
     lines += plots.table(header, rows)
@@ -622,25 +766,26 @@ def checks_section(outcome, circuit, array):
     lines.append("")
     lines.append(f"Settling time with tables against the column of real cells (within "
                  f"{SETTLE_BOUND:.0%}), and at half the largest step (within "
-                 f"{HALF_STEP_BOUND:.0%}):")
+                 f"{HALF_STEP_BOUND:.0%}), pattern {CHECK_PATTERN}:")
     header = ["check", "state", "T (C)", "what", "ours (ms)", "second (ms)", "verdict"]
     rows = []
-    for (state, temp), result in outcome.column.items():
-        if temp != CHECK_TEMPS[0]:
+    for point, result in outcome.column.items():
+        state, pattern, temp, _ = point
+        if temp != CHECK_TEMPS[0] or pattern != CHECK_PATTERN:
             continue
-        parts = by_point[(state, temp)].run
+        parts = outcome.runs[point].run
         for name, ours, theirs in ([("supply", parts.settle, result.settle)]
                                    + [(net, parts.bitline_settle[net], result.bitline_settle[net])
                                       for net in array.column]):
             verdict = "met" if abs(ours - theirs) <= SETTLE_BOUND * theirs else "missed"
             rows.append(["real column", state, f"{temp:g}", name, _ms(ours), _ms(theirs),
                          verdict])
-    for (state, temp), halved in outcome.half.items():
-        first = by_point[(state, temp)].run
+    for point, halved in outcome.half.items():
+        state, _, temp, _ = point
+        first = outcome.runs[point].run
         rows.append([f"{halved.steps} steps", state, f"{temp:g}", "supply", _ms(first.settle),
                      _ms(halved.settle), "missed" if half_step_misses(first, halved) else "met"])
     lines += plots.table(header, rows)
     if outcome.misses:
         lines.append("MISSED: " + "; ".join(outcome.misses))
     return lines
-

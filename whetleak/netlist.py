@@ -518,13 +518,14 @@ def _net(name, mapping, prefix):
 
 
 def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=frozenset(),
-                 rewire=None, keep=frozenset()):
+                 rewire=None, keep=frozenset(), flipped=frozenset()):
     """Every kit device under some top-level instances as ("device", path, instance, nodes),
     the state resistors of the cells in store as ("resistor", name, node, node), and each
     instance of a marked cell as ("cell", path, cell, {port: net}), with every net named as
     ngspice names it when it expands the subcircuits. Instances of the empty cells are left
     out unless their path is in keep, and rewire moves some ports of the instance at a path
-    onto other nets ({path: {port: net}})."""
+    onto other nets ({path: {port: net}}). A stored cell whose path is in flipped has its
+    state resistors' rails swapped: it stores the other value."""
     store = store or {}
     rewire = rewire or {}
 
@@ -549,7 +550,11 @@ def flat_devices(subckts, instances, empty=frozenset(), store=None, marked=froze
                 if instance.cell in marked:
                     yield ("cell", path, instance.cell, inner)
                 yield from walk(child.instances, inner, path, above | {instance.cell})
-                for index, (node, target) in enumerate(store.get(instance.cell, ())):
+                targets = store.get(instance.cell, ())
+                if path in flipped:
+                    targets = list(zip([node for node, _ in targets],
+                                       [target for _, target in reversed(targets)]))
+                for index, (node, target) in enumerate(targets):
                     yield ("resistor", f"r{path}.state{index}", _net(node, inner, path),
                            _net(target, inner, path))
                 continue
@@ -581,12 +586,12 @@ class SharedNetlist:
 
 
 def write_shared(subckts, instances, out, section, title, kit="sky130A", empty=frozenset(),
-                 store=None, seed=None, rewire=None, keep=frozenset()):
+                 store=None, seed=None, rewire=None, keep=frozenset(), flipped=frozenset()):
     """A flat netlist of the instances on one top-level copy of the kit's cards per device
     kind and size. With a seed, every instance draws its own value of each random term of
     the kit's device line, in the order of the flat netlist."""
     items = list(flat_devices(subckts, instances, frozenset(empty), store, rewire=rewire,
-                              keep=keep))
+                              keep=keep, flipped=frozenset(flipped)))
     kinds = sorted({item[2].cell for item in items if item[0] == "device"})
     try:
         definitions = cards.definitions(kinds, section, kit)

@@ -14,6 +14,10 @@ NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 FAILURE = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|"
                      r"gmin stepping failed|source stepping failed|no convergence|"
                      r"\bfailed\b|out of interval|not found", re.IGNORECASE)
+# ngspice's own reports that it found no solution, and the line with which it then gives up
+NONCONVERGENCE = re.compile(r"timestep too small|gmin stepping failed|source stepping failed|"
+                            r"no convergence", re.IGNORECASE)
+GAVE_UP = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 
 # A figure kept in the binary raw file of the analysis above it, read back by run
@@ -23,6 +27,10 @@ DECLARED = re.compile(r"^\* figure (\S+) = (-?)([vi]\(\S+\))$")
 
 class SpiceError(RuntimeError):
     pass
+
+
+class NonConvergence(SpiceError):
+    """ngspice ran the deck to its end and found no solution; nothing else failed."""
 
 
 def logical(text, source):
@@ -183,13 +191,24 @@ def output(deck_text, folder, name="deck.sp"):
         raise SpiceError(f"deck {deck}: ngspice is not installed") from None
     (folder / "ngspice.out").write_text(result.stdout)
     (folder / "ngspice.err").write_text(result.stderr)
+    bad = failures(result.stdout) + failures(result.stderr)
+    if non_convergence(result.returncode, bad):
+        stuck = next(line for line in bad if NONCONVERGENCE.search(line))
+        raise NonConvergence(f"deck {deck}: ngspice found no solution: {stuck}")
     if result.returncode != 0:
         raise SpiceError(f"deck {deck}: ngspice exited with {result.returncode}: "
                          f"{_tail(result.stderr or result.stdout)}")
-    bad = failures(result.stdout) + failures(result.stderr)
     if bad:
         raise SpiceError(f"deck {deck}: ngspice reported: {bad[0]}")
     return result.stdout
+
+
+def non_convergence(returncode, bad):
+    """Whether a run failed only because ngspice found no solution: it exited by itself (0,
+    or 1 after giving up), reported non-convergence, and every other line it flagged is its
+    giving up. A run killed by a signal, a deck error or any other report is not."""
+    return (returncode in (0, 1) and any(NONCONVERGENCE.search(line) for line in bad)
+            and all(NONCONVERGENCE.search(line) or GAVE_UP.search(line) for line in bad))
 
 
 def require(figures, names, deck, length=None):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, netlist, spice, sweep
+from . import cards, config, netlist, spice, sweep
 
 # TRANSIENT
 EDGE = 1e-9  # the clock's one rising edge
@@ -19,6 +19,9 @@ SETTLE_BAND = 0.01  # the supply current within 1% of its settled value
 SETTLED_SHARE = 0.5  # a run must settle within this share of its transient
 REFINE_BOUNDS = (0.01, 0.005)  # operating point against the transient's end, share and V
 LEVEL_MARGIN = 0.1  # a level reads high above 90% of VDD and low below 10%
+LATCH_MARGIN = 0.1  # a sense amplifier's latch nodes closer than 10% of VDD decide no state
+BOTH_HIGH = "both high"  # a latch cut off from its bitlines, both nodes above 90% of VDD
+STEERS = ("BL low", "BR low")  # the precharged starts of a tied column
 
 SELECT = "csb"
 WRITE = "web"
@@ -80,6 +83,7 @@ class Circuit:
     controls: tuple  # Control per port
     saved: tuple  # nodes kept in the transient and set from its end
     column_nodes: tuple = ()  # the nodes of the column runs' real cells, kept in those runs
+    pairs: tuple = ()  # (BL net, BR net) of every bitline pair a sense amplifier can read
 
     def latch_nodes(self):
         return [f"{path}.{node}" for path, bl_side, br_side in self.latches
@@ -103,14 +107,16 @@ def circuit_for(path, macro, extraction, vdd, nets):
     groups = netlist.supply_groups(subckts, top.instances)
     rewire = netlist.supply_rewire(subckts, top.instances)
     bl_side, br_side = netlist.latch_pair(subckts)
-    latches, flip_flops, saved = [], [], set()
+    latches, flip_flops, saved, devices, reads = [], [], set(), [], []
     marked = frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})
     for item in netlist.flat_devices(subckts, top.instances, empty, rewire=rewire,
                                      marked=marked):
         if item[0] == "device":
             saved.update(node for node in item[3] if node != "0")
+            devices.append(item[3])
         elif item[2] == netlist.SENSE_AMP:
             latches.append((item[1], bl_side, br_side))
+            reads.append((item[3]["bl"], item[3]["br"]))
         else:
             flip_flops.append((item[3]["q"], item[3]["d"]))
     unknown = [d for _, d in flip_flops if d not in directions]
@@ -137,7 +143,45 @@ def circuit_for(path, macro, extraction, vdd, nets):
     return Circuit(macro, vdd, tuple(directions.items()), supplies[0], grounds[0],
                    tuple(sorted(groups.items())), tuple(nets), tuple(latches),
                    tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
-                   tuple(sorted(saved)), tuple(sorted(column_nodes)))
+                   tuple(sorted(saved)), tuple(sorted(column_nodes)),
+                   read_pairs(reads, devices, set(nets)))
+
+
+def read_pairs(reads, devices, nets):
+    """The bitline pairs that the sense amplifiers can read, as sorted (BL net, BR net): a
+    sense amplifier's own BL and BR nets where they are bitlines, else each pair of bitlines
+    that one gate joins to them through a pass device each (the column mux)."""
+    pairs = set()
+    for bl, br in reads:
+        if bl in nets and br in nets:
+            pairs.add((bl, br))
+            continue
+        sides = ({}, {})
+        for drain, gate, source, _ in devices:
+            for side, net in zip(sides, (bl, br)):
+                for end, other in ((drain, source), (source, drain)):
+                    if end == net and other in nets:
+                        side.setdefault(gate, set()).add(other)
+        for gate in set(sides[0]) & set(sides[1]):
+            if len(sides[0][gate]) != 1 or len(sides[1][gate]) != 1:
+                raise StandbyError(f"gate {gate} joins a sense amplifier to bitlines "
+                                   f"{sorted(sides[0][gate] | sides[1][gate])}, not one a side")
+            pairs.add((next(iter(sides[0][gate])), next(iter(sides[1][gate]))))
+    if reads and not pairs:
+        raise StandbyError("no sense amplifier reaches a pair of bitlines")
+    return tuple(sorted(pairs))
+
+
+def latch_reading(bl, br, vdd, margin=LATCH_MARGIN):
+    """A sense amplifier latch's state from its two nodes: both high where it is cut off
+    from its bitlines, else the side that is low, or None where the nodes lie closer than
+    the margin and the latch decides nothing."""
+    high = (1 - LEVEL_MARGIN) * vdd
+    if bl > high and br > high:
+        return BOTH_HIGH
+    if abs(bl - br) < margin * vdd:
+        return None
+    return "BL low" if bl < br else "BR low"
 
 
 def saved_nodes(circuit, split, part=""):
@@ -187,7 +231,9 @@ def expected(circuit, state_levels):
 
 # DECK
 def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables="",
-         kind="settling", steps=STEPS, nodesets=(), extra="", split=True):
+         kind="settling", steps=STEPS, nodesets=(), extra="", split=True, steer=("", ())):
+    """A standby deck. steer is (name, nets): the bitlines in nets start from VDD/2 rather than
+    VDD, so that the latch of a column whose two sides are alike settles on that side."""
     vdd = circuit.vdd
     groups = circuit.groups if split else ()
     supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
@@ -200,8 +246,14 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
             inputs.append(f"vin{k} {port} 0 pwl(0 0 {EDGE:g} 0 {EDGE + RISE:g} {vdd:g})")
         else:
             inputs.append(f"rin{k} {port} {circuit.supply if level else 0} 1")
-    holds = [f"shold{k} {net} {circuit.supply} hold 0 precharged"
+    steered = set(steer[1])
+    unknown = steered - set(circuit.held)
+    if unknown:
+        raise StandbyError(f"steered nets {sorted(unknown)[:3]} are not bitlines of the deck")
+    holds = [f"shold{k} {net} {'steer' if net in steered else circuit.supply} hold 0 precharged"
              for k, net in enumerate(list(circuit.held) + circuit.latch_nodes())]
+    if steered:
+        holds.append(f"vsteer steer 0 {vdd / 2:g}")
     saved = ["i(vsupply)"] + [f"i(vshare{k})" for k in range(len(groups))]
     saved += [f"v({node})" for node in saved_nodes(circuit, split, part)]
     saved_lines = [".save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
@@ -223,7 +275,8 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
     method = "trap" if part == "whole" else "gear"
     settings = [f".nodeset v({node})={value:.9g}" for node, value in nodesets]
     return spice.render("periphery.sp", macro=circuit.macro, part=part, state=state,
-                        pattern=pattern, temp=temp, kind=kind, models=models,
+                        pattern=pattern + (f", {steer[0]}" if steer[0] else ""), temp=temp,
+                        kind=kind, models=models,
                         gmin=f"{config.GMIN:g}", method=method, solver=solver,
                         netlist=netlist_path,
                         supplies="\n".join(supplies), inputs="\n".join(inputs),
@@ -276,9 +329,17 @@ class Result:
     readback: dict  # node -> V
     seconds: float
     key: str = ""
+    steer: str = ""  # the precharged start of the tied columns, if any
 
-    def latch_states(self):
-        return {path: "BL low" if bl < br else "BR low" for path, (bl, br) in self.latches.items()}
+    def latch_states(self, vdd):
+        """Each latch's state; a latch that decides none raises."""
+        states = {}
+        for path, (bl, br) in self.latches.items():
+            states[path] = latch_reading(bl, br, vdd)
+            if states[path] is None:
+                raise StandbyError(f"void, sense amplifier {path} decides no state: "
+                                   f"{bl:.4f} V against {br:.4f} V")
+        return states
 
     def save(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -293,8 +354,12 @@ class Result:
 
 
 def key_of(text, netlist_path):
-    """The deck's text and the content of the netlist it includes."""
-    digest = hashlib.sha256(text.encode())
+    """The deck's text, the content of every model file it reads and of the netlist it
+    includes."""
+    try:
+        digest = hashlib.sha256(cards.keyed(text).encode())
+    except cards.CardError as error:
+        raise StandbyError(str(error)) from None
     try:
         digest.update(Path(netlist_path).read_bytes())
     except OSError as error:
@@ -345,9 +410,9 @@ def run(task):
     """One standby run: the settling transient, then, where it refines, the operating point
     from its end."""
     (circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables, steps,
-     folder, output, extra, split, refine) = task
+     folder, output, extra, split, refine, steer) = task
     text = deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables,
-                steps=steps, extra=extra, split=split)
+                steps=steps, extra=extra, split=split, steer=steer)
     key = key_of(text, netlist_path)
     if output.exists():
         try:
@@ -383,7 +448,7 @@ def run(task):
     if refine:
         refined_text = deck(circuit, netlist_path, models, part, state, state_levels, pattern,
                             temp, tables, kind="refined", nodesets=sorted(end.items()),
-                            extra=extra, split=split)
+                            extra=extra, split=split, steer=steer)
         spice.output(refined_text, folder, "refined.sp")
         names, values = spice.read_raw(folder / "refined.raw")
     point = dict(zip(names, values[-1]))
@@ -410,7 +475,11 @@ def run(task):
                     {net: refined[net] for net in circuit.held}, bitline_settle,
                     {path: [refined[f"{path}.{bl}"], refined[f"{path}.{br}"]]
                      for path, bl, br in circuit.latches},
-                    readback, time.monotonic() - start, key)
+                    readback, time.monotonic() - start, key, steer[0])
+    try:
+        result.latch_states(circuit.vdd)
+    except StandbyError as error:
+        raise StandbyError(f"{folder}: {error}") from None
     result.save(output)
     return result
 
@@ -423,8 +492,10 @@ def result_path(macro, corner, name):
     return config.BUILD / "macro" / macro / corner.name / f"{name}.json"
 
 
-def run_name(part, state, pattern, temp, steps=STEPS):
+def run_name(part, state, pattern, temp, steps=STEPS, steer=""):
     words = [part, state, pattern, sweep.Layout.temp_tag(temp)]
     if steps != STEPS:
         words.append(f"steps{steps}")
+    if steer:
+        words.append(steer)
     return "_".join(re.sub(r"[^a-z0-9]+", "", word.lower()) for word in words)

@@ -1,3 +1,4 @@
+import re
 import sys
 
 import numpy as np
@@ -26,6 +27,17 @@ def shared_folder(macro, corner):
     return config.BUILD / "extract" / macro / corner.process
 
 
+def pattern_tag(pattern):
+    return re.sub(r"[^a-z0-9]+", "", pattern.lower())
+
+
+def shared_netlist(macro, corner, part, pattern=None):
+    """The shared-model netlist of a part; the parts with real bitcells have one per data
+    pattern, each cell storing its value through its state resistors."""
+    name = part if pattern is None else f"{part}_{pattern_tag(pattern)}"
+    return shared_folder(macro, corner) / f"{name}.sp"
+
+
 def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     source = path or config.macro_netlist(macro, kit)
     if path is None:
@@ -36,18 +48,28 @@ def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
     rewire = netlist.supply_rewire(subckts, top.instances)
     kept = netlist.first_column(subckts, top.instances, extraction.cells)
-    folder = shared_folder(macro, corner)
+    from . import bitlines, cells
+    leaves = netlist.leaves(subckts, top.instances, extraction.cells)
+    states = {cell: cells.cell_states(source, cell, subckts) for cell in extraction.cells}
     # Only the periphery's supplies are split for reading shares. A 0 V source in the supplies
     # of a deck with real bitcells made its transient crawl after the clock edge.
-    parts = (("periphery", {"empty": empty, "rewire": rewire}), ("whole", {"store": store}),
-             ("column", {"empty": empty, "store": store, "keep": kept}))
-    for part, options in parts:
+    parts = [("periphery", None, {"empty": empty, "rewire": rewire})]
+    for pattern in bitlines.PATTERNS:
+        stored = bitlines.pattern_states(leaves, states, pattern)
+        flipped = frozenset(path for path, state in stored.items() if state == "1")
+        parts += [("whole", pattern, {"store": store, "flipped": flipped}),
+                  ("column", pattern, {"empty": empty, "store": store, "keep": kept,
+                                       "flipped": flipped})]
+    for part, pattern, options in parts:
+        out = shared_netlist(macro, corner, part, pattern)
+        label = part if pattern is None else f"{part} with data pattern {pattern}"
         written = netlist.write_shared(
-            subckts, top.instances, folder / f"{part}.sp", corner.process,
-            f"{macro} {part} on shared models, section {corner.process}, written by whetleak "
-            f"extract", kit, **options)
-        written.save(folder / f"{part}.json")
-        print(netlist.describe_shared(part, written))
+            subckts, top.instances, out, corner.process,
+            f"{macro} {label} on shared models, section {corner.process}, written by "
+            f"whetleak extract", kit, **options)
+        written.save(out.with_suffix(".json"))
+        print(netlist.describe_shared(part if pattern is None else f"{part} ({pattern})",
+                                      written))
     return extraction
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import config, spice
+from . import cards, config, spice
 from .netlist import CHANNEL_ROLES, p_channel, polarity, role_tag
 
 KINDS = {"fit": config.FIT_SEED, "holdout": config.HOLDOUT_SEED}
@@ -228,15 +228,16 @@ def load(path):
 def run_one(task):
     layout, models, title, folder, output, gmin = task
     text = deck(layout, models, title, gmin)
+    key = cards.keyed(text)
     if output.exists():
         try:
-            if load(output)[3] == text:
+            if load(output)[3] == key:
                 return output, 0.0
         except (OSError, ValueError, KeyError):
             pass
     start = time.monotonic()
     figures = spice.run(text, folder)
-    save(output, collect(figures, layout, folder / "deck.sp"), layout, text)
+    save(output, collect(figures, layout, folder / "deck.sp"), layout, key)
     return output, time.monotonic() - start
 
 

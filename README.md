@@ -6,7 +6,7 @@ Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1
 
 ## Set-up and use
 
-Both commands do all set-up on a fresh machine, from the root of a clone. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples, 200 slice and 200 cell_read samples). The second runs the fixed CI sample (50 fit and 20 holdout samples, 50 slice and 50 cell_read samples) and then the tests.
+Both commands do all set-up on a fresh machine, from the root of a clone. Every whetleak command works in the checkout it is started from: build/ and reports/ go under the working directory, which must hold signoff/whetleak.limits.toml. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples, 200 slice and 200 cell_read samples). The second runs the fixed CI sample (50 fit and 20 holdout samples, 50 slice and 50 cell_read samples) and then the tests.
 
     python3 -m pip install -e . && whetleak run
     python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q
@@ -24,7 +24,7 @@ In a clean-clone CI run of commit 8a7607c on two cores, the second command took 
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
-| `whetleak macro --cells N --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, into build/macro/ and reports/; `--ci` runs only the deselected state with every cell storing 0 at 25 C |
+| `whetleak macro --cells N --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, into build/macro/ and reports/; `--ci` runs only the deselected state with every cell storing 1 at 25 C |
 | `whetleak run [--ci]` | extract, equivalence and the six later steps in turn |
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
@@ -32,7 +32,7 @@ Every step prints its own run time. `--jobs` sets the number of ngspice runs at 
 
 Counts are checked before anything runs. Fit and sweep `--samples` must lie from 50 to 200, `--holdout` must be at least 1, slice and findings `--samples` and `--reads` at least 10 (the count test needs its median), and `--jobs` at least 1. A count outside its range is refused with its argument, value and range, and the command exits 2. A run below the CI sample's counts (20 holdout, 50 slice or 50 cell_read samples) writes its results and report under build/ only and leaves reports/ alone. A build file that cannot be read, or lacks a figure that a step needs, stops the step with the file's name and exit 1.
 
-The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro` with its default counts and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
+The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro` with its default counts and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
 
 ## Sign-off
 
