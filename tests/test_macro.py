@@ -438,16 +438,12 @@ def test_random_pattern_ties_the_columns_with_equal_sides(circuit, extraction):
     path = config.macro_netlist(MACRO)
     nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
     array = macro.array_for(path, MACRO, extraction, nodes)
-    states = bitlines.pattern_states(array.leaves, array.states, "random")
-    makeup = bitlines.makeup(array.leaves, array.roles, states, array.nets)
-    tied = macro.tied_pairs(makeup, circuit.pairs)
+    tied = macro.tied_pairs(macro.pattern_makeup(array, "random")[1], circuit.pairs)
     columns = sorted({int(bl.rsplit("_", 1)[1]) for bl, _ in tied})
     assert columns == [8, 15, 42, 63]
     assert {bl.split("_")[1] for bl, _ in tied} == {"0", "1"}
     for pattern in ("all 0", CHECK):
-        states = bitlines.pattern_states(array.leaves, array.states, pattern)
-        assert macro.tied_pairs(bitlines.makeup(array.leaves, array.roles, states, array.nets),
-                                circuit.pairs) == ()
+        assert macro.tied_pairs(macro.pattern_makeup(array, pattern)[1], circuit.pairs) == ()
 
 
 def test_steered_start_holds_one_side_at_half_vdd(circuit):

@@ -118,9 +118,14 @@ def periphery_nodes(path):
     return nodes
 
 
-def tables_text(array, curves, pattern, t, volts, skip=()):
+def pattern_makeup(array, pattern):
+    """The stored state of every leaf cell in a pattern, and the makeup of every bitline."""
     states = bitlines.pattern_states(array.leaves, array.states, pattern)
-    makeup = bitlines.makeup(array.leaves, array.roles, states, array.nets)
+    return states, bitlines.makeup(array.leaves, array.roles, states, array.nets)
+
+
+def tables_text(array, curves, pattern, t, volts, skip=()):
+    states, makeup = pattern_makeup(array, pattern)
     lines, currents = [], {}
     for k, net in enumerate(array.nets):
         current, capacitance = bitlines.column_table(makeup[net], curves, t)
@@ -386,8 +391,7 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
 
     def steers(pattern):
         if pattern not in tied:
-            makeup = tables_text(array, setup.curves, pattern, 0, volts)[1]
-            tied[pattern] = tied_pairs(makeup, circuit.pairs)
+            tied[pattern] = tied_pairs(pattern_makeup(array, pattern)[1], circuit.pairs)
         return steers_for(tied[pattern])
 
     def task(part, state, pattern, temp, steps=standby.STEPS):

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cards, config, netlist, spice, sweep
+from .steps import name_tag
 
 # TRANSIENT
 EDGE = 1e-9  # the clock's one rising edge
@@ -498,4 +499,4 @@ def run_name(part, state, pattern, temp, steps=STEPS, steer=""):
         words.append(f"steps{steps}")
     if steer:
         words.append(steer)
-    return "_".join(re.sub(r"[^a-z0-9]+", "", word.lower()) for word in words)
+    return "_".join(name_tag(word) for word in words)

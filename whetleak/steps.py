@@ -27,14 +27,15 @@ def shared_folder(macro, corner):
     return config.BUILD / "extract" / macro / corner.process
 
 
-def pattern_tag(pattern):
-    return re.sub(r"[^a-z0-9]+", "", pattern.lower())
+def name_tag(text):
+    """Text as a part of a file name: its lower-case letters and digits."""
+    return re.sub(r"[^a-z0-9]+", "", text.lower())
 
 
 def shared_netlist(macro, corner, part, pattern=None):
     """The shared-model netlist of a part; the parts with real bitcells have one per data
     pattern, each cell storing its value through its state resistors."""
-    name = part if pattern is None else f"{part}_{pattern_tag(pattern)}"
+    name = part if pattern is None else f"{part}_{name_tag(pattern)}"
     return shared_folder(macro, corner) / f"{name}.sp"
 
 
@@ -48,7 +49,7 @@ def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
     rewire = netlist.supply_rewire(subckts, top.instances)
     kept = netlist.first_column(subckts, top.instances, extraction.cells)
-    from . import bitlines, cells
+    from . import bitlines, cells  # both import this module
     leaves = netlist.leaves(subckts, top.instances, extraction.cells)
     states = {cell: cells.cell_states(source, cell, subckts) for cell in extraction.cells}
     # Only the periphery's supplies are split for reading shares. A 0 V source in the supplies
