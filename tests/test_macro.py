@@ -505,6 +505,16 @@ def _random_run(state, steer):
     return standby.Result.load(RANDOM_RUNS / f"{name}.json")
 
 
+def test_tied_columns_follow_their_start_in_both_states():
+    """Columns 8 and 42 are tied and selected by port 1's column mux, so sense amplifiers 4 and
+    21 of port 1 settle on the side that started from VDD/2."""
+    for state in (standby.DESELECTED, "port 0 selected"):
+        for steer in standby.STEERS:
+            latches = _random_run(state, steer).latch_states(1.8)
+            for index in (4, 21):
+                assert latches[f"{PORT_1_ARRAY}.xsa_d{index}"] == steer
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss under macro:random_pattern_25C: columns near "
                    "balance (sense amplifier 8 of port 1) settle by the race in one state and "
                    "not in the other, so the larger start gives 99.90 uW deselected and "
