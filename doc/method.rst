@@ -729,6 +729,16 @@ parts (108 s), their 400-step rerun (143 s), the column run (89 s) and the 11 ce
 shared the other. reports/benchmarks.txt gives every kind of deck alone on an idle core, and
 the kit's library takes about 3.5 s of each kit deck's parse.
 
+The repairs of the macro's checks (Q1 to Q9 of the design review) were measured in one
+clean-clone CI run of commit 6460388 on cores 0 and 1. The README's test command took 1753 s and
+signoff 369 s, 2122 s in all. Against 8a7607c, extract took 9.4 s (it writes the whole macro and
+the column run for each pattern), ``whetleak macro --ci`` 461.6 s with every cell storing 1,
+pytest 375 s for 417 tests, and signoff's faults 264 s, of which the new fault
+sense_amplifiers_seeded runs the periphery with tables once more. The host was slower in that
+run than in the table above. A slice deck alone on an idle core took 11.8 to 12.7 s beside it,
+against 8.8 s in reports/benchmarks.txt, and every step of the flow that this work left alone
+took 20 to 40% longer (sweep 222.6 s, slice 457.1 s).
+
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.
 
