@@ -736,8 +736,9 @@ the column run for each pattern), ``whetleak macro --ci`` 461.6 s with every cel
 pytest 375 s for 417 tests, and signoff's faults 264 s, of which the new fault
 sense_amplifiers_seeded runs the periphery with tables once more. The host was slower in that
 run than in the table above. A slice deck alone on an idle core took 11.8 to 12.7 s beside it,
-against 8.8 s in reports/benchmarks.txt, and every step of the flow that this work left alone
-took 20 to 40% longer (sweep 222.6 s, slice 457.1 s).
+against 8.8 s in reports/benchmarks.txt, and the steps whose decks this work did not change
+took 16 to 42% longer (equivalence 76.8 s, sweep 222.6 s, predict 50.4 s, slice 457.1 s,
+findings 86.0 s).
 
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.
