@@ -154,17 +154,11 @@ def test_tied_pairs_and_their_two_starts():
     assert macro.steers_for(()) == (("", ()),)
 
 
-def test_larger_steer_in_both_orders():
+def test_larger_start_of_tied_columns_in_both_orders():
     low = replace(leakage(2e-6), run=replace(result(supply=2e-6 / 1.8), steer="BL low"))
     high = replace(leakage(3e-6), run=replace(result(supply=3e-6 / 1.8), steer="BR low"))
     for order in ([low, high], [high, low]):
-        taken = macro.larger_steer(order)
-        assert taken.run.steer == "BR low"
-        assert taken.steered == {"BL low": pytest.approx(2e-6), "BR low": pytest.approx(3e-6)}
-    alone = leakage(1e-6)
-    assert macro.larger_steer([alone]) is alone and alone.steered is None
-    with pytest.raises(macro.MacroError):
-        macro.larger_steer([])
+        assert macro.largest(order) is high
 
 
 def test_half_step_just_inside_and_outside():

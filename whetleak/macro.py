@@ -163,7 +163,6 @@ class Leakage:
     tables_at_vdd: float  # A, every table at VDD
     tables_settled: float  # A, every table at its settled voltage
     vdd: float
-    steered: dict = None  # steer -> W, where the pattern has tied columns; run is the larger
 
     @property
     def total(self):
@@ -364,17 +363,6 @@ def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS, steer=(
     return task, makeup, table_currents, cell_count
 
 
-def larger_steer(candidates):
-    """Of a point's runs in both states of its tied columns, the Leakage with the larger
-    total, carrying every state's total; a point with no tied column has one run."""
-    if not candidates:
-        raise MacroError("no leakage figures to pick from")
-    top = max(candidates, key=lambda leakage: leakage.total)
-    if len(candidates) > 1:
-        top = replace(top, steered={item.run.steer: item.total for item in candidates})
-    return top
-
-
 def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
                log=sys.stdout):
     start = time.monotonic()
@@ -446,7 +434,7 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
                                       at_vdd, settled, corner.vdd)
                     by_run[(state, pattern, temp, steer)] = leakage
                     candidates.append(leakage)
-                leakages.append(larger_steer(candidates))
+                leakages.append(largest(candidates))  # the larger start of tied columns
 
     found_misses = []  # ((pattern, temp), text)
 
@@ -553,9 +541,9 @@ def _ms(seconds):
     return f"{seconds * 1e3:.3f}"
 
 
-def _label(item):
-    """A leakage row's pattern, with the state of its tied columns where it has any."""
-    return f"{item.pattern} ({item.run.steer})" if item.run.steer else item.pattern
+def _label(pattern, steer):
+    """A row's pattern, with the state of its tied columns where it has any."""
+    return f"{pattern} ({steer})" if steer else pattern
 
 
 def report(extraction, outcome, circuit, array, made_by):
@@ -595,7 +583,7 @@ def report(extraction, outcome, circuit, array, made_by):
         # A steered start feeds its VDD/2 holds from the supply, so it has no precharged figure.
         precharged = ["-", "-"] if run.steer else [
             _uw(item.precharged_total), _uw((run.precharged - item.tables_at_vdd) * vdd)]
-        label = _label(item)
+        label = _label(item.pattern, item.run.steer)
         if not plan.counts(item.pattern, item.temp):
             label += ", left out"
         rows.append([item.state, label, f"{item.temp:g}", _uw(item.total), precharged[0],
@@ -620,8 +608,8 @@ def report(extraction, outcome, circuit, array, made_by):
             group = [item for item in outcome.leakages if item.state == state
                      and item.temp == temp and plan.counts(item.pattern, temp)]
             top = largest(group)
-            lines.append(f"{state}, {temp:g} C: {_label(top)}, {_uw(top.total)} uW "
-                         f"(least {_uw(least(group).total)} uW)")
+            lines.append(f"{state}, {temp:g} C: {_label(top.pattern, top.run.steer)}, "
+                         f"{_uw(top.total)} uW (least {_uw(least(group).total)} uW)")
     for (pattern, temp), row in sorted((plan.left_patterns or {}).items()):
         lines.append(f"{pattern} at {temp:g} C is left out of these, {row} in signoff/pending")
     lines.append("")
@@ -641,7 +629,8 @@ def report(extraction, outcome, circuit, array, made_by):
         others = [group.get(point) for group in (outcome.whole, outcome.column, outcome.half)]
         if not any(isinstance(other, standby.Result) for other in others):
             continue
-        rows.append([item.state, _label(item), f"{item.temp:g}", f"{item.run.seconds:.1f}"]
+        rows.append([item.state, _label(item.pattern, item.run.steer), f"{item.temp:g}",
+                     f"{item.run.seconds:.1f}"]
                     + [f"{other.seconds:.1f}" if isinstance(other, standby.Result) else "-"
                        for other in others])
     lines += plots.table(header, rows)
@@ -664,9 +653,11 @@ def tied_section(outcome, array):
     header += ["taken"]
     rows = []
     for item in outcome.leakages:
-        if item.steered:
+        if item.run.steer:
+            point = (item.state, item.pattern, item.temp)
             rows.append([item.state, item.pattern, f"{item.temp:g}"]
-                        + [_uw(item.steered[steer]) for steer in standby.STEERS]
+                        + [_uw(outcome.runs[point + (steer,)].total)
+                           for steer in standby.STEERS]
                         + [item.run.steer])
     lines += plots.table(header, rows)
     return lines + [""]
@@ -685,7 +676,7 @@ def settled_section(outcome, circuit):
         run = item.run
         volts = list(run.bitlines.values())
         latch = list(run.latch_states(vdd).values())
-        rows.append([item.state, _label(item), f"{item.temp:g}"]
+        rows.append([item.state, _label(item.pattern, item.run.steer), f"{item.temp:g}"]
                     + [f"{run.readback[control.replica]:.4f}" for control in circuit.controls]
                     + [f"{min(volts):.4f}", f"{max(volts):.4f}", str(latch.count("BL low")),
                        str(latch.count("BR low")), str(latch.count(standby.BOTH_HIGH))])
@@ -750,7 +741,7 @@ def checks_section(outcome, circuit, array):
             state, pattern, temp, steer = point
             parts = outcome.runs[point]
             total = second_parts(parts, array, outcome.cell_figures.figures, kind)
-            label = f"{pattern} ({steer})" if steer else pattern
+            label = _label(pattern, steer)
             if not isinstance(result, standby.Result):
                 rows.append([kind, state, label, f"{temp:g}", _uw(total), "-", "-", "-",
                              "-", f"did not run: {result[:120]}"])
