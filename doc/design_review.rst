@@ -6,8 +6,8 @@ and a second time by reading the plan and the specification (cases 3.1 to 3.6). 
 sweep and fit changed the plan in the places listed as A1 to A8, building predict in those
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4,
 building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
-to J4 and M1 to M8, bringing CI within its budget in N1 to N6, and repairing the macro's standby
-checks in Q1 to Q9. Those changes get the same review here. A row whose part is not built yet
+to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
+checks in Q1 to Q9, and carrying mismatch through the macro's standby in J5 and S1 to S6. Those changes get the same review here. A row whose part is not built yet
 names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
@@ -48,9 +48,10 @@ First review
      - A whole-macro deck did not finish parsing in 25 minutes, and signoff's logic run on a macro
        did not finish in 30.
      - high
-     - Not built yet: leakage from parts (report:macro_leakage_parts). Meanwhile the slice bench
-       stands in for the macro's logic and arcs in signoff, with that reason written out.
-     - signoff/whetleak.toml [[cell]]; pending report:macro_leakage_parts
+     - The macro's leakage is built from parts, nominal and under mismatch (``whetleak
+       macro``). The slice bench stands in for the macro's logic and arcs in signoff, with that
+       reason written out.
+     - signoff/whetleak.toml [[cell]]; the macro step's checks
    * - R5
      - The port-1 dummies (0.21/0.08, gate on ground) leak through their channels, 260 per BL1 or
        BR1, and were treated as a fixed floor.
@@ -155,9 +156,12 @@ Second review
    * - 3.5
      - The Liberty's mismatch factor is never compared with simulation.
      - high
-     - Not built yet. The rule (factor against the slice's mean over nominal) is in the pending
-       row.
-     - pending report:liberty
+     - The macro step compares the array's factor (one data column's drawn tables at VDD and
+       its cells' cell_standby mean, over the same at nominal) with the slice's own mean over
+       nominal, within 10% at 25 C, and fails when it misses. The CI sample gives 1.6784
+       against 1.6714. The Liberty that carries it is not built yet.
+     - tests/test_mismatch.py (just inside and outside, garbled input, the CI sample's check);
+       pending report:liberty
    * - 3.6
      - The three leakage states would be the standby figure three times.
      - medium
@@ -522,7 +526,7 @@ reports/shared_equivalence_sky130_sram_1kbyte_1rw1r_32x256_8.txt (``whetleak run
      - medium
      - The benchmark takes gmin stepping first and holds every flip-flop at its tied input
        through 1 kOhm, and reads every output back. The macro's standby figure needs the
-       clocked state of the next issue (report:macro_leakage_parts).
+       clocked state, which the macro step sets and reads back.
      - reports/shared_models.txt (0 of 55 flip-flops between rails); tests/test_benchmark.py
    * - E8
      - ngspice reads a bracket in a node name (a0[0]) as an index, so v() of a macro net failed
@@ -933,3 +937,85 @@ K2 and K3 of the plan's design review). Figures come from the CI macro report of
        cell storing 1) has no column near balance.
      - tests/test_macro.py (the listed miss test_random_pattern_gives_one_figure_in_both_states
        on the committed runs in tests/fixtures/standby_random, and the left-out rule)
+
+
+Carrying mismatch through the macro's standby
+---------------------------------------------
+
+J5 comes from the plan's review of the standby-leakage change. S1 to S6 were found while building.
+Figures come from the macro report of ``whetleak run --ci`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - J5
+     - A real column inside the periphery cannot see a wrong column, because the precharge
+       devices' own mismatch spreads the settled voltage several times more than the column.
+     - medium
+     - The slice deck also holds every bitline at 1.35 and 0.9 V at 25 and 100 C, and the drawn
+       tables of each slice bitline's makeup are checked against it by the mean and sigma of
+       ln(I) at VDD and both voltages, within 3.5 standard errors of the difference. In CI every
+       check met, the largest shift 1.10 standard errors.
+     - tests/test_mismatch.py (mean and sigma just inside and outside in both directions, the
+       CI sample's check); the fault drawn_drain_term_left_out
+   * - S1
+     - The drawn tables are resampled from 1,000 fitted instances, so their mean carries the
+       fitted pool's own sampling error, about 3% in a device's mean, while 320 drawn columns
+       give the mean of ln(I) a standard error near 0.5%. Judged by the columns' spread alone,
+       a correct model fails: the findings report puts the fitted model's median of BR1 at 25 C
+       4.8% below the slice's, with its bootstrap replicates spanning 42.9 to 54.2 pA.
+     - high
+     - The drawn side's standard errors are the spread of its mean and sigma over 100
+       bootstrap replicates that redraw the fitted instances and then the columns.
+     - tests/test_mismatch.py (one device a column against sigma^2 (1/200 + 1/300) by hand)
+   * - S2
+     - The fitted law holds from the grid's least Vds (0.05 V), while a table starts at 0 V,
+       and the fitted junction term is flat below the grid, so a drawn table would not reach
+       I(0) = 0.
+     - low
+     - Below 0.05 V, D is carried on linearly from its two lowest grid points and the junction
+       falls as (1 - exp(-V / vT)) to meet the grid. No bitline settled below 0.13 V in the CI
+       samples, so this region carries no figure.
+     - tests/test_mismatch.py (D off the grid, in the last interval and below it; the junction
+       by hand)
+   * - S3
+     - A dummy stack has no fitted law, only its current at VDD from the sweep.
+     - low
+     - A drawn stack takes one fitted stack's current at VDD and the nominal stack's shape over
+       the voltages. Two stacks sit on each data bitline beside 128 access devices or more.
+     - tests/test_mismatch.py (the pool's median device against the nominal role run at 0.9,
+       1.35 and 1.8 V, within 5%, for every role)
+   * - S4
+     - A first probe wrote the mismatch periphery on the nominal section and ran it with the
+       nominal library, where the kit's delvto expression multiplies the draw by
+       mc_mm_switch = 0. The supply came out as the nominal run's, 43.1914 uA, to ten digits.
+     - high
+     - The sample's periphery is written on the corner's mismatch section and its deck reads
+       that section with the sample's seed. The same probe on tt_mm gave 14.47 uA, with port 1's
+       replica bitline at 1.226 V.
+     - tests/test_mismatch.py (the sample's deck names the mismatch section and its seed); the
+       CI samples, 53.1 to 122.9 uW against 77.7 uW at nominal
+   * - S5
+     - Case L1 of the plan's review: a first step longer than a latch's decision lets the
+       solver pick its state under mismatch.
+     - medium
+     - No change. The clock edge and the release are breakpoints of the transient, so its steps
+       are already short where the latches decide. A probe of the nominal parts (deselected,
+       every cell storing 0, 25 C) with a 10 ns first step gave the same supply and settling time
+       to ten digits. The rerun with a tighter truncation error that must leave every latch
+       unchanged is not built.
+     - pending macro:latch_truncation_rerun
+   * - S6
+     - Under mismatch the periphery's own draw moves port 1's replica bitline from 0.865 V at
+       nominal to between 0.475 and 1.045 V over 5 samples, and the delay chain's current with
+       it, so 5 samples give the deselected mean a standard error of 13% (12.79 of 97.23 uW).
+     - medium
+     - CI keeps 5 samples as its check of the method, and the full run takes 20. A standard
+       error target on the macro total belongs to the standby-by-blocks plan.
+     - pending macro:standby_blocks

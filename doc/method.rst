@@ -612,8 +612,9 @@ Checks
      - the column run, where ngspice finds no solution for the whole macro
      - as the whole macro, against the periphery with tables plus the column's own cells
 
-CI runs the deselected state with every cell storing 1 at 25 C and 10 cell_standby decks. That
-pattern is the Liberty's largest, and in it port 1's sense amplifiers carry 63.6 of the
+CI runs the deselected state at 25 C with every cell storing 1 and with every cell storing 0,
+and 10 cell_standby decks; its second simulations take every cell storing 1. That pattern is the
+Liberty's largest, and in it port 1's sense amplifiers carry 63.6 of the
 periphery's 106.8 uA, so the checks see their share. ``whetleak macro`` and ``whetleak run`` run
 every state and pattern at 25 and 100 C, with the whole macro for every pattern and the
 half-step rerun every cell storing 1 in every state. The column run goes for every pattern in
@@ -626,6 +627,62 @@ core, so 0 C stands in signoff/pending. Port 1 selected at 25 C reaches no settl
 port follows its replica bitline through the inverting delay chain, and port 1's replica bitline
 leaks from 1.79 V to 0.884 V in 3.29 ms, where the chain fires and the precharge pulses on. That
 point stands in signoff/pending as well.
+
+Under mismatch
+~~~~~~~~~~~~~~
+
+A macro sample k (seed 8800 + k) is one draw of every column and one draw of the periphery:
+
+- Each bitline's table, the replica bitlines' included, is its own column. A numpy generator
+  seeded 8800 + k walks the nets in sorted order and draws each net's access devices, bitline
+  dummies and dummy stacks, with replacement, from the instances that ``whetleak fit`` fitted for
+  their roles. Each family is drawn by its total count on the net, so every pattern of one sample
+  has the same devices, and only the split between access devices with 0 V and with VDD inside
+  follows the pattern.
+- Each drawn device is evaluated by the fitted law on the table's voltages. An access device or a
+  dummy with 0 V inside sees Vgs = 0 and Vds = V and carries its channel, the floor J(V) and the
+  substrate share. An access device with VDD inside has the bitline for its source, so it sees
+  Vgs = -V and Vds = VDD - V, and sources its channel into the bitline beside the junction J(V).
+  Below the fit's least Vds (0.05 V) D is carried on linearly from its two lowest grid points
+  and J falls to 0 at 0 V as (1 - exp(-V / vT)). A dummy stack has no law of its own, so a drawn
+  stack takes one fitted stack's current at VDD and the nominal stack's shape over the voltages.
+  Each table keeps its nominal capacitance.
+- The periphery is written on shared models on the mismatch section (tt_mm) with every
+  instance's delvto drawn from the kit's own sigma expression by numpy seed 8800 + k. The deck
+  reads the tt_mm library with the same ngspice seed. special_nfet_01v8, which the kit varies in
+  its cards, stays nominal (case K5 of the plan's design review).
+- The sample's total is its settled supply current plus cell_standby's mean, times VDD. The
+  report gives per state, pattern and temperature the mean, its standard error over the samples,
+  the median, the smallest and largest sample, the nominal figure and the mean over nominal, and
+  the settled voltages of each bitline kind over its nets and samples.
+
+CI runs 5 samples, deselected with every cell storing 0 at 25 C, where port 1's replica path
+carries nearly all of the leakage. ``whetleak macro`` and ``whetleak run`` run 20 for every state
+and pattern at 25 and 100 C. In the CI sample of ``whetleak run --ci`` the deselected macro gave
+97.23 uW (standard error 12.79 uW, smallest 53.13 uW, largest 122.92 uW) against 77.75 uW at
+nominal. Port 1's replica bitline settled between 0.475 and 1.045 V against 0.865 V at nominal,
+because the replica precharge's own mismatch moves it.
+
+Two checks against the slice fail the step when missed:
+
+- The drawn tables against the slice. The slice deck also holds every bitline at 1.35 V and at
+  0.9 V (between the lowest and highest settled bitlines of the nominal run) at 25 and 100 C.
+  For each slice bitline (BL0, BR0, BL1, BR1) we take the macro's nets of the same makeup with
+  every cell storing 0, one drawn table each in every sample, and compare the mean and sigma of
+  ln(I) at VDD, 1.35 V and 0.9 V with the slice's. The bound is 3.5 standard errors of the
+  difference. The drawn side's errors are the spread of the same figures over 100 bootstrap
+  replicates that redraw the fitted instances before drawing the columns, because the fitted
+  pool's own sampling (about 3% in a device's mean from 1,000 instances) is several times the
+  spread of the mean of 320 columns. A real column inside the periphery cannot make this check,
+  because the precharge devices' own mismatch spreads the settled voltage more than the column
+  does (case J5 of the design review).
+- The array's mismatch factor (case 3.5 of the design review). One data column with its
+  bitlines at VDD, its four drawn tables' mean plus its cells' cell_standby mean, over its
+  nominal tables plus the cells' nominal, must lie within 10% of the slice's supply and bitline
+  current over its nominal run, at 25 C. The report gives 100 C beside it, not gated.
+
+In the CI sample every drawn-table check met, the largest shift being 1.10 standard errors (BR0
+at VDD), and the factor was 1.6784 against the slice's 1.6714 (+0.42%).
 
 Checks
 ------
@@ -749,8 +806,5 @@ Rules for the parts to come
 These rules came out of the second review of the plan. Each part stands in signoff/pending until
 it is built.
 
-- The Liberty's mismatch factor on the array's share is compared with the slice Monte Carlo's mean
-  leakage over the same slice's nominal leakage, within a stated tolerance, and a miss keeps the
-  corner out of the library.
 - Each leakage state of the Liberty gets its own macro deck, with the select registers and the cell
   data set by .nodeset or clocked in, and read back. A run whose state is wrong is void.

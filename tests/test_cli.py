@@ -28,6 +28,9 @@ LIMITS = [  # command, argument, just inside, just outside, allowed range
     ("findings", "--samples", 10, 9, "10 or more"),
     ("findings", "--reads", 10, 9, "10 or more"),
     ("macro", "--cells", 2, 1, "2 or more"),
+    ("macro", "--samples", 2, 1, "2 or more"),
+    ("macro", "--slices", 10, 9, "10 or more"),
+    ("macro", "--reads", 10, 9, "10 or more"),
 ] + [(command, "--jobs", 1, 0, "1 or more")
      for command in ("sweep", "predict", "slice", "findings", "equivalence", "macro", "run")]
 
@@ -46,6 +49,15 @@ def test_count_outside(monkeypatch, capsys, command, argument, inside, outside, 
     assert stop.value.code == 2
     assert (f"argument {argument}: {outside} is outside the allowed range, {allowed}"
             in capsys.readouterr().err)
+
+
+def test_macro_slice_counts_go_together(monkeypatch, capsys):
+    monkeypatch.setattr(cli, "timed", lambda *args: pytest.fail("a step ran"))
+    monkeypatch.setattr(cli.netlist.Extraction, "load", lambda path: None)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["macro", "--slices", "50"])
+    assert stop.value.code == 2
+    assert "--slices and --reads go together" in capsys.readouterr().err
 
 
 def test_count_not_a_number(capsys):

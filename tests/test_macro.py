@@ -378,11 +378,11 @@ def _built_report():
 
 def test_sum_by_hand_from_the_printed_parts():
     text = _built_report()
-    section = text.split("LEAKAGE\n", 1)[1]
-    header, row = section.splitlines()[0], section.splitlines()[1]
-    columns = re.split(r"\s{2,}", header.strip())
-    values = dict(zip(columns, re.split(r"\s{2,}", row.strip())))
-    assert values["state"] == "deselected" and values["pattern"] == macro.CHECK_PATTERN
+    section = text.split("LEAKAGE\n", 1)[1].splitlines()
+    columns = re.split(r"\s{2,}", section[0].strip())
+    rows = [dict(zip(columns, re.split(r"\s{2,}", row.strip()))) for row in section[1:3]]
+    values, = [row for row in rows if row["pattern"] == macro.CHECK_PATTERN]
+    assert values["state"] == "deselected"
     by_hand = float(values["periphery supply (uA)"]) * 1.8 + float(values["cells (uW)"])
     assert float(values["settled (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
     assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import config, netlist, spice, sweep
+from . import config, fit, netlist, spice, sweep
 from .cells import FIXED, cell_states, tied_level
 
 LOW = "access, 0 V inside"  # an off access device whose inner node holds 0
@@ -235,3 +235,136 @@ def element(name, net, points, current, capacitance):
     lines += [f"+ {row}," for row in rows[:-1]] + [f"+ {rows[-1]})"]
     lines.append(f"c{name} {net} 0 {capacitance:.6e}")
     return "\n".join(lines)
+
+
+# DRAWN TABLES
+# Under mismatch each bitline's table is its own column, its devices drawn from the fitted
+# instances of their roles and evaluated by the fitted law on the table's voltages.
+FIT_ROLES = {LOW: "access", HIGH: "access", DUMMY: DUMMY}
+# A family is drawn once a net by its total count, so that every pattern of one macro sample
+# has the same devices and differs only in which access devices hold VDD inside.
+FAMILIES = (("access", (LOW, HIGH)), (DUMMY, (DUMMY,)), (STACK, (STACK,)))
+
+
+def drain_shift(model, vds):
+    """D(Vds) of a fitted model: its monotone cubic on the grid, carried on linearly from its
+    two lowest grid points below the grid's least Vds."""
+    vds = np.asarray(vds, dtype=float)
+    grid, shift = model.vds_grid, np.asarray(model.dibl, dtype=float)
+    if np.any(vds > grid[-1] + 1e-9):
+        raise TableError(f"Vds above the fit's grid, which ends at {grid[-1]:g} V")
+    inside = fit.monotone_cubic(np.clip(vds, grid[0], grid[-1]), grid, shift)
+    slope = (shift[1] - shift[0]) / (grid[1] - grid[0])
+    return np.where(vds < grid[0], shift[0] + (vds - grid[0]) * slope, inside)
+
+
+def junction(model, vds):
+    """The fitted junction term at Vds. Below the grid's least Vds it falls to 0 at 0 V as a
+    diode's reverse current does, (1 - exp(-Vds / vT)), scaled to meet the grid."""
+    vds = np.asarray(vds, dtype=float)
+    grid = model.vds_grid
+    thermal = config.thermal_voltage(model.temp)
+    scale = np.expm1(-vds / thermal) / np.expm1(-grid[0] / thermal)
+    return np.where(vds < grid[0], model.junction[0] * scale,
+                    np.interp(vds, grid, model.junction))
+
+
+def role_currents(role, model, instances, points, vdd):
+    """Current into the bitline terminal of every fitted instance in a table role, shape
+    (instances, voltages). An off access device or a bitline dummy with 0 V inside sees
+    Vgs = 0 and Vds = V: its channel and floor. An access device with VDD inside has the
+    bitline for its source, so it sees Vgs = -V and Vds = VDD - V and sources its channel
+    current into the bitline, beside the bitline terminal's junction."""
+    points = np.asarray(points, dtype=float)
+    thermal = config.thermal_voltage(model.temp)
+    vt, b = instances.vt[:, None], instances.b[:, None]
+    if role in (LOW, DUMMY):
+        vds, vgs, sign = points, np.zeros_like(points), 1.0
+    elif role == HIGH:
+        vds, vgs, sign = np.maximum(vdd - points, 0.0), -points, -1.0
+    else:
+        raise TableError(f"the table role {role} has no fitted law")
+    with np.errstate(divide="ignore"):
+        drain = np.log1p(-np.exp(-vds / thermal))
+    shift = drain_shift(model, vds)
+    channel = model.width * np.exp(model.ln_i0 + drain + (vgs + shift - vt) / b)
+    floor = junction(model, points)
+    if sign > 0:
+        return channel + floor + np.interp(points, model.vds_grid, model.substrate) * channel
+    return floor - channel
+
+
+@dataclass
+class Pool:
+    """Every fitted instance's current into the bitline on the table's voltages, per table
+    role and temperature index, and the number of instances of each family."""
+    currents: dict  # (role, temperature index) -> (instances, voltages)
+    sizes: dict  # family -> instances
+    temps: tuple = ()
+
+
+def pool_for(models, load_instances, load_stacks, curves, layout):
+    """The pool of the roles that the nominal tables use. A dummy stack has no law of its
+    own: its current at VDD is one of the fitted stacks', carried over the voltages by the
+    nominal stack's own shape."""
+    currents, sizes = {}, {}
+    for t, temp in enumerate(layout.temps):
+        for role in curves["currents"]:
+            if role == STACK:
+                nominal = curves["currents"][STACK][t]
+                drawn = np.exp(np.asarray(load_stacks(temp), dtype=float))[:, None]
+                currents[(role, t)] = drawn * (nominal / nominal[-1])[None, :]
+            else:
+                fitted = FIT_ROLES[role]
+                currents[(role, t)] = role_currents(role, fit.find_model(models, fitted, temp),
+                                                    load_instances(fitted, temp), layout.volts,
+                                                    layout.vdd)
+            family = next(name for name, roles in FAMILIES if role in roles)
+            count = len(currents[(role, t)])
+            if sizes.setdefault(family, count) != count:
+                raise TableError(f"the fitted {family} instances number {sizes[family]} at one "
+                                 f"temperature and {count} at {temp:g} C; a drawn device must "
+                                 f"be the same instance at every temperature")
+            if not np.all(np.isfinite(currents[(role, t)])):
+                raise TableError(f"the fitted law gives a current that is not finite for "
+                                 f"{role} at {temp:g} C")
+    return Pool(currents, sizes, tuple(layout.temps))
+
+
+def draw_columns(makeup, sizes, seed):
+    """The fitted instances of every net's devices in one macro sample, {net: {family:
+    indices}}, drawn with one generator in the nets' sorted order, so that two nets never
+    share a draw."""
+    generator = np.random.default_rng(seed)
+    draws = {}
+    for net in sorted(makeup):
+        draws[net] = {}
+        for family, roles in FAMILIES:
+            count = sum(makeup[net].get(role, 0) for role in roles)
+            if count and family not in sizes:
+                raise TableError(f"{net}: no fitted instances of {family}")
+            draws[net][family] = (generator.integers(0, sizes[family], count) if count
+                                  else np.zeros(0, dtype=int))
+    return draws
+
+
+def drawn_table(counts, indices, pool, t):
+    """One net's drawn current on the table's voltages: each role's drawn instances summed,
+    the access devices with 0 V inside first."""
+    total = sum(counts.get(role, 0) for _, roles in FAMILIES for role in roles)
+    unknown = [role for role, count in counts.items() if count and role not in TABLE_ROLES]
+    if unknown:
+        raise TableError(f"no drawn table for role {unknown[0]}")
+    if total != sum(len(found) for found in indices.values()):
+        raise TableError(f"a drawn column of {sum(len(f) for f in indices.values())} devices "
+                         f"for a net of {total}")
+    current = 0.0
+    for family, roles in FAMILIES:
+        start = 0
+        for role in roles:
+            count = counts.get(role, 0)
+            if count:
+                current = current + pool.currents[(role, t)][
+                    indices[family][start:start + count]].sum(axis=0)
+            start += count
+    return current

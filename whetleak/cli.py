@@ -5,7 +5,7 @@ import sys
 import time
 
 from . import (benchmark, bitlines, cards, cells, column, config, equivalence, findings, fit,
-               lognormal, macro, netlist, predict, spice, standby, sweep)
+               lognormal, macro, mismatch, netlist, predict, spice, standby, sweep)
 from .steps import equivalence_step, extract_path, extract_step, fit_step
 from .bench import device_bench, slice_bench
 
@@ -104,8 +104,16 @@ def build_parser():
     _common(command)
     command.add_argument("--cells", type=count(*config.CELL_RANGE), default=None,
                          help="cell_standby samples (default 50, or 10 with --ci)")
+    command.add_argument("--samples", type=count(*config.MACRO_RANGE), default=None,
+                         help="macro samples under mismatch (default 20, or 5 with --ci)")
+    command.add_argument("--slices", type=count(*config.SLICE_RANGE), default=None,
+                         help="slice samples of the stored slice that the drawn tables are "
+                              "checked against (default 200, or 50 with --ci)")
+    command.add_argument("--reads", type=count(*config.SLICE_RANGE), default=None,
+                         help="cell_read samples of that slice (default 200, or 50 with --ci)")
     command.add_argument("--ci", action="store_true",
-                         help="only the deselected state with every cell storing 1 at 25 C")
+                         help="only the deselected state at 25 C, every cell storing 1 and 0, "
+                              "and its samples under mismatch with every cell storing 0")
     _jobs(command)
 
     command = commands.add_parser("run", help="every built step")
@@ -156,7 +164,7 @@ def main(argv=None):
         elif args.command == "macro":
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("macro", macro.macro_step, extraction, corner, args.cells, made_by, args.jobs,
-                  args.ci)
+                  args.ci, None, sys.stdout, args.samples, slice_counts(args))
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -178,10 +186,19 @@ def main(argv=None):
             fit.FitError, lognormal.LognormalError, predict.PredictError, column.SliceError,
             findings.FindingsError, cards.CardError, equivalence.EquivalenceError,
             benchmark.BenchmarkError, macro.MacroError, standby.StandbyError,
-            bitlines.TableError, cells.CellError) as error:
+            bitlines.TableError, cells.CellError, mismatch.MismatchError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def slice_counts(args):
+    """The stored slice's counts that `whetleak macro` reads, where both are given."""
+    given = (args.slices, args.reads)
+    if given.count(None) == 1:
+        print("whetleak macro: --slices and --reads go together", file=sys.stderr)
+        raise SystemExit(2)
+    return None if args.slices is None else given
 
 
 def benchmark_step(macro, kit, kit_limit, made_by):

@@ -85,9 +85,14 @@ class Slice:
     vdd: float
     reads: bool = True
     columns: int = COLUMNS
+    lowered: tuple = ()  # bitline voltages below VDD at which the bitline currents are read too
+    lowered_temps: tuple = ()  # the temperatures at which they are
 
     def tag(self, temp):
         return sweep.Layout.temp_tag(temp)
+
+    def volt_tag(self, volts):
+        return f"{round(volts * 1e3):d}mv"
 
 
 def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
@@ -122,6 +127,8 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
             for r in range(column.rows):
                 control.append(spice.figure(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})"))
                 control.append(spice.figure(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})"))
+        if temp in layout.lowered_temps:
+            control += lowered_control(layout, tag)
         if layout.reads and temp == READ_TEMP:
             for port in PORTS:
                 for r in column.read_rows:
@@ -138,6 +145,48 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
                         sources="\n".join(sources), wordlines="\n".join(wordlines),
                         instances="\n".join(instances), nodesets="\n".join(nodesets),
                         extra=extra, control="\n".join(control))
+
+
+def lowered_control(layout, tag):
+    """Every bitline held at each lowered voltage in turn, its current and the cells' nodes
+    read, and then every bitline back at VDD."""
+    column, vdd = layout.column, layout.vdd
+    bl_side, br_side = column.stored
+    sources = [f"v{line.lower()}_c{c}" for c in range(layout.columns) for line in BITLINES]
+    control = []
+    for volts in layout.lowered:
+        at = f"{tag}_{layout.volt_tag(volts)}"
+        control += [f"alter {source} dc={volts:g}" for source in sources]
+        control += spice.kept("op", f"lowered_{at}")
+        for c in range(layout.columns):
+            for line in BITLINES:
+                control.append(spice.figure(f"i_{line.lower()}_c{c}_{at}",
+                                            f"-i(v{line.lower()}_c{c})"))
+            for r in range(column.rows):
+                control.append(spice.figure(f"q_c{c}_r{r}_{at}", f"v(xc{c}r{r}.{bl_side})"))
+                control.append(spice.figure(f"qb_c{c}_r{r}_{at}", f"v(xc{c}r{r}.{br_side})"))
+    control += [f"alter {source} dc={vdd:g}" for source in sources]
+    return control
+
+
+def collect_lowered(value, layout):
+    """Bitline currents (lowered temperature, lowered voltage, column, BL0 BR0 BL1 BR1) and
+    the cells' nodes (lowered temperature, lowered voltage, column, row) at the lowered
+    voltages."""
+    shape = (len(layout.lowered_temps), len(layout.lowered), layout.columns)
+    currents = np.empty(shape + (len(BITLINES),))
+    stored = np.empty(shape + (layout.column.rows,))
+    other = np.empty_like(stored)
+    for t, temp in enumerate(layout.lowered_temps):
+        for v, volts in enumerate(layout.lowered):
+            at = f"{layout.tag(temp)}_{layout.volt_tag(volts)}"
+            for c in range(layout.columns):
+                for j, line in enumerate(BITLINES):
+                    currents[t, v, c, j] = value(f"i_{line.lower()}_c{c}_{at}")
+                for r in range(layout.column.rows):
+                    stored[t, v, c, r] = value(f"q_c{c}_r{r}_{at}")
+                    other[t, v, c, r] = value(f"qb_c{c}_r{r}_{at}")
+    return {"lowered": currents, "lowered_stored": stored, "lowered_other": other}
 
 
 def collect_slice(figures, layout, deck):
@@ -159,6 +208,11 @@ def collect_slice(figures, layout, deck):
     if np.any(currents <= 0):
         raise spice.SpiceError(f"deck {deck}: a bitline or supply current has the wrong sign")
     result = {"currents": currents, "stored": stored, "other": other}
+    if layout.lowered:
+        result.update(collect_lowered(value, layout))
+        if np.any(result["lowered"] <= 0):
+            raise spice.SpiceError(f"deck {deck}: a lowered bitline's current has the wrong "
+                                   f"sign")
     if layout.reads:
         read_rows = layout.column.read_rows
         base = currents[temps.index(READ_TEMP)]
@@ -265,7 +319,8 @@ def saved_arrays(kind, layout):
     """The arrays that a saved run of this kind holds."""
     if kind in ("read", "nominal read"):
         return ("reads", "stored", "other", "read_stored")
-    return ("currents", "stored", "other") + (("reads", "read_stored") if layout.reads else ())
+    return (("currents", "stored", "other") + (("reads", "read_stored") if layout.reads else ())
+            + (("lowered", "lowered_stored", "lowered_other") if layout.lowered else ()))
 
 
 def deck_for(kind, layout, models, title, gmin):
@@ -301,7 +356,8 @@ def tasks_for(column, corner, samples, reads, gmin=config.GMIN):
     cell_read at nominal models, each at every temperature of the corner."""
     base = slice_folder(column.macro, corner)
     runs = config.BUILD / "run" / column.macro / corner.name
-    layout = Slice(column, tuple(corner.temps), corner.vdd)
+    layout = Slice(column, tuple(corner.temps), corner.vdd, lowered=config.LOWERED_VOLTS,
+                   lowered_temps=tuple(t for t in config.CHECK_TEMPS if t in corner.temps))
     read_layout = ReadLayout(column, READ_CELLS, corner.vdd, tuple(corner.temps))
     tasks = []
     for k in range(1, samples + 1):
@@ -404,6 +460,14 @@ class Outcome:
                                if np.all(result["read_stored"] < self.layout.vdd / 2)])
 
 
+def slice_flips(result, vdd):
+    """Flipped cells of a slice run at standby, the lowered bitlines included."""
+    count = int(np.sum(flipped(result["stored"], result["other"], vdd)))
+    if "lowered_stored" in result:
+        count += int(np.sum(flipped(result["lowered_stored"], result["lowered_other"], vdd)))
+    return count
+
+
 def _read_flips(result, vdd):
     return int(np.sum(flipped(result["stored"], result["other"], vdd))
                + np.sum(np.asarray(result["read_stored"]) >= vdd / 2))
@@ -430,9 +494,8 @@ def outcome(layout, runs, seconds):
         if len(shape) != 3 or shape[0] != len(layout.temps):
             raise SliceError(f"{title}: cell_read nodes of shape {shape} are not (temperature, "
                              f"port, cell) over {layout.temps} C")
-    flips = {title: int(np.sum(flipped(result["stored"], result["other"], vdd)))
-             for title, result in samples}
-    if np.any(flipped(nominal["stored"], nominal["other"], vdd)) or _read_flips(nominal_read, vdd):
+    flips = {title: slice_flips(result, vdd) for title, result in samples}
+    if slice_flips(nominal, vdd) or _read_flips(nominal_read, vdd):
         raise SliceError("a cell of a nominal run lost its data")
     read_flipped = sum(_read_flips(result, vdd) for _, result in reads)
     read_flipped += sum(int(np.sum(result["read_stored"] >= vdd / 2)) for _, result in samples
@@ -474,7 +537,10 @@ def report(found, corner, made_by):
         f"Made by: {made_by}",
         f"Each slice deck holds {layout.columns} data columns of {column.rows} {column.bitcell} "
         f"and {others}, from the macro's SPICE. Supply and bitlines are held at VDD, every word "
-        f"line is low, and every bitcell stores 0 on its BL side.",
+        f"line is low, and every bitcell stores 0 on its BL side."
+        + (f" At {' and '.join(f'{t:g}' for t in layout.lowered_temps)} C every bitline is then "
+           f"held at {' and '.join(f'{v:g}' for v in layout.lowered)} V in turn, for the macro "
+           f"step's check of its drawn tables." if layout.lowered else ""),
         f"Slice samples: seeds {config.SLICE_SEED + 1} to {config.SLICE_SEED + seeds}; cell_read "
         f"samples: seeds {config.READ_SEED + 1} to {config.READ_SEED + len(found.reads)}, "
         f"{READ_CELLS} cells each. One nominal slice on section {nominal_section(corner)}.",

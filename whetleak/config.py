@@ -86,6 +86,12 @@ CI_CELL_SAMPLES = 10
 FULL_CELL_SAMPLES = 50
 CELL_INSTANCES = 20  # of each leaf cell kind and stored state in one cell_standby deck
 PATTERN_SEED = 8690  # the random data pattern of the macro's bitcells
+CHECK_TEMPS = (25, 100)  # the macro's standby checks, and the slice's lowered bitlines
+LOWERED_VOLTS = (1.35, 0.9)  # V, bitline voltages between which the macro's bitlines settle
+MACRO_SEED = 8800  # macro samples under mismatch: the column draws and the periphery's delvto
+CI_MACRO_SAMPLES = 5
+FULL_MACRO_SAMPLES = 20
+TABLE_CHECK_SEED = 8790  # bootstrap of the fitted instances in the drawn-table check
 
 # Standby points with no settled state, each left out under its row of signoff/pending
 STANDBY_LEFT_OUT = {
@@ -106,6 +112,7 @@ HOLDOUT_RANGE = (1, None)
 SLICE_RANGE = (10, None)  # slice and cell_read samples
 JOBS_RANGE = (1, None)
 CELL_RANGE = (2, None)  # cell_standby samples, two for a standard error
+MACRO_RANGE = (2, None)  # macro samples under mismatch, two for a standard error
 
 # A run with fewer than these leaves reports/ alone
 SPECIFIED = {"fit": CI_FIT_SAMPLES, "holdout": CI_HOLDOUT_SAMPLES, "slice": CI_SLICE_SAMPLES,

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 import time
@@ -6,16 +7,18 @@ from dataclasses import dataclass, replace
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import bitlines, cells, column, config, netlist, plots, spice, standby, sweep
-from .steps import shared_netlist
+from . import (bitlines, cells, column, config, findings, fit, mismatch, netlist, plots, spice,
+               standby, sweep)
+from .steps import instances_path, mismatch_periphery, models_path, shared_netlist
 
 WHOLE_BOUNDS = (0.05, 0.02)  # parts against a second simulation: total share, bitline V
 SETTLE_BOUND = 0.2  # settling time against a real column
 HALF_STEP_BOUND = 0.05  # settling time at half the largest step
-CHECK_TEMPS = (25, 100)
+CHECK_TEMPS = config.CHECK_TEMPS
 PARTS = "parts"
 WHOLE = "whole"
 COLUMN = "column"
+MISMATCH = "mismatch"
 
 
 class MacroError(RuntimeError):
@@ -26,6 +29,9 @@ class MacroError(RuntimeError):
 # The pattern of CI's checks and of the settling checks: with every cell storing 1, port 1's
 # sense amplifiers carry most of the macro's leakage, so a fault in their share shows (K3).
 CHECK_PATTERN = "all 1"
+# The pattern of CI's macro samples under mismatch: with every cell storing 0 the replica path
+# of port 1 carries nearly all of the leakage, and the data columns' tables are the slice's.
+MISMATCH_PATTERN = "all 0"
 
 
 @dataclass(frozen=True)
@@ -40,6 +46,9 @@ class Plan:
     left_out: dict = None  # (state, temp) -> its row of signoff/pending
     checks: tuple = (CHECK_PATTERN,)  # the patterns that the whole macro and column runs take
     left_patterns: dict = None  # (pattern, temp) -> its row, left out of the figures
+    samples: int = 0  # macro samples under mismatch, seeds 8800 + k
+    mismatch: tuple = ()  # (state, pattern, temp) of the macro samples
+    slices: tuple = (config.CI_SLICE_SAMPLES, config.CI_READ_SAMPLES)  # the stored slice's counts
 
     def has(self, state, temp):
         return (state, temp) not in (self.left_out or {})
@@ -50,17 +59,20 @@ class Plan:
 
 
 def plan_for(corner, states, ci, macro=""):
-    """CI runs the deselected state with every cell storing 1 at 25 C; the full run takes
-    every state and pattern at the corner's check temperatures, and checks every pattern
-    against the whole macro."""
+    """CI runs the deselected state with every cell storing 1 and with every cell storing 0 at
+    25 C, and its macro samples under mismatch with every cell storing 0; the full run takes
+    every state and pattern at the corner's check temperatures, nominal and under mismatch, and
+    checks every pattern against the whole macro."""
     checks = [temp for temp in CHECK_TEMPS if temp in corner.temps]
     if not checks:
         raise MacroError(f"corner {corner.name} has none of the check temperatures {CHECK_TEMPS}")
     first = standby.DESELECTED
     if ci:
         point = ((first, checks[0]),)
-        return Plan((first,), (CHECK_PATTERN,), (checks[0],), point, point, point,
-                    config.CI_CELL_SAMPLES)
+        patterns = tuple(p for p in bitlines.PATTERNS if p in (CHECK_PATTERN, MISMATCH_PATTERN))
+        return Plan((first,), patterns, (checks[0],), point, point, point,
+                    config.CI_CELL_SAMPLES, samples=config.CI_MACRO_SAMPLES,
+                    mismatch=((first, MISMATCH_PATTERN, checks[0]),))
     left_out = {(state, temp): row for (name, corner_name, state, temp), row
                 in config.STANDBY_LEFT_OUT.items() if (name, corner_name) == (macro, corner.name)}
     pairs = tuple((state, temp) for state in states for temp in checks
@@ -69,9 +81,12 @@ def plan_for(corner, states, ci, macro=""):
     left_patterns = {(pattern, temp): row for (name, corner_name, pattern, temp), row
                      in config.PATTERN_LEFT_OUT.items()
                      if (name, corner_name) == (macro, corner.name)}
+    samples = tuple((state, pattern, temp) for state in states for pattern in bitlines.PATTERNS
+                    for temp in checks if (state, temp) not in left_out)
     return Plan(tuple(states), bitlines.PATTERNS, tuple(checks), pairs, pairs,
                 ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES, left_out,
-                bitlines.PATTERNS, left_patterns)
+                bitlines.PATTERNS, left_patterns, config.FULL_MACRO_SAMPLES, samples,
+                (config.FULL_SLICE_SAMPLES, config.FULL_READ_SAMPLES))
 
 
 # ROLE RUNS AND TABLES
@@ -310,6 +325,11 @@ class Outcome:
     seconds: dict
     tied: dict = None  # pattern -> tied bitline pairs
     runs: dict = None  # (state, pattern, temp, steer) -> Leakage of each parts run
+    samples: dict = None  # (state, pattern, temp) -> Leakage of each macro sample
+    table_checks: list = None  # mismatch.TableCheck
+    factor_checks: list = None  # mismatch.FactorCheck
+    held_nominal: list = None  # device kinds of the periphery that the shared form holds nominal
+    pool_sizes: dict = None  # family -> fitted instances
 
 
 @dataclass
@@ -363,8 +383,45 @@ def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS, steer=(
     return task, makeup, table_currents, cell_count
 
 
+def fitted_pool(setup):
+    """The fitted instances that the drawn tables take, from `whetleak fit`."""
+    macro, corner = setup.macro, setup.corner
+    path = instances_path(macro, corner)
+    return bitlines.pool_for(fit.load_models(models_path(macro, corner)),
+                             lambda role, temp: fit.load_instances(path, role, temp),
+                             lambda temp: fit.load_stacks(path, temp), setup.curves,
+                             setup.role_layout)
+
+
+def drawn_tables(setup, pool, pattern, temp, seed):
+    """Every bitline's table of one macro sample, drawn from the pool, as the deck's text and
+    {net: current}; each carries its nominal capacitance."""
+    _, makeup = pattern_makeup(setup.array, pattern)
+    draws = bitlines.draw_columns(makeup, pool.sizes, seed)
+    t = setup.role_layout.temps.index(temp)
+    lines, currents = [], {}
+    for k, net in enumerate(setup.array.nets):
+        currents[net] = bitlines.drawn_table(makeup[net], draws[net], pool, t)
+        _, capacitance = bitlines.column_table(makeup[net], setup.curves, t)
+        lines.append(bitlines.element(f"table{k}", net, setup.role_layout.volts, currents[net],
+                                      capacitance))
+    return "\n".join(lines), currents
+
+
+def mismatch_task(setup, pool, netlist_path, state, pattern, temp, seed):
+    """One macro sample: the periphery's own delvto draw and every bitline's drawn table, on
+    the corner's mismatch section."""
+    tables, currents = drawn_tables(setup, pool, pattern, temp, seed)
+    name = standby.run_name(MISMATCH, state, pattern, temp, standby.STEPS, f"seed{seed}")
+    task = (setup.circuit, netlist_path, sweep.library_models(setup.corner.section, seed), PARTS,
+            state, setup.states[state], pattern, temp, tables, standby.STEPS,
+            standby.run_folder(setup.macro, setup.corner, name),
+            standby.result_path(setup.macro, setup.corner, name), "", True, True, ("", ()))
+    return task, currents
+
+
 def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
-               log=sys.stdout):
+               log=sys.stdout, samples=None, slices=None):
     start = time.monotonic()
     path = path or config.macro_netlist(extraction.macro)
     setup = setup_for(extraction, corner, path)
@@ -372,6 +429,14 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     plan = plan_for(corner, list(setup.states), ci, extraction.macro)
     if cell_samples is not None:
         plan = replace(plan, cell_samples=cell_samples)
+    if samples is not None:
+        plan = replace(plan, samples=samples)
+    if slices is not None:
+        plan = replace(plan, slices=tuple(slices))
+    seeds = [config.MACRO_SEED + k for k in range(1, plan.samples + 1)]
+    pool = fitted_pool(setup) if plan.mismatch else None
+    peripheries = mismatch_periphery(extraction.macro, corner, path, extraction, seeds) \
+        if plan.mismatch else {}
     volts = setup.role_layout.volts
     cell_layout = cells.layout_for(extraction, corner, path)
     cell_tasks = cells.tasks_for(cell_layout, extraction.macro, corner, plan.cell_samples)
@@ -405,6 +470,12 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     for pattern in plan.checks:
         for state, temp in plan.column:
             task(COLUMN, state, pattern, temp)
+    drawn = {}  # (pattern, temp, seed) -> {net: current}
+    for state, pattern, temp in plan.mismatch:
+        for seed in seeds:
+            key = (MISMATCH, state, pattern, temp, standby.STEPS, seed)
+            tasks[key], drawn[(pattern, temp, seed)] = mismatch_task(
+                setup, pool, peripheries[seed].path, state, pattern, temp, seed)
 
     results, failures, cell_outcomes = run_all(tasks, cell_tasks, jobs,
                                                f"standby {extraction.macro} {corner.name}")
@@ -435,6 +506,22 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
                     by_run[(state, pattern, temp, steer)] = leakage
                     candidates.append(leakage)
                 leakages.append(largest(candidates))  # the larger start of tied columns
+
+    by_sample = {}  # (state, pattern, temp) -> Leakage of each macro sample
+    for state, pattern, temp in plan.mismatch:
+        mean, error = cell_current(counts[(pattern, temp)], found.figures, temp, "mean")
+        nominal, _ = cell_current(counts[(pattern, temp)], found.figures, temp, "nominal")
+        group = by_sample.setdefault((state, pattern, temp), [])
+        for seed in seeds:
+            result = results[(MISMATCH, state, pattern, temp, standby.STEPS, seed)]
+            table = drawn[(pattern, temp, seed)]
+            settled = sum(float(np.interp(result.bitlines[net], volts, values))
+                          for net, values in table.items())
+            group.append(Leakage(state, pattern, temp, result, mean, error, nominal,
+                                 sum(values[-1] for values in table.values()), settled,
+                                 corner.vdd))
+    checks = mismatch_checks(extraction, setup, plan, pool, seeds, found) if plan.mismatch \
+        else ([], [])
 
     found_misses = []  # ((pattern, temp), text)
 
@@ -473,13 +560,17 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
         missed("half step", key, half_step_misses(by_run[point].run, results[key]))
 
     misses, excused = split_misses(found_misses, plan.left_patterns or {})
+    misses += [text for check in checks[0] + checks[1] for text in check.misses()]
 
     capacitance = {role: float(values[0])
                    for role, values in setup.curves["capacitance"].items()}
     seconds = {"roles": setup.role_seconds, "total": time.monotonic() - start}
     outcome = Outcome(corner, plan, leakages, makeups, capacitance, whole, columns, half,
                       misses + excused, found, kit_leakage(extraction.macro, corner), seconds,
-                      {pattern: pairs for pattern, pairs in tied.items() if pairs}, by_run)
+                      {pattern: pairs for pattern, pairs in tied.items() if pairs}, by_run,
+                      by_sample, checks[0], checks[1],
+                      sorted({kind for written in peripheries.values()
+                              for kind in written.nominal_kinds}), pool and pool.sizes)
     text = report(extraction, outcome, circuit, array, made_by)
     folder = config.BUILD / "macro" / extraction.macro / corner.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -491,6 +582,35 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     if misses:
         raise MacroError("the macro's leakage misses its checks: " + "; ".join(misses))
     return outcome
+
+
+def mismatch_checks(extraction, setup, plan, pool, seeds, cell_figures):
+    """The drawn tables against the slice at VDD and its lowered voltages, per slice bitline
+    and check temperature, and the array's mismatch factor: one data column's drawn tables at
+    VDD plus its cells' cell_standby mean, over the same at nominal, against the slice's own
+    supply and bitline current over its nominal run."""
+    stored = findings.stored_outcome(extraction, setup.corner, *plan.slices)
+    found_column = column.column_for(extraction, extraction.netlist)
+    lines = mismatch.slice_makeup(found_column, setup.array.roles)
+    _, makeup = pattern_makeup(setup.array, bitlines.PATTERNS[0])  # every cell storing 0
+    volts = setup.role_layout.volts
+    table_checks = mismatch.table_checks(makeup, lines, pool, volts, plan.temps, seeds, stored)
+    factor_checks = []
+    cell_counts = mismatch.column_cells(found_column, setup.array.roles)
+    for temp in plan.temps:
+        t = setup.role_layout.temps.index(temp)
+        at_vdd = [check for check in table_checks
+                  if check.temp == temp and abs(check.volts - setup.corner.vdd) < 1e-9]
+        drawn = sum(float(np.mean(np.exp(check.drawn))) for check in at_vdd)
+        nominal = sum(bitlines.column_table(counts, setup.curves, t)[0][-1]
+                      for counts in lines.values())
+        cells_mean, _ = cell_current(cell_counts, cell_figures.figures, temp, "mean")
+        cells_nominal, _ = cell_current(cell_counts, cell_figures.figures, temp, "nominal")
+        draws, slice_nominal = mismatch.slice_total(stored, temp)
+        factor_checks.append(mismatch.factor_check(
+            temp, drawn + cells_mean, nominal + cells_nominal, float(np.mean(draws)),
+            slice_nominal, temp == mismatch.FACTOR_TEMP))
+    return table_checks, factor_checks
 
 
 def split_misses(found, left_patterns):
@@ -612,7 +732,17 @@ def report(extraction, outcome, circuit, array, made_by):
                          f"{_uw(top.total)} uW (least {_uw(least(group).total)} uW)")
     for (pattern, temp), row in sorted((plan.left_patterns or {}).items()):
         lines.append(f"{pattern} at {temp:g} C is left out of these, {row} in signoff/pending")
+    sampled = {}
+    for (state, pattern, temp), group in (outcome.samples or {}).items():
+        if plan.counts(pattern, temp):
+            mean = mismatch.spread([item.total for item in group]).mean
+            sampled.setdefault((state, temp), []).append((mean, pattern))
+    for (state, temp), means in sampled.items():
+        mean, pattern = max(means)
+        lines.append(f"Under mismatch, {state}, {temp:g} C: {pattern}, mean {_uw(mean)} uW over "
+                     f"{len(means)} sampled patterns (least mean {_uw(min(means)[0])} uW)")
     lines.append("")
+    lines += mismatch_section(outcome, circuit, plan)
     lines += tied_section(outcome, array)
     lines += settled_section(outcome, circuit)
     lines += makeup_section(outcome, array)
@@ -634,8 +764,101 @@ def report(extraction, outcome, circuit, array, made_by):
                     + [f"{other.seconds:.1f}" if isinstance(other, standby.Result) else "-"
                        for other in others])
     lines += plots.table(header, rows)
+    sample_seconds = [item.run.seconds for group in (outcome.samples or {}).values()
+                      for item in group]
+    if sample_seconds:
+        lines.append(f"macro samples under mismatch: {len(sample_seconds)} runs, mean "
+                     f"{np.mean(sample_seconds):.1f}, longest {np.max(sample_seconds):.1f}")
     lines.append(f"macro step: {outcome.seconds['total']:.1f} wall")
     return "\n".join(lines) + "\n"
+
+
+def mismatch_section(outcome, circuit, plan):
+    if not outcome.samples:
+        return ["UNDER MISMATCH", "No macro sample under mismatch was run.", ""]
+    vdd = outcome.corner.vdd
+    count = plan.samples
+    sizes = ", ".join(f"{size} {family}" for family, size in (outcome.pool_sizes or {}).items())
+    held = ", ".join(kind.removeprefix("sky130_fd_pr__") for kind in outcome.held_nominal or [])
+    lines = [
+        f"UNDER MISMATCH ({count} macro samples, seeds {config.MACRO_SEED + 1} to "
+        f"{config.MACRO_SEED + count}, section {outcome.corner.section})",
+        "In each sample every bitline's table, the replica bitlines' included, is its own column: "
+        "its devices are drawn with the sample's seed from the fitted instances of their roles "
+        f"({sizes}), each evaluated by the fitted law on the tables' voltages. A dummy stack "
+        "takes one fitted stack's current at VDD, carried over the voltages by the nominal "
+        "stack's shape. The periphery's devices take the shared form's delvto draw with the "
+        "same seed" + (f" ({held} held nominal, because the kit varies them in their cards)"
+                       if held else "") + ", and cell_standby's mean under mismatch is added. "
+        "Nominal is the nominal parts run with cell_standby's nominal.",
+    ]
+    header = ["state", "pattern", "T (C)", "samples", "nominal (uW)", "mean (uW)",
+              "standard error (uW)", "median (uW)", "smallest (uW)", "largest (uW)",
+              "mean / nominal"]
+    rows = []
+    for (state, pattern, temp), group in outcome.samples.items():
+        figures = mismatch.spread([item.total for item in group])
+        nominal = next(item for item in outcome.leakages if (item.state, item.pattern,
+                                                              item.temp) == (state, pattern, temp))
+        label = pattern if plan.counts(pattern, temp) else f"{pattern}, left out"
+        rows.append([state, label, f"{temp:g}", str(figures.count), _uw(nominal.nominal_total),
+                     _uw(figures.mean), _uw(figures.error), _uw(figures.median),
+                     _uw(figures.least), _uw(figures.largest),
+                     f"{figures.mean / nominal.nominal_total:.4f}"])
+    lines += plots.table(header, rows)
+    lines.append("The standard error is over the samples alone; cell_standby's own error of "
+                 "its mean is given with each cell below.")
+    lines.append("")
+    replicas = ", ".join(f"port {control.port} {control.replica}" for control in circuit.controls)
+    lines.append(f"SETTLED VOLTAGES UNDER MISMATCH (V): each bitline kind over its nets and the "
+                 f"samples; the replica bitlines are {replicas}")
+    header = ["state", "pattern", "T (C)", "nets", "values", "mean", "sigma", "least",
+              "largest"]
+    rows = []
+    for (state, pattern, temp), group in outcome.samples.items():
+        point = [state, pattern, f"{temp:g}"]
+        for kind, nets in bitline_kinds(group[0].run.bitlines).items():
+            values = mismatch.spread([item.run.bitlines[net] for item in group for net in nets])
+            rows.append(point + [kind, str(values.count), f"{values.mean:.4f}",
+                                 f"{values.sigma:.4f}", f"{values.least:.4f}",
+                                 f"{values.largest:.4f}"])
+    lines += plots.table(header, rows)
+    lines.append("")
+    lines.append(f"DRAWN TABLES AGAINST THE SLICE: ln(I) of every drawn table of a slice "
+                 f"bitline's makeup (every cell storing 0, the data columns of the macro, each "
+                 f"sample's own draw) against the slice's draws at VDD and at its lowered "
+                 f"voltages, mean and sigma within {mismatch.TABLE_BOUND:g} standard errors of "
+                 f"the difference. The drawn side's errors come from "
+                 f"{mismatch.REPLICATES} bootstrap replicates of the fitted instances, so they "
+                 f"carry the fitted pool's own sampling; exp of the mean of ln(I) is given.")
+    header = ["bitline", "T (C)", "V", "drawn", "drawn exp mean (pA)", "drawn sigma",
+              "slice draws", "slice exp mean (pA)", "slice sigma", "mean shift (SE)",
+              "sigma shift (SE)", "verdict"]
+    rows = []
+    for check in outcome.table_checks:
+        rows.append([check.line, f"{check.temp:g}", f"{check.volts:g}", str(len(check.drawn)),
+                     f"{math.exp(check.mean) * 1e12:.4g}", f"{check.sigma:.4f}",
+                     str(len(check.held)), f"{math.exp(check.slice_mean) * 1e12:.4g}",
+                     f"{check.slice_sigma:.4f}", f"{check.mean_shift:.2f}",
+                     f"{check.sigma_shift:.2f}", "missed" if check.misses() else "met"])
+    lines += plots.table(header, rows)
+    lines.append("")
+    lines.append(f"THE ARRAY'S MISMATCH FACTOR (design review 3.5): one data column with its "
+                 f"bitlines at VDD, its drawn tables' mean plus its cells' cell_standby mean over "
+                 f"its nominal tables plus their nominal, against the slice's supply and bitline "
+                 f"current over its nominal run; within {mismatch.FACTOR_BOUND:.0%}, gated at "
+                 f"{mismatch.FACTOR_TEMP} C")
+    header = ["T (C)", "ours mean (pA)", "ours nominal (pA)", "ours factor", "slice mean (pA)",
+              "slice nominal (pA)", "slice factor", "difference (%)", "verdict"]
+    rows = []
+    for check in outcome.factor_checks:
+        verdict = ("missed" if check.misses() else "met") if check.gated else "not gated"
+        rows.append([f"{check.temp:g}", f"{check.ours_mean * 1e12:.4g}",
+                     f"{check.ours_nominal * 1e12:.4g}", f"{check.ours:.4f}",
+                     f"{check.slice_mean * 1e12:.4g}", f"{check.slice_nominal * 1e12:.4g}",
+                     f"{check.theirs:.4f}", f"{check.difference * 100:+.2f}", verdict])
+    lines += plots.table(header, rows)
+    return lines + [""]
 
 
 def tied_section(outcome, array):

@@ -39,6 +39,23 @@ def shared_netlist(macro, corner, part, pattern=None):
     return shared_folder(macro, corner) / f"{name}.sp"
 
 
+def mismatch_periphery(macro, corner, path, extraction, seeds, kit=config.KIT):
+    """The periphery on shared models for each macro sample, on the corner's mismatch section,
+    every instance's delvto drawn from the kit's own sigma expression with the sample's numpy
+    seed, as {seed: SharedNetlist}."""
+    subckts, top, empty, _ = netlist.macro_parts(path, macro, extraction)
+    rewire = netlist.supply_rewire(subckts, top.instances)
+    written = {}
+    for seed in seeds:
+        out = config.BUILD / "extract" / macro / corner.section / f"periphery_seed{seed}.sp"
+        written[seed] = netlist.write_shared(
+            subckts, top.instances, out, corner.section,
+            f"{macro} periphery on shared models, section {corner.section}, delvto drawn with "
+            f"numpy seed {seed}, written by whetleak macro", kit, empty=empty, rewire=rewire,
+            seed=seed)
+    return written
+
+
 def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     source = path or config.macro_netlist(macro, kit)
     if path is None:

@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage at nominal from its parts in three states and three data patterns. Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with the drawn tables and the array's mismatch factor checked against the slice. Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -24,7 +24,7 @@ In a clean-clone CI run of commit 8a7607c on two cores, the second command took 
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
-| `whetleak macro --cells N --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, into build/macro/ and reports/; `--ci` runs only the deselected state with every cell storing 1 at 25 C |
+| `whetleak macro --cells N --samples K --slices S --reads R --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, and K macro samples under mismatch (seeds 8800 + k, 20 by default), each bitline's table its own drawn column and the periphery its own delvto draw, with the drawn tables and the array's mismatch factor checked against the stored slice of S and R samples (200 each by default), into build/macro/ and reports/; `--ci` runs only the deselected state at 25 C with every cell storing 1 and 0, 5 samples with every cell storing 0 and the CI slice |
 | `whetleak run [--ci]` | extract, equivalence and the six later steps in turn |
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
@@ -32,7 +32,7 @@ Every step prints its own run time. `--jobs` sets the number of ngspice runs at 
 
 Counts are checked before anything runs. Fit and sweep `--samples` must lie from 50 to 200, `--holdout` must be at least 1, slice and findings `--samples` and `--reads` at least 10 (the count test needs its median), and `--jobs` at least 1. A count outside its range is refused with its argument, value and range, and the command exits 2. A run below the CI sample's counts (20 holdout, 50 slice or 50 cell_read samples) writes its results and report under build/ only and leaves reports/ alone. A build file that cannot be read, or lacks a figure that a step needs, stops the step with the file's name and exit 1.
 
-The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro` with its default counts and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
+The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro --jobs 6 --slices 50 --reads 50`, on the fit and slice of `whetleak run --ci`, and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the macro samples under mismatch (mean, standard error, median, smallest and largest, the mean over nominal and the settled voltages of each bitline kind), the drawn tables against the slice at VDD, 1.35 and 0.9 V, the array's mismatch factor against the slice's, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
 
 ## Sign-off
 
