@@ -9,6 +9,7 @@ from whetleak import bitlines, column, config, fit, macro, mismatch, standby
 from whetleak.steps import instances_path
 
 from conftest import MACRO, TT
+from test_macro import _built_report, _cell_runs
 
 LOW, HIGH, DUMMY, STACK = bitlines.LOW, bitlines.HIGH, bitlines.DUMMY, bitlines.STACK
 
@@ -373,27 +374,22 @@ def test_fitted_law_against_the_nominal_role_run(built_setup, built_models):
     assert high[-1] == pytest.approx(built_setup.curves["currents"][HIGH][t][-1], rel=0.01)
 
 
-def test_sample_deck_reads_the_mismatch_section(built_setup, tmp_path):
+def test_sample_deck_reads_the_mismatch_section(extraction, built_setup, tmp_path):
     # On the nominal section the kit's delvto expression multiplies every draw by 0.
     pool = macro.fitted_pool(built_setup)
     netlist_path = tmp_path / "periphery.sp"
     netlist_path.write_text("* periphery\n")
-    task, currents = macro.mismatch_task(built_setup, pool, netlist_path, "deselected", "all 0",
-                                         25, 8801)
+    tables, currents = macro.drawn_tables(built_setup, pool, "all 0", 25, 8801)
+    task = macro.mismatch_task(built_setup, tables, netlist_path, "deselected", "all 0", 25,
+                               8801)
     assert task[2].splitlines() == [f'.lib "{config.model_library()}" tt_mm',
                                     ".option seed=8801"]
     assert set(currents) == set(built_setup.array.nets)
     assert "seed8801" in str(task[11])
     written = macro.mismatch_periphery(MACRO, TT, config.macro_netlist(MACRO),
-                                       built_setup_extraction(), [8801])[8801]
+                                       extraction, [8801])[8801]
     assert written.section == "tt_mm" and written.seed == 8801
     assert "mc_mm_switch" in open(written.path).read()
-
-
-def built_setup_extraction():
-    from whetleak.netlist import Extraction
-    from whetleak.steps import extract_path
-    return Extraction.load(extract_path(MACRO))
 
 
 def test_drawn_tables_against_the_slice(extraction, built_setup, built_models):
@@ -409,19 +405,6 @@ def test_drawn_tables_against_the_slice(extraction, built_setup, built_models):
     assert len(tables) == 4 * 3
     assert [text for check in tables for text in check.misses()] == []
     assert [text for check in factors for text in check.misses()] == []
-
-
-def _cell_runs(extraction):
-    layout = macro.cells.layout_for(extraction, TT, config.macro_netlist(MACRO))
-    tasks = macro.cells.tasks_for(layout, MACRO, TT, config.CI_CELL_SAMPLES)
-    return layout, tasks, {task[2][2]: macro.cells.run_one(task) for task in tasks}
-
-
-def _built_report():
-    path = config.BUILD / "macro" / MACRO / "tt" / "report.txt"
-    if not path.exists():
-        pytest.fail(f"{path} is missing: run `whetleak run --ci` before the tests")
-    return path.read_text()
 
 
 def test_mismatch_mean_by_hand_from_the_stored_samples():

@@ -120,13 +120,7 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
         tag = layout.tag(temp)
         control.append(f"option temp={temp:g}")
         control += spice.kept("op", f"standby_{tag}")
-        for c in range(layout.columns):
-            for line in LINES:
-                control.append(spice.figure(f"i_{line.lower()}_c{c}_{tag}",
-                                            f"-i(v{line.lower()}_c{c})"))
-            for r in range(column.rows):
-                control.append(spice.figure(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})"))
-                control.append(spice.figure(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})"))
+        control += column_figures(layout, LINES, tag)
         if temp in layout.lowered_temps:
             control += lowered_control(layout, tag)
         if layout.reads and temp == READ_TEMP:
@@ -147,24 +141,32 @@ def slice_deck(layout, models, title, gmin=config.GMIN, extra=""):
                         extra=extra, control="\n".join(control))
 
 
+def column_figures(layout, lines, tag):
+    """The currents of lines and every cell's two latch nodes in each column, after an
+    operating point."""
+    bl_side, br_side = layout.column.stored
+    figures = []
+    for c in range(layout.columns):
+        for line in lines:
+            figures.append(spice.figure(f"i_{line.lower()}_c{c}_{tag}",
+                                        f"-i(v{line.lower()}_c{c})"))
+        for r in range(layout.column.rows):
+            figures.append(spice.figure(f"q_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{bl_side})"))
+            figures.append(spice.figure(f"qb_c{c}_r{r}_{tag}", f"v(xc{c}r{r}.{br_side})"))
+    return figures
+
+
 def lowered_control(layout, tag):
     """Every bitline held at each lowered voltage in turn, its current and the cells' nodes
     read, and then every bitline back at VDD."""
-    column, vdd = layout.column, layout.vdd
-    bl_side, br_side = column.stored
+    vdd = layout.vdd
     sources = [f"v{line.lower()}_c{c}" for c in range(layout.columns) for line in BITLINES]
     control = []
     for volts in layout.lowered:
         at = f"{tag}_{layout.volt_tag(volts)}"
         control += [f"alter {source} dc={volts:g}" for source in sources]
         control += spice.kept("op", f"lowered_{at}")
-        for c in range(layout.columns):
-            for line in BITLINES:
-                control.append(spice.figure(f"i_{line.lower()}_c{c}_{at}",
-                                            f"-i(v{line.lower()}_c{c})"))
-            for r in range(column.rows):
-                control.append(spice.figure(f"q_c{c}_r{r}_{at}", f"v(xc{c}r{r}.{bl_side})"))
-                control.append(spice.figure(f"qb_c{c}_r{r}_{at}", f"v(xc{c}r{r}.{br_side})"))
+        control += column_figures(layout, BITLINES, at)
     control += [f"alter {source} dc={vdd:g}" for source in sources]
     return control
 

@@ -408,16 +408,15 @@ def drawn_tables(setup, pool, pattern, temp, seed):
     return "\n".join(lines), currents
 
 
-def mismatch_task(setup, pool, netlist_path, state, pattern, temp, seed):
+def mismatch_task(setup, tables, netlist_path, state, pattern, temp, seed):
     """One macro sample: the periphery's own delvto draw and every bitline's drawn table, on
     the corner's mismatch section."""
-    tables, currents = drawn_tables(setup, pool, pattern, temp, seed)
     name = standby.run_name(MISMATCH, state, pattern, temp, standby.STEPS, f"seed{seed}")
     task = (setup.circuit, netlist_path, sweep.library_models(setup.corner.section, seed), PARTS,
             state, setup.states[state], pattern, temp, tables, standby.STEPS,
             standby.run_folder(setup.macro, setup.corner, name),
             standby.result_path(setup.macro, setup.corner, name), "", True, True, ("", ()))
-    return task, currents
+    return task
 
 
 def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
@@ -470,12 +469,14 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     for pattern in plan.checks:
         for state, temp in plan.column:
             task(COLUMN, state, pattern, temp)
-    drawn = {}  # (pattern, temp, seed) -> {net: current}
+    drawn = {}  # (pattern, temp, seed) -> (deck text, {net: current}), one for every state
     for state, pattern, temp in plan.mismatch:
         for seed in seeds:
+            if (pattern, temp, seed) not in drawn:
+                drawn[(pattern, temp, seed)] = drawn_tables(setup, pool, pattern, temp, seed)
             key = (MISMATCH, state, pattern, temp, standby.STEPS, seed)
-            tasks[key], drawn[(pattern, temp, seed)] = mismatch_task(
-                setup, pool, peripheries[seed].path, state, pattern, temp, seed)
+            tasks[key] = mismatch_task(setup, drawn[(pattern, temp, seed)][0],
+                                       peripheries[seed].path, state, pattern, temp, seed)
 
     results, failures, cell_outcomes = run_all(tasks, cell_tasks, jobs,
                                                f"standby {extraction.macro} {corner.name}")
@@ -514,7 +515,7 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
         group = by_sample.setdefault((state, pattern, temp), [])
         for seed in seeds:
             result = results[(MISMATCH, state, pattern, temp, standby.STEPS, seed)]
-            table = drawn[(pattern, temp, seed)]
+            table = drawn[(pattern, temp, seed)][1]
             settled = sum(float(np.interp(result.bitlines[net], volts, values))
                           for net, values in table.items())
             group.append(Leakage(state, pattern, temp, result, mean, error, nominal,
