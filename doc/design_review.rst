@@ -7,7 +7,8 @@ sweep and fit changed the plan in the places listed as A1 to A8, building predic
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4,
 building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
 to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
-checks in Q1 to Q9, and carrying mismatch through the macro's standby in J5 and S1 to S6. Those changes get the same review here. A row whose part is not built yet
+checks in Q1 to Q9, and carrying mismatch through the macro's standby in J5 and S1 to S7.
+Those changes get the same review here. A row whose part is not built yet
 names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
@@ -942,7 +943,8 @@ K2 and K3 of the plan's design review). Figures come from the CI macro report of
 Carrying mismatch through the macro's standby
 ---------------------------------------------
 
-J5 comes from the plan's review of the standby-leakage change. S1 to S6 were found while building.
+J5 comes from the plan's review of the standby-leakage change. S1 to S7 were found while
+building.
 Figures come from the macro report of ``whetleak run --ci`` unless a row names another run.
 
 .. list-table::
@@ -1019,3 +1021,14 @@ Figures come from the macro report of ``whetleak run --ci`` unless a row names a
      - CI keeps 5 samples as its check of the method, and the full run takes 20. A standard
        error target on the macro total belongs to the standby-by-blocks plan.
      - pending macro:standby_blocks
+   * - S7
+     - Port 1 selected at 100 C has no settled state in most samples under mismatch. In a run of
+       5 samples (``whetleak macro --jobs 6 --slices 50 --reads 50 --samples 5``) seeds 8803
+       and 8804 read port 1's address flip-flops high in every pattern, and seed 8805's
+       refining operating point failed gmin stepping with every cell storing 0. A selected
+       port's precharge follows its replica bitline through the delay chain (case K1 of the
+       plan's design review), so a sample whose replica bitline fires the chain cycles.
+     - high
+     - Not fixed. Its samples are left out of the full run by name (config.MISMATCH_LEFT_OUT)
+       and the point stands in signoff/pending; its nominal figure stays in the report.
+     - pending macro:port1_selected_mismatch; tests/test_mismatch.py (the full plan)

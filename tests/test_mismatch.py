@@ -348,8 +348,11 @@ def test_ci_and_full_plans_of_the_macro_samples():
     assert ci.mismatch == (("deselected", "all 0", 25),)
     assert "all 0" in ci.patterns and macro.CHECK_PATTERN in ci.patterns
     full = macro.plan_for(TT, states, False, MACRO)
-    assert full.samples == 20 and len(full.mismatch) == 3 * 3 * 2 - 3
+    # Port 1 selected is left out at 25 C, and its samples at 100 C.
+    assert full.samples == 20 and len(full.mismatch) == 3 * 3 * 2 - 6
     assert ("port 1 selected", "all 0", 25) not in full.mismatch
+    assert full.unsampled == {("port 1 selected", 100): "macro:port1_selected_mismatch"}
+    assert ("port 1 selected", "all 0", 100) not in full.mismatch
 
 
 # SECOND SIMULATIONS FROM THE CI SAMPLE

@@ -101,6 +101,11 @@ STANDBY_LEFT_OUT = {
 PATTERN_LEFT_OUT = {
     ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "random", 25): "macro:random_pattern_25C",
 }
+# Points whose macro samples under mismatch reach no settled state, left out under their row
+MISMATCH_LEFT_OUT = {
+    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 100):
+        "macro:port1_selected_mismatch",
+}
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
 

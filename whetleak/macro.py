@@ -49,6 +49,7 @@ class Plan:
     samples: int = 0  # macro samples under mismatch, seeds 8800 + k
     mismatch: tuple = ()  # (state, pattern, temp) of the macro samples
     slices: tuple = (config.CI_SLICE_SAMPLES, config.CI_READ_SAMPLES)  # the stored slice's counts
+    unsampled: dict = None  # (state, temp) -> its row, whose macro samples are left out
 
     def has(self, state, temp):
         return (state, temp) not in (self.left_out or {})
@@ -81,12 +82,15 @@ def plan_for(corner, states, ci, macro=""):
     left_patterns = {(pattern, temp): row for (name, corner_name, pattern, temp), row
                      in config.PATTERN_LEFT_OUT.items()
                      if (name, corner_name) == (macro, corner.name)}
+    unsampled = {(state, temp): row for (name, corner_name, state, temp), row
+                 in config.MISMATCH_LEFT_OUT.items() if (name, corner_name) == (macro, corner.name)}
     samples = tuple((state, pattern, temp) for state in states for pattern in bitlines.PATTERNS
-                    for temp in checks if (state, temp) not in left_out)
+                    for temp in checks
+                    if (state, temp) not in left_out and (state, temp) not in unsampled)
     return Plan(tuple(states), bitlines.PATTERNS, tuple(checks), pairs, pairs,
                 ((first, checks[0]),) + hot, config.FULL_CELL_SAMPLES, left_out,
                 bitlines.PATTERNS, left_patterns, config.FULL_MACRO_SAMPLES, samples,
-                (config.FULL_SLICE_SAMPLES, config.FULL_READ_SAMPLES))
+                (config.FULL_SLICE_SAMPLES, config.FULL_READ_SAMPLES), unsampled)
 
 
 # ROLE RUNS AND TABLES
@@ -807,6 +811,8 @@ def mismatch_section(outcome, circuit, plan):
                      _uw(figures.least), _uw(figures.largest),
                      f"{figures.mean / nominal.nominal_total:.4f}"])
     lines += plots.table(header, rows)
+    for (state, temp), row in sorted((plan.unsampled or {}).items()):
+        lines.append(f"{state} at {temp:g} C is not sampled, {row} in signoff/pending")
     lines.append("The standard error is over the samples alone; cell_standby's own error of "
                  "its mean is given with each cell below.")
     lines.append("")
