@@ -797,6 +797,16 @@ against 8.8 s in reports/benchmarks.txt, and the steps whose decks this work did
 took 16 to 42% longer (equivalence 76.8 s, sweep 222.6 s, predict 50.4 s, slice 457.1 s,
 findings 86.0 s).
 
+The macro samples under mismatch (cases J5 and S1 to S7 of the design review) were measured in
+one clean-clone CI run of commit 98c5e66 on cores 0 and 1, while a run of ``whetleak macro`` kept
+the other six cores busy, so every step ran slower than alone. The README's test command took
+2378 s and signoff 362 s, 2740 s in all. Against the run of 6460388 above, ``whetleak slice``
+took 534.2 s (the slice deck holds every bitline at 1.35 and 0.9 V at 25 and 100 C, 14.6 s
+against 11.0 s for one deck alone in a probe), ``whetleak macro --ci`` 924.9 s (5 macro samples
+of about 105 s of one core each, and the nominal parts with every cell storing 0), pytest 439 s
+for 470 tests, and signoff's faults 246 s for 11 faults. That is over the 40 minutes we hold CI
+to on our host, and the uncontended run is given in the closing note of this work.
+
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.
 
