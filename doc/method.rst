@@ -804,8 +804,10 @@ the other six cores busy, so every step ran slower than alone. The README's test
 took 534.2 s (the slice deck holds every bitline at 1.35 and 0.9 V at 25 and 100 C, 14.6 s
 against 11.0 s for one deck alone in a probe), ``whetleak macro --ci`` 924.9 s (5 macro samples
 of about 105 s of one core each, and the nominal parts with every cell storing 0), pytest 439 s
-for 470 tests, and signoff's faults 246 s for 11 faults. That is over the 40 minutes that we hold
-CI to on our host.
+for 470 tests, and signoff's faults 246 s for 11 faults. A second clean-clone run, of commit
+1930a2e with the host otherwise idle, took 1824 s for the README's test command and 315 s for
+signoff, 2139 s in all (slice 416.2 s, ``whetleak macro --ci`` 664.3 s, pytest 342 s, signoff's
+faults 221 s), under the 40 minutes that we hold CI to on our host.
 
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.
