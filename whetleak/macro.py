@@ -525,8 +525,8 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
             group.append(Leakage(state, pattern, temp, result, mean, error, nominal,
                                  sum(values[-1] for values in table.values()), settled,
                                  corner.vdd))
-    checks = mismatch_checks(extraction, setup, plan, pool, seeds, found) if plan.mismatch \
-        else ([], [])
+    checks = mismatch_checks(extraction, setup, plan, pool, seeds, found, drawn) \
+        if plan.mismatch else ([], [])
 
     found_misses = []  # ((pattern, temp), text)
 
@@ -589,17 +589,26 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     return outcome
 
 
-def mismatch_checks(extraction, setup, plan, pool, seeds, cell_figures):
+def mismatch_checks(extraction, setup, plan, pool, seeds, cell_figures, drawn=None):
     """The drawn tables against the slice at VDD and its lowered voltages, per slice bitline
     and check temperature, and the array's mismatch factor: one data column's drawn tables at
     VDD plus its cells' cell_standby mean, over the same at nominal, against the slice's own
-    supply and bitline current over its nominal run."""
+    supply and bitline current over its nominal run. The drawn tables are those of the
+    samples' runs where drawn holds them."""
     stored = findings.stored_outcome(extraction, setup.corner, *plan.slices)
     found_column = column.column_for(extraction, extraction.netlist)
     lines = mismatch.slice_makeup(found_column, setup.array.roles)
-    _, makeup = pattern_makeup(setup.array, bitlines.PATTERNS[0])  # every cell storing 0
+    pattern = bitlines.PATTERNS[0]  # every cell storing 0, the slice's pattern
+    _, makeup = pattern_makeup(setup.array, pattern)
+    drawn = drawn or {}
+
+    def tables_at(temp):
+        return [(drawn.get((pattern, temp, seed))
+                 or drawn_tables(setup, pool, pattern, temp, seed))[1] for seed in seeds]
+
     volts = setup.role_layout.volts
-    table_checks = mismatch.table_checks(makeup, lines, pool, volts, plan.temps, seeds, stored)
+    table_checks = mismatch.table_checks(makeup, lines, pool, volts, plan.temps, tables_at,
+                                         stored)
     factor_checks = []
     cell_counts = mismatch.column_cells(found_column, setup.array.roles)
     for temp in plan.temps:

@@ -165,15 +165,10 @@ def bootstrap_errors(counts, pool, t, points, columns, seed, replicates=REPLICAT
     return figures.std(axis=0, ddof=1)
 
 
-def drawn_logs(makeup, nets, pool, t, points, seeds):
+def drawn_logs(tables, nets, points):
     """ln(I) of the drawn tables of nets at the voltage indices points, over the samples'
-    seeds: shape (samples x nets, points)."""
-    rows = []
-    for seed in seeds:
-        draws = bitlines.draw_columns(makeup, pool.sizes, seed)
-        for net in nets:
-            rows.append(bitlines.drawn_table(makeup[net], draws[net], pool, t)[points])
-    values = np.asarray(rows)
+    tables ({net: current} each): shape (samples x nets, points)."""
+    values = np.asarray([sample[net][points] for sample in tables for net in nets])
     if np.any(values <= 0):
         raise MismatchError("a drawn table's current at a checked voltage is not positive")
     return np.log(values)
@@ -198,9 +193,10 @@ def slice_logs(found, line, temp, volts):
     return np.log(values)
 
 
-def table_checks(makeup, lines, pool, table_volts, temps, seeds, found, seed=None):
+def table_checks(makeup, lines, pool, table_volts, temps, tables_at, found, seed=None):
     """Every slice bitline at VDD and at the slice's lowered voltages, at each temperature:
-    the drawn tables of the nets of its makeup against the slice."""
+    the drawn tables of the nets of its makeup against the slice. tables_at(temp) gives each
+    macro sample's drawn tables of the pattern whose makeup is makeup."""
     seed = config.TABLE_CHECK_SEED if seed is None else seed
     layout = found.layout
     checked = (layout.vdd,) + tuple(layout.lowered)
@@ -213,9 +209,10 @@ def table_checks(makeup, lines, pool, table_volts, temps, seeds, found, seed=Non
         if temp not in layout.temps:
             raise MismatchError(f"the slice ran no {temp:g} C")
         t = pool_index(pool, temp)
+        tables = tables_at(temp)
         for j, (line, counts) in enumerate(lines.items()):
             nets = nets_like(makeup, counts)
-            drawn = drawn_logs(makeup, nets, pool, t, points, seeds)
+            drawn = drawn_logs(tables, nets, points)
             errors = bootstrap_errors(counts, pool, t, points, len(drawn), seed + j)
             for v, volts in enumerate(checked):
                 checks.append(table_check(line, temp, volts, drawn[:, v],
