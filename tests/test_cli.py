@@ -237,3 +237,14 @@ def test_truncated_slice_result(first_slice):
     output.write_bytes(output.read_bytes()[:1000])
     with pytest.raises(findings.FindingsError, match=re.escape(f"cannot read {output}: damaged archive")):
         findings.stored_outcome(extraction, TT, 1, 1)
+
+
+@pytest.mark.parametrize("ci, order", [
+    (True, ["extract", "equivalence", "sweep", "fit", "predict", "slice", "macro", "findings"]),
+    (False, ["extract", "equivalence", "sweep", "fit", "predict", "slice", "macro", "findings",
+             "pins", "liberty"])])
+def test_run_takes_the_macro_step_before_the_findings(monkeypatch, ci, order):
+    labels = []
+    monkeypatch.setattr(cli, "timed", lambda label, *args: labels.append(label))
+    assert cli.main(["run"] + (["--ci"] if ci else [])) == 0
+    assert labels == order

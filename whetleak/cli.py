@@ -5,7 +5,8 @@ import sys
 import time
 
 from . import (benchmark, bitlines, cards, cells, column, config, equivalence, findings, fit,
-               lognormal, macro, mismatch, netlist, predict, spice, standby, sweep)
+               liberty, lognormal, macro, mismatch, netlist, pins, predict, spice, standby,
+               sweep)
 from .steps import equivalence_step, extract_path, extract_step, fit_step
 from .bench import device_bench, slice_bench
 
@@ -116,6 +117,14 @@ def build_parser():
                               "and its samples under mismatch with every cell storing 0")
     _jobs(command)
 
+    command = commands.add_parser("pins", help="input pin capacitance from a transient of "
+                                  "the periphery")
+    _common(command)
+
+    command = commands.add_parser("liberty", help="the leakage Liberty of each temperature "
+                                  "from the macro step's figures and the pin capacitance")
+    _common(command)
+
     command = commands.add_parser("run", help="every built step")
     _common(command)
     command.add_argument("--ci", action="store_true", help="the fixed CI sample")
@@ -165,6 +174,12 @@ def main(argv=None):
             extraction = netlist.Extraction.load(extract_path(args.macro))
             timed("macro", macro.macro_step, extraction, corner, args.cells, made_by, args.jobs,
                   args.ci, None, sys.stdout, args.samples, slice_counts(args))
+        elif args.command == "pins":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("pins", pins.pin_step, extraction, corner, made_by)
+        elif args.command == "liberty":
+            extraction = netlist.Extraction.load(extract_path(args.macro))
+            timed("liberty", liberty.liberty_step, extraction, corner, made_by, args.kit)
         elif args.command == "run":
             fit_samples = config.CI_FIT_SAMPLES if args.ci else config.FULL_FIT_SAMPLES
             holdout = config.CI_HOLDOUT_SAMPLES if args.ci else config.FULL_HOLDOUT_SAMPLES
@@ -178,15 +193,19 @@ def main(argv=None):
             reads = config.CI_READ_SAMPLES if args.ci else config.FULL_READ_SAMPLES
             timed("slice", column.slice_step, extraction, corner, slices, reads, made_by,
                   args.jobs)
-            timed("findings", findings.findings_step, extraction, corner, slices, reads, made_by,
-                  args.jobs)
             timed("macro", macro.macro_step, extraction, corner, None, made_by, args.jobs,
                   args.ci)
+            timed("findings", findings.findings_step, extraction, corner, slices, reads, made_by,
+                  args.jobs)
+            if not args.ci:
+                timed("pins", pins.pin_step, extraction, corner, made_by)
+                timed("liberty", liberty.liberty_step, extraction, corner, made_by, args.kit)
     except (config.KitError, config.CheckoutError, netlist.NetlistError, spice.SpiceError,
             fit.FitError, lognormal.LognormalError, predict.PredictError, column.SliceError,
             findings.FindingsError, cards.CardError, equivalence.EquivalenceError,
             benchmark.BenchmarkError, macro.MacroError, standby.StandbyError,
-            bitlines.TableError, cells.CellError, mismatch.MismatchError) as error:
+            bitlines.TableError, cells.CellError, mismatch.MismatchError, liberty.LibertyError,
+            pins.PinError) as error:
         print(f"whetleak {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -9,7 +10,8 @@ from liberty.parser import parse_liberty
 
 from . import (bitlines, cells, column, config, findings, fit, mismatch, netlist, plots, spice,
                standby, sweep)
-from .steps import instances_path, mismatch_periphery, models_path, shared_netlist
+from .steps import (figures_path, instances_path, mismatch_periphery, models_path,
+                    shared_netlist)
 
 WHOLE_BOUNDS = (0.05, 0.02)  # parts against a second simulation: total share, bitline V
 SETTLE_BOUND = 0.2  # settling time against a real column
@@ -426,6 +428,8 @@ def mismatch_task(setup, tables, netlist_path, state, pattern, temp, seed):
 def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path=None,
                log=sys.stdout, samples=None, slices=None):
     start = time.monotonic()
+    figures = figures_path(extraction.macro, corner)
+    figures.unlink(missing_ok=True)
     path = path or config.macro_netlist(extraction.macro)
     setup = setup_for(extraction, corner, path)
     array, circuit = setup.array, setup.circuit
@@ -586,7 +590,43 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
     log.write(text)
     if misses:
         raise MacroError("the macro's leakage misses its checks: " + "; ".join(misses))
+    figures.write_text(json.dumps(figures_record(outcome, extraction.macro, seeds, made_by, ci),
+                                  indent=1))
     return outcome
+
+
+# FIGURES
+def _parts(item):
+    return {"supply_a": item.run.supply, "cells_a": item.cells_mean,
+            "cells_nominal_a": item.cells_nominal, "tables_settled_a": item.tables_settled,
+            "total_w": item.total, "nominal_total_w": item.nominal_total}
+
+
+def figures_record(outcome, macro, seeds, made_by, ci):
+    """Every nominal point with its macro samples, each as its parts, and the rows under which
+    the plan left points out. ci marks the CI sample's run of the deselected state alone."""
+    plan = outcome.plan
+    points = []
+    for item in outcome.leakages:
+        group = (outcome.samples or {}).get((item.state, item.pattern, item.temp), [])
+        points.append({"state": item.state, "pattern": item.pattern, "temp": item.temp,
+                       "counts": plan.counts(item.pattern, item.temp), "nominal": _parts(item),
+                       "samples": [dict(_parts(sample), seed=seed)
+                                   for seed, sample in zip(seeds, group)]})
+
+    def rows(table):
+        return [[*key, row] for key, row in sorted((table or {}).items())]
+
+    return {"macro": macro, "corner": outcome.corner.name, "section": outcome.corner.section,
+            "vdd": outcome.corner.vdd, "made_by": made_by, "ci": ci, "states": list(plan.states),
+            "patterns": list(plan.patterns), "temps": list(plan.temps),
+            "sampled": [list(point) for point in plan.mismatch],
+            "left_out": rows(plan.left_out), "unsampled": rows(plan.unsampled),
+            "left_patterns": rows(plan.left_patterns),
+            "factor_checks": [{"temp": check.temp, "gated": check.gated,
+                               "difference": check.difference, "met": not check.misses()}
+                              for check in outcome.factor_checks or []],
+            "kit_w": outcome.kit[0], "kit_file": outcome.kit[1], "points": points}
 
 
 def mismatch_checks(extraction, setup, plan, pool, seeds, cell_figures, drawn=None):

@@ -23,6 +23,12 @@ def instances_path(macro, corner):
     return fit_folder(macro, corner) / "instances.npz"
 
 
+def figures_path(macro, corner):
+    """The figures of a macro step whose checks all met, which the Liberty and the findings
+    read."""
+    return config.BUILD / "macro" / macro / corner.name / "figures.json"
+
+
 def shared_folder(macro, corner):
     return config.BUILD / "extract" / macro / corner.process
 
