@@ -2,15 +2,16 @@ import csv
 import dataclasses
 import json
 import math
+import re
 
 import numpy as np
 import pytest
 from scipy import stats
 
-from whetleak import config, findings, fit, lognormal, predict, tail
+from whetleak import config, findings, fit, liberty, lognormal, predict, tail
 from whetleak.lognormal import Term
 from whetleak.netlist import Extraction
-from whetleak.steps import extract_path, instances_path, models_path
+from whetleak.steps import extract_path, figures_path, instances_path, models_path
 
 from conftest import MACRO, TT
 
@@ -260,3 +261,63 @@ def test_count_above_by_hand(written):
             assert int(words[8]) == pytest.approx(np.sum(draws > model), abs=1)
             return
     raise AssertionError("no BL0 row at 25 C and the median")
+
+
+# LEAKAGE LIBERTY
+def state_figure(state, mean, array):
+    return liberty.StateFigure(state, 25.0, "all 1", mean, mean / 20, mean / 3, array, 5,
+                               "all 0", mean / 2)
+
+
+def test_liberty_section_by_hand():
+    leakage = findings.LibertyLeakage(
+        9.516e-6, "kit.lib", "whetleak macro --samples 5", False,
+        {25.0: {"deselected": state_figure("deselected", 4e-4, 8e-9),
+                "port 0 selected": state_figure("port 0 selected", 3e-4, 6e-9)}},
+        {25.0: {"port 1 selected": "macro:port1_selected_25C in signoff/pending"}})
+    lines = findings.liberty_section(leakage)
+    assert "`whetleak macro --samples 5`" in lines[0] and "kit.lib" in lines[0]
+    rows = {re.split(r"\s{2,}", line)[0]: re.split(r"\s{2,}", line) for line in lines[2:4]}
+    deselected = rows["deselected"]
+    assert deselected[4:] == ["9516.0", "400000.0", "20000.0", "133333.3", "8.00", "0.002%",
+                              "42.03"]
+    assert rows["port 0 selected"][5] == "300000.0"
+    assert lines[-1] == ("port 1 selected at 25 C has no liberty_own: "
+                         "macro:port1_selected_25C in signoff/pending")
+
+
+@pytest.mark.parametrize("ci", [True, False])
+def test_report_on_a_ci_macro_run_stays_in_build(monkeypatch, tmp_path, ci):
+    monkeypatch.setattr(config, "REPORTS", tmp_path)
+    leakage = findings.LibertyLeakage(9.516e-6, "kit.lib", "whetleak macro", ci, {}, {})
+    findings.publish("findings.txt", "text\n", leakage, {"slice": 50, "cell_read": 50})
+    assert (tmp_path / "findings.txt").exists() is not ci
+
+
+def test_liberty_figures_missing_or_garbled_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(config, "BUILD", tmp_path)
+    with pytest.raises(findings.FindingsError, match="cannot read"):
+        findings.liberty_leakage(MACRO, TT)
+    path = figures_path(MACRO, TT)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"macro": ')
+    with pytest.raises(findings.FindingsError, match="garbled"):
+        findings.liberty_leakage(MACRO, TT)
+
+
+def test_committed_findings_against_the_committed_liberty():
+    """liberty_own of the committed findings report against the leakage that the committed
+    Liberty of the same temperature carries under the same when, read by liberty-parser."""
+    report = config.REPORTS / f"findings_{MACRO}_{TT.name}.txt"
+    rows = section(report.read_text(), "LEAKAGE LIBERTY (nW)")[1:]
+    found = [row for row in (re.split(r"\s{2,}", line) for line in rows) if len(row) == 11]
+    assert len(found) == 4, rows
+    levels = {"deselected": {"csb0": 1, "csb1": 1}, "port 0 selected": {"csb0": 0, "csb1": 1}}
+    for state, temp, *_, kit, own, _, _, _, _, ratio in found:
+        name = liberty.library_name(MACRO, TT, float(temp))
+        path = liberty.liberty_folder() / f"{name}.lib"
+        carried = liberty.read_library(path.read_text(), path)["leakage"]
+        written = carried[liberty.when_of(levels[state])] * liberty.LEAKAGE_UNIT * 1e9
+        assert float(own) == pytest.approx(written, rel=2e-6, abs=0)  # %.6g in the Liberty
+        assert float(kit) == pytest.approx(9516.0, rel=0, abs=0.05)
+        assert float(ratio) == pytest.approx(written / 9516.0, rel=0, abs=0.006)

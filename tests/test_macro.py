@@ -378,11 +378,12 @@ def _built_report():
 
 def test_sum_by_hand_from_the_printed_parts():
     text = _built_report()
-    section = text.split("LEAKAGE\n", 1)[1].splitlines()
+    section = text.split("LEAKAGE\n", 1)[1].split("\n\n", 1)[0].splitlines()
     columns = re.split(r"\s{2,}", section[0].strip())
-    rows = [dict(zip(columns, re.split(r"\s{2,}", row.strip()))) for row in section[1:3]]
-    values, = [row for row in rows if row["pattern"] == macro.CHECK_PATTERN]
-    assert values["state"] == "deselected"
+    fields = [re.split(r"\s{2,}", row.strip()) for row in section[1:]]
+    rows = [dict(zip(columns, row)) for row in fields if len(row) == len(columns)]
+    values, = [row for row in rows if row["pattern"] == macro.CHECK_PATTERN
+               and row["state"] == "deselected" and row["T (C)"] == "25"]
     by_hand = float(values["periphery supply (uA)"]) * 1.8 + float(values["cells (uW)"])
     assert float(values["settled (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
     assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)

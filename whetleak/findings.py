@@ -8,8 +8,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import stats
 
-from . import cards, column, config, fit, lognormal, plots, predict, sweep, tail
-from .steps import _pa, _table, instances_path
+from . import cards, column, config, fit, liberty, lognormal, plots, predict, sweep, tail
+from .steps import _pa, _table, figures_path, instances_path
 
 # APPROXIMATION ERROR
 EXACT_COLUMNS = 1_000_000
@@ -189,6 +189,30 @@ def stored_outcome(extraction, corner, samples, reads):
     return column.outcome(tasks[0][1], runs, {})
 
 
+@dataclass
+class LibertyLeakage:
+    """liberty_kit and liberty_own of each leakage state and temperature."""
+    kit: float  # W, the kit Liberty's cell_leakage_power
+    kit_file: str
+    made_by: str  # the macro run's command
+    ci: bool  # the CI sample's macro run, of the deselected state alone
+    figures: dict  # temp -> {state: liberty.StateFigure}
+    reasons: dict  # temp -> {state: why it has no figure}
+
+
+def liberty_leakage(macro, corner):
+    """The macro step's figures, as the Liberty takes them, beside the kit Liberty's."""
+    try:
+        record = liberty.load_figures(figures_path(macro, corner))
+        figures, reasons = {}, {}
+        for temp in record["temps"]:
+            figures[temp], reasons[temp] = liberty.state_figures(record, temp)
+    except liberty.LibertyError as error:
+        raise FindingsError(str(error)) from None
+    return LibertyLeakage(record["kit_w"], record["kit_file"], record["made_by"],
+                          bool(record["ci"]), figures, reasons)
+
+
 def stored_predictions(macro, corner, lines):
     """predict's figures of every bitline, which must have been made from the same fit."""
     path = predict.predict_folder(macro, corner) / "predictions.json"
@@ -305,6 +329,7 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
                              lambda temp: fit.load_stacks(path, temp))
     predicted = stored_predictions(extraction.macro, corner, lines)
     found = stored_outcome(extraction, corner, samples, reads)
+    leakage = liberty_leakage(extraction.macro, corner)
 
     tasks = []
     for line in lines:
@@ -333,11 +358,11 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
 
     folder = findings_folder(extraction.macro, corner)
     folder.mkdir(parents=True, exist_ok=True)
-    text = report(extraction, corner, made_by, found, rows)
+    text = report(extraction, corner, made_by, found, rows, leakage)
     (folder / "report.txt").write_text(text)
     write_csv(folder / "findings.csv", extraction.macro, corner, rows)
-    config.publish(f"findings_{extraction.macro}_{corner.name}.txt", text,
-                   {"slice": samples, "cell_read": reads})
+    publish(f"findings_{extraction.macro}_{corner.name}.txt", text, leakage,
+            {"slice": samples, "cell_read": reads})
     cdf_png(folder / "bitline_cdf.png", found, rows,
             f"{extraction.macro} {corner.name}: bitline current, methods against the slice")
     log.write(text)
@@ -345,6 +370,16 @@ def findings_step(extraction, corner, samples, reads, made_by, jobs=1, log=sys.s
 
 
 # REPORT
+def publish(name, text, leakage, counts):
+    """The committed report carries every leakage state, which a CI macro run does not give, so
+    a report on such a run stays in build/."""
+    if leakage.ci:
+        print("reports/ left alone, because the macro figures are of a run with --ci",
+              file=sys.stderr)
+        return
+    config.publish(name, text, counts)
+
+
 def _interval(figure, scale=1e12):
     value, low, high = figure
     lower = "below the least" if low is None else f"{low * scale:.4g}"
@@ -355,7 +390,30 @@ def _level(q):
     return q if isinstance(q, str) else f"{q:g}"
 
 
-def report(extraction, corner, made_by, found, rows):
+def liberty_section(leakage):
+    """liberty_kit against liberty_own per state and temperature, in nW."""
+    text = [f"LEAKAGE LIBERTY (nW): liberty_kit is the cell_leakage_power of the kit's "
+            f"{leakage.kit_file}, one figure for every state; liberty_own is the mean under "
+            f"mismatch of the data pattern whose mean is largest, as our Liberty carries it, "
+            f"from `{leakage.made_by}`, with the array's share (its bitline tables at their "
+            f"settled voltages and its cells)"]
+    header = ["state", "T (C)", "pattern", "samples", "liberty_kit", "liberty_own",
+              "standard error", "nominal", "array", "array share", "own / kit"]
+    table, missing = [], []
+    for temp, figures in leakage.figures.items():
+        for state, figure in figures.items():
+            table.append([state, f"{temp:g}", figure.pattern, str(figure.samples),
+                          f"{leakage.kit * 1e9:.1f}", f"{figure.mean * 1e9:.1f}",
+                          f"{figure.error * 1e9:.1f}", f"{figure.nominal * 1e9:.1f}",
+                          f"{figure.array * 1e9:.2f}", f"{figure.array / figure.mean * 100:.3g}%",
+                          f"{figure.mean / leakage.kit:.2f}"])
+        missing += [f"{state} at {temp:g} C has no liberty_own: {reason}"
+                    for state, reason in leakage.reasons[temp].items()]
+    text += _table(header, table) if table else ["No state has a figure under mismatch."]
+    return text + missing
+
+
+def report(extraction, corner, made_by, found, rows, leakage):
     first = rows[0]
     samples = len(found.samples)
     text = [
@@ -375,8 +433,8 @@ def report(extraction, corner, made_by, found, rows):
         "complementary bitline of a read with every other cell storing the opposite value; its "
         "interval takes the far ends of both intervals. junction_share is the floor's share of "
         "leak_mean for the netlist as shipped.",
-        "liberty_kit and liberty_own are not given yet (pending: report:liberty), nor the "
-        "junction_share with layout junctions (pending: junctions:layout).",
+        "liberty_kit and liberty_own are given per leakage state in LEAKAGE LIBERTY below. The "
+        "junction_share with layout junctions is not given yet (pending: junctions:layout).",
         "",
         "FINDINGS (pA, uA for the read current)",
     ]
@@ -445,6 +503,8 @@ def report(extraction, corner, made_by, found, rows):
     for row in rows:
         down, up = (f"{100 * x:+.2f}%" if math.isfinite(x) else "none" for x in row.judged["shift"])
         text.append(f"  {row.bitline} {row.temp:g} C: {down} and {up}")
+
+    text += [""] + liberty_section(leakage)
 
     text += ["", "FENTON-WILKINSON BOUND (compared only; FW is accurate where sigma_Y < 4 dB, "
              "sigma_Vt < (4 ln 10 / 10) m kT/q; fw_bound_mV is the bound at the fitted m)"]
