@@ -7,9 +7,9 @@ sweep and fit changed the plan in the places listed as A1 to A8, building predic
 listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 to D4,
 building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
 to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
-checks in Q1 to Q9, and carrying mismatch through the macro's standby in J5 and S1 to S7.
-Those changes get the same review here. A row whose part is not built yet
-names its row in signoff/pending.
+checks in Q1 to Q9, carrying mismatch through the macro's standby in J5 and S1 to S7, and
+writing the leakage Liberty in W1 to W8. Those changes get the same review here. A row whose
+part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
 1001 to 1012 and holdout seeds 5001 to 5004 at tt, fitted by a first version of fit.py.
@@ -1032,3 +1032,89 @@ Figures come from the macro report of ``whetleak run --ci`` unless a row names a
      - Not fixed. Its samples are left out of the full run by name (config.MISMATCH_LEFT_OUT)
        and the point stands in signoff/pending; its nominal figure stays in the report.
      - pending macro:port1_selected_mismatch; tests/test_mismatch.py (the full plan)
+
+Writing the leakage Liberty
+---------------------------
+
+W1 to W8 were found while building the pin capacitance, the Liberty and its readers. Figures come
+from the libraries that ``whetleak liberty`` wrote on the committed macro report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - W1
+     - Port 1 selected is left out at 25 and 100 C by the macro step, and a Liberty whose
+       leakage_power groups do not cover every state lets OpenSTA blend the carried states by
+       the inputs' default duty. With csb0 high and csb1 low, report_power gives a figure that
+       no run of ours made.
+     - medium
+     - The state is named in a comment at the library's head with its row of signoff/pending,
+       and the reader test prints OpenSTA's blend for it as a warning instead of comparing it.
+       The state enters the library when the macro step settles it.
+     - tests/test_readers.py (each carried state within 1%); pending report:liberty_states
+   * - W2
+     - With two libraries that define the same cell, OpenSTA's link_design binds the cell of
+       the first library read while report_power takes the leakage of the last, so the 25 C
+       session reported the 100 C figures.
+     - high
+     - sta/read_libs.tcl reads every library together once, to catch a clash of library
+       names, and then runs one OpenSTA session for each library.
+     - tests/test_readers.py (every state of both libraries against its own temperature's
+       figure)
+   * - W3
+     - Each state's value is the mean of the committed report's 5 samples under mismatch, whose
+       standard error is up to 11% of the mean (45.13 of 398.23 uW deselected at 100 C).
+     - medium
+     - The standard error stands beside each value in its group's comment. The full run of 20
+       samples and a target on the standard error belong to the standby-by-blocks plan.
+     - pending macro:standby_blocks
+   * - W4
+     - The kit's SPICE of the macro has no wires and, on most devices, no junction areas, so the
+       pin capacitance is the charge of the gates that each pin drives, at one edge rate of
+       100 ps. A pin's capacitance also moves with temperature (din0[0] 4.787 fF at 25 C and
+       4.987 fF at 100 C).
+     - low
+     - Each library takes the pins measured at its own temperature. The method states that the
+       figure is gate charge at one edge rate.
+     - tests/test_pins.py (charge over swing by hand, every pin once at each temperature);
+       tests/test_liberty.py (the committed pins against the pin report)
+   * - W5
+     - A macro step that misses its checks would leave the figures of an earlier run, from
+       which the Liberty would then be written.
+     - high
+     - The macro step deletes its figures file when it starts and writes it only when every
+       check met.
+     - tests/test_liberty.py (missing, garbled and missed-factor figures fail, the earlier
+       figures gone after a step that stops at its start)
+   * - W6
+     - The area printed with %.6g would round the LEF's 190712.55 um2 to 190713, which Yosys's
+       stat then reports against the LEF.
+     - medium
+     - The area is written rounded to 1e-6 um2 with up to 12 significant digits.
+     - tests/test_liberty.py (area from the LEF by hand); tests/test_readers.py (Yosys's area
+       against the LEF within 0.01 um2)
+   * - W7
+     - OpenSTA reads an attribute it does not know, or a misspelt one, without a warning, so
+       the reader script alone cannot catch a wrong attribute name.
+     - medium
+     - Before writing, liberty-parser reads the text back, and every figure that we mean to
+       carry (names, area, leakage by when, directions, capacitances) must be found under its
+       Liberty name. OpenSTA's leakage and Yosys's area are compared with our figures.
+     - tests/test_liberty.py (read-back of swapped states and a wrong pin, the committed pins);
+       tests/test_readers.py
+   * - W8
+     - The findings report now carries each state's liberty_own from the macro step's figures.
+       ``whetleak run --ci`` runs the deselected state alone, so in CI it rewrote the committed
+       report with no state under mismatch, and the test of liberty_own against the committed
+       Liberty had nothing to compare.
+     - medium
+     - The macro step marks its figures as a CI run, and the findings step on such figures
+       writes its report into build/ only. The committed report is made on a full macro run.
+     - tests/test_findings.py (the report on a CI macro run stays in build/, liberty_own of the
+       committed report against the committed Liberty)

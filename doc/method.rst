@@ -378,8 +378,13 @@ Neither error is a gate, and leak_3sigma and leak_6sigma come from tail.py which
    * - fw_bound_mV
      - the Fenton-Wilkinson bound at the fitted m of each role on the bitline
 
-liberty_kit and liberty_own come with the Liberty, and junction_share with layout junctions comes
-with junctions.py. Both stand in signoff/pending. The step writes
+Beside the rows, the report gives liberty_kit and liberty_own per leakage state and temperature
+in nW: the kit Liberty's cell_leakage_power and the figure that our Liberty carries (see Leakage
+Liberty below), with its standard error, its nominal and the array's share. The step reads them
+from the figures of the macro step, so ``whetleak run`` runs the macro step first. On the figures
+of a macro run with ``--ci``, which gives the deselected state alone, the report goes into
+build/ only. junction_share with
+layout junctions comes with junctions.py and stands in signoff/pending. The step writes
 reports/findings_MACRO_CORNER.txt, a CSV of the rows and a PNG of each method's CDF against the
 slice's empirical CDF per bitline and temperature into build/findings/. The report ends with text
 histograms of the slice draws against the counts the model expects.
@@ -683,6 +688,138 @@ Two checks against the slice fail the step when missed:
 
 In the CI sample every drawn-table check met, the largest shift being 1.10 standard errors (BR0
 at VDD), and the factor was 1.6784 against the slice's 1.6714 (+0.42%).
+
+Leakage Liberty
+---------------
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+``whetleak pins`` measures every input pin of the port list at each temperature of the macro
+step (25 and 100 C) with whetleak/decks/pin_capacitance.sp. The circuit is the periphery on
+shared models at the corner's nominal section, each bitline a table of its column's current with
+every cell storing 1, and every input pin on a voltage source of its own with a current-controlled
+integrator beside it, whose voltage is the charge through the source in femtocoulombs. The pins
+start in the deselected state, the selects and the write enable high and every other input low,
+and the clocks pulse once so that every flip-flop holds its input's level. Then each pin in turn
+leaves its level and returns, the clocks last, each edge 100 ps long in a 2 ns window of its own,
+so the charge in a window is that pin's alone. The capacitance is that charge over the pin's
+swing in the window, on the rising and on the falling edge. The transient keeps ngspice's own
+reltol of 1e-3: against 1e-4 it moved din0[0] by 0.02%.
+
+The step fails when a pin of the port list is not measured once, an edge's charge has the wrong
+sign, a swing is under 99% of VDD, rise and fall differ by more than 2% of their mean, or a
+flip-flop reads back another level before the first window or at the end. A second simulation
+ramps din0[0] alone with every other input static, and the windows' figures for din0[0] must lie
+within 1% of it. The kit's SPICE of the macro carries no wires and, on most devices, no junction
+areas, so the figure is the charge of the gates (and the few junctions given) that each pin
+drives, at one edge rate.
+
+In the committed report of ``whetleak pins`` every check met at both temperatures. The data,
+address and write-mask pins gave 4.787 fF rising and 4.742 fF falling at 25 C (4.987 and
+4.952 fF at 100 C), the selects and the write enable 4.742 and 4.772 fF (4.951 and 4.961 fF),
+and the clocks 1.842 fF on both edges (1.908 fF). The widest rise against fall was 0.94%, and
+din0[0] ramped alone agreed with the windows' run within 0.001%. The windows' deck took 291 s of
+one core at 25 C and 347 s at 100 C.
+
+Writing the library
+~~~~~~~~~~~~~~~~~~~
+
+``whetleak liberty`` writes one Liberty for each temperature of the macro step, named as the kit
+names its macro libraries (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib and _100C.lib), into
+liberty/. It reads the figures that ``whetleak macro`` writes beside its report. The macro step
+deletes them when it starts and writes them only when every check met, so a step that missed
+leaves none behind and the Liberty is never made from an earlier run. The units are the kit's
+(1 ns, 1 V, 1 mA, 1 pF, 1 mW).
+
+The macro has three leakage states, named by its selects: deselected (``csb0 & csb1``), port 0
+selected (``!csb0 & csb1``) and port 1 selected (``csb0 & !csb1``). A Liberty cannot name the
+stored data, so each state's value is the largest mean under mismatch over the data patterns that
+the macro step counts (the random pattern at 25 C is left out, see Checks above), and every one
+of them must have been sampled under mismatch. Each sample's total is summed again from its
+parts, the settled supply current plus cell_standby's mean times VDD, and must equal the macro
+step's total within a relative 1e-9; so must the nominal. cell_leakage_power is the deselected
+value. Each leakage_power group carries its ``when`` and a comment with the pattern, the number
+of samples, the standard error, the nominal and the array's share (its bitline tables at their
+settled voltages and its cells). A state that the macro step leaves out, or did not sample, is
+left out of the library and named in a comment at its head with its row of signoff/pending.
+
+The area is the LEF's SIZE in um2. The supplies are pg_pin groups with a voltage_map each, and
+every signal pin of the macro's SPICE port list is a pin with the LEF's direction, related to the
+supplies. Buses are bus groups of a type of their width, the clocks are marked ``clock``, and each
+input carries rise_capacitance, fall_capacitance and their mean as capacitance from ``whetleak
+pins`` at the library's temperature. The cell is dont_use and dont_touch and has no function and
+no timing arcs. Before a library is written, liberty-parser reads its text back, and the library
+and cell name, the area, cell_leakage_power, every state's value, every pin's direction and every
+input's capacitance must equal what was meant within a relative 1e-5. A library that reads back
+otherwise is not written.
+
+sta/read_libs.tcl reads every Liberty in liberty/ in OpenSTA, first all together so that two
+files of one library name are caught, then each in a session of its own: it links
+tests/cases/sta_macro_top.v, sets each state's selects by case analysis and prints the macro's
+leakage from report_power. Any warning or error of OpenSTA ends the script with an error. A
+session of its own is needed because with two libraries that define the same cell link_design
+binds the cell of the first one read while report_power takes the leakage of the last.
+tests/test_readers.py runs the script and compares each state's leakage with the figure under
+mismatch of the macro report's LARGEST PATTERN section, within 1%. Where a state is left out,
+OpenSTA blends the carried states by the inputs' default duty, and the test prints that blend as
+a warning instead of comparing it. yosys/map.ys reads a written Liberty with the kit's
+sky130_fd_sc_hd library in Yosys, with any warning an error, maps tests/cases/yosys_macro_glue.v
+(the macro with a register and some logic around it), and the test requires one instance of the
+macro in the mapped design with the LEF's area.
+
+The committed libraries were written by ``whetleak liberty`` from the committed macro report,
+whose run (``whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5``) takes 5 samples
+under mismatch, so each value carries a standard error of 3 to 11% (20 is the default). The
+table gives their values, every one the pattern with every cell storing 1, and the figure that
+OpenSTA's report_power gave for the same state in sta/read_libs.tcl. The kit's Liberty gives
+9.516 uW in every state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - T (C)
+     - Ours (uW)
+     - Standard error (uW)
+     - Nominal (uW)
+     - Array's share
+     - OpenSTA (uW)
+   * - deselected
+     - 25
+     - 492.9835
+     - 16.1521
+     - 192.2955
+     - 0.0019%
+     - 492.983
+   * - port 0 selected
+     - 25
+     - 492.9823
+     - 16.1516
+     - 192.2941
+     - 0.0019%
+     - 492.982
+   * - deselected
+     - 100
+     - 398.2314
+     - 45.1297
+     - 112.1358
+     - 0.14%
+     - 398.231
+   * - port 0 selected
+     - 100
+     - 398.1463
+     - 45.1438
+     - 112.0338
+     - 0.14%
+     - 398.146
+
+Port 1 selected is in neither library, and OpenSTA gives its blend of the two carried states
+there (492.983 uW at 25 C, 398.210 uW at 100 C). Our value is 51.8 times the kit's at 25 C and
+41.8 times at 100 C. Nearly all of it is drawn in the periphery by port 1's sense amplifiers and
+control block (at nominal with every cell storing 1 at 25 C, 63.65 and 42.73 uA of 106.83 uA),
+not by the array. Yosys mapped the glue design with each library and
+gave the macro 190712.55 um2, the LEF's area, of 191439.50 um2 in all.
 
 Checks
 ------

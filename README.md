@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with the drawn tables and the array's mismatch factor checked against the slice. Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with the drawn tables and the array's mismatch factor checked against the slice, its input pin capacitance at 25 and 100 C, and a leakage Liberty for each of those temperatures, read by OpenSTA and mapped with Yosys. Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -25,22 +25,24 @@ In a clean-clone CI run of commit 8a7607c on two cores, the second command took 
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
 | `whetleak macro --cells N --samples K --slices S --reads R --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, and K macro samples under mismatch (seeds 8800 + k, 20 by default), each bitline's table its own drawn column and the periphery its own delvto draw, with the drawn tables and the array's mismatch factor checked against the stored slice of S and R samples (200 each by default), into build/macro/ and reports/; `--ci` runs only the deselected state at 25 C with every cell storing 1 and 0, 5 samples with every cell storing 0 and the CI slice |
-| `whetleak run [--ci]` | extract, equivalence and the six later steps in turn |
+| `whetleak pins` | each input pin's rise and fall capacitance, charge over swing, from one transient of the periphery on shared models at 25 and 100 C with every input on its own source and a window of its own, checked at each temperature against a second run of din0[0] alone, into build/pins/ and reports/ |
+| `whetleak liberty` | one leakage Liberty per temperature of the macro step (liberty/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib and _100C.lib), from the macro step's figures and the pin capacitance, read back with liberty-parser before it is written |
+| `whetleak run [--ci]` | extract, equivalence, sweep, fit, predict, slice, macro and findings in turn, then pins and liberty (not with `--ci`) |
 | `whetleak bench device`, `whetleak bench slice` | one sample of a bench that signoff runs |
 
 Every step prints its own run time. `--jobs` sets the number of ngspice runs at once (one core each); it defaults to the number of cores.
 
 Counts are checked before anything runs. Fit and sweep `--samples` must lie from 50 to 200, `--holdout` must be at least 1, slice and findings `--samples` and `--reads` at least 10 (the count test needs its median), and `--jobs` at least 1. A count outside its range is refused with its argument, value and range, and the command exits 2. A run below the CI sample's counts (20 holdout, 50 slice or 50 cell_read samples) writes its results and report under build/ only and leaves reports/ alone. A build file that cannot be read, or lacks a figure that a step needs, stops the step with the file's name and exit 1.
 
-The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro --jobs 6 --slices 50 --reads 50`, on the fit and slice of `whetleak run --ci`, and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the macro samples under mismatch (mean, standard error, median, smallest and largest, the mean over nominal and the settled voltages of each bitline kind), the drawn tables against the slice at VDD, 1.35 and 0.9 V, the array's mismatch factor against the slice's, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
+The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5`, on the fit and slice of `whetleak run --ci`, and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the macro samples under mismatch (mean, standard error, median, smallest and largest, the mean over nominal and the settled voltages of each bitline kind), the drawn tables against the slice at VDD, 1.35 and 0.9 V, the array's mismatch factor against the slice's, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
 
 ## Sign-off
 
-The project needs the machine's `signoff` command, which is not a package of any registry. CI runs `signoff run signoff/whetleak.toml` after the tests and fails when it fails. Only a last line of SIGNOFF PASS is signed off. signoff judges only the rows that the configuration holds, so it can pass while signoff/pending still lists parts of the design that are not built. CI prints that list after signoff, and while it holds a row there is no release.
+The project needs the machine's `signoff` command, which is not a package of any registry. CI runs `signoff run signoff/whetleak.toml` after the tests and fails when it fails. Its liberty check reads the 25 C library at corner tt and the 100 C library at corner tt_100C. Only a last line of SIGNOFF PASS is signed off. signoff judges only the rows that the configuration holds, so it can pass while signoff/pending still lists parts of the design that are not built. CI prints that list after signoff, and while it holds a row there is no release.
 
 ## Packages
 
-numpy, scipy, matplotlib and liberty-parser come from PyPI, and pytest for the tests. liberty-parser reads the kit's macro Liberty for the comparison in the macro leakage report. ngspice (45) comes with the machine; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
+numpy, scipy, matplotlib and liberty-parser come from PyPI, and pytest for the tests. liberty-parser reads the kit's macro Liberty for the comparisons in the macro leakage and findings reports, and reads back every Liberty that `whetleak liberty` writes. ngspice (45), OpenSTA (`sta`, 3.1.0) and Yosys come with the machine, and the tests fail when sta or yosys is missing; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
 
 ## Results
 
@@ -52,6 +54,10 @@ The committed report reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was ma
 
 The committed report reports/predict_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. For each data bitline and temperature it gives the devices and dummy-cell stacks summed, mu_Y and sigma_Y of each role and of the stacks, the floor, the mean, sigma and the 0.99865 and 1 - 1e-9 quantiles by each method and by tail.py with its bootstrap interval, the Fenton-Wilkinson bound from the fitted m, and each method's error against plain Monte Carlo.
 
-The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port at every temperature with read_low_3sigma and its interval, the slice's reads against cell_read at 25 C, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
+The committed report reports/slice_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak run --ci --jobs 7` and names that command. It gives the number of flipped cells, each bitline's current (BL0, BR0, BL1, BR1) and the supply current at every temperature with mean, median, 90th and 98th percentile, its nominal value and the mismatch factor, the read current of each port at every temperature with read_low_3sigma and its interval, the slice's reads against cell_read at 25 C, each deck's run time, and text histograms of the bitline currents. The same run writes the histograms as a PNG into build/slice/.
 
-The committed report reports/findings_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by the same run. It gives one row per bitline and temperature with n_access, n_dummy, leak_mean, leak_3sigma and leak_6sigma with their intervals, read_low_3sigma, the margin and the junction share, and the least margin. It then gives each method's error against the exact sum of the same fitted devices and where it held, the count of slice draws above the model's quantiles with the acceptance range and verdict, the median shift that count resolves, the Fenton-Wilkinson bound, and text histograms of the slice against the model. The same run writes the rows as a CSV and each method's CDF against the slice as a PNG into build/findings/.
+The committed report reports/findings_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak findings --samples 50 --reads 50 --jobs 6` on that run's fit and slice and on the committed macro report's run, and names that command. `whetleak run --ci` writes its findings into build/ only, because its macro step runs the deselected state alone. It gives one row per bitline and temperature with n_access, n_dummy, leak_mean, leak_3sigma and leak_6sigma with their intervals, read_low_3sigma, the margin and the junction share, and the least margin. It then gives each method's error against the exact sum of the same fitted devices and where it held, the count of slice draws above the model's quantiles with the acceptance range and verdict, the median shift that count resolves, the leakage of each state and temperature in the kit's Liberty (liberty_kit) and in ours (liberty_own, with its standard error, nominal and the array's share), the Fenton-Wilkinson bound, and text histograms of the slice against the model. The same run writes the rows as a CSV and each method's CDF against the slice as a PNG into build/findings/.
+
+The committed report reports/pin_capacitance_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak pins` and names that command. At 25 and 100 C it gives each input pin's charge, swing and capacitance on its rising and falling edge with their difference, the checks with their bounds, and the run time of each deck.
+
+The committed libraries liberty/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib and _100C.lib were made by `whetleak liberty` from the committed macro report's run and the committed pin report's run, and name all three commands in their first comments. Each carries the macro's area, pins, buses and pin capacitance, and leakage_power for the states deselected (csb0 & csb1) and port 0 selected (!csb0 & csb1). Port 1 selected is left out of both and named in its comment with its row of signoff/pending. The cell has no function and no timing arcs, so it serves power and area, not timing. The tests read both libraries with sta/read_libs.tcl in OpenSTA, where any warning fails, and compare report_power's leakage of each state with the macro report's figure within 1%, and map tests/cases/yosys_macro_glue.v with each library and the kit's sky130_fd_sc_hd library by yosys/map.ys, whose area of the macro must be the LEF's.
