@@ -8,7 +8,7 @@ listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 
 building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
 to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
 checks in Q1 to Q9, carrying mismatch through the macro's standby in J5 and S1 to S7, and
-writing the leakage Liberty in W1 to W8. Those changes get the same review here. A row whose
+writing the leakage Liberty in W1 to W10. Those changes get the same review here. A row whose
 part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
@@ -1036,7 +1036,7 @@ Figures come from the macro report of ``whetleak run --ci`` unless a row names a
 Writing the leakage Liberty
 ---------------------------
 
-W1 to W8 were found while building the pin capacitance, the Liberty and its readers. Figures come
+W1 to W10 were found while building the pin capacitance, the Liberty and its readers. Figures come
 from the libraries that ``whetleak liberty`` wrote on the committed macro report.
 
 .. list-table::
@@ -1118,3 +1118,21 @@ from the libraries that ``whetleak liberty`` wrote on the committed macro report
        writes its report into build/ only. The committed report is made on a full macro run.
      - tests/test_findings.py (the report on a CI macro run stays in build/, liberty_own of the
        committed report against the committed Liberty)
+   * - W9
+     - The clean-clone CI run of this work took 2606 s on our host, over the 40 minutes that we
+       hold it to. Its faults took 316 s, and the fault sense_amplifiers_seeded simulated the
+       parts twice (137 s each), because a standby run's cache key held the netlist's path,
+       which differs in signoff's copy of the checkout, so even the run without the fault
+       missed the results that CI had made.
+     - medium
+     - A standby run's key holds the netlist by its content alone, which it already hashed. A
+       run with the fault changes the deck's text and is still simulated.
+     - tests/test_keys.py (one netlist in two places gives one key, another content or another
+       include another); the fault sense_amplifiers_seeded
+   * - W10
+     - pytest ran on one core for 393 s while the other stayed idle.
+     - medium
+     - The README's test command runs pytest-xdist with one worker per core that the process
+       may use (tests/conftest.py counts them by affinity, because psutil, where installed,
+       gives xdist every core of the machine). Two runs in a row on two cores passed.
+     - the clean-clone CI run named in Budgets

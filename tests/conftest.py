@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -11,6 +12,12 @@ from whetleak.steps import extract_path, models_path
 
 MACRO = config.MACROS[0]
 TT = config.CORNERS["tt"]
+
+
+# One test worker per core that this process may use, as whetleak counts its --jobs. psutil,
+# where installed, would give xdist the whole machine's cores under taskset.
+def pytest_xdist_auto_num_workers(config):
+    return len(os.sched_getaffinity(0))
 
 
 @pytest.fixture(scope="session")

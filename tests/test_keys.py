@@ -67,3 +67,20 @@ def test_outside_a_checkout_is_refused(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     with pytest.raises(config.CheckoutError, match="not a whetleak checkout"):
         config.BUILD
+
+
+def test_netlist_keyed_by_its_content_not_its_place(tmp_path):
+    keys = {}
+    for name, body in (("first", "* periphery\n"), ("second", "* periphery\n"),
+                       ("changed", "* periphery\nr1 a 0 1\n")):
+        netlist_path = tmp_path / name / "periphery.sp"
+        netlist_path.parent.mkdir()
+        netlist_path.write_text(body)
+        text = f'* deck\n.include "{netlist_path}"\n.end\n'
+        keys[name] = standby.key_of(text, netlist_path)
+    assert keys["first"] == keys["second"]
+    assert keys["changed"] != keys["first"]
+    other = tmp_path / "second" / "other.sp"
+    other.write_text("* periphery\n")
+    text = f'* deck\n.include "{other}"\n.end\n'
+    assert standby.key_of(text, tmp_path / "first" / "periphery.sp") != keys["first"]

@@ -357,6 +357,9 @@ class Result:
 def key_of(text, netlist_path):
     """The deck's text, the content of every model file it reads and of the netlist it
     includes."""
+    # The netlist counts by its content alone, so that a copy of the checkout with its build/
+    # (as signoff makes for each fault) finds the runs made here.
+    text = text.replace(f'.include "{netlist_path}"', '.include "NETLIST"')
     try:
         digest = hashlib.sha256(cards.keyed(text).encode())
     except cards.CardError as error:

@@ -9,7 +9,7 @@ Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1
 Both commands do all set-up on a fresh machine, from the root of a clone. Every whetleak command works in the checkout it is started from: build/ and reports/ go under the working directory, which must hold signoff/whetleak.limits.toml. The first runs the main job on its default (the first macro at tt, 200 fit and 50 holdout samples, 200 slice and 200 cell_read samples). The second runs the fixed CI sample (50 fit and 20 holdout samples, 50 slice and 50 cell_read samples) and then the tests.
 
     python3 -m pip install -e . && whetleak run
-    python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q
+    python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q -n auto
 
 In a clean-clone CI run of commit 8a7607c on two cores, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. In one of commit 6460388, on the same host while it ran a slice deck alone in about 12 s rather than 8.8 s, they took 1753 s and 369 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
 
@@ -42,7 +42,7 @@ The project needs the machine's `signoff` command, which is not a package of any
 
 ## Packages
 
-numpy, scipy, matplotlib and liberty-parser come from PyPI, and pytest for the tests. liberty-parser reads the kit's macro Liberty for the comparisons in the macro leakage and findings reports, and reads back every Liberty that `whetleak liberty` writes. ngspice (45), OpenSTA (`sta`, 3.1.0) and Yosys come with the machine, and the tests fail when sta or yosys is missing; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
+numpy, scipy, matplotlib and liberty-parser come from PyPI, and pytest with pytest-xdist for the tests, which run one worker per core that the process may use. liberty-parser reads the kit's macro Liberty for the comparisons in the macro leakage and findings reports, and reads back every Liberty that `whetleak liberty` writes. ngspice (45), OpenSTA (`sta`, 3.1.0) and Yosys come with the machine, and the tests fail when sta or yosys is missing; .ci/run installs Debian's ngspice only where none is found. The kit (sky130A) is read from $PDK_ROOT.
 
 ## Results
 
