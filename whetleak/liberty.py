@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import config, netlist, standby
-from .steps import figures_path
+from .steps import figures_path, pins_path
 
 PARTS_BOUND = 1e-9  # a sample's total against the sum of its parts, relative
 READ_BACK_BOUND = 1e-5  # a written figure against the one that was meant, relative
@@ -308,14 +308,17 @@ def _number(value, unit):
     return f"{value / unit:.6g}"
 
 
+def _capacitance_lines(rise, fall, pad):
+    return [f"{pad}capacitance : {_number((rise + fall) / 2, CAPACITANCE_UNIT)};",
+            f"{pad}rise_capacitance : {_number(rise, CAPACITANCE_UNIT)};",
+            f"{pad}fall_capacitance : {_number(fall, CAPACITANCE_UNIT)};"]
+
+
 def _pin_lines(port, capacitance, indent):
     pad = " " * indent
     lines = [f"{pad}pin ({port.name}) {{"]
     if port.direction == "i":
-        rise, fall = capacitance[port.name]
-        lines += [f"{pad}  capacitance : {_number((rise + fall) / 2, CAPACITANCE_UNIT)};",
-                  f"{pad}  rise_capacitance : {_number(rise, CAPACITANCE_UNIT)};",
-                  f"{pad}  fall_capacitance : {_number(fall, CAPACITANCE_UNIT)};"]
+        lines += _capacitance_lines(*capacitance[port.name], pad + "  ")
     return lines + [f"{pad}}}"]
 
 
@@ -404,10 +407,7 @@ def library_text(name, macro_name, corner, temp, area, items, supplies, capacita
             if item.name.startswith(standby.CLOCK):
                 lines.append("      clock : true;")
             if item.direction == "i":
-                rise, fall = capacitance[item.name]
-                lines += [f"      capacitance : {_number((rise + fall) / 2, CAPACITANCE_UNIT)};",
-                          f"      rise_capacitance : {_number(rise, CAPACITANCE_UNIT)};",
-                          f"      fall_capacitance : {_number(fall, CAPACITANCE_UNIT)};"]
+                lines += _capacitance_lines(*capacitance[item.name], "      ")
             lines += related + ["    }"]
     lines += ["  }", "}"]
     return "\n".join(lines) + "\n"
@@ -509,7 +509,6 @@ def liberty_step(extraction, corner, made_by, kit=config.KIT, log=sys.stdout):
         raise LibertyError(f"{macro_name}: supply pins {[port.name for port in supplies]}, not "
                            f"one power and one ground")
     inputs = [port.name for port in ports if port.direction == "i"]
-    pins_path = config.BUILD / "pins" / macro_name / corner.name / "pins.json"
     states = standby.leakage_states(netlist.pin_directions(config.macro_netlist(macro_name, kit),
                                                            macro_name))
     folder = build_folder(macro_name, corner)
@@ -521,7 +520,7 @@ def liberty_step(extraction, corner, made_by, kit=config.KIT, log=sys.stdout):
         if standby.DESELECTED not in figures:
             summary.append(f"{name}: not written, deselected {reasons[standby.DESELECTED]}")
             continue
-        capacitance, pins_made_by = load_pins(pins_path, inputs, temp)
+        capacitance, pins_made_by = load_pins(pins_path(macro_name, corner), inputs, temp)
         sources = {"liberty": made_by, "macro": record["made_by"], "pins": pins_made_by}
         text = library_text(name, macro_name, corner, temp, lef[0], items, supplies,
                             capacitance, figures, reasons, states, sources)

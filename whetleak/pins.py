@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import column, config, macro, plots, spice, standby, sweep
-from .steps import shared_netlist
+from .steps import pins_path, shared_netlist
 
 # TRANSIENT
 TEMPS = config.CHECK_TEMPS  # the temperatures of the macro step, and so of its Liberty
@@ -325,10 +325,6 @@ def misses_of(inputs, measured, alone, vdd):
 
 
 # STEP
-def pins_path(macro_name, corner):
-    return config.BUILD / "pins" / macro_name / corner.name / "pins.json"
-
-
 def pin_step(extraction, corner, made_by, log=sys.stdout, temps=TEMPS):
     """Every input's capacitance at each temperature of the macro step that the corner has."""
     start = time.monotonic()

@@ -29,6 +29,11 @@ def figures_path(macro, corner):
     return config.BUILD / "macro" / macro / corner.name / "figures.json"
 
 
+def pins_path(macro, corner):
+    """The input pin capacitance of `whetleak pins`, which the Liberty reads."""
+    return config.BUILD / "pins" / macro / corner.name / "pins.json"
+
+
 def shared_folder(macro, corner):
     return config.BUILD / "extract" / macro / corner.process
 
