@@ -5,7 +5,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import bitlines, cells, column, config, macro, netlist, plots, spice, standby, sweep
+from . import bitlines, cells, column, config, macro, netlist, spice, standby, sweep
+from .text import table
 
 TEMP = 25
 KIT_LIMIT = 1200  # seconds for the periphery on the kit's subcircuits
@@ -275,7 +276,7 @@ def report(macro, timings, made_by):
                      str(timing.iterations) if done else "-", f"{timing.peak_mb:.0f}",
                      f"{timing.supply_a * 1e6:.6g}" if done else "-",
                      f"{timing.between_rails} of {timing.flip_flops}" if done else "-"])
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     for timing in timings:
         for warning in timing.warnings:
             lines.append(f"ngspice, {timing.part} {timing.form} {timing.solver}: {warning}")
@@ -404,5 +405,5 @@ def deck_report(macro, corner, timings, made_by):
              f"{timing.per_core_minute:.2f}" + (" samples" if timing.kind in SAMPLE_KINDS
                                                 else " runs")]
             for timing in timings]
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     return "\n".join(lines) + "\n"

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import cards, column, config, netlist, plots, spice, sweep
-from .steps import _pa
+from . import cards, column, config, netlist, spice, sweep
+from .text import pa, table
 
 FIXED = "fixed"  # the one state of a leaf cell with no free latch
 RAILS = (netlist.SUPPLY, netlist.GROUND, "0")
@@ -276,11 +276,11 @@ def summary(found):
     rows = []
     for (cell, state, temp), figure in found.figures.items():
         ratio = f"{figure.mean / figure.nominal:.4f}" if figure.nominal > 0 else "-"
-        rows.append([cell, state, f"{temp:g}", str(figure.count), _pa(figure.mean),
-                     _pa(figure.error), _pa(figure.nominal), ratio])
+        rows.append([cell, state, f"{temp:g}", str(figure.count), pa(figure.mean),
+                     pa(figure.error), pa(figure.nominal), ratio])
     text = [f"STANDBY SUPPLY CURRENT OF EACH LEAF CELL ({layout.instances} instances of each "
             f"cell and state in a deck, {layout.vdd:g} V on supply and bitlines, word lines low)"]
-    text += plots.table(header, rows)
+    text += table(header, rows)
     for cell in layout.unsupplied:
         text.append(f"{cell} has no device on its supply, so it draws none.")
     simulated = list(found.seconds.values())

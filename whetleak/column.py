@@ -8,7 +8,7 @@ import numpy as np
 from scipy import stats
 
 from . import cards, config, netlist, plots, spice, sweep
-from .steps import _pa, _table
+from .text import pa, table
 
 BITLINES = ("BL0", "BR0", "BL1", "BR1")
 SUPPLY = "VDD"
@@ -565,10 +565,10 @@ def report(found, corner, made_by):
         for t, temp in enumerate(layout.temps):
             draws = found.draws(line, temp)
             nominal = float(np.mean(found.nominal["currents"][t, :, LINES.index(line)]))
-            rows.append([line, f"{temp:g}", str(len(draws)), _pa(draws.mean())]
-                        + [_pa(np.quantile(draws, q)) for q in SUMMARY_QUANTILES]
-                        + [_pa(draws.std(ddof=1)), _pa(nominal), f"{draws.mean() / nominal:.4f}"])
-    text += _table(header, rows)
+            rows.append([line, f"{temp:g}", str(len(draws)), pa(draws.mean())]
+                        + [pa(np.quantile(draws, q)) for q in SUMMARY_QUANTILES]
+                        + [pa(draws.std(ddof=1)), pa(nominal), f"{draws.mean() / nominal:.4f}"])
+    text += table(header, rows)
 
     text += ["", "READ CURRENT (uA; bitline current with the word line high less its value with "
              "every word line low)"]
@@ -589,7 +589,7 @@ def report(found, corner, made_by):
                              f"slice rows {column.read_rows[0]} and {column.read_rows[1]}",
                              str(len(rows_read)), _ua(rows_read.mean()),
                              _ua(rows_read.std(ddof=1)), "-", "-", "-"])
-    text += _table(header, rows)
+    text += table(header, rows)
     text.append(f"At {READ_TEMP:g} C the slice and cell_read samples are different device draws "
                 "(different seeds), so their means are compared within their standard errors:")
     for port in PORTS:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, netlist, plots, spice, sweep
+from . import config, netlist, spice, sweep
+from .text import table
 
 SECTIONS = ("tt", "ss", "ff")
 TEMP = 25
@@ -252,7 +253,7 @@ def report(macro, results, draws, made_by):
                          f"{high.ratio:.3g}", f"{100 * high.relative:.3g}", high.name,
                          f"{high.kit:.9g}", f"{high.shared:.9g}",
                          "met" if high.ratio <= 1 else "miss"])
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     largest = largest_resolved([difference for result in results
                                 for difference in result.differences])
     if largest is not None:
@@ -286,7 +287,7 @@ def report(macro, results, draws, made_by):
                          f"{score_sigma:.2f}" if first else "",
                          f"{100 * draw.same_draw:.3g}" if first else "",
                          verdict if first else ""])
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     return "\n".join(lines) + "\n"
 
 

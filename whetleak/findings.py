@@ -9,7 +9,8 @@ import numpy as np
 from scipy import stats
 
 from . import cards, column, config, fit, liberty, lognormal, plots, predict, sweep, tail
-from .steps import _pa, _table, figures_path, instances_path
+from .steps import figures_path, instances_path
+from .text import pa, table
 
 # APPROXIMATION ERROR
 EXACT_COLUMNS = 1_000_000
@@ -399,17 +400,18 @@ def liberty_section(leakage):
             f"settled voltages and its cells)"]
     header = ["state", "T (C)", "pattern", "samples", "liberty_kit", "liberty_own",
               "standard error", "nominal", "array", "array share", "own / kit"]
-    table, missing = [], []
+    table_rows, missing = [], []
     for temp, figures in leakage.figures.items():
         for state, figure in figures.items():
-            table.append([state, f"{temp:g}", figure.pattern, str(figure.samples),
-                          f"{leakage.kit * 1e9:.1f}", f"{figure.mean * 1e9:.1f}",
-                          f"{figure.error * 1e9:.1f}", f"{figure.nominal * 1e9:.1f}",
-                          f"{figure.array * 1e9:.2f}", f"{figure.array / figure.mean * 100:.3g}%",
-                          f"{figure.mean / leakage.kit:.2f}"])
+            table_rows.append([state, f"{temp:g}", figure.pattern, str(figure.samples),
+                               f"{leakage.kit * 1e9:.1f}", f"{figure.mean * 1e9:.1f}",
+                               f"{figure.error * 1e9:.1f}", f"{figure.nominal * 1e9:.1f}",
+                               f"{figure.array * 1e9:.2f}",
+                               f"{figure.array / figure.mean * 100:.3g}%",
+                               f"{figure.mean / leakage.kit:.2f}"])
         missing += [f"{state} at {temp:g} C has no liberty_own: {reason}"
                     for state, reason in leakage.reasons[temp].items()]
-    text += _table(header, table) if table else ["No state has a figure under mismatch."]
+    text += table(header, table_rows) if table_rows else ["No state has a figure under mismatch."]
     return text + missing
 
 
@@ -440,14 +442,13 @@ def report(extraction, corner, made_by, found, rows, leakage):
     ]
     header = ["bitline", "T (C)", "n_access", "n_dummy", "n_stack", "leak_mean", "leak_3sigma",
               "leak_6sigma", "read_low_3sigma", "margin", "junction_share"]
-    table = []
+    table_rows = []
     for row in rows:
-        table.append([row.bitline, f"{row.temp:g}", str(row.access), str(row.dummies),
-                      str(row.stacks),
-                      _pa(row.leak_mean), _interval(row.leak_3sigma), _interval(row.leak_6sigma),
-                      _interval(row.read_low, 1e6), _interval(row.margin, 1.0),
-                      f"{row.junction_share:.3f}"])
-    text += _table(header, table)
+        table_rows.append([row.bitline, f"{row.temp:g}", str(row.access), str(row.dummies),
+                           str(row.stacks), pa(row.leak_mean), _interval(row.leak_3sigma),
+                           _interval(row.leak_6sigma), _interval(row.read_low, 1e6),
+                           _interval(row.margin, 1.0), f"{row.junction_share:.3f}"])
+    text += table(header, table_rows)
     for temp in found.layout.temps:
         worst = worst_leakage(rows, temp)
         text.append(f"Worst leak_6sigma at {temp:g} C: {worst.bitline}, "
@@ -462,19 +463,19 @@ def report(extraction, corner, made_by, found, rows, leakage):
              f"body and tail.py at {FAR_NAME}; error in %, held within "
              f"{100 * HELD_LIMIT:g}%, marked *)"]
     header = ["bitline", "T (C)", "method"] + [f"q {_level(q)}" for q in levels] + ["held at"]
-    table = []
+    table_rows = []
     for row in rows:
         approximation = row.judged["approximation"]
         if not row.channels:
-            table.append([row.bitline, f"{row.temp:g}", "every method"]
-                         + ["-"] * len(levels) + ["no channel: the floor alone"])
+            table_rows.append([row.bitline, f"{row.temp:g}", "every method"]
+                              + ["-"] * len(levels) + ["no channel: the floor alone"])
             continue
         for name, figures in approximation.items():
             cells = [f"{100 * figures[q][1]:+.2f}{'*' if figures[q][2] else ''}" for q in levels]
             where = [_level(q) for q in levels if figures[q][2]]
-            table.append([row.bitline, f"{row.temp:g}", name] + cells
-                         + [" ".join(where) if where else "none"])
-    text += _table(header, table)
+            table_rows.append([row.bitline, f"{row.temp:g}", name] + cells
+                              + [" ".join(where) if where else "none"])
+    text += table(header, table_rows)
     text += ["Exact over Fenton-Wilkinson at 1 - 1e-9: " + ", ".join(
         f"{row.bitline} {row.temp:g} C {row.leak_6sigma[0] / row.fenton_wilkinson_far:.3f}"
         for row in rows if row.channels)]
@@ -488,15 +489,15 @@ def report(extraction, corner, made_by, found, rows, leakage):
              + ", ".join(f"{c.quantile:g}" for c in counts) + ")"]
     header = ["bitline", "T (C)", "quantile", "model (pA)", "replicates (pA)", "slice (pA)",
               "above", "range", "verdict"]
-    table = []
+    table_rows = []
     for row in rows:
         draws = found.draws(row.bitline, row.temp)
         for count in row.judged["counts"]:
             low, high = row.judged["spread"][count.quantile]
-            table.append([row.bitline, f"{row.temp:g}", f"{count.quantile:g}", _pa(count.model),
-                          f"{_pa(low)} to {_pa(high)}", _pa(np.quantile(draws, count.quantile)),
-                          str(count.above), f"{count.low} to {count.high}", count.verdict])
-    text += _table(header, table)
+            table_rows.append([row.bitline, f"{row.temp:g}", f"{count.quantile:g}", pa(count.model),
+                               f"{pa(low)} to {pa(high)}", pa(np.quantile(draws, count.quantile)),
+                               str(count.above), f"{count.low} to {count.high}", count.verdict])
+    text += table(header, table_rows)
     text.append("A count above the range means the model reads low, one below means it reads "
                 "high. Smallest shift of the slice's median that the count at the median "
                 "resolves, down and up:")
@@ -509,9 +510,9 @@ def report(extraction, corner, made_by, found, rows, leakage):
     text += ["", "FENTON-WILKINSON BOUND (compared only; FW is accurate where sigma_Y < 4 dB, "
              "sigma_Vt < (4 ln 10 / 10) m kT/q; fw_bound_mV is the bound at the fitted m)"]
     header = ["bitline", "T (C)", "role"] + predict.FW_HEADER
-    table = [[row.bitline, f"{row.temp:g}", role] + cells
-             for row in rows for role, _, cells in row.fw]
-    text += _table(header, table)
+    table_rows = [[row.bitline, f"{row.temp:g}", role] + cells
+                  for row in rows for role, _, cells in row.fw]
+    text += table(header, table_rows)
 
     text += ["", "HISTOGRAMS OF THE SLICE AGAINST THE MODEL (draws per bin of current over the "
              "model's median; the model column is the count it expects)"]

@@ -7,8 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import column, config, macro, plots, spice, standby, sweep
+from . import column, config, macro, spice, standby, sweep
 from .steps import pins_path, shared_netlist
+from .text import table
 
 # TRANSIENT
 TEMPS = config.CHECK_TEMPS  # the temperatures of the macro step, and so of its Liberty
@@ -396,7 +397,7 @@ def section(bench, measured, alone, misses, timings):
     rows = [[pin.name, f"{pin.charge_rise_c * 1e15:.5g}", f"{pin.swing_rise_v:.4f}",
              f"{pin.rise_pf:.5g}", f"{pin.charge_fall_c * 1e15:.5g}", f"{pin.swing_fall_v:.4f}",
              f"{pin.fall_pf:.5g}", f"{agreement(pin) * 100:+.2f}"] for pin in measured]
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     lines += ["", f"CHECKS AT {bench.temp:g} C (the second simulation ramps {alone.name} alone "
               f"with every other input static)"]
     header = ["check", "bound", "found", "verdict"]
@@ -424,7 +425,7 @@ def section(bench, measured, alone, misses, timings):
         rows.append([f"{alone.name} alone", f"{ALONE_BOUND:.0%}",
                      f"rise {alone.rise_pf:.5g} pF ({rise:+.3f}%), fall {alone.fall_pf:.5g} pF "
                      f"({fall:+.3f}%)", "missed" if alone_misses(same[0], alone) else "met"])
-    lines += plots.table(header, rows)
+    lines += table(header, rows)
     if misses:
         lines.append("MISSED: " + "; ".join(misses))
     lines += ["", f"RUN TIME AT {bench.temp:g} C (s, wall)"]

@@ -1,5 +1,7 @@
 import numpy as np
 
+from .text import table  # macro.py and netlist.py call it as plots.table
+
 ERROR_BINS = np.array([-np.inf, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, np.inf])
 
 
@@ -36,13 +38,6 @@ def count_table(columns, edges, heading, total=None):
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
     return "\n".join("  ".join(text.rjust(width) for text, width in zip(row, widths))
                      for row in [header] + rows)
-
-
-def table(header, rows):
-    """Text rows of left-aligned columns, the header first."""
-    widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]
-    return ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-            for row in [header] + rows]
 
 
 def histogram_png(path, panels, title):

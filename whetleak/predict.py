@@ -7,7 +7,8 @@ from dataclasses import dataclass, asdict
 import numpy as np
 
 from . import config, fit, lognormal, sweep, tail
-from .steps import _pa, _table, instances_path, models_path
+from .steps import instances_path, models_path
+from .text import pa, table
 
 # Exceedance probabilities of the reported quantiles: 0.99865 and 1 - 1e-9.
 TAILS = (0.00135, 1e-9)
@@ -298,8 +299,8 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
                 row += [f"{np.mean(y):.3f}", f"{np.std(y, ddof=1):.3f}"]
             else:
                 row += ["-", "-"]
-        rows.append(row + [_pa(line.floor)])
-    text += _table(header, rows)
+        rows.append(row + [pa(line.floor)])
+    text += table(header, rows)
 
     text += ["", "PREDICTIONS (pA; the exact row takes mean and sigma from the exact moments and "
              "its quantiles from tail.py, with the bootstrap's 95% interval)"]
@@ -308,12 +309,12 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
     for line in lines:
         result = results[line.key]
         for figure in result["methods"]:
-            rows.append([line.port, f"{line.temp:g}", figure.method, _pa(figure.mean),
-                         _pa(figure.std)] + [_pa(value) for value in figure.upper])
-        rows.append([line.port, f"{line.temp:g}", "exact (tail.py)", _pa(result["exact_mean"]),
-                     _pa(result["exact_std"])]
-                    + [f"{_pa(f.current)} [{_pa(f.low)}, {_pa(f.high)}]" for f in result["tail"]])
-    text += _table(header, rows)
+            rows.append([line.port, f"{line.temp:g}", figure.method, pa(figure.mean),
+                         pa(figure.std)] + [pa(value) for value in figure.upper])
+        rows.append([line.port, f"{line.temp:g}", "exact (tail.py)", pa(result["exact_mean"]),
+                     pa(result["exact_std"])]
+                    + [f"{pa(f.current)} [{pa(f.low)}, {pa(f.high)}]" for f in result["tail"]])
+    text += table(header, rows)
     errors = [f.relative_error for result in results.values() for f in result["tail"]]
     text += [f"tail.py: {tail.DRAWS} conditional draws (seed {tail.SEED}); largest stated "
              f"error of a quantile, the draws' and with correlation the factor grid's, "
@@ -331,7 +332,7 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
             if p.role in CHANNEL_ROLES and (p.role, line.temp) not in seen:
                 seen.add((p.role, line.temp))
                 rows.append([p.role, f"{line.temp:g}"] + fw_cells(p, line.temp))
-    text += _table(header, rows)
+    text += table(header, rows)
 
     text += ["", f"METHODS AGAINST PLAIN MONTE CARLO ({DRAW_COLUMNS} columns, seed {DRAW_SEED}; "
              "error of each figure in %)"]
@@ -342,5 +343,5 @@ def report(extraction, corner, made_by, rho, lines, results, checks):
             rows.append([str(count), f"{sigma:g}", f"{rho_case:g}", name]
                         + [f"{errors[key]:+.2f}" if key in errors else "-"
                            for key in ("mean", "sigma", BODY[0], BODY[1])])
-    text += _table(header, rows)
+    text += table(header, rows)
     return "\n".join(text) + "\n"
