@@ -250,7 +250,7 @@ def test_macro_step_figure_carried_into_the_record():
     totals = [3e-4, 4e-4, 6e-4]
     samples = [leakage(total) for total in totals]
     plan = macro.plan_for(TT, list(STATES), ci=True)
-    outcome = macro.Outcome(TT, plan, [nominal], {}, {}, {}, {}, {}, [], None,
+    outcome = macro.Outcome(TT, plan, [nominal], {}, {}, [], [], [], None,
                             (9.516e-6, "kit.lib"), {},
                             samples={("deselected", "all 0", 25): samples}, factor_checks=[])
     made = macro.figures_record(outcome, MACRO, [8801, 8802, 8803], "whetleak macro --ci", True)

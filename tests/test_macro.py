@@ -5,7 +5,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from whetleak import bitlines, cells, column, config, macro, netlist, spice, standby, sweep
+from whetleak import bitlines, cells, column, config, held, macro, netlist, spice, standby, sweep
 from whetleak.steps import shared_folder
 
 from conftest import MACRO, TT
@@ -21,9 +21,14 @@ def result(supply=1e-6, settle=1e-3, volts=(1.2, 1.5), latches=((0.3, 1.8),), st
                           {f"sa{k}": list(pair) for k, pair in enumerate(latches)}, {}, 1.0)
 
 
+def held_of(supply):
+    """A combination with no bit, its rest the whole supply."""
+    return held.Held((), (supply, supply), {}, {}, {})
+
+
 def leakage(total, state="deselected", pattern="all 0"):
-    return macro.Leakage(state, pattern, 25, result(supply=total / 1.8), 0.0, 0.0, 0.0, 0.0, 0.0,
-                         1.8)
+    return held.Leakage(state, pattern, 25, held_of(total / 1.8), 0.0, 0.0, 0.0, 0.0, 0.0, 1.8,
+                        result(supply=total / 1.8))
 
 
 # LIMITS
@@ -67,8 +72,8 @@ def _column_case(columns=4, rows=128, cell=0.2e-9, periphery=1e-6):
                          periphery, 1e-3, 0.03, {}, dict(zip(nets, volts)),
                          dict.fromkeys(nets, 1e-3), {"sa0": [0.3, 1.8]}, {}, 1.0)
     total_cells = columns * rows * cell
-    parts = macro.Leakage("deselected", "all 0", 25, run, total_cells, 0.0, total_cells, 0.0,
-                          0.0, 1.8)
+    parts = held.Leakage("deselected", "all 0", 25, held_of(periphery), total_cells, 0.0,
+                         total_cells, 0.0, 0.0, 1.8, run)
     return array, figures, parts, rows * cell
 
 
@@ -133,32 +138,13 @@ def test_read_pairs_through_a_mux_or_directly():
     devices = [("bl_0", "sel_0", "out_bl", "0"), ("out_br", "sel_0", "br_0", "0"),
                ("bl_1", "sel_1", "out_bl", "0"), ("br_1", "sel_1", "out_br", "0"),
                ("out_bl", "en", "dint", "vdd")]
-    reads = [("out_bl", "out_br"), ("bl_2", "br_2")]
-    assert standby.read_pairs(reads, devices, nets) == (("bl_0", "br_0"), ("bl_1", "br_1"),
-                                                        ("bl_2", "br_2"))
+    assert netlist.reached_pairs("out_bl", "out_br", devices, nets) == {("bl_0", "br_0"),
+                                                                         ("bl_1", "br_1")}
+    assert netlist.reached_pairs("bl_2", "br_2", devices, nets) == {("bl_2", "br_2")}
     doubled = devices + [("bl_2", "sel_0", "out_bl", "0")]
-    with pytest.raises(standby.StandbyError, match="not one a side"):
-        standby.read_pairs(reads[:1], doubled, nets)
-    with pytest.raises(standby.StandbyError, match="no sense amplifier"):
-        standby.read_pairs([("a", "b")], devices, nets)
-
-
-def test_tied_pairs_and_their_two_starts():
-    makeup = {"bl_0": Counter({"low": 64, "high": 64}), "br_0": Counter({"high": 64, "low": 64}),
-              "bl_1": Counter({"low": 65, "high": 63}), "br_1": Counter({"low": 63, "high": 65}),
-              "bl_2": Counter({"low": 2, "dummy": 0}), "br_2": Counter({"low": 2})}
-    pairs = (("bl_0", "br_0"), ("bl_1", "br_1"), ("bl_2", "br_2"))
-    tied = macro.tied_pairs(makeup, pairs)
-    assert tied == (("bl_0", "br_0"), ("bl_2", "br_2"))
-    assert macro.steers_for(tied) == (("BL low", ("bl_0", "bl_2")), ("BR low", ("br_0", "br_2")))
-    assert macro.steers_for(()) == (("", ()),)
-
-
-def test_larger_start_of_tied_columns_in_both_orders():
-    low = replace(leakage(2e-6), run=replace(result(supply=2e-6 / 1.8), steer="BL low"))
-    high = replace(leakage(3e-6), run=replace(result(supply=3e-6 / 1.8), steer="BR low"))
-    for order in ([low, high], [high, low]):
-        assert macro.largest(order) is high
+    with pytest.raises(netlist.BitError, match="not one a side"):
+        netlist.reached_pairs("out_bl", "out_br", doubled, nets)
+    assert netlist.reached_pairs("a", "b", devices, nets) == set()
 
 
 def test_half_step_just_inside_and_outside():
@@ -179,14 +165,14 @@ def test_settling_check_just_inside_and_outside():
 def test_largest_and_least_in_both_orders():
     small, big = leakage(1e-6, pattern="all 0"), leakage(3e-6, pattern="random")
     for order in ([small, big], [big, small]):
-        assert macro.largest(order) is big
-        assert macro.least(order) is small
+        assert held.largest(order) is big
+        assert held.least(order) is small
     quiet, busy = leakage(2e-6, state="deselected"), leakage(5e-6, state="port 1 selected")
     for order in ([quiet, busy], [busy, quiet]):
-        assert macro.largest(order) is busy
-        assert macro.least(order) is quiet
-    with pytest.raises(macro.MacroError):
-        macro.largest([])
+        assert held.largest(order) is busy
+        assert held.least(order) is quiet
+    with pytest.raises(held.HeldError):
+        held.largest([])
 
 
 def test_cell_current_sums_counts_and_needs_every_cell():
@@ -385,7 +371,11 @@ def test_sum_by_hand_from_the_printed_parts():
     values, = [row for row in rows if row["pattern"] == macro.CHECK_PATTERN
                and row["state"] == "deselected" and row["T (C)"] == "25"]
     by_hand = float(values["periphery supply (uA)"]) * 1.8 + float(values["cells (uW)"])
-    assert float(values["settled (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
+    assert float(values["held, more (uW)"]) == pytest.approx(by_hand, rel=0, abs=2e-4)
+    # The periphery in the held states is its rest plus each port's bits.
+    parts = sum(float(values[name]) for name in ("rest (uA)", "port 0 bits (uA)",
+                                                  "port 1 bits (uA)"))
+    assert float(values["periphery supply (uA)"]) == pytest.approx(parts, rel=0, abs=2e-4)
     assert float(values["kit (uW)"]) == pytest.approx(9.516, rel=0, abs=1e-4)
 
 
@@ -429,53 +419,67 @@ def test_sense_amplifiers_read_pairs_through_the_column_mux(circuit):
     assert not any(bl.startswith("rbl") or br.startswith("rbl") for bl, br in pairs)
 
 
-def test_random_pattern_ties_the_columns_with_equal_sides(circuit, extraction):
-    path = config.macro_netlist(MACRO)
-    nodes = macro.periphery_nodes(shared_folder(MACRO, TT) / "periphery.sp")
-    array = macro.array_for(path, MACRO, extraction, nodes)
-    tied = macro.tied_pairs(macro.pattern_makeup(array, "random")[1], circuit.pairs)
-    columns = sorted({int(bl.rsplit("_", 1)[1]) for bl, _ in tied})
-    assert columns == [8, 15, 42, 63]
-    assert {bl.split("_")[1] for bl, _ in tied} == {"0", "1"}
-    for pattern in ("all 0", CHECK):
-        assert macro.tied_pairs(macro.pattern_makeup(array, pattern)[1], circuit.pairs) == ()
-
-
 def test_steered_start_holds_one_side_at_half_vdd(circuit):
     states = standby.leakage_states(dict(circuit.directions))
-    steer = ("BL low", ("xbank0.bl_1_8",))
+    path = "xbank0.xport_data1.xsense_amp_array1.xsa_d8"
+    nets = standby.start_nets(circuit, {path: "BL low"})
+    bl_node, _ = netlist.latch_pair(netlist.parse(config.macro_netlist(MACRO)))
+    assert nets == ("xbank0.bl_1_16", "xbank0.bl_1_17", f"{path}.{bl_node}")
+    assert standby.start_nets(circuit, {path: standby.BOTH_HIGH}) == ()
     text = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
-                        states["deselected"], "random", 25, steer=steer)
+                        states["deselected"], "random", 25, steer=("BL low", nets))
     holds = [line for line in text.splitlines() if line.startswith("shold")]
-    assert [line for line in holds if " steer " in line] == [
-        next(line for line in holds if line.split()[1] == "xbank0.bl_1_8")]
+    assert sorted(line.split()[1] for line in holds if " steer " in line) == sorted(nets)
     assert "vsteer steer 0 0.9" in text and "random, BL low" in text.splitlines()[0]
+    assert "vrest top " in text and f"vshare0 top {circuit.groups[0][1]} 0" in text
     plain = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
                          states["deselected"], "random", 25)
     assert "steer" not in plain
-    with pytest.raises(standby.StandbyError, match="not bitlines"):
+    with pytest.raises(standby.StandbyError, match="neither bitlines nor latch nodes"):
         standby.deck(circuit, "periphery.sp", "", "parts", "deselected", states["deselected"],
                      "random", 25, steer=("BL low", ("xbank0.nothing",)))
+
+
+def test_rerun_deck_takes_a_short_first_step(circuit):
+    states = standby.leakage_states(dict(circuit.directions))
+    extra, first = macro.rerun_options(True)
+    text = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
+                        states["deselected"], "all 1", 100, extra=extra, first_step=first)
+    # ngspice's first step is min(tstop / 100, tstep) / 10: 1e-8 s from a tstep of 1e-7 s.
+    stop = standby.stop_time(100)
+    assert f"tran 1e-07 {stop:g} 0 {stop / standby.STEPS:g}" in text
+    assert ".option trtol=0.7" in text
+    assert macro.rerun_options(False) == ("", None)
 
 
 CHECK = macro.CHECK_PATTERN
 
 
+def _ci_result(part, start):
+    path = standby.result_path(MACRO, TT, standby.run_name(part, standby.DESELECTED, CHECK, 25,
+                                                           steer=start))
+    if not path.exists():
+        pytest.fail(f"{path} is missing: run `whetleak run --ci` before the tests")
+    return path
+
+
 def test_all_1_parts_against_the_whole_macro(extraction):
-    """CI's second simulation of the largest pattern, from the runs that `whetleak run --ci`
-    left in build/: port 1's sense amplifiers carry most of the leakage here, so a fault in
-    their share shows."""
+    """CI's second simulation of the largest pattern, both steered into the held states that
+    CI's two starts chose: port 1's sense amplifiers carry most of the leakage here, so a
+    fault in their share shows. The steered parts run is made again here (found in build/
+    unless its deck changed)."""
     setup = macro.setup_for(extraction, TT, config.macro_netlist(MACRO))
-    whole_path = standby.result_path(MACRO, TT, standby.run_name(
-        macro.WHOLE, standby.DESELECTED, CHECK, 25))
-    if not whole_path.exists():
-        pytest.fail(f"{whole_path} is missing: run `whetleak run --ci` before the tests")
-    task, _, _, counts = macro.standby_task(setup, macro.PARTS, standby.DESELECTED, CHECK, 25)
+    starts = {start: held.read_run(_ci_result(macro.PARTS, start), setup.circuit)
+              for start in standby.STARTS}
+    combined = held.combine(starts, setup.circuit, setup.ports, TT.vdd)
+    steer = (standby.STEERED, standby.start_nets(setup.circuit, combined.sides()))
+    task, _, _, counts = macro.standby_task(setup, macro.PARTS, standby.DESELECTED, CHECK, 25,
+                                            steer=steer)
     parts = standby.run(task)
-    whole = standby.Result.load(whole_path)
+    whole = standby.Result.load(_ci_result(macro.WHOLE, standby.STEERED))
     figures = cells.assemble(*_cell_runs(extraction)).figures
     nominal, _ = macro.cell_current(counts, figures, 25, "nominal")
-    total = (parts.supply + nominal) * TT.vdd
+    total = (combined.supply + nominal) * TT.vdd
     assert macro.whole_misses(whole, total, parts, TT.vdd, setup.array.nets) == []
     states = list(parts.latch_states(TT.vdd).values())
     assert states.count("BR low") == 32 and states.count(standby.BOTH_HIGH) == 32
@@ -504,7 +508,7 @@ def test_tied_columns_follow_their_start_in_both_states():
     """Columns 8 and 42 are tied and selected by port 1's column mux, so sense amplifiers 4 and
     21 of port 1 settle on the side that started from VDD/2."""
     for state in (standby.DESELECTED, "port 0 selected"):
-        for steer in standby.STEERS:
+        for steer in standby.STARTS:
             latches = _random_run(state, steer).latch_states(1.8)
             for index in (4, 21):
                 assert latches[f"{PORT_1_ARRAY}.xsa_d{index}"] == steer
@@ -520,8 +524,8 @@ def test_random_pattern_gives_one_figure_in_both_states():
     selected."""
     taken, flipped = {}, {}
     for state in (standby.DESELECTED, "port 0 selected"):
-        runs = {steer: _random_run(state, steer) for steer in standby.STEERS}
-        ours, theirs = (runs[steer].latch_states(1.8) for steer in standby.STEERS)
+        runs = {steer: _random_run(state, steer) for steer in standby.STARTS}
+        ours, theirs = (runs[steer].latch_states(1.8) for steer in standby.STARTS)
         flipped[state] = {path for path in ours if ours[path] != theirs[path]}
         taken[state] = max(runs.values(), key=lambda run: run.supply)
     assert flipped[standby.DESELECTED] == flipped["port 0 selected"] != set()

@@ -344,15 +344,16 @@ def test_lowered_deck_restores_every_bitline():
 def test_ci_and_full_plans_of_the_macro_samples():
     states = ["deselected", "port 0 selected", "port 1 selected"]
     ci = macro.plan_for(TT, states, True, MACRO)
-    assert ci.samples == config.CI_MACRO_SAMPLES == 5
-    assert ci.mismatch == (("deselected", "all 0", 25),)
-    assert "all 0" in ci.patterns and macro.CHECK_PATTERN in ci.patterns
+    assert ci.samples == config.CI_MACRO_SAMPLES == 2
+    assert ci.mismatch == (("deselected", macro.CHECK_PATTERN, 25),)
+    assert ci.patterns == (macro.CHECK_PATTERN,) and not ci.reruns
     full = macro.plan_for(TT, states, False, MACRO)
     # Port 1 selected is left out at 25 C, and its samples at 100 C.
     assert full.samples == 20 and len(full.mismatch) == 3 * 3 * 2 - 6
     assert ("port 1 selected", "all 0", 25) not in full.mismatch
     assert full.unsampled == {("port 1 selected", 100): "macro:port1_selected_mismatch"}
     assert ("port 1 selected", "all 0", 100) not in full.mismatch
+    assert full.reruns and full.rerun_row == "macro:latch_truncation_rerun"
 
 
 # SECOND SIMULATIONS FROM THE CI SAMPLE
@@ -383,12 +384,13 @@ def test_sample_deck_reads_the_mismatch_section(extraction, built_setup, tmp_pat
     netlist_path = tmp_path / "periphery.sp"
     netlist_path.write_text("* periphery\n")
     tables, currents = macro.drawn_tables(built_setup, pool, "all 0", 25, 8801)
-    task = macro.mismatch_task(built_setup, tables, netlist_path, "deselected", "all 0", 25,
-                               8801)
+    key = macro.Key(macro.MISMATCH, "deselected", "all 0", 25, "BL low", 8801)
+    task = macro.mismatch_task(built_setup, tables, netlist_path, key,
+                               macro.start_steer(built_setup.circuit, "BL low"))
     assert task[2].splitlines() == [f'.lib "{config.model_library()}" tt_mm',
                                     ".option seed=8801"]
     assert set(currents) == set(built_setup.array.nets)
-    assert "seed8801" in str(task[11])
+    assert "seed8801bllow" in str(task[11]) and task[15][0] == "BL low"
     written = macro.mismatch_periphery(MACRO, TT, config.macro_netlist(MACRO),
                                        extraction, [8801])[8801]
     assert written.section == "tt_mm" and written.seed == 8801
@@ -410,24 +412,34 @@ def test_drawn_tables_against_the_slice(extraction, built_setup, built_models):
     assert [text for check in factors for text in check.misses()] == []
 
 
-def test_mismatch_mean_by_hand_from_the_stored_samples():
-    # The report's mean and largest against the samples' own stored runs.
+def _rows(text, title):
+    section = text.split(f"\n{title}", 1)[1].split("\n\n", 1)[0].splitlines()
+    start = next(k for k, line in enumerate(section) if line.startswith("state"))
+    header = re.split(r"\s{2,}", section[start].strip())
+    return [dict(zip(header, re.split(r"\s{2,}", line.strip()))) for line in section[start + 1:]
+            if len(re.split(r"\s{2,}", line.strip())) == len(header)]
+
+
+def test_mismatch_mean_by_hand_from_the_stored_samples(built_setup):
+    """The report's mean and largest against the samples' own stored runs: per sample both
+    starts, each bit in the held state that draws more, plus the cells."""
     text = _built_report()
-    section = text.split("UNDER MISMATCH", 1)[1].split("\n\n", 1)[0]
-    lines = section.splitlines()
-    header = re.split(r"\s{2,}", lines[2].strip())
-    values = dict(zip(header, re.split(r"\s{2,}", lines[3].strip())))
-    assert values["state"] == "deselected" and values["pattern"] == "all 0"
-    cells_line = [line for line in text.splitlines() if line.startswith("deselected")
-                  and "all 0" in line and line.split()[3] == "25"]
-    assert cells_line, "no nominal row of the sampled point"
+    values, = _rows(text, "UNDER MISMATCH")
+    assert (values["state"], values["pattern"]) == ("deselected", macro.CHECK_PATTERN)
+    nominal, = [row for row in _rows(text, "LEAKAGE") if row["pattern"] == macro.CHECK_PATTERN]
+    cells_uw = float(nominal["cells (uW)"])
     totals = []
     for k in range(1, config.CI_MACRO_SAMPLES + 1):
-        name = standby.run_name(macro.MISMATCH, "deselected", "all 0", 25, standby.STEPS,
-                                f"seed{config.MACRO_SEED + k}")
-        totals.append(standby.Result.load(standby.result_path(MACRO, TT, name)).supply)
-    row = re.split(r"\s{2,}", cells_line[0].strip())
-    cells_uw = float(row[6])
+        runs = {}
+        for start in standby.STARTS:
+            name = standby.run_name(macro.MISMATCH, "deselected", macro.CHECK_PATTERN, 25,
+                                    standby.STEPS, f"seed{config.MACRO_SEED + k} {start}")
+            runs[start] = standby.Result.load(standby.result_path(MACRO, TT, name))
+        bits = {path for path, _ in built_setup.circuit.bits}
+        supply = max(run.supply - sum(run.shares[path] for path in bits) for run in runs.values())
+        for path in bits:
+            supply += max(run.shares[path] for run in runs.values())
+        totals.append(supply)
     by_hand = np.array(totals) * TT.vdd * 1e6 + cells_uw
     assert float(values["mean (uW)"]) == pytest.approx(by_hand.mean(), abs=2e-4)
     assert float(values["largest (uW)"]) == pytest.approx(by_hand.max(), abs=2e-4)

@@ -106,15 +106,16 @@ def build_parser():
     command.add_argument("--cells", type=count(*config.CELL_RANGE), default=None,
                          help="cell_standby samples (default 50, or 10 with --ci)")
     command.add_argument("--samples", type=count(*config.MACRO_RANGE), default=None,
-                         help="macro samples under mismatch (default 20, or 5 with --ci)")
+                         help="macro samples under mismatch, each run in both starts (default 20, or 2 "
+                              "with --ci)")
     command.add_argument("--slices", type=count(*config.SLICE_RANGE), default=None,
                          help="slice samples of the stored slice that the drawn tables are "
                               "checked against (default 200, or 50 with --ci)")
     command.add_argument("--reads", type=count(*config.SLICE_RANGE), default=None,
                          help="cell_read samples of that slice (default 200, or 50 with --ci)")
     command.add_argument("--ci", action="store_true",
-                         help="only the deselected state at 25 C, every cell storing 1 and 0, "
-                              "and its samples under mismatch with every cell storing 0")
+                         help="only the deselected state at 25 C with every cell storing 1, "
+                              "nominal and under mismatch")
     _jobs(command)
 
     command = commands.add_parser("pins", help="input pin capacitance from a transient of "

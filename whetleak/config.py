@@ -89,7 +89,7 @@ PATTERN_SEED = 8690  # the random data pattern of the macro's bitcells
 CHECK_TEMPS = (25, 100)  # the macro's standby checks, and the slice's lowered bitlines
 LOWERED_VOLTS = (1.35, 0.9)  # V, bitline voltages between which the macro's bitlines settle
 MACRO_SEED = 8800  # macro samples under mismatch: the column draws and the periphery's delvto
-CI_MACRO_SAMPLES = 5
+CI_MACRO_SAMPLES = 2  # each in both starts, the first also steered (T1)
 FULL_MACRO_SAMPLES = 20
 TABLE_CHECK_SEED = 8790  # bootstrap of the fitted instances in the drawn-table check
 
@@ -105,6 +105,10 @@ PATTERN_LEFT_OUT = {
 MISMATCH_LEFT_OUT = {
     ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 100):
         "macro:port1_selected_mismatch",
+}
+# Corners whose L1 reruns may change a latch, listed under their row while it stands
+RERUN_LEFT_OUT = {
+    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt"): "macro:latch_truncation_rerun",
 }
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200

@@ -333,8 +333,9 @@ def library_text(name, macro_name, corner, temp, area, items, supplies, capacita
         f"/* Leakage of {macro_name} at corner {corner.name} ({corner.section}, "
         f"{corner.vdd:g} V, {temp:g} C) on kit {config.KIT}, from our own ngspice runs. Each "
         f"state's value is the mean of {'/'.join(map(str, sorted(kit_samples)))} macro samples "
-        f"under mismatch in the data pattern whose mean is largest, from "
-        f"`{sources['macro']}`; the nominal and the standard error stand beside it. */",
+        f"under mismatch, each sense amplifier in the held state that draws more, in the "
+        f"data pattern whose mean is largest, from `{sources['macro']}`; the nominal in the "
+        f"same held states and the standard error stand beside it. */",
         f"/* Input capacitance is charge over swing from a transient of the periphery at "
         f"{temp:g} C, from "
         f"`{sources['pins']}`. The cell has no function and no timing arcs. */",

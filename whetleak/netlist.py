@@ -680,9 +680,86 @@ SENSE_AMP = "sky130_fd_bd_sram__openram_sense_amp"
 CONTROL_PREFIX = "control_logic"
 
 
-def supply_groups(subckts, instances):
-    """The instances whose supply gets a net of its own, so that a deck can read its share:
-    every array of sense amplifiers and every control block, as {path: net}."""
+WRITE_DRIVER = "sky130_fd_bd_sram__openram_write_driver"
+PRECHARGE = re.compile(r"precharge(_\d+)?$")  # one column's precharge, not its array
+
+
+class BitError(NetlistError):
+    pass
+
+
+@dataclass(frozen=True)
+class Bit:
+    """One sense amplifier with what serves only its bit: the precharge of each column that
+    its column mux reaches and the write driver on its own BL and BR nets."""
+    sense_amp: str  # the sense amplifier's path, which names the bit
+    pairs: tuple  # (BL net, BR net) of each column it reads
+    members: tuple  # paths of its precharges and write driver
+
+
+def bit_blocks(subckts, instances, empty=frozenset()):
+    """Every sense amplifier's bit in the flat order. Each column belongs to one sense
+    amplifier only: a column that two sense amplifiers reach, or a sense amplifier that
+    reaches none, raises."""
+    precharges = {name for name in subckts if PRECHARGE.match(name)}
+    marked = frozenset({SENSE_AMP, WRITE_DRIVER} | precharges)
+    amps, drivers, columns, devices = [], [], [], []
+    for item in flat_devices(subckts, instances, empty, marked=marked):
+        if item[0] == "device":
+            devices.append(item[3])
+        elif item[0] != "cell":
+            continue
+        elif item[2] == SENSE_AMP:
+            amps.append((item[1], item[3]["bl"], item[3]["br"]))
+        elif item[2] == WRITE_DRIVER:
+            drivers.append((item[1], item[3]["bl"], item[3]["br"]))
+        else:
+            columns.append((item[1], item[3]["bl"], item[3]["br"]))
+    nets = {net for _, bl, br in columns for net in (bl, br)}
+    owner, bits = {}, []
+    for path, bl, br in amps:
+        pairs = reached_pairs(bl, br, devices, nets)
+        if not pairs:
+            raise BitError(f"sense amplifier {path} reaches no column")
+        for pair in pairs:
+            if pair in owner:
+                raise BitError(f"column {pair[0]} is read by both {owner[pair]} and {path}")
+            owner[pair] = path
+        members = [column for column, *pair in columns if tuple(pair) in pairs]
+        members += [driver for driver, *pair in drivers if tuple(pair) == (bl, br)]
+        bits.append(Bit(path, tuple(sorted(pairs)), tuple(members)))
+    return bits
+
+
+def reached_pairs(bl, br, devices, nets):
+    """The bitline pairs in nets that a sense amplifier on bl and br reads: its own nets where
+    they are bitlines, else each pair that one gate joins to them through a pass device a
+    side (the column mux)."""
+    if bl in nets and br in nets:
+        return {(bl, br)}
+    sides = ({}, {})
+    for drain, gate, source, _ in devices:
+        for side, net in zip(sides, (bl, br)):
+            for end, other in ((drain, source), (source, drain)):
+                if end == net and other in nets:
+                    side.setdefault(gate, set()).add(other)
+    pairs = set()
+    for gate in set(sides[0]) & set(sides[1]):
+        if len(sides[0][gate]) != 1 or len(sides[1][gate]) != 1:
+            raise BitError(f"gate {gate} joins a sense amplifier to bitlines "
+                           f"{sorted(sides[0][gate] | sides[1][gate])}, not one a side")
+        pairs.add((next(iter(sides[0][gate])), next(iter(sides[1][gate]))))
+    return pairs
+
+
+def _group_net(path):
+    return "vdd_" + path.replace(".", "_")
+
+
+def supply_groups(subckts, instances, empty=frozenset()):
+    """The supplies that a deck reads on their own, as {path: net}: every control block, and
+    every bit (named by its sense amplifier's path), whose sense amplifier, precharges and
+    write driver share one net."""
     groups = {}
 
     def walk(instances, prefix):
@@ -690,22 +767,29 @@ def supply_groups(subckts, instances):
             if instance.cell not in subckts:
                 continue
             path = f"{prefix}.{instance.name}" if prefix else instance.name
-            children = subckts[instance.cell].instances
-            if (instance.cell.startswith(CONTROL_PREFIX)
-                    or any(child.cell == SENSE_AMP for child in children)):
+            if instance.cell.startswith(CONTROL_PREFIX):
                 if SUPPLY not in subckts[instance.cell].ports:
                     raise NetlistError(f"{path}: {instance.cell} has no port {SUPPLY}")
-                groups[path] = "vdd_" + path.replace(".", "_")
+                groups[path] = _group_net(path)
                 continue
-            walk(children, path)
+            walk(subckts[instance.cell].instances, path)
 
     walk(instances, "")
+    groups.update((bit.sense_amp, _group_net(bit.sense_amp))
+                  for bit in bit_blocks(subckts, instances, empty))
     return groups
 
 
-def supply_rewire(subckts, instances):
-    """Each supply group's supply port moved onto its own net, as flat_devices takes it."""
-    return {path: {SUPPLY: net} for path, net in supply_groups(subckts, instances).items()}
+def supply_rewire(subckts, instances, empty=frozenset()):
+    """Each supply group's members with their supply port moved onto the group's net, as
+    flat_devices takes it."""
+    rewire = {}
+    for bit in bit_blocks(subckts, instances, empty):
+        for path in (bit.sense_amp,) + bit.members:
+            rewire[path] = {SUPPLY: _group_net(bit.sense_amp)}
+    for path, net in supply_groups(subckts, instances, empty).items():
+        rewire.setdefault(path, {SUPPLY: net})
+    return rewire
 
 
 @dataclass

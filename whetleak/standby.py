@@ -22,7 +22,10 @@ REFINE_BOUNDS = (0.01, 0.005)  # operating point against the transient's end, sh
 LEVEL_MARGIN = 0.1  # a level reads high above 90% of VDD and low below 10%
 LATCH_MARGIN = 0.1  # a sense amplifier's latch nodes closer than 10% of VDD decide no state
 BOTH_HIGH = "both high"  # a latch cut off from its bitlines, both nodes above 90% of VDD
-STEERS = ("BL low", "BR low")  # the precharged starts of a tied column
+STARTS = ("BL low", "BR low")  # a latch started with that side's bitlines and node at VDD/2
+STEERED = "steered"  # every latch started into its chosen state
+L1_FIRST_STEP = 1e-8  # s, the first step of the rerun with a tighter truncation error
+L1_TRTOL = 0.7  # a tenth of ngspice's default truncation error factor
 
 SELECT = "csb"
 WRITE = "web"
@@ -85,6 +88,7 @@ class Circuit:
     saved: tuple  # nodes kept in the transient and set from its end
     column_nodes: tuple = ()  # the nodes of the column runs' real cells, kept in those runs
     pairs: tuple = ()  # (BL net, BR net) of every bitline pair a sense amplifier can read
+    bits: tuple = ()  # (sense amplifier path, its pairs) of each bit read on its own supply
 
     def latch_nodes(self):
         return [f"{path}.{node}" for path, bl_side, br_side in self.latches
@@ -105,19 +109,17 @@ def circuit_for(path, macro, extraction, vdd, nets):
     if len(supplies) != 1 or len(grounds) != 1:
         raise StandbyError(f"{macro}: supplies {supplies} and grounds {grounds}, not one each")
     empty = frozenset(cell.lower() for cell in extraction.cells)
-    groups = netlist.supply_groups(subckts, top.instances)
-    rewire = netlist.supply_rewire(subckts, top.instances)
+    groups = netlist.supply_groups(subckts, top.instances, empty)
+    rewire = netlist.supply_rewire(subckts, top.instances, empty)
     bl_side, br_side = netlist.latch_pair(subckts)
-    latches, flip_flops, saved, devices, reads = [], [], set(), [], []
+    latches, flip_flops, saved = [], [], set()
     marked = frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})
     for item in netlist.flat_devices(subckts, top.instances, empty, rewire=rewire,
                                      marked=marked):
         if item[0] == "device":
             saved.update(node for node in item[3] if node != "0")
-            devices.append(item[3])
         elif item[2] == netlist.SENSE_AMP:
             latches.append((item[1], bl_side, br_side))
-            reads.append((item[3]["bl"], item[3]["br"]))
         else:
             flip_flops.append((item[3]["q"], item[3]["d"]))
     unknown = [d for _, d in flip_flops if d not in directions]
@@ -137,6 +139,14 @@ def circuit_for(path, macro, extraction, vdd, nets):
     # The refining operating point starts from every node that the transient ends on. Without
     # the real column's own nodes it took 45 Newton iterations against 9, each about 2 s,
     # because ngspice scans every node of the circuit for each nodeset in every iteration.
+    try:
+        blocks = netlist.bit_blocks(subckts, top.instances, empty)
+    except netlist.NetlistError as error:
+        raise StandbyError(f"{macro}: {error}") from None
+    bits = tuple((bit.sense_amp, tuple(pair for pair in bit.pairs if set(pair) <= set(nets)))
+                 for bit in blocks)
+    if any(not pairs for _, pairs in bits):
+        raise StandbyError(f"{macro}: a sense amplifier reads no bitline pair of the deck")
     kept = netlist.first_column(subckts, top.instances, extraction.cells)
     column_nodes = {node for item in netlist.flat_devices(subckts, top.instances, empty,
                                                           keep=kept)
@@ -145,32 +155,7 @@ def circuit_for(path, macro, extraction, vdd, nets):
                    tuple(sorted(groups.items())), tuple(nets), tuple(latches),
                    tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
                    tuple(sorted(saved)), tuple(sorted(column_nodes)),
-                   read_pairs(reads, devices, set(nets)))
-
-
-def read_pairs(reads, devices, nets):
-    """The bitline pairs that the sense amplifiers can read, as sorted (BL net, BR net): a
-    sense amplifier's own BL and BR nets where they are bitlines, else each pair of bitlines
-    that one gate joins to them through a pass device each (the column mux)."""
-    pairs = set()
-    for bl, br in reads:
-        if bl in nets and br in nets:
-            pairs.add((bl, br))
-            continue
-        sides = ({}, {})
-        for drain, gate, source, _ in devices:
-            for side, net in zip(sides, (bl, br)):
-                for end, other in ((drain, source), (source, drain)):
-                    if end == net and other in nets:
-                        side.setdefault(gate, set()).add(other)
-        for gate in set(sides[0]) & set(sides[1]):
-            if len(sides[0][gate]) != 1 or len(sides[1][gate]) != 1:
-                raise StandbyError(f"gate {gate} joins a sense amplifier to bitlines "
-                                   f"{sorted(sides[0][gate] | sides[1][gate])}, not one a side")
-            pairs.add((next(iter(sides[0][gate])), next(iter(sides[1][gate]))))
-    if reads and not pairs:
-        raise StandbyError("no sense amplifier reaches a pair of bitlines")
-    return tuple(sorted(pairs))
+                   tuple(sorted({pair for _, pairs in bits for pair in pairs})), bits)
 
 
 def latch_reading(bl, br, vdd, margin=LATCH_MARGIN):
@@ -183,6 +168,21 @@ def latch_reading(bl, br, vdd, margin=LATCH_MARGIN):
     if abs(bl - br) < margin * vdd:
         return None
     return "BL low" if bl < br else "BR low"
+
+
+def start_nets(circuit, sides):
+    """The nets that start from VDD/2 where each sense amplifier in sides ({path: side}) is
+    started with that side low: that side's bitline of every column it reads and its own latch
+    node on that side. A latch whose side is neither start (both high) starts from VDD."""
+    nodes = {path: (bl_side, br_side) for path, bl_side, br_side in circuit.latches}
+    nets = []
+    for path, pairs in circuit.bits:
+        side = sides.get(path)
+        if side not in STARTS:
+            continue
+        k = STARTS.index(side)
+        nets += [pair[k] for pair in pairs] + [f"{path}.{nodes[path][k]}"]
+    return tuple(nets)
 
 
 def saved_nodes(circuit, split, part=""):
@@ -232,13 +232,21 @@ def expected(circuit, state_levels):
 
 # DECK
 def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables="",
-         kind="settling", steps=STEPS, nodesets=(), extra="", split=True, steer=("", ())):
-    """A standby deck. steer is (name, nets): the bitlines in nets start from VDD/2 rather than
-    VDD, so that the latch of a column whose two sides are alike settles on that side."""
+         kind="settling", steps=STEPS, nodesets=(), extra="", split=True, steer=("", ()),
+         first_step=None):
+    """A standby deck. steer is (name, nets): the bitlines and latch nodes in nets start from
+    VDD/2 rather than VDD, so that each latch settles on that side where that state holds.
+    first_step, where given, is the transient's first time step. Where the supplies are split,
+    the supply feeds the rest of the periphery through its own 0 V source, so that the rest
+    and every group are read on their own."""
     vdd = circuit.vdd
     groups = circuit.groups if split else ()
-    supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
-    supplies += [f"vshare{k} {circuit.supply} {net} 0" for k, (_, net) in enumerate(groups)]
+    if split:
+        supplies = [f"vsupply top 0 {vdd:g}", f"vrest top {circuit.supply} 0",
+                    f"vground {circuit.ground} 0 0"]
+        supplies += [f"vshare{k} top {net} 0" for k, (_, net) in enumerate(groups)]
+    else:
+        supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
     # A static input is tied to its rail through 1 Ohm. As a voltage source its branch current,
     # attoamperes into gates, never met abstol and stopped transients on a time step too small.
     inputs = []
@@ -248,19 +256,23 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
         else:
             inputs.append(f"rin{k} {port} {circuit.supply if level else 0} 1")
     steered = set(steer[1])
-    unknown = steered - set(circuit.held)
+    unknown = steered - set(circuit.held) - set(circuit.latch_nodes())
     if unknown:
-        raise StandbyError(f"steered nets {sorted(unknown)[:3]} are not bitlines of the deck")
+        raise StandbyError(f"steered nets {sorted(unknown)[:3]} are neither bitlines nor latch "
+                           f"nodes of the deck")
     holds = [f"shold{k} {net} {'steer' if net in steered else circuit.supply} hold 0 precharged"
              for k, net in enumerate(list(circuit.held) + circuit.latch_nodes())]
     if steered:
         holds.append(f"vsteer steer 0 {vdd / 2:g}")
-    saved = ["i(vsupply)"] + [f"i(vshare{k})" for k in range(len(groups))]
+    saved = ["i(vsupply)"] + (["i(vrest)"] if split else [])
+    saved += [f"i(vshare{k})" for k in range(len(groups))]
     saved += [f"v({node})" for node in saved_nodes(circuit, split, part)]
     saved_lines = [".save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
     if kind == "settling":
         stop = stop_time(temp)
-        analysis = f"tran {stop / steps:g} {stop:g} 0 {stop / steps:g}"
+        # ngspice's first step is min(tstop / 100, tstep) / 10 (dctran.c).
+        tstep = 10 * first_step if first_step else stop / steps
+        analysis = f"tran {tstep:g} {stop:g} 0 {stop / steps:g}"
         hold = f"pwl(0 {vdd:g} {RELEASE:g} {vdd:g} {RELEASE + 1e-9:g} 0)"
         solver = "noopiter"  # gmin stepping first, as the periphery needs from its zero start
     elif kind == "refined":
@@ -330,7 +342,9 @@ class Result:
     readback: dict  # node -> V
     seconds: float
     key: str = ""
-    steer: str = ""  # the precharged start of the tied columns, if any
+    steer: str = ""  # the start of the latches: a side of STARTS, STEERED, or none
+    rest: float = None  # A, settled, through the rest of the periphery's own source
+    first_step: float = None  # s, where the run set its first step
 
     def latch_states(self, vdd):
         """Each latch's state; a latch that decides none raises."""
@@ -414,9 +428,10 @@ def run(task):
     """One standby run: the settling transient, then, where it refines, the operating point
     from its end."""
     (circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables, steps,
-     folder, output, extra, split, refine, steer) = task
+     folder, output, extra, split, refine, steer, *first) = task
+    first_step = first[0] if first else None
     text = deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables,
-                steps=steps, extra=extra, split=split, steer=steer)
+                steps=steps, extra=extra, split=split, steer=steer, first_step=first_step)
     key = key_of(text, netlist_path)
     if output.exists():
         try:
@@ -471,6 +486,7 @@ def run(task):
                            + "; ".join(misses[:5]))
     groups = circuit.groups if split else ()
     shares = {path: float(point[f"i(vshare{k})"]) for k, (path, _) in enumerate(groups)}
+    rest = float(point["i(vrest)"]) if split else None
     readback = {node: refined[node] for node in expected(circuit, state_levels)}
     readback.update({node: refined[node] for control in circuit.controls
                      for node in (control.replica, control.p_en_bar)})
@@ -479,7 +495,7 @@ def run(task):
                     {net: refined[net] for net in circuit.held}, bitline_settle,
                     {path: [refined[f"{path}.{bl}"], refined[f"{path}.{br}"]]
                      for path, bl, br in circuit.latches},
-                    readback, time.monotonic() - start, key, steer[0])
+                    readback, time.monotonic() - start, key, steer[0], rest, first_step)
     try:
         result.latch_states(circuit.vdd)
     except StandbyError as error:
@@ -496,10 +512,12 @@ def result_path(macro, corner, name):
     return config.BUILD / "macro" / macro / corner.name / f"{name}.json"
 
 
-def run_name(part, state, pattern, temp, steps=STEPS, steer=""):
+def run_name(part, state, pattern, temp, steps=STEPS, steer="", rerun=False):
     words = [part, state, pattern, sweep.Layout.temp_tag(temp)]
     if steps != STEPS:
         words.append(f"steps{steps}")
     if steer:
         words.append(steer)
+    if rerun:
+        words.append("l1 rerun")
     return "_".join(name_tag(word) for word in words)

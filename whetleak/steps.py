@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from . import config, equivalence, fit, netlist, plots, sweep
-from .plots import table as _table
+from . import bitlines, cells, config, equivalence, fit, netlist, plots, sweep
+from .text import table
 
 
 def extract_path(macro):
@@ -55,7 +55,7 @@ def mismatch_periphery(macro, corner, path, extraction, seeds, kit=config.KIT):
     every instance's delvto drawn from the kit's own sigma expression with the sample's numpy
     seed, as {seed: SharedNetlist}."""
     subckts, top, empty, _ = netlist.macro_parts(path, macro, extraction)
-    rewire = netlist.supply_rewire(subckts, top.instances)
+    rewire = netlist.supply_rewire(subckts, top.instances, empty)
     written = {}
     for seed in seeds:
         out = config.BUILD / "extract" / macro / corner.section / f"periphery_seed{seed}.sp"
@@ -75,9 +75,8 @@ def extract_step(macro, kit, path=None, corner=config.CORNERS["tt"]):
     extraction.save(extract_path(macro))
     print(netlist.describe(extraction))
     subckts, top, empty, store = netlist.macro_parts(source, macro, extraction)
-    rewire = netlist.supply_rewire(subckts, top.instances)
+    rewire = netlist.supply_rewire(subckts, top.instances, empty)
     kept = netlist.first_column(subckts, top.instances, extraction.cells)
-    from . import bitlines, cells  # both import this module
     leaves = netlist.leaves(subckts, top.instances, extraction.cells)
     states = {cell: cells.cell_states(source, cell, subckts) for cell in extraction.cells}
     # Only the periphery's supplies are split for reading shares. A 0 V source in the supplies
@@ -179,16 +178,17 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
     header = ["role", "T (C)", "n", "I0 (A/um)", "m mean", "m sigma", "Vt mean (V)",
               "Vt sigma (mV)", "Vtcc sigma (mV)", "D(VDD) (mV)", "ln I(0, VDD) mean", "sigma",
               "junction at VDD (fA)", "substrate share at VDD"]
-    table = []
+    table_rows = []
     for model in models:
         s = model.stats
-        table.append([model.role, f"{model.temp:g}", str(s["instances"]), f"{s['i0_a_per_um']:.4g}",
-                      f"{s['m_mean']:.4f}", f"{s['m_sigma']:.4f}", f"{s['vt_mean_v']:.4f}",
-                      f"{1e3 * s['vt_sigma_v']:.2f}", f"{1e3 * s['vtcc_sigma_v']:.2f}",
-                      f"{1e3 * s['dibl_vdd_v']:.1f}", f"{s['off_ln_mean']:.3f}",
-                      f"{s['off_ln_sigma']:.3f}", f"{1e15 * s['junction_vdd_a']:.3f}",
-                      f"{s['substrate_vdd']:.3g}"])
-    lines += _table(header, table)
+        table_rows.append([model.role, f"{model.temp:g}", str(s["instances"]),
+                           f"{s['i0_a_per_um']:.4g}", f"{s['m_mean']:.4f}", f"{s['m_sigma']:.4f}",
+                           f"{s['vt_mean_v']:.4f}",
+                           f"{1e3 * s['vt_sigma_v']:.2f}", f"{1e3 * s['vtcc_sigma_v']:.2f}",
+                           f"{1e3 * s['dibl_vdd_v']:.1f}", f"{s['off_ln_mean']:.3f}",
+                           f"{s['off_ln_sigma']:.3f}", f"{1e15 * s['junction_vdd_a']:.3f}",
+                           f"{s['substrate_vdd']:.3g}"])
+    lines += table(header, table_rows)
     lines += ["", f"GATES (fit_error_ratio <= {bounds['fit_error_ratio']:g} and "
                   f"leak_bias_error_pct <= {bounds['leak_bias_error_pct']:g} from the specification; "
                   f"own_error_ratio <= {bounds['own_error_ratio']:g}, 5% or "
@@ -196,14 +196,14 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
     header = ["role", "T (C)", "samples", "points", "fit_error_ratio", "own_error_ratio",
               "worst error (%)", "leak channel (%)", "leak floor (%)", "verdict",
               "fit_error_ratio worst at"]
-    table = []
+    table_rows = []
     for role, temp, kind, result in rows:
         verdict = "miss" if fit.misses(result, bounds) else "met"
-        table.append([role, f"{temp:g}", kind, str(result.points), f"{result.fit_error_ratio:.3f}",
-                      f"{result.own_error_ratio:.3f}", f"{result.worst_error_pct:.2f}",
-                      f"{result.leak_channel_pct:.2f}", f"{result.leak_floor_pct:.3f}", verdict,
-                      result.worst_at])
-    lines += _table(header, table)
+        table_rows.append([role, f"{temp:g}", kind, str(result.points),
+                           f"{result.fit_error_ratio:.3f}", f"{result.own_error_ratio:.3f}",
+                           f"{result.worst_error_pct:.2f}", f"{result.leak_channel_pct:.2f}",
+                           f"{result.leak_floor_pct:.3f}", verdict, result.worst_at])
+    lines += table(header, table_rows)
     if stacks:
         lines += ["", f"DUMMY STACKS (an access device over an off device of its size, bitline end "
                       f"at {corner.vdd:g} V and gates at ground, {config.STACKS} a sample; I is the "
@@ -213,15 +213,15 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
         header = ["T (C)", "fit stacks", "mu_Y", "sigma_Y", "mean I (fA)", "inner node (mV)",
                   "holdout stacks", "mu_Y", "sigma_Y", "mean shift (SE)", "sigma shift (SE)",
                   "verdict"]
-        table = []
+        table_rows = []
         for check in stacks:
-            table.append([f"{check.temp:g}", str(len(check.fitted)), f"{check.mean:.4f}",
-                          f"{check.sigma:.4f}", f"{1e15 * np.mean(np.exp(check.fitted)):.4g}",
-                          f"{1e3 * np.mean(check.inner):.2f}", str(len(check.held)),
-                          f"{np.mean(check.held):.4f}", f"{np.std(check.held, ddof=1):.4f}",
-                          f"{check.mean_shift:.2f}", f"{check.sigma_shift:.2f}",
-                          "miss" if check.misses() else "met"])
-        lines += _table(header, table)
+            table_rows.append([f"{check.temp:g}", str(len(check.fitted)), f"{check.mean:.4f}",
+                               f"{check.sigma:.4f}", f"{1e15 * np.mean(np.exp(check.fitted)):.4g}",
+                               f"{1e3 * np.mean(check.inner):.2f}", str(len(check.held)),
+                               f"{np.mean(check.held):.4f}", f"{np.std(check.held, ddof=1):.4f}",
+                               f"{check.mean_shift:.2f}", f"{check.sigma_shift:.2f}",
+                               "miss" if check.misses() else "met"])
+        lines += table(header, table_rows)
     errors = {}
     for role, temp, kind, result in rows:
         errors.setdefault(kind, {})[f"{role} {temp:g}C"] = result.errors_pct
@@ -229,7 +229,3 @@ def report(extraction, corner, fit_samples, holdout_samples, made_by, models, ro
         lines += ["", f"ERROR OF THE FITTED CHANNEL CURRENT AT CHECK POINTS, {kind.upper()} SAMPLES",
                   plots.histogram_table(errors[kind])]
     return "\n".join(lines) + "\n"
-
-
-def _pa(value):
-    return f"{value * 1e12:.4g}"
