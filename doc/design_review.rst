@@ -8,7 +8,8 @@ listed as B1 to B6, building the slice in C1 to C3, building the findings in D1 
 building the shared-model netlists in E1 to E9, building the macro's standby leakage in H1, J1
 to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
 checks in Q1 to Q9, carrying mismatch through the macro's standby in J5 and S1 to S7, and
-writing the leakage Liberty in W1 to W10. Those changes get the same review here. A row whose
+writing the leakage Liberty in W1 to W10, and taking each sense amplifier's held states in
+T1, T3, T4 and V1 to V6. Those changes get the same review here. A row whose
 part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
@@ -1136,3 +1137,93 @@ from the libraries that ``whetleak liberty`` wrote on the committed macro report
        may use (tests/conftest.py counts them by affinity, because psutil, where installed,
        gives xdist every core of the machine). Two runs in a row on two cores passed.
      - the clean-clone CI run named in Budgets
+
+Held states of the sense amplifiers
+-----------------------------------
+
+T1, T3 and T4 come from the review of the held-state and replica-split plan; V1 to V6 were found
+while building it. The CI figures are from ``whetleak macro --ci --jobs 7`` on this work's tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - T1
+     - Bit blocks run as decks of their own pay the kit library's load each; five CI samples of
+       64 bits in two starts with an L1 rerun come to about 1,280 runs, some 80 minutes on two
+       cores.
+     - high
+     - Each bit's supply has its own 0 V source inside the whole-periphery sample, so two runs
+       give both held states of all 64 bits. CI runs 2 samples in both starts and the steered
+       run of the first, 5 runs as before; the nominal point adds one run (its steered run).
+     - the CI budget line under Budgets in doc/method.rst; tests/test_held.py (every bit group
+       and the rest against the supply)
+   * - T3
+     - With the figure in each bit's held state, the nominal checks against the whole macro and
+       the column of real cells would still compare the race from precharge.
+     - medium
+     - The whole macro and the column run start from the steered state that the nominal
+       combination chose, and the parts they are judged against are the steered parts run and
+       the combined figure.
+     - tests/test_macro.py (CI's steered whole macro with every cell storing 1 at 25 C); the
+       fault sense_amplifiers_seeded
+   * - T4
+     - An L1 rerun of steered runs at 25 C cannot fail, because no race is decided there.
+     - medium
+     - No race is run. In the full run every steered run above 25 C, nominal and of the first
+       macro sample, is run again with a first step of 10 ns and trtol 0.7, and its latches are
+       compared with the first run's.
+     - the full run's L1 RERUNS section; tests/test_held.py (latch changes in both orders),
+       tests/test_macro.py (the rerun deck's analysis and option)
+   * - V1
+     - A supply split into groups whose rest is the supply less the groups sums to the supply by
+       construction, so a bit read twice or a group left out would not show in the sum.
+     - medium
+     - The rest of the periphery has a 0 V source of its own (vrest), and every group and the
+       rest are read apart from the supply's own source.
+     - tests/test_held.py (CI's starts and steered run: groups and rest within 1e-6 of the
+       supply)
+   * - V2
+     - A start that holds only the bitlines at VDD/2 cannot set a latch whose pass devices are
+       off, and it competes with the other side's bitline through the mux.
+     - medium
+     - A start also holds the sense amplifier's own latch node on that side at VDD/2. The
+       steered run gives no start to a latch whose chosen state is both high.
+     - tests/test_macro.py (the nets of one bit's start in the deck); the steered checks in CI
+   * - V3
+     - A start feeds its VDD/2 nodes from a source of its own, so the supply current before the
+       release is no longer the precharged state, and the precharged figure and the periphery at
+       VDD would be wrong.
+     - low
+     - The report gives neither figure any more and says why.
+     - the report's LEAKAGE section
+   * - V4
+     - The whole macro can start only once the nominal starts have chosen its state. Queued
+       behind every start, it would run last, and by our estimate CI's macro step on two cores
+       would end about one whole-macro run (about 450 s of one core) later.
+     - medium
+     - The step's pool takes runs by priority (the whole macro, then the nominal starts, then
+       the rest), and each finished pair of starts puts its steered runs into the queue.
+     - the CI budget line under Budgets in doc/method.rst
+   * - V5
+     - Under mismatch port 0's sense amplifiers hold a BR-low state that no nominal start
+       reaches (both starts read both high at nominal): 26 of 64 bit draws in CI's two samples,
+       35.8 nA a bit on average.
+     - low
+     - None needed: the figure takes that state where it holds, and the report gives each port's
+       held shares.
+     - the CI run's HELD STATES UNDER MISMATCH section
+   * - V6
+     - With each of the 66 supply groups fed through its own 0 V source straight from the supply
+       net, the pin capacitance deck at 25 C found its operating point only by source stepping
+       and then stopped at its first time point (time step too small at one pin's source).
+     - medium
+     - The pin deck feeds the groups from one node, through vrest for the rest, as the standby
+       decks do (standby.supply_lines). Both that deck and one with 1 mOhm resistors in place of
+       the sources ran through in a trial on the same deck.
+     - ``whetleak pins`` on this work's periphery (reports/pin_capacitance_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt)

@@ -155,9 +155,10 @@ def deck(bench, order, what):
     vdd = bench.corner.vdd
     circuit = bench.circuit
     timed = windows(order)
-    supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
-    supplies += [f"vshare{k} {circuit.supply} {net} 0"
-                 for k, (_, net) in enumerate(circuit.groups)]
+    # Each supply group's net joins the supply through its own 0 V source, fed from one node as
+    # in the standby decks. With the 66 groups each fed from the supply net itself, the deck at
+    # 25 C stopped at its first time point (design review V6).
+    supplies = standby.supply_lines(circuit, True)
     inputs, charges, saved = [], [], []
     for k, pin in enumerate(bench.pins):
         if pin in timed or pin.startswith(standby.CLOCK):

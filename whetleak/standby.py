@@ -231,6 +231,17 @@ def expected(circuit, state_levels):
 
 
 # DECK
+def supply_lines(circuit, split):
+    """The supply and ground sources. Where the supplies are split, one node feeds the rest of
+    the periphery through vrest and each group through its own vshare, all 0 V sources."""
+    vdd = circuit.vdd
+    if not split:
+        return [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
+    return ([f"vsupply top 0 {vdd:g}", f"vrest top {circuit.supply} 0",
+             f"vground {circuit.ground} 0 0"]
+            + [f"vshare{k} top {net} 0" for k, (_, net) in enumerate(circuit.groups)])
+
+
 def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables="",
          kind="settling", steps=STEPS, nodesets=(), extra="", split=True, steer=("", ()),
          first_step=None):
@@ -241,12 +252,7 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
     and every group are read on their own."""
     vdd = circuit.vdd
     groups = circuit.groups if split else ()
-    if split:
-        supplies = [f"vsupply top 0 {vdd:g}", f"vrest top {circuit.supply} 0",
-                    f"vground {circuit.ground} 0 0"]
-        supplies += [f"vshare{k} top {net} 0" for k, (_, net) in enumerate(groups)]
-    else:
-        supplies = [f"vsupply {circuit.supply} 0 {vdd:g}", f"vground {circuit.ground} 0 0"]
+    supplies = supply_lines(circuit, split)
     # A static input is tied to its rail through 1 Ohm. As a voltage source its branch current,
     # attoamperes into gates, never met abstol and stopped transients on a time step too small.
     inputs = []
