@@ -1221,9 +1221,14 @@ while building it. The CI figures are from ``whetleak macro --ci --jobs 7`` on t
    * - V6
      - With each of the 66 supply groups fed through its own 0 V source straight from the supply
        net, the pin capacitance deck at 25 C found its operating point only by source stepping
-       and then stopped at its first time point (time step too small at one pin's source).
+       and then stopped at its first time point (time step too small at one pin's source). Fed
+       from one node as the standby decks are, the deck at 100 C then failed dynamic gmin
+       stepping (true gmin stepping completed, but a failed stepping voids a run).
      - medium
      - The pin deck feeds the groups from one node, through vrest for the rest, as the standby
-       decks do (standby.supply_lines). Both that deck and one with 1 mOhm resistors in place of
-       the sources ran through in a trial on the same deck.
-     - ``whetleak pins`` on this work's periphery (reports/pin_capacitance_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt)
+       decks do (standby.supply_lines), and starts its operating point by Newton from its
+       nodesets rather than by gmin stepping. In trials on the same decks this ran through at
+       both temperatures; at 25 C Newton failed and dynamic gmin stepping completed. A deck on
+       the periphery written without split supplies also ran through at 100 C.
+     - ``whetleak pins`` on this work's periphery
+       (reports/pin_capacitance_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt)

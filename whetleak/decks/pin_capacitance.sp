@@ -1,7 +1,9 @@
 * whetleak pin capacitance {macro} {corner}, {what}, {temp:g} C
 {models}
 .option gmin={gmin} abstol={abstol} reltol={reltol}
-.option klu method=gear noopiter
+* Newton from the nodesets first. With gmin stepping first (noopiter), the deck at 100 C
+* failed it on the periphery whose bits have supplies of their own (design review V6).
+.option klu method=gear
 .temp {temp:g}
 
 * CIRCUIT
