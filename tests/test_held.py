@@ -63,6 +63,24 @@ def test_a_start_that_fell_is_counted_once():
     assert shares[1].means["BR low"] == (pytest.approx((1.1e-6 + 3e-9) / 2, rel=1e-12), 2)
 
 
+def test_steered_start_is_the_start_that_reached_the_chosen_state():
+    # sa0: the BR-low start ends both high (nodes 1.79 and 1.63 V), drawing more than the
+    # BL-low start's BL low, so the steered run starts it BR low. sa1 reads both high in both
+    # starts and gets no start.
+    weak = (1.794, 1.633)
+    first = run({"sa0": 20e-9, "sa1": 3e-9}, {"sa0": LOW, "sa1": (1.8, 1.79)})
+    second = run({"sa0": 105e-9, "sa1": 3e-9}, {"sa0": weak, "sa1": (1.8, 1.79)})
+    found = combined(first, second)
+    assert found.latches == {"sa0": standby.BOTH_HIGH, "sa1": standby.BOTH_HIGH}
+    assert found.sides() == {"sa0": "BR low", "sa1": standby.BOTH_HIGH}
+    circuit = SimpleNamespace(bits=BITS, latches=(("sa0", "dint", "dint_bar"),
+                                                  ("sa1", "dint", "dint_bar")))
+    assert standby.start_nets(circuit, found.sides()) == ("br_0", "br_1", "sa0.dint_bar")
+    held_both = combined(run({"sa0": 2e-6, "sa1": 3e-9}, {"sa0": LOW, "sa1": LOW}),
+                         run({"sa0": 1e-6, "sa1": 3e-9}, {"sa0": HIGH, "sa1": LOW}))
+    assert held_both.sides() == {"sa0": "BL low", "sa1": "BL low"}
+
+
 def test_rest_takes_the_larger_reading_and_bitlines_follow_the_chosen_run():
     first = run({"sa0": 2e-6, "sa1": 3e-9}, {"sa0": LOW, "sa1": LOW}, rest=1.2e-6, volts=1.1)
     second = run({"sa0": 1e-6, "sa1": 4e-9}, {"sa0": HIGH, "sa1": HIGH}, rest=1.0e-6, volts=1.6)

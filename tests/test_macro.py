@@ -105,6 +105,20 @@ def test_a_left_out_pattern_is_excused_and_only_while_it_misses():
     assert macro.split_misses([], {}) == ([], [])
 
 
+def test_l1_rerun_misses_listed_only_while_their_row_stands():
+    full = macro.plan_for(TT, ["deselected"], False, MACRO)
+    changed = ["L1 rerun parts deselected all 1 100 C steered: 1 sense amplifiers changed state"]
+    assert macro.split_rerun_misses(changed, full) == (changed, [])
+    assert macro.split_rerun_misses([], full) == ([], [])
+    listed = replace(full, rerun_row="macro:latch_truncation_rerun")
+    misses, excused = macro.split_rerun_misses(changed, listed)
+    assert misses == [] and excused[0].endswith("(listed, macro:latch_truncation_rerun in "
+                                                "signoff/pending)")
+    assert macro.split_rerun_misses([], listed)[0][0].endswith("must leave signoff/pending")
+    ci = macro.plan_for(TT, ["deselected"], True, MACRO)
+    assert macro.split_rerun_misses(changed, ci) == ([], [])
+
+
 # STAND-IN OF THE COLUMN RUN
 def test_only_non_convergence_lets_the_column_stand_in():
     stuck = spice.NonConvergence("deck d: ngspice found no solution: timestep too small")
@@ -131,6 +145,9 @@ def test_latch_just_inside_and_outside_its_margin():
     undecided = result(latches=((0.3, 1.8), (1.0, 1.05)))
     with pytest.raises(standby.StandbyError, match="sa1 decides no state"):
         undecided.latch_states(1.8)
+    # In a run made longer, whose transient settled, such a latch reads between its sides.
+    settled = replace(result(latches=((0.3, 1.8), (1.614, 1.794))), length=standby.LONGER)
+    assert settled.latch_states(1.8) == {"sa0": "BL low", "sa1": standby.BETWEEN}
 
 
 def test_read_pairs_through_a_mux_or_directly():
@@ -145,6 +162,23 @@ def test_read_pairs_through_a_mux_or_directly():
     with pytest.raises(netlist.BitError, match="not one a side"):
         netlist.reached_pairs("out_bl", "out_br", doubled, nets)
     assert netlist.reached_pairs("a", "b", devices, nets) == set()
+
+
+def test_only_an_unsettled_or_undecided_run_is_made_again_longer():
+    key = macro.Key(macro.MISMATCH, "deselected", "all 1", 100, "BL low", 8801)
+    moving = standby.StandbyError("run: the supply current is still moving 0.000259 s after the "
+                                  "release of a 0.0004 s transient")
+    undecided = standby.StandbyError("run: void, sense amplifier sa5 decides no state: 1.7951 V "
+                                     "against 1.6162 V")
+    assert macro.made_again(key, moving) and macro.made_again(key, undecided)
+    assert macro.made_again(replace(key, part=macro.PARTS, seed=0, start="steered"), moving)
+    assert not macro.made_again(replace(key, length=standby.LONGER), moving)
+    assert not macro.made_again(replace(key, part=macro.WHOLE), moving)
+    assert not macro.made_again(key, standby.StandbyError("run: void, the state read back is "
+                                                          "not deselected"))
+    assert not macro.made_again(key, spice.SpiceError("deck: still moving"))
+    assert "length4" in standby.run_name("parts", "deselected", "all 1", 100, length=4)
+    assert "length" not in standby.run_name("parts", "deselected", "all 1", 100)
 
 
 def test_half_step_just_inside_and_outside():
@@ -450,6 +484,10 @@ def test_rerun_deck_takes_a_short_first_step(circuit):
     assert f"tran 1e-07 {stop:g} 0 {stop / standby.STEPS:g}" in text
     assert ".option trtol=0.7" in text
     assert macro.rerun_options(False) == ("", None)
+    longer = standby.deck(circuit, "periphery.sp", "", "parts", "deselected",
+                          states["deselected"], "all 1", 100, length=4)
+    assert f"tran {4 * stop / standby.STEPS:g} {4 * stop:g} 0 {4 * stop / standby.STEPS:g}" \
+        in longer
 
 
 CHECK = macro.CHECK_PATTERN
@@ -495,6 +533,8 @@ def _cell_runs(extraction):
 
 
 # THE RANDOM PATTERN'S TIED COLUMNS
+# Fixture runs of the race from precharge at nominal, made before the figures took each bit's
+# held state: only the tied columns started one side from VDD/2, every other latch raced.
 RANDOM_RUNS = config.ROOT / "tests" / "fixtures" / "standby_random"
 PORT_1_ARRAY = "xbank0.xport_data1.xsense_amp_array1"
 
@@ -514,10 +554,10 @@ def test_tied_columns_follow_their_start_in_both_states():
                 assert latches[f"{PORT_1_ARRAY}.xsa_d{index}"] == steer
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss under macro:random_pattern_25C: columns near "
-                   "balance (sense amplifier 8 of port 1) settle by the race in one state and "
-                   "not in the other, so the larger start gives 99.90 uW deselected and "
-                   "102.66 uW with port 0 selected")
+@pytest.mark.xfail(strict=True, reason="listed miss of the race from precharge, which no figure "
+                   "takes since the held states: columns near balance (sense amplifier 8 of "
+                   "port 1) settle by the race in one state and not in the other, so the larger "
+                   "start gives 99.90 uW deselected and 102.66 uW with port 0 selected")
 def test_random_pattern_gives_one_figure_in_both_states():
     """The tied columns' sense amplifiers follow their start in both states, and the larger
     start gives port 1's sense amplifiers the same share deselected and with port 0

@@ -353,7 +353,7 @@ def test_ci_and_full_plans_of_the_macro_samples():
     assert ("port 1 selected", "all 0", 25) not in full.mismatch
     assert full.unsampled == {("port 1 selected", 100): "macro:port1_selected_mismatch"}
     assert ("port 1 selected", "all 0", 100) not in full.mismatch
-    assert full.reruns and full.rerun_row == "macro:latch_truncation_rerun"
+    assert full.reruns and full.rerun_row == "" and full.left_patterns == {}
 
 
 # SECOND SIMULATIONS FROM THE CI SAMPLE

@@ -98,18 +98,14 @@ STANDBY_LEFT_OUT = {
     ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 25): "macro:port1_selected_25C",
 }
 # Patterns whose parts miss the whole macro, each left out of the figures under its row
-PATTERN_LEFT_OUT = {
-    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "random", 25): "macro:random_pattern_25C",
-}
+PATTERN_LEFT_OUT = {}
 # Points whose macro samples under mismatch reach no settled state, left out under their row
 MISMATCH_LEFT_OUT = {
     ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt", "port 1 selected", 100):
         "macro:port1_selected_mismatch",
 }
 # Corners whose L1 reruns may change a latch, listed under their row while it stands
-RERUN_LEFT_OUT = {
-    ("sky130_sram_1kbyte_1rw1r_32x256_8", "tt"): "macro:latch_truncation_rerun",
-}
+RERUN_LEFT_OUT = {}
 DRAW_KIT_SEED = 9100  # the kit's mismatch draw against the shared form's
 DRAW_SHARED_SEED = 9200
 

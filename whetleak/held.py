@@ -52,6 +52,13 @@ class Bit:
     current: float  # A, its bit group's supply current
     lesser: str  # the other held state, or "" where both starts reached one state
     lesser_current: float  # A, or None
+    source: str = ""  # the start whose run gave the chosen state's reading
+
+    def steer(self):
+        """The start of the steered run: where the starts reached two states, the start that
+        reached the chosen one; where they reached one, that state's own start, or none for a
+        state that is neither side."""
+        return self.source if self.lesser else self.chosen
 
     def held(self, start):
         """Whether the start held, that is, ended in its own state."""
@@ -84,7 +91,7 @@ class Held:
 
     def sides(self):
         """The start that steers every latch into its chosen state."""
-        return dict(self.latches)
+        return {bit.path: bit.steer() for bit in self.bits}
 
 
 def combine(starts, circuit, ports, vdd):
@@ -110,7 +117,7 @@ def combine(starts, circuit, ports, vdd):
         lesser, lesser_current = (order[1][0], order[1][1][0]) if len(order) > 1 else ("", None)
         bits.append(Bit(path, ports[path], tuple((ends[start][path], starts[start].shares[path])
                                                  for start in STARTS),
-                        chosen, current, lesser, lesser_current))
+                        chosen, current, lesser, lesser_current, source))
         latches[path] = chosen
         for pair in pairs:
             for net in pair:

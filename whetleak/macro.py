@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -24,6 +25,8 @@ COLUMN = "column"
 MISMATCH = "mismatch"
 STARTS = standby.STARTS
 STEERED = standby.STEERED
+# The failures after which a periphery run is made once more with a longer transient
+RETRIED = re.compile(r"still moving|decides no state")
 
 
 class MacroError(RuntimeError):
@@ -316,6 +319,7 @@ class Key:
     seed: int = 0  # the macro sample's seed, 0 at nominal
     steps: int = standby.STEPS
     rerun: bool = False  # the L1 rerun with a short first step and a tighter truncation error
+    length: int = 1  # the transient's length over the temperature's own
 
     def point(self):
         return (self.state, self.pattern, self.temp)
@@ -324,6 +328,7 @@ class Key:
         words = [self.part, self.state, self.pattern, f"{self.temp:g} C", self.start]
         words += [f"seed {self.seed}"] * bool(self.seed) + [f"{self.steps} steps"] * (
             self.steps != standby.STEPS) + ["rerun"] * self.rerun
+        words += [f"{self.length} times longer"] * (self.length != 1)
         return " ".join(words)
 
 
@@ -350,6 +355,7 @@ class Outcome:
     pool_sizes: dict = None  # family -> fitted instances
     seeds: tuple = ()
     bounds: dict = None  # the checks' bounds, for the report
+    retried: list = None  # (Key, the first run's failure) of each run made again longer
 
 
 @dataclass
@@ -400,20 +406,20 @@ def rerun_options(rerun):
 
 
 def standby_task(setup, part, state, pattern, temp, steps=standby.STEPS, steer=("", ()),
-                 rerun=False):
+                 rerun=False, length=1):
     """The task of one nominal standby run, with the makeup, table currents and cell counts of
     its pattern."""
     skip = setup.array.column if part == COLUMN else ()
     tables, makeup, table_currents, cell_count = tables_text(
         setup.array, setup.curves, pattern, setup.role_layout.temps.index(temp),
         setup.role_layout.volts, skip)
-    name = standby.run_name(part, state, pattern, temp, steps, steer[0], rerun)
+    name = standby.run_name(part, state, pattern, temp, steps, steer[0], rerun, length)
     extra, first = rerun_options(rerun)
     task = (setup.circuit, setup.netlist(part, pattern), setup.models, part, state,
             setup.states[state], pattern, temp, tables if part != WHOLE else "", steps,
             standby.run_folder(setup.macro, setup.corner, name),
             standby.result_path(setup.macro, setup.corner, name), extra, part == PARTS,
-            part != WHOLE, steer, first)
+            part != WHOLE, steer, first, length)
     return task, makeup, table_currents, cell_count
 
 
@@ -446,12 +452,13 @@ def mismatch_task(setup, tables, netlist_path, key, steer):
     """One run of a macro sample: the periphery's own delvto draw and every bitline's drawn
     table, on the corner's mismatch section."""
     name = standby.run_name(MISMATCH, key.state, key.pattern, key.temp, key.steps,
-                            f"seed{key.seed} {steer[0]}", key.rerun)
+                            f"seed{key.seed} {steer[0]}", key.rerun, key.length)
     extra, first = rerun_options(key.rerun)
     return (setup.circuit, netlist_path, sweep.library_models(setup.corner.section, key.seed),
             PARTS, key.state, setup.states[key.state], key.pattern, key.temp, tables, key.steps,
             standby.run_folder(setup.macro, setup.corner, name),
-            standby.result_path(setup.macro, setup.corner, name), extra, True, True, steer, first)
+            standby.result_path(setup.macro, setup.corner, name), extra, True, True, steer, first,
+            key.length)
 
 
 def follow_keys(key, plan, seeds):
@@ -475,6 +482,13 @@ def follow_keys(key, plan, seeds):
     return found
 
 
+def made_again(key, error):
+    """Whether a failed run is made once more, longer: a periphery run, nominal or of a
+    sample, the first time, after a failure of RETRIED only."""
+    return (key.part != WHOLE and key.length == 1 and isinstance(error, standby.StandbyError)
+            and bool(RETRIED.search(str(error))))
+
+
 def priority(key):
     """The whole macro first, as the longest run, then the nominal starts that free it, then
     the rest."""
@@ -482,12 +496,15 @@ def priority(key):
             key.label())
 
 
-def run_staged(tasks, cell_tasks, follow, jobs, label, log=sys.stderr):
+def run_staged(tasks, cell_tasks, follow, jobs, label, log=sys.stderr, retry=None):
     """Every standby run and every cell_standby run in one pool of jobs processes, standby
     runs first by priority. follow(key, results) gives the tasks that a finished run makes
-    possible, which join the queue. A standby run that fails is kept as its exception; a
-    cell_standby run that fails, or a follow that raises, stops the pool."""
+    possible, which join the queue. retry(key, error), where given, gives (key, task) of a run
+    that stands in for a failed one, whose result is then kept under the failed run's key. A
+    standby run that fails otherwise is kept as its exception; a cell_standby run that fails,
+    or a follow that raises, stops the pool."""
     results, failures, cell_outcomes = {}, {}, {}
+    standing = {}  # the key of a run that stands in -> the key of the run it stands in for
     waiting, queued = dict(tasks), list(cell_tasks)
     total, done, jobs = len(waiting) + len(queued), 0, max(1, jobs)
     kept = (standby.StandbyError, spice.SpiceError)
@@ -518,8 +535,15 @@ def run_staged(tasks, cell_tasks, follow, jobs, label, log=sys.stderr):
                     if not isinstance(error, kept):
                         pool.shutdown(cancel_futures=True)
                         raise error
-                    failures[key] = error
+                    again = retry(key, error) if retry and key not in standing else None
+                    if again:
+                        standing[again[0]] = key
+                        waiting[again[0]] = again[1]
+                        total += 1
+                    else:
+                        failures[standing.get(key, key)] = error
                 else:
+                    key = standing.get(key, key)
                     results[key] = future.result()
                     try:
                         new = follow(key, results)
@@ -607,9 +631,24 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
             found[other] = task(other, steer)
         return found
 
-    first_steer = {}
+    first_steer, retried = {}, []
+
+    def retry(key, error):
+        """A periphery run that had not settled, or left a latch undecided, runs once more
+        with its transient LONGER times longer; nothing else is run again."""
+        if not made_again(key, error):
+            return None
+        longer = replace(key, length=standby.LONGER)
+        steer = start_steer(circuit, key.start) if key.start in STARTS else \
+            (STEERED, first_steer[(key.point(), key.seed)])
+        found = task(longer, steer)
+        outputs[key] = outputs[longer]
+        retried.append((key, str(error)))
+        return longer, found
+
     results, failures, cell_outcomes = run_staged(
-        first, cell_tasks, follow, jobs, f"standby {extraction.macro} {corner.name}")
+        first, cell_tasks, follow, jobs, f"standby {extraction.macro} {corner.name}",
+        retry=retry)
     found = cells.assemble(cell_layout, cell_tasks, cell_outcomes)
     broken = [f"{key.label()}: {failures[key]}" for key in failures if key.part != WHOLE]
     if broken:
@@ -706,7 +745,7 @@ def macro_step(extraction, corner, cell_samples, made_by, jobs=1, ci=False, path
                       sorted({kind for written in peripheries.values()
                               for kind in written.nominal_kinds}), pool and pool.sizes,
                       tuple(seeds), {"whole": WHOLE_BOUNDS, "settle": SETTLE_BOUND,
-                                     "half": HALF_STEP_BOUND})
+                                     "half": HALF_STEP_BOUND}, retried)
     text = macro_report.report(extraction, outcome, circuit, array, made_by)
     folder = config.BUILD / "macro" / extraction.macro / corner.name
     folder.mkdir(parents=True, exist_ok=True)

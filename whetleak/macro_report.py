@@ -120,8 +120,22 @@ def report(extraction, outcome, circuit, array, made_by):
     lines.append("")
     lines.append(cells.summary(outcome.cell_figures).rstrip())
     lines.append("")
+    lines += retried_section(outcome)
     lines += run_time_section(outcome)
     return "\n".join(lines) + "\n"
+
+
+def retried_section(outcome):
+    lines = [f"RUNS MADE AGAIN {standby.LONGER} TIMES LONGER",
+             f"A periphery run whose supply current was still moving in the second half of its "
+             f"transient, or that left a latch undecided, is made once more with its transient "
+             f"and its largest step {standby.LONGER} times longer; its figures stand for the "
+             f"first run's. A second failure fails the step."]
+    if not outcome.retried:
+        return lines + ["No run was made again.", ""]
+    for key, failure in outcome.retried:
+        lines.append(f"{key.label()}: {failure.split(': ', 1)[-1][:160]}")
+    return lines + [""]
 
 
 def _shares_rows(point, helds):

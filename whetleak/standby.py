@@ -24,8 +24,10 @@ LATCH_MARGIN = 0.1  # a sense amplifier's latch nodes closer than 10% of VDD dec
 BOTH_HIGH = "both high"  # a latch cut off from its bitlines, both nodes above 90% of VDD
 STARTS = ("BL low", "BR low")  # a latch started with that side's bitlines and node at VDD/2
 STEERED = "steered"  # every latch started into its chosen state
+BETWEEN = "between"  # a latch settled inside the margin in a run made longer
 L1_FIRST_STEP = 1e-8  # s, the first step of the rerun with a tighter truncation error
 L1_TRTOL = 0.7  # a tenth of ngspice's default truncation error factor
+LONGER = 4  # a run that had not settled, or left a latch undecided, runs again this much longer
 
 SELECT = "csb"
 WRITE = "web"
@@ -244,10 +246,11 @@ def supply_lines(circuit, split):
 
 def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables="",
          kind="settling", steps=STEPS, nodesets=(), extra="", split=True, steer=("", ()),
-         first_step=None):
+         first_step=None, length=1):
     """A standby deck. steer is (name, nets): the bitlines and latch nodes in nets start from
     VDD/2 rather than VDD, so that each latch settles on that side where that state holds.
-    first_step, where given, is the transient's first time step. Where the supplies are split,
+    first_step, where given, is the transient's first time step; length stretches the
+    transient (and its largest step) by that factor. Where the supplies are split,
     the supply feeds the rest of the periphery through its own 0 V source, so that the rest
     and every group are read on their own."""
     vdd = circuit.vdd
@@ -275,7 +278,7 @@ def deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp
     saved += [f"v({node})" for node in saved_nodes(circuit, split, part)]
     saved_lines = [".save " + " ".join(saved[k:k + 40]) for k in range(0, len(saved), 40)]
     if kind == "settling":
-        stop = stop_time(temp)
+        stop = length * stop_time(temp)
         # ngspice's first step is min(tstop / 100, tstep) / 10 (dctran.c).
         tstep = 10 * first_step if first_step else stop / steps
         analysis = f"tran {tstep:g} {stop:g} 0 {stop / steps:g}"
@@ -351,13 +354,18 @@ class Result:
     steer: str = ""  # the start of the latches: a side of STARTS, STEERED, or none
     rest: float = None  # A, settled, through the rest of the periphery's own source
     first_step: float = None  # s, where the run set its first step
+    length: int = 1  # the transient's length over the temperature's own
 
     def latch_states(self, vdd):
-        """Each latch's state; a latch that decides none raises."""
+        """Each latch's state. A latch that decides none raises, except in a run made longer,
+        whose transient settled and whose operating point kept every latch node: there it
+        reads between."""
         states = {}
         for path, (bl, br) in self.latches.items():
             states[path] = latch_reading(bl, br, vdd)
-            if states[path] is None:
+            if states[path] is None and self.length > 1:
+                states[path] = BETWEEN
+            elif states[path] is None:
                 raise StandbyError(f"void, sense amplifier {path} decides no state: "
                                    f"{bl:.4f} V against {br:.4f} V")
         return states
@@ -434,10 +442,12 @@ def run(task):
     """One standby run: the settling transient, then, where it refines, the operating point
     from its end."""
     (circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables, steps,
-     folder, output, extra, split, refine, steer, *first) = task
-    first_step = first[0] if first else None
+     folder, output, extra, split, refine, steer, *more) = task
+    first_step = more[0] if more else None
+    length = more[1] if len(more) > 1 else 1
     text = deck(circuit, netlist_path, models, part, state, state_levels, pattern, temp, tables,
-                steps=steps, extra=extra, split=split, steer=steer, first_step=first_step)
+                steps=steps, extra=extra, split=split, steer=steer, first_step=first_step,
+                length=length)
     key = key_of(text, netlist_path)
     if output.exists():
         try:
@@ -451,9 +461,10 @@ def run(task):
     spice.output(text, folder)
     names, values = spice.read_raw(folder / "settling.raw")
     times = _column(names, values, "time")
-    if abs(times[-1] - stop_time(temp)) > 1e-5 * stop_time(temp):  # printed to six digits
+    stop = length * stop_time(temp)
+    if abs(times[-1] - stop) > 1e-5 * stop:  # printed to six digits
         raise StandbyError(f"{folder}: the transient ended at {times[-1]:.6g} s, not at "
-                           f"{stop_time(temp):.6g} s")
+                           f"{stop:.6g} s")
     supply_wave = -_column(names, values, "i(vsupply)")
     end = end_point(circuit, split, part, names, values, folder)
     void(folder, circuit, state, state_levels, end)
@@ -473,7 +484,7 @@ def run(task):
     if refine:
         refined_text = deck(circuit, netlist_path, models, part, state, state_levels, pattern,
                             temp, tables, kind="refined", nodesets=sorted(end.items()),
-                            extra=extra, split=split, steer=steer)
+                            extra=extra, split=split, steer=steer, length=length)
         spice.output(refined_text, folder, "refined.sp")
         names, values = spice.read_raw(folder / "refined.raw")
     point = dict(zip(names, values[-1]))
@@ -481,7 +492,6 @@ def run(task):
     supply = -float(point["i(vsupply)"])
     if refine:
         void(folder, circuit, state, state_levels, refined)
-    stop = stop_time(temp)
     if settle > SETTLED_SHARE * (stop - RELEASE):
         raise StandbyError(f"{folder}: the supply current is still moving {settle:.3g} s after "
                            f"the release of a {stop:.3g} s transient")
@@ -501,7 +511,7 @@ def run(task):
                     {net: refined[net] for net in circuit.held}, bitline_settle,
                     {path: [refined[f"{path}.{bl}"], refined[f"{path}.{br}"]]
                      for path, bl, br in circuit.latches},
-                    readback, time.monotonic() - start, key, steer[0], rest, first_step)
+                    readback, time.monotonic() - start, key, steer[0], rest, first_step, length)
     try:
         result.latch_states(circuit.vdd)
     except StandbyError as error:
@@ -518,7 +528,7 @@ def result_path(macro, corner, name):
     return config.BUILD / "macro" / macro / corner.name / f"{name}.json"
 
 
-def run_name(part, state, pattern, temp, steps=STEPS, steer="", rerun=False):
+def run_name(part, state, pattern, temp, steps=STEPS, steer="", rerun=False, length=1):
     words = [part, state, pattern, sweep.Layout.temp_tag(temp)]
     if steps != STEPS:
         words.append(f"steps{steps}")
@@ -526,4 +536,6 @@ def run_name(part, state, pattern, temp, steps=STEPS, steer="", rerun=False):
         words.append(steer)
     if rerun:
         words.append("l1 rerun")
+    if length != 1:
+        words.append(f"length {length}")
     return "_".join(name_tag(word) for word in words)
