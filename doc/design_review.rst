@@ -9,7 +9,7 @@ building the shared-model netlists in E1 to E9, building the macro's standby lea
 to J4 and M1 to M8, bringing CI within its budget in N1 to N6, repairing the macro's standby
 checks in Q1 to Q9, carrying mismatch through the macro's standby in J5 and S1 to S7, and
 writing the leakage Liberty in W1 to W10, and taking each sense amplifier's held states in
-T1, T3, T4 and V1 to V6. Those changes get the same review here. A row whose
+T1, T3, T4 and V1 to V8. Those changes get the same review here. A row whose
 part is not built yet names its row in signoff/pending.
 
 Trials named below were short runs of our own: "the 12-sample trial" is the CI deck on fit seeds
@@ -905,9 +905,10 @@ K2 and K3 of the plan's design review). Figures come from the CI macro report of
        one parts run). The figures take the state of that race, not the state that a read
        leaves behind.
      - medium
-     - None yet; macro:sense_amp_history stands in signoff/pending. The Liberty takes the
-       largest pattern, whose race puts port 1's latches in the state that draws more.
-     - the probe above
+     - None at the time; the row macro:sense_amp_history stood in signoff/pending. Fixed later by
+       the held states: every point runs in both starts and each bit takes the held state that
+       draws more (T1, T3 and T4 below).
+     - the probe above; the full run of the held states
    * - Q7
      - The standby, cell_standby, slice and sweep caches compared the deck's text, whose .lib
        line names the model library but not its content, so after a kit update old results were
@@ -933,10 +934,11 @@ K2 and K3 of the plan's design review). Figures come from the CI macro report of
        deselected but not with port 0 selected. At 100 C every check of the random pattern
        meets.
      - high
-     - The random pattern at 25 C is left out of the figures that the Liberty may take, under
+     - The random pattern at 25 C was left out of the figures that the Liberty may take, under
        macro:random_pattern_25C with its measured error. The step fails where a point left out
-       meets every check, so that the row is removed then. The Liberty's largest pattern (every
-       cell storing 1) has no column near balance.
+       meets every check, so that the row is removed then. With every latch steered into its
+       held state (T3 below), the full run of the held states met every check at 25 C, and the
+       row was removed.
      - tests/test_macro.py (the listed miss test_random_pattern_gives_one_figure_in_both_states
        on the committed runs in tests/fixtures/standby_random, and the left-out rule)
 
@@ -1012,8 +1014,9 @@ Figures come from the macro report of ``whetleak run --ci`` unless a row names a
        are already short where the latches decide. A probe of the nominal parts (deselected,
        every cell storing 0, 25 C) with a 10 ns first step gave the same supply and settling time
        to ten digits. The rerun with a tighter truncation error that must leave every latch
-       unchanged is not built.
-     - pending macro:latch_truncation_rerun
+       unchanged was built later (T4 below); in the full run of the held states no latch
+       changed, and the row macro:latch_truncation_rerun was removed.
+     - the full run's L1 RERUNS section
    * - S6
      - Under mismatch the periphery's own draw moves port 1's replica bitline from 0.865 V at
        nominal to between 0.475 and 1.045 V over 5 samples, and the delay chain's current with
@@ -1073,7 +1076,9 @@ from the libraries that ``whetleak liberty`` wrote on the committed macro report
        standard error is up to 11% of the mean (45.13 of 398.23 uW deselected at 100 C).
      - medium
      - The standard error stands beside each value in its group's comment. The full run of 20
-       samples and a target on the standard error belong to the standby-by-blocks plan.
+       samples and a target on the standard error belong to the standby-by-blocks plan. The
+       committed report of the held states takes 10 samples, up to 6.7% (25.63 of 383.55 uW
+       deselected at 100 C).
      - pending macro:standby_blocks
    * - W4
      - The kit's SPICE of the macro has no wires and, on most devices, no junction areas, so the
@@ -1141,7 +1146,7 @@ from the libraries that ``whetleak liberty`` wrote on the committed macro report
 Held states of the sense amplifiers
 -----------------------------------
 
-T1, T3 and T4 come from the review of the held-state and replica-split plan; V1 to V6 were found
+T1, T3 and T4 come from the review of the held-state and replica-split plan; V1 to V8 were found
 while building it. The CI figures are from ``whetleak macro --ci --jobs 7`` on this work's tree.
 
 .. list-table::
@@ -1232,3 +1237,31 @@ while building it. The CI figures are from ``whetleak macro --ci --jobs 7`` on t
        the periphery written without split supplies also ran through at 100 C.
      - ``whetleak pins`` on this work's periphery
        (reports/pin_capacitance_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt)
+   * - V7
+     - In the first full run (10 samples), 8 of the 240 sample runs under mismatch failed: 6
+       whose supply still moved in the second half of the transient (two at 25 C, four at
+       100 C), and 2 at 100 C (all 1, seed 8810, BR-low start, in both states) whose port-1
+       latch settled with its nodes 0.179 V apart, just inside the 10% margin (1.795 against
+       1.616 V). Made again with the transient 4 times longer, four of the first kind settled
+       with every latch decided; the two of seed 8801 (all 1, 100 C, BL-low start) settled with
+       a port-1 latch inside the margin (1.614 against 1.794 V), and seed 8810's latch settled
+       where it was. Those two latches drew 22 nA and 122 nA in their bits.
+     - medium
+     - A periphery run that fails in either way is made once more, 4 times longer. In that run a
+       latch still inside the margin is a settled state between its sides (the transient settled
+       and the operating point kept its nodes), reads between, and counts in the combination as
+       a state of its own. The report lists each run made again.
+     - tests/test_macro.py (which failures are made again; a latch inside the margin in a run
+       made longer); the full run's RUNS MADE AGAIN section
+   * - V8
+     - A state that only one start reached, and that is neither side (both high, or between),
+       got no start in the steered run, which then settled in the other state. In the full run
+       the steered run of seed 8801 missed its bit by -87% at 25 C (random, port 0's sense
+       amplifier 11) and by -81% at 100 C (random, port 1's sense amplifier 26, whose BR-low
+       start ended both high at 105 nA against 19.9 nA BL low).
+     - high
+     - Where the two starts reached two states, the steered run starts each bit with the start
+       that reached its chosen state; where they reached one, with that state's own start, or
+       none for a state that is neither side. Every steered run of the full run then met.
+     - tests/test_held.py (the start of a state that one start reached); the full run's
+       STEERED RUNS section

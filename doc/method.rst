@@ -514,8 +514,14 @@ Bitline tables
 
 extract writes the periphery on shared models, and for each data pattern the whole macro and the
 periphery with the first data column's 130 leaf cells kept (the column run).
-Only the periphery has the supplies of its sense amplifier arrays and control blocks on nets of
-their own, each fed through a 0 V source whose current is that group's share.
+Only the periphery has its supplies split. Each control block is on a net of its own, and so is
+each bit: its sense amplifier, the precharges of the two columns that its column mux reaches, and
+port 0's write driver on the same BL and BR nets. Each net is fed through a 0 V source whose
+current is that group's share, and the rest of the periphery through one more (vrest), so the
+groups and the rest summed are a second reading of the supply's own source. extract finds each
+bit by the devices that join a sense amplifier to its columns; a column that two sense
+amplifiers reach, or a sense amplifier that reaches none, stops it (case K2 of the plan's design
+review: one sense amplifier serves two columns, and a block per column would count it twice).
 
 Every bitline net that the periphery meets gets a table element (260 nets on the first macro,
 the 4 replica bitlines among them). Its current comes from whetleak/decks/bitline_roles.sp, a
@@ -553,14 +559,13 @@ Settling from precharge
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 whetleak/decks/periphery.sp holds every table net and both latch nodes of every sense amplifier
-at VDD through a switch (1 kOhm on, 1e20 Ohm off) until 1 us, and the transient continues from
-there. Its length is 30 ms at 25 C, ten times shorter for every 40 C hotter, and its largest
+through a switch (1 kOhm on, 1e20 Ohm off) until 1 us, at VDD or, for the nodes that a start
+sets low, at VDD/2 (see Held states), and the transient continues from there. Its length is 30 ms at 25 C, ten times shorter for every 40 C hotter, and its largest
 step is that length over 200. The periphery and column runs integrate by Gear's method, because
 the trapezoidal rule rang in the supply current through the hold. The whole macro stopped on a
 time step too small just after the clock edge under Gear's method, so it keeps the trapezoidal
-rule; its precharged figure is not used. The precharged figure is the supply current at the release,
-and the settling time is the time after it from which the supply current stays within 1% of its
-final value, interpolated between time points. A run whose supply still moves in the second half
+rule. The settling time is the time after the release from which the supply current stays
+within 1% of its final value, interpolated between time points. A run whose supply still moves in the second half
 of its transient is void. The periphery and column runs are then refined by an operating point
 with a nodeset on every node from the transient's end, by direct Newton, which must keep the
 supply within 1% and every bitline, latch node and read-back node within 5 mV. The whole macro
@@ -575,12 +580,52 @@ nodes above 90% of VDD read both high, which is where the column mux cuts port 0
 amplifiers off from their bitlines. The replica bitlines and the latch states are reported and
 compared between parts and whole.
 
-A bitline pair that a sense amplifier reads through the column mux is tied where both sides
-carry the same makeup. Its latch race is then an exact tie at nominal, so each run of such a
-pattern is made twice, with the tied pairs' BL sides and then their BR sides held at VDD/2
-rather than VDD until the release. The larger total is the pattern's figure, and the report
-names both. The random pattern ties columns 8, 15, 42 and 63 of both ports. Note that port 1's
-latches keep either state over much wider makeups than a tie (case Q6 of the design review).
+Held states
+~~~~~~~~~~~
+
+A port-1 sense amplifier holds either latch state in standby whatever its bitlines, so which
+state a macro is in depends on what its last cycle left, not on a race from precharge. Columns
+near balance also made that race depend on the solver's precision, so parts, column run and
+whole macro disagreed on the random pattern at 25 C. A designer signs off with the state that
+the macro can reach and that draws most, so no race is run:
+
+- Every point runs twice, nominal and in each macro sample under mismatch: every sense amplifier
+  started BL low, then every one started BR low. A start holds the side's bitline of both columns
+  that the sense amplifier reads, and its own latch node on that side, at VDD/2 until the
+  release; every other held node starts from VDD. Every latch is read back at the end.
+- Per bit, the figure takes the held state whose bit group draws more. A start that does not
+  hold falls to the other state and counts as that state, once. A latch that reads both high
+  in a run has no start of its own. The rest of the periphery (its supply less every bit group)
+  takes the larger of its two readings. The report gives beside the figure the same sum with
+  each bit in its other held state, per port the bits whose each start held, and the mean bit
+  current of each state.
+- A third run steers every latch into its chosen state: where the starts reached two states,
+  with the start that reached the chosen one; where they reached one, with that state's own
+  start, or none for a state that is neither side (design review V8). Its total must lie
+  within 1% of the combined figure, every bit's current within 2%, every settled bitline within
+  5 mV, and every latch must read its chosen state. At nominal this runs at every point; under mismatch for the
+  first sample of each point. A miss fails the step.
+- The whole macro and the column run start from the same steered state, so that the check
+  against real cells is made in the state that the figure takes (case T3 of the plan's design
+  review).
+- In the full run every steered run above 25 C is run again with a transient step of 1e-7 s
+  (ngspice's first step is min(tstop / 100, tstep) / 10, so 10 ns) and trtol 0.7, a tenth of
+  ngspice's default. No latch may change (cases L1 and T4), or the step fails. Where a corner
+  whose reruns change a latch is listed under its row of signoff/pending (config.RERUN_LEFT_OUT,
+  empty today), the change is listed instead, and once every rerun holds while that row stands,
+  the step fails so that the row is removed.
+
+A start at VDD/2 feeds its held nodes from a source of its own, so no run has a precharged
+figure any more, and the report gives none.
+
+A start from VDD/2 can settle more slowly than the race from VDD did, because a bitline whose
+precharge is off charges back only through leakage. A periphery run whose supply still moves in
+the second half of its transient, or that leaves a latch inside the 10% margin, is therefore
+made once more with its transient and its largest step 4 times longer, and its figures stand
+for the first run's. In that longer run a latch still inside the margin, after the transient
+settled and the operating point kept every latch node within 5 mV, is a settled state between
+its sides and reads between; it counts as a state of its own in the combination. A second
+failure fails the step. The report lists every run made again with the first run's failure.
 
 Leaf cells
 ~~~~~~~~~~
@@ -602,11 +647,15 @@ Checks
    * - Check
      - Second simulation
      - Bound
+   * - held states
+     - the periphery with tables steered into every chosen state
+     - total within 1% of the combined figure, every bit within 2%, every settled bitline within
+       5 mV, every latch in its chosen state
    * - whole macro
-     - the whole macro on shared models, each cell storing its pattern's value, clocked and
-       settled the same way
-     - total within 5% of the parts' nominal sum, every table net within 20 mV, every sense
-       amplifier read in both and in the same state
+     - the whole macro on shared models, each cell storing its pattern's value, clocked,
+       steered and settled the same way
+     - total within 5% of the parts' nominal combined figure, every table net within 20 mV of
+       the steered parts run, every sense amplifier read in both and in the same state
    * - settling
      - the column run at 25 C
      - supply settling time and each of the column's four bitlines' within 20%
@@ -617,17 +666,20 @@ Checks
      - the column run, where ngspice finds no solution for the whole macro
      - as the whole macro, against the periphery with tables plus the column's own cells
 
-CI runs the deselected state at 25 C with every cell storing 1 and with every cell storing 0,
-and 10 cell_standby decks; its second simulations take every cell storing 1. That pattern is the
-Liberty's largest, and in it port 1's sense amplifiers carry 63.6 of the
-periphery's 106.8 uA, so the checks see their share. ``whetleak macro`` and ``whetleak run`` run
+CI runs the deselected state at 25 C with every cell storing 1, both starts, the steered run,
+the whole macro, the column run and the half-step run, and 10 cell_standby decks. That pattern
+is the Liberty's largest, and in it port 1's sense amplifiers carry 63.6 of the periphery's
+106.8 uA, so the checks see their share. The step's pool runs the whole macro as soon as the
+two nominal starts have chosen its state, beside every other run. ``whetleak macro`` and ``whetleak run`` run
 every state and pattern at 25 and 100 C, with the whole macro for every pattern and the
 half-step rerun every cell storing 1 in every state. The column run goes for every pattern in
 every state at 100 C, and deselected at 25 C for the settling check. It stands in for the whole
 macro only above 25 C and only where ngspice reported that it found no solution. A killed run,
-a deck error or a void run of the whole macro is a miss. The random pattern at 25 C misses the
-whole macro (case Q9 of the design review), so it is left out of the figures under its row of
-signoff/pending, and the step fails once it meets every check while its row still stands. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
+a deck error or a void run of the whole macro is a miss. With every latch steered into its held
+state, the random pattern at 25 C meets the whole macro and the column run; it missed them while
+the race from precharge set the state (case Q9 of the design review). A pattern left out under a
+row of signoff/pending is excused only while it misses, and the step fails once it meets every
+check while its row still stands. At 0 C the settling transient covered 37 us of its 127 ms in 200 s of one
 core, so 0 C stands in signoff/pending. Port 1 selected at 25 C reaches no settled state. The precharge of a selected
 port follows its replica bitline through the inverting delay chain, and port 1's replica bitline
 leaks from 1.79 V to 0.884 V in 3.29 ms, where the chain fires and the precharge pulses on. That
@@ -656,17 +708,28 @@ A macro sample k (seed 8800 + k) is one draw of every column and one draw of the
   instance's delvto drawn from the kit's own sigma expression by numpy seed 8800 + k. The deck
   reads the tt_mm library with the same ngspice seed. special_nfet_01v8, which the kit varies in
   its cards, stays nominal (case K5 of the plan's design review).
-- The sample's total is its settled supply current plus cell_standby's mean, times VDD. The
-  report gives per state, pattern and temperature the mean, its standard error over the samples,
-  the median, the smallest and largest sample, the nominal figure and the mean over nominal, and
-  the settled voltages of each bitline kind over its nets and samples.
+- Each sample runs in both starts, and its total is its held combination (see Held states)
+  plus cell_standby's mean, times VDD. The report gives per state, pattern and temperature the
+  mean, its standard error over the samples, the mean with every bit in its other held state,
+  the median, the smallest and largest sample, the nominal figure and the mean over nominal, the
+  control blocks' share, per port the bits whose each start held with the mean bit current of
+  each state, and the settled voltages of each bitline kind over its nets and samples.
 
-CI runs 5 samples, deselected with every cell storing 0 at 25 C, where port 1's replica path
-carries nearly all of the leakage. ``whetleak macro`` and ``whetleak run`` run 20 for every state
-and pattern at 25 and 100 C. In the CI sample of ``whetleak run --ci`` the deselected macro gave
-97.23 uW (standard error 12.79 uW, smallest 53.13 uW, largest 122.92 uW) against 77.75 uW at
-nominal. Port 1's replica bitline settled between 0.475 and 1.045 V against 0.865 V at nominal,
-because the replica precharge's own mismatch moves it.
+CI runs 2 samples, deselected with every cell storing 1 at 25 C, in both starts, and the steered
+run of the first (case T1 of the plan's design review), 5 runs as the 5 samples of the race
+before them. ``whetleak macro`` and ``whetleak run`` run 20 for every state and pattern at 25
+and 100 C. In the CI sample of ``whetleak macro --ci --jobs 7`` the deselected macro gave
+564.50 uW (standard error 10.91 uW) against 192.30 uW at nominal, and 26.30 uW with every bit in
+its other held state. Under mismatch port 0's sense amplifiers held the BR-low state in 26 of
+their 64 bit draws (35.8 nA a bit on average), which no nominal start reaches: there both
+starts read both high.
+
+The full run of 10 samples (``whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10``,
+reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt) gave the deselected macro with
+every cell storing 1 526.78 uW (standard error 13.16 uW) at 25 C and 383.55 uW (25.63 uW) at
+100 C, against 192.30 and 112.14 uW at nominal. Every steered run met its combination, every
+whole-macro and column check met in the steered states, the random pattern at 25 C among them,
+and no L1 rerun changed a latch.
 
 Two checks against the slice fail the step when missed:
 
@@ -735,9 +798,11 @@ leaves none behind and the Liberty is never made from an earlier run. The units 
 The macro has three leakage states, named by its selects: deselected (``csb0 & csb1``), port 0
 selected (``!csb0 & csb1``) and port 1 selected (``csb0 & !csb1``). A Liberty cannot name the
 stored data, so each state's value is the largest mean under mismatch over the data patterns that
-the macro step counts (the random pattern at 25 C is left out, see Checks above), and every one
-of them must have been sampled under mismatch. Each sample's total is summed again from its
-parts, the settled supply current plus cell_standby's mean times VDD, and must equal the macro
+the macro step counts (a pattern left out under a row of signoff/pending is not counted, see
+Checks above), each sense amplifier in the held state that draws more, and every one of them
+must have been sampled under mismatch. Each sample's total is summed again from its parts, the
+supply current of the held combination plus cell_standby's mean times VDD, and must equal the
+macro
 step's total within a relative 1e-9; so must the nominal. cell_leakage_power is the deselected
 value. Each leakage_power group carries its ``when`` and a comment with the pattern, the number
 of samples, the standard error, the nominal and the array's share (its bitline tables at their
@@ -769,11 +834,12 @@ sky130_fd_sc_hd library in Yosys, with any warning an error, maps tests/cases/yo
 macro in the mapped design with the LEF's area.
 
 The committed libraries were written by ``whetleak liberty`` from the committed macro report,
-whose run (``whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5``) takes 5 samples
-under mismatch, so each value carries a standard error of 3 to 11% (20 is the default). The
-table gives their values, every one the pattern with every cell storing 1, and the figure that
-OpenSTA's report_power gave for the same state in sta/read_libs.tcl. The kit's Liberty gives
-9.516 uW in every state.
+whose run (``whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10``) takes 10 samples
+under mismatch, each in both starts with every bit in the held state that draws more, so each
+value carries a standard error of 2.5 to 6.7% (20 is the default). The table gives their
+values, every one the pattern with every cell storing 1, and the figure that OpenSTA's
+report_power gave for the same state in sta/read_libs.tcl. The kit's Liberty gives 9.516 uW in
+every state.
 
 .. list-table::
    :header-rows: 1
@@ -787,36 +853,36 @@ OpenSTA's report_power gave for the same state in sta/read_libs.tcl. The kit's L
      - OpenSTA (uW)
    * - deselected
      - 25
-     - 492.9835
-     - 16.1521
-     - 192.2955
-     - 0.0019%
-     - 492.983
+     - 526.7796
+     - 13.1640
+     - 192.2960
+     - 0.0018%
+     - 526.780
    * - port 0 selected
      - 25
-     - 492.9823
-     - 16.1516
-     - 192.2941
-     - 0.0019%
-     - 492.982
+     - 526.7779
+     - 13.1640
+     - 192.2942
+     - 0.0018%
+     - 526.778
    * - deselected
      - 100
-     - 398.2314
-     - 45.1297
-     - 112.1358
-     - 0.14%
-     - 398.231
+     - 383.5495
+     - 25.6257
+     - 112.1359
+     - 0.145%
+     - 383.549
    * - port 0 selected
      - 100
-     - 398.1463
-     - 45.1438
+     - 383.4533
+     - 25.6324
      - 112.0338
-     - 0.14%
-     - 398.146
+     - 0.145%
+     - 383.453
 
 Port 1 selected is in neither library, and OpenSTA gives its blend of the two carried states
-there (492.983 uW at 25 C, 398.210 uW at 100 C). Our value is 51.8 times the kit's at 25 C and
-41.8 times at 100 C. Nearly all of it is drawn in the periphery by port 1's sense amplifiers and
+there (526.780 uW at 25 C, 383.525 uW at 100 C). Our value is 55.4 times the kit's at 25 C and
+40.3 times at 100 C. Nearly all of it is drawn in the periphery by port 1's sense amplifiers and
 control block (at nominal with every cell storing 1 at 25 C, 63.65 and 42.73 uA of 106.83 uA),
 not by the array. Yosys mapped the glue design with each library and
 gave the macro 190712.55 um2, the LEF's area, of 191439.50 um2 in all.
@@ -954,6 +1020,16 @@ README's test command (slice 475.6 s, ``whetleak macro --ci`` 845.2 s, findings 
 and runs pytest on both cores. It took 2056 s for the README's test command and 302 s for
 signoff, 2358 s in all, on a host slower again (slice 506.6 s, ``whetleak macro --ci`` 851.5 s,
 findings 80.5 s, pytest 220 s, signoff's faults 184 s).
+
+The held states (T1, T3, T4 and V1 to V6 of the design review) were measured in one
+clean-clone CI run of commit 1b4c863 on cores 0 and 1, while a full run of ``whetleak macro``
+kept the other six cores busy. The README's test command took 1910 s and signoff 275 s, 2185 s
+in all (slice 483.1 s, ``whetleak macro --ci`` 743.6 s, findings 93.3 s, pytest 228 s for 545
+tests, signoff's faults 154 s for 16 faults). In its macro step the whole macro took 460.9 s of
+one core, the three nominal parts runs (both starts and the steered run) 284.8 s, the half-step
+run 111.0 s, the column run 100.7 s, and the five runs of the two macro samples (both starts of
+each and the steered run of the first) 408.9 s, against five race runs of about 105 s each
+before.
 
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.

@@ -1,5 +1,5 @@
 /* Made by: whetleak liberty */
-/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 100 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 5 macro samples under mismatch in the data pattern whose mean is largest, from `whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5`; the nominal and the standard error stand beside it. */
+/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 100 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 10 macro samples under mismatch, each sense amplifier in the held state that draws more, in the data pattern whose mean is largest, from `whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10`; the nominal in the same held states and the standard error stand beside it. */
 /* Input capacitance is charge over swing from a transient of the periphery at 100 C, from `whetleak pins`. The cell has no function and no timing arcs. */
 /* port 1 selected is left out: macro:port1_selected_mismatch in signoff/pending */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
@@ -56,16 +56,16 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_100C_lib) {
       voltage_name : VSSD1;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.398231;
+    cell_leakage_power : 0.383549;
     leakage_power () {
-      /* deselected: pattern all 1, mean of 5 samples 0.398231 mW, standard error 0.0451297 mW, nominal 0.112136 mW, array 0.139% */
+      /* deselected: pattern all 1, mean of 10 samples 0.383549 mW, standard error 0.0256257 mW, nominal 0.112136 mW, array 0.145% */
       when : "csb0 & csb1";
-      value : 0.398231;
+      value : 0.383549;
     }
     leakage_power () {
-      /* port 0 selected: pattern all 1, mean of 5 samples 0.398146 mW, standard error 0.0451438 mW, nominal 0.112034 mW, array 0.139% */
+      /* port 0 selected: pattern all 1, mean of 10 samples 0.383453 mW, standard error 0.0256324 mW, nominal 0.112034 mW, array 0.145% */
       when : "!csb0 & csb1";
-      value : 0.398146;
+      value : 0.383453;
     }
     bus (din0) {
       bus_type : bus32;

@@ -1,5 +1,5 @@
 /* Made by: whetleak liberty */
-/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 25 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 5 macro samples under mismatch in the data pattern whose mean is largest, from `whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5`; the nominal and the standard error stand beside it. */
+/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 25 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 10 macro samples under mismatch, each sense amplifier in the held state that draws more, in the data pattern whose mean is largest, from `whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10`; the nominal in the same held states and the standard error stand beside it. */
 /* Input capacitance is charge over swing from a transient of the periphery at 25 C, from `whetleak pins`. The cell has no function and no timing arcs. */
 /* port 1 selected is left out: macro:port1_selected_25C in signoff/pending */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib) {
@@ -56,16 +56,16 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib) {
       voltage_name : VSSD1;
       pg_type : primary_ground;
     }
-    cell_leakage_power : 0.492983;
+    cell_leakage_power : 0.52678;
     leakage_power () {
-      /* deselected: pattern all 1, mean of 5 samples 0.492983 mW, standard error 0.0161521 mW, nominal 0.192296 mW, array 0.00192% */
+      /* deselected: pattern all 1, mean of 10 samples 0.52678 mW, standard error 0.013164 mW, nominal 0.192296 mW, array 0.0018% */
       when : "csb0 & csb1";
-      value : 0.492983;
+      value : 0.52678;
     }
     leakage_power () {
-      /* port 0 selected: pattern all 1, mean of 5 samples 0.492982 mW, standard error 0.0161516 mW, nominal 0.192294 mW, array 0.00192% */
+      /* port 0 selected: pattern all 1, mean of 10 samples 0.526778 mW, standard error 0.013164 mW, nominal 0.192294 mW, array 0.0018% */
       when : "!csb0 & csb1";
-      value : 0.492982;
+      value : 0.526778;
     }
     bus (din0) {
       bus_type : bus32;
@@ -78,8 +78,8 @@ library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib) {
         fall_capacitance : 0.00474212;
       }
       pin (din0[30]) {
-        capacitance : 0.00476461;
-        rise_capacitance : 0.0047871;
+        capacitance : 0.0047646;
+        rise_capacitance : 0.00478709;
         fall_capacitance : 0.00474212;
       }
       pin (din0[29]) {

@@ -2,7 +2,7 @@
 
 whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
-Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with the drawn tables and the array's mismatch factor checked against the slice, its input pin capacitance at 25 and 100 C, and a leakage Liberty for each of those temperatures, read by OpenSTA and mapped with Yosys. Everything else of the design is listed, with its reason, in signoff/pending.
+Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with each sense amplifier in the held state that draws more, with the drawn tables and the array's mismatch factor checked against the slice, its input pin capacitance at 25 and 100 C, and a leakage Liberty for each of those temperatures, read by OpenSTA and mapped with Yosys. Everything else of the design is listed, with its reason, in signoff/pending.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh machine, from the root of a clone. Every 
     python3 -m pip install -e . && whetleak run
     python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q -n auto
 
-In a clean-clone CI run of commit e0e4715 on two cores, the second command took 2056 s and signoff 302 s. In one of commit 8a7607c on two cores of a faster host, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. In one of commit 6460388, on the same host while it ran a slice deck alone in about 12 s rather than 8.8 s, they took 1753 s and 369 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
+In a clean-clone CI run of commit 1b4c863 on two cores, while the host's other six cores ran a full macro step, the second command took 1910 s and signoff 275 s. In one of commit e0e4715 on two cores, the second command took 2056 s and signoff 302 s. In one of commit 8a7607c on two cores of a faster host, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. In one of commit 6460388, on the same host while it ran a slice deck alone in about 12 s rather than 8.8 s, they took 1753 s and 369 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
 
 | Command | What it does |
 |---|---|
@@ -24,7 +24,7 @@ In a clean-clone CI run of commit e0e4715 on two cores, the second command took 
 | `whetleak predict --jobs J` | each bitline's off-cell leakage with every bitcell storing 0 on its BL side, by the naive, Fenton-Wilkinson and Schwartz-Yeh methods and its exact tail, in build/predict/ and reports/ |
 | `whetleak slice --samples N --reads M --jobs J` | the bitline slice Monte Carlo (seeds 8000 + k) and cell reads (seeds 8500 + k), with one nominal run of each, in build/slice/ and reports/ |
 | `whetleak findings --samples N --reads M --jobs J` | which method held, the fitted model against the slice, and the findings rows with margin, in build/findings/ and reports/ |
-| `whetleak macro --cells N --samples K --slices S --reads R --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, settled from precharge, and cell_standby with N samples, seeds 8700 + k), checked against the whole macro and a column of real cells, and K macro samples under mismatch (seeds 8800 + k, 20 by default), each bitline's table its own drawn column and the periphery its own delvto draw, with the drawn tables and the array's mismatch factor checked against the stored slice of S and R samples (200 each by default), into build/macro/ and reports/; `--ci` runs only the deselected state at 25 C with every cell storing 1 and 0, 5 samples with every cell storing 0 and the CI slice |
+| `whetleak macro --cells N --samples K --slices S --reads R --jobs J [--ci]` | the macro's standby leakage in each state and data pattern from its parts (the periphery with a table per bitline, and cell_standby with N samples, seeds 8700 + k), each point run with every sense amplifier started BL low and then BR low, each bit taking the held state that draws more, checked by a run steered into those states, against the whole macro and a column of real cells steered the same way, and K macro samples under mismatch (seeds 8800 + k, 20 by default) in both starts, each bitline's table its own drawn column and the periphery its own delvto draw, with the drawn tables and the array's mismatch factor checked against the stored slice of S and R samples (200 each by default), and the steered runs above 25 C rerun with a tighter truncation error, into build/macro/ and reports/; `--ci` runs only the deselected state at 25 C with every cell storing 1, 2 samples and the CI slice |
 | `whetleak pins` | each input pin's rise and fall capacitance, charge over swing, from one transient of the periphery on shared models at 25 and 100 C with every input on its own source and a window of its own, checked at each temperature against a second run of din0[0] alone, into build/pins/ and reports/ |
 | `whetleak liberty` | one leakage Liberty per temperature of the macro step (liberty/sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C.lib and _100C.lib), from the macro step's figures and the pin capacitance, read back with liberty-parser before it is written |
 | `whetleak run [--ci]` | extract, equivalence, sweep, fit, predict, slice, macro and findings in turn, then pins and liberty (not with `--ci`) |
@@ -34,7 +34,7 @@ Every step prints its own run time. `--jobs` sets the number of ngspice runs at 
 
 Counts are checked before anything runs. Fit and sweep `--samples` must lie from 50 to 200, `--holdout` must be at least 1, slice and findings `--samples` and `--reads` at least 10 (the count test needs its median), and `--jobs` at least 1. A count outside its range is refused with its argument, value and range, and the command exits 2. A run below the CI sample's counts (20 holdout, 50 slice or 50 cell_read samples) writes its results and report under build/ only and leaves reports/ alone. A build file that cannot be read, or lacks a figure that a step needs, stops the step with the file's name and exit 1.
 
-The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro --jobs 7 --slices 50 --reads 50 --samples 5`, on the fit and slice of `whetleak run --ci`, and names that command. For each leakage state, data pattern and temperature it gives the settled and precharged leakage, the periphery's supply current and its part with the bitlines at VDD, the array's part, the settling time and the shares of the sense amplifiers and control blocks, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, the macro samples under mismatch (mean, standard error, median, smallest and largest, the mean over nominal and the settled voltages of each bitline kind), the drawn tables against the slice at VDD, 1.35 and 0.9 V, the array's mismatch factor against the slice's, the tied columns of each pattern with the total in both their states, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of parts and whole. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
+The committed report reports/macro_leakage_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt was made by `whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10`, on the fit and slice of `whetleak run --ci`, and names that command. Its runs were made over four invocations of that command (the first with `--jobs 6`): the first two stopped on runs that had not settled and on a latch between its sides, the third on a steered run that missed (design review V7 and V8), and each later invocation found the earlier runs in build/ by their keys, so the report's own run time is the last invocation's. For each leakage state, data pattern and temperature it gives the leakage with every bit in its held state that draws more and in its other held state, the periphery's supply current with its rest and each port's bits, the array's part, the settling time and the control blocks' shares, with the kit Liberty's 9.516 uW beside them. It then gives the largest pattern, per port the bits whose each start held and the mean bit current of each state, the macro samples under mismatch (mean, standard error, the other held state's mean, median, smallest and largest, the mean over nominal, the control blocks' share, the held states and the settled voltages of each bitline kind), the drawn tables against the slice at VDD, 1.35 and 0.9 V, the array's mismatch factor against the slice's, each steered run against its combination, the L1 reruns, the settled replica and data bitlines and sense amplifier states, the roles and counts on every bitline, the checks against the whole macro and the column of real cells, each leaf cell's standby current, and the run time of each kind of run. `whetleak run --ci` runs the deselected state alone and leaves this report alone.
 
 ## Sign-off
 
