@@ -1029,7 +1029,9 @@ tests, signoff's faults 154 s for 16 faults). In its macro step the whole macro 
 one core, the three nominal parts runs (both starts and the steered run) 284.8 s, the half-step
 run 111.0 s, the column run 100.7 s, and the five runs of the two macro samples (both starts of
 each and the steered run of the first) 408.9 s, against five race runs of about 105 s each
-before.
+before. A second clean-clone run, of commit 943c891 with the host otherwise idle, took 1618 s
+for the README's test command (slice 437.5 s, ``whetleak macro --ci`` 584.6 s, pytest 169 s for
+548 tests) and 260 s for signoff (faults 152 s), 1878 s in all.
 
 One sweep deck (fit seed 1001, tt) took 7.42 s alone without stacks and 7.90 s with its 5
 dummy-cell stacks, the mean of three runs each on an idle machine of an earlier host, 6.5% more.

@@ -1,5 +1,3 @@
-"""Each sense amplifier's held states: the two starts of one standby point combined bit by bit,
-and the checks of the steered run and of its rerun with a tighter truncation error."""
 import math
 from dataclasses import dataclass
 

@@ -1,4 +1,3 @@
-"""The macro step's report: the text of the figures and checks that macro.py made."""
 import math
 import re
 

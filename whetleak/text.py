@@ -1,6 +1,3 @@
-"""Text tables and currents as text, for the reports."""
-
-
 def table(header, rows):
     """Text rows of left-aligned columns, the header first."""
     widths = [max(len(row[i]) for row in [header] + rows) for i in range(len(header))]

@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh machine, from the root of a clone. Every 
     python3 -m pip install -e . && whetleak run
     python3 -m pip install -e ".[test]" && whetleak run --ci && python3 -m pytest -q -n auto
 
-In a clean-clone CI run of commit 1b4c863 on two cores, while the host's other six cores ran a full macro step, the second command took 1910 s and signoff 275 s. In one of commit e0e4715 on two cores, the second command took 2056 s and signoff 302 s. In one of commit 8a7607c on two cores of a faster host, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. In one of commit 6460388, on the same host while it ran a slice deck alone in about 12 s rather than 8.8 s, they took 1753 s and 369 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
+In a clean-clone CI run of commit 943c891 on two cores, the second command took 1618 s and signoff 260 s. In one of commit 1b4c863 on two cores, while the host's other six cores ran a full macro step, they took 1910 s and 275 s. In one of commit e0e4715 on two cores, the second command took 2056 s and signoff 302 s. In one of commit 8a7607c on two cores of a faster host, the second command took 1404 s and signoff 147 s, on a host that runs one sweep deck of the earlier commit 1e5db5e alone in 9.1 s. In one of commit 6460388, on the same host while it ran a slice deck alone in about 12 s rather than 8.8 s, they took 1753 s and 369 s. doc/method.rst (Budgets) gives each step's time beside that of 1e5db5e.
 
 | Command | What it does |
 |---|---|
