@@ -23,7 +23,7 @@ def result(supply=1e-6, settle=1e-3, volts=(1.2, 1.5), latches=((0.3, 1.8),), st
 
 def held_of(supply):
     """A combination with no bit, its rest the whole supply."""
-    return held.Held((), (supply, supply), {}, {}, {})
+    return held.Held((), (supply, supply), {}, {})
 
 
 def leakage(total, state="deselected", pattern="all 0"):
@@ -166,10 +166,12 @@ def test_read_pairs_through_a_mux_or_directly():
 
 def test_only_an_unsettled_or_undecided_run_is_made_again_longer():
     key = macro.Key(macro.MISMATCH, "deselected", "all 1", 100, "BL low", 8801)
-    moving = standby.StandbyError("run: the supply current is still moving 0.000259 s after the "
-                                  "release of a 0.0004 s transient")
-    undecided = standby.StandbyError("run: void, sense amplifier sa5 decides no state: 1.7951 V "
-                                     "against 1.6162 V")
+    moving = standby.Unsettled("run: the supply current is still moving 0.000259 s after the "
+                               "release of a 0.0004 s transient")
+    undecided = result(latches=((0.3, 1.8), (1.6162, 1.7951)))
+    with pytest.raises(standby.Unsettled) as caught:
+        undecided.latch_states(1.8)
+    undecided = caught.value
     assert macro.made_again(key, moving) and macro.made_again(key, undecided)
     assert macro.made_again(replace(key, part=macro.PARTS, seed=0, start="steered"), moving)
     assert not macro.made_again(replace(key, length=standby.LONGER), moving)
@@ -177,6 +179,8 @@ def test_only_an_unsettled_or_undecided_run_is_made_again_longer():
     assert not macro.made_again(key, standby.StandbyError("run: void, the state read back is "
                                                           "not deselected"))
     assert not macro.made_again(key, spice.SpiceError("deck: still moving"))
+    assert not macro.made_again(key, standby.StandbyError("run: the supply current is still "
+                                                          "moving"))
     assert "length4" in standby.run_name("parts", "deselected", "all 1", 100, length=4)
     assert "length" not in standby.run_name("parts", "deselected", "all 1", 100)
 

@@ -70,8 +70,12 @@ class Held:
     bits: tuple
     rests: tuple  # A, each start's supply less its bit groups, in the order of STARTS
     bitlines: dict  # net -> V, each bit's nets from a run that ended in its chosen state
-    latches: dict  # sense amplifier path -> chosen state
     groups: dict  # the other supply groups (control blocks) -> A, from the rest's run
+
+    @property
+    def latches(self):
+        """Each sense amplifier's chosen state."""
+        return {bit.path: bit.chosen for bit in self.bits}
 
     @property
     def rest(self):
@@ -103,7 +107,7 @@ def combine(starts, circuit, ports, vdd):
                                              for path, _ in circuit.bits) for start in STARTS)
     taken = STARTS[rests.index(max(rests))]
     bitlines = dict(starts[taken].bitlines)
-    bits, latches = [], {}
+    bits = []
     for path, pairs in circuit.bits:
         reached = {}  # state -> (A, start); a state both starts reached counts once
         for start in STARTS:
@@ -116,13 +120,12 @@ def combine(starts, circuit, ports, vdd):
         bits.append(Bit(path, ports[path], tuple((ends[start][path], starts[start].shares[path])
                                                  for start in STARTS),
                         chosen, current, lesser, lesser_current, source))
-        latches[path] = chosen
         for pair in pairs:
             for net in pair:
                 bitlines[net] = starts[source].bitlines[net]
     paths = {path for path, _ in circuit.bits}
     groups = {path: value for path, value in starts[taken].shares.items() if path not in paths}
-    return Held(tuple(bits), rests, bitlines, latches, groups)
+    return Held(tuple(bits), rests, bitlines, groups)
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,5 @@
 import json
 import math
-import re
 import sys
 import time
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
@@ -25,8 +24,6 @@ COLUMN = "column"
 MISMATCH = "mismatch"
 STARTS = standby.STARTS
 STEERED = standby.STEERED
-# The failures after which a periphery run is made once more with a longer transient
-RETRIED = re.compile(r"still moving|decides no state")
 
 
 class MacroError(RuntimeError):
@@ -484,9 +481,8 @@ def follow_keys(key, plan, seeds):
 
 def made_again(key, error):
     """Whether a failed run is made once more, longer: a periphery run, nominal or of a
-    sample, the first time, after a failure of RETRIED only."""
-    return (key.part != WHOLE and key.length == 1 and isinstance(error, standby.StandbyError)
-            and bool(RETRIED.search(str(error))))
+    sample, the first time, after it had not settled or left a latch undecided."""
+    return key.part != WHOLE and key.length == 1 and isinstance(error, standby.Unsettled)
 
 
 def priority(key):

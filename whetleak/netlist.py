@@ -756,10 +756,10 @@ def _group_net(path):
     return "vdd_" + path.replace(".", "_")
 
 
-def supply_groups(subckts, instances, empty=frozenset()):
+def supply_groups(subckts, instances, empty=frozenset(), bits=None):
     """The supplies that a deck reads on their own, as {path: net}: every control block, and
     every bit (named by its sense amplifier's path), whose sense amplifier, precharges and
-    write driver share one net."""
+    write driver share one net. bits, where given, are bit_blocks' own."""
     groups = {}
 
     def walk(instances, prefix):
@@ -775,19 +775,22 @@ def supply_groups(subckts, instances, empty=frozenset()):
             walk(subckts[instance.cell].instances, path)
 
     walk(instances, "")
-    groups.update((bit.sense_amp, _group_net(bit.sense_amp))
-                  for bit in bit_blocks(subckts, instances, empty))
+    if bits is None:
+        bits = bit_blocks(subckts, instances, empty)
+    groups.update((bit.sense_amp, _group_net(bit.sense_amp)) for bit in bits)
     return groups
 
 
-def supply_rewire(subckts, instances, empty=frozenset()):
+def supply_rewire(subckts, instances, empty=frozenset(), bits=None):
     """Each supply group's members with their supply port moved onto the group's net, as
-    flat_devices takes it."""
+    flat_devices takes it. bits, where given, are bit_blocks' own."""
+    if bits is None:
+        bits = bit_blocks(subckts, instances, empty)
     rewire = {}
-    for bit in bit_blocks(subckts, instances, empty):
+    for bit in bits:
         for path in (bit.sense_amp,) + bit.members:
             rewire[path] = {SUPPLY: _group_net(bit.sense_amp)}
-    for path, net in supply_groups(subckts, instances, empty).items():
+    for path, net in supply_groups(subckts, instances, empty, bits).items():
         rewire.setdefault(path, {SUPPLY: net})
     return rewire
 

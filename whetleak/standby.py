@@ -39,6 +39,10 @@ class StandbyError(RuntimeError):
     pass
 
 
+class Unsettled(StandbyError):
+    """A run whose supply still moved late in its transient, or that left a latch undecided."""
+
+
 def stop_time(temp):
     return STOP_AT_25 * 10 ** ((25 - temp) / 40)
 
@@ -89,8 +93,12 @@ class Circuit:
     controls: tuple  # Control per port
     saved: tuple  # nodes kept in the transient and set from its end
     column_nodes: tuple = ()  # the nodes of the column runs' real cells, kept in those runs
-    pairs: tuple = ()  # (BL net, BR net) of every bitline pair a sense amplifier can read
     bits: tuple = ()  # (sense amplifier path, its pairs) of each bit read on its own supply
+
+    @property
+    def pairs(self):
+        """(BL net, BR net) of every bitline pair a sense amplifier can read, sorted."""
+        return tuple(sorted(pair for _, pairs in self.bits for pair in pairs))
 
     def latch_nodes(self):
         return [f"{path}.{node}" for path, bl_side, br_side in self.latches
@@ -111,8 +119,12 @@ def circuit_for(path, macro, extraction, vdd, nets):
     if len(supplies) != 1 or len(grounds) != 1:
         raise StandbyError(f"{macro}: supplies {supplies} and grounds {grounds}, not one each")
     empty = frozenset(cell.lower() for cell in extraction.cells)
-    groups = netlist.supply_groups(subckts, top.instances, empty)
-    rewire = netlist.supply_rewire(subckts, top.instances, empty)
+    try:
+        blocks = netlist.bit_blocks(subckts, top.instances, empty)
+    except netlist.NetlistError as error:
+        raise StandbyError(f"{macro}: {error}") from None
+    groups = netlist.supply_groups(subckts, top.instances, empty, blocks)
+    rewire = netlist.supply_rewire(subckts, top.instances, empty, blocks)
     bl_side, br_side = netlist.latch_pair(subckts)
     latches, flip_flops, saved = [], [], set()
     marked = frozenset({netlist.SENSE_AMP, netlist.FLIP_FLOP})
@@ -141,10 +153,6 @@ def circuit_for(path, macro, extraction, vdd, nets):
     # The refining operating point starts from every node that the transient ends on. Without
     # the real column's own nodes it took 45 Newton iterations against 9, each about 2 s,
     # because ngspice scans every node of the circuit for each nodeset in every iteration.
-    try:
-        blocks = netlist.bit_blocks(subckts, top.instances, empty)
-    except netlist.NetlistError as error:
-        raise StandbyError(f"{macro}: {error}") from None
     bits = tuple((bit.sense_amp, tuple(pair for pair in bit.pairs if set(pair) <= set(nets)))
                  for bit in blocks)
     if any(not pairs for _, pairs in bits):
@@ -157,7 +165,7 @@ def circuit_for(path, macro, extraction, vdd, nets):
                    tuple(sorted(groups.items())), tuple(nets), tuple(latches),
                    tuple(flip_flops), tuple(sorted(controls, key=lambda c: c.port)),
                    tuple(sorted(saved)), tuple(sorted(column_nodes)),
-                   tuple(sorted({pair for _, pairs in bits for pair in pairs})), bits)
+                   bits)
 
 
 def latch_reading(bl, br, vdd, margin=LATCH_MARGIN):
@@ -366,7 +374,7 @@ class Result:
             if states[path] is None and self.length > 1:
                 states[path] = BETWEEN
             elif states[path] is None:
-                raise StandbyError(f"void, sense amplifier {path} decides no state: "
+                raise Unsettled(f"void, sense amplifier {path} decides no state: "
                                    f"{bl:.4f} V against {br:.4f} V")
         return states
 
@@ -493,7 +501,7 @@ def run(task):
     if refine:
         void(folder, circuit, state, state_levels, refined)
     if settle > SETTLED_SHARE * (stop - RELEASE):
-        raise StandbyError(f"{folder}: the supply current is still moving {settle:.3g} s after "
+        raise Unsettled(f"{folder}: the supply current is still moving {settle:.3g} s after "
                            f"the release of a {stop:.3g} s transient")
     misses = refine_misses(end, {node: refined[node] for node in watched(circuit, state_levels)},
                            float(supply_wave[-1]), supply)
@@ -515,7 +523,7 @@ def run(task):
     try:
         result.latch_states(circuit.vdd)
     except StandbyError as error:
-        raise StandbyError(f"{folder}: {error}") from None
+        raise type(error)(f"{folder}: {error}") from None
     result.save(output)
     return result
 
