@@ -55,6 +55,7 @@ class Plan:
     unsampled: dict = None  # (state, temp) -> its row, whose macro samples are left out
     reruns: bool = False  # the steered runs above the first check temperature rerun for L1
     rerun_row: str = ""  # the row of signoff/pending under which a changed latch is listed
+    check_pattern: str = CHECK_PATTERN  # the pattern of the settling and half-step checks
 
     def has(self, state, temp):
         return (state, temp) not in (self.left_out or {})

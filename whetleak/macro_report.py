@@ -298,7 +298,7 @@ def steered_section(outcome):
 
 def settled_section(outcome, circuit):
     vdd = outcome.corner.vdd
-    check_pattern = outcome.plan.checks[0] if len(outcome.plan.checks) == 1 else "all 1"
+    check_pattern = outcome.plan.check_pattern
     checked = [item for item in outcome.leakages if item.pattern == check_pattern]
     lines = [f"SETTLED NODES OF THE STEERED RUNS (pattern {check_pattern})"]
     header = ["state", "pattern", "T (C)"] + [f"replica bitline port {control.port} (V)"
