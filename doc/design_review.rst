@@ -613,6 +613,12 @@ Figures come from reports/fit_sky130_sram_1kbyte_1rw1r_32x256_8_tt.txt and the f
      - The naive sum takes three wide devices on a two-axis grid, searched by Brent's method.
        Findings on two cores took 62 s against about 44 s.
      - tests/test_lognormal.py (three kinds against draws, with correlation, fully correlated)
+   * - K6
+     - Documents gave the kit netlist's figures as the macro's, but its layout has drawn
+       junctions and one bitline dummy per cell on BL1 and BR1.
+     - high
+     - Every document names the figures as the netlist's.
+     - signoff/pending, junctions:layout and layout:bitline_dummies
 
 Building the macro's standby leakage
 ------------------------------------

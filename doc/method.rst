@@ -42,7 +42,10 @@ stops the run.
 
 The makeup of a data column comes from the nets that the array's bitcells touch. Every data
 column of the first macro carries 128 bitcells and 2 dummy cells, so each bitline has 130 access
-devices, and BL1 and BR1 also carry 260 bitline dummies. The older sram_1rw1r_32_256_8_sky130
+devices, and BL1 and BR1 also carry 260 bitline dummies. These are the netlist's counts. The
+kit's layout has one bitline dummy per cell on BL1 and BR1, because the two dummies at each
+cell's lower edge fall on those at its mirrored neighbour's upper edge, so every port-1 figure
+holds for the netlist and reads high for the layout. The older sram_1rw1r_32_256_8_sky130
 ties both ends of its dummies to the bitline, so extract finds 130 junction-only devices there in
 their place. The first macro flattens to 143,910 device lines (144,528 devices with each line's
 m counted), of which 136,760 are in the array.
@@ -383,8 +386,8 @@ in nW: the kit Liberty's cell_leakage_power and the figure that our Liberty carr
 Liberty below), with its standard error, its nominal and the array's share. The step reads them
 from the figures of the macro step, so ``whetleak run`` runs the macro step first. On the figures
 of a macro run with ``--ci``, which gives the deselected state alone, the report goes into
-build/ only. junction_share with
-layout junctions comes with junctions.py and stands in signoff/pending. The step writes
+build/ only. Rows with the layout's junctions and bitline dummies stand in signoff/pending
+(junctions:layout, layout:bitline_dummies). The step writes
 reports/findings_MACRO_CORNER.txt, a CSV of the rows and a PNG of each method's CDF against the
 slice's empirical CDF per bitline and temperature into build/findings/. The report ends with text
 histograms of the slice draws against the counts the model expects.
@@ -881,11 +884,17 @@ every state.
      - 383.453
 
 Port 1 selected is in neither library, and OpenSTA gives its blend of the two carried states
-there (526.780 uW at 25 C, 383.525 uW at 100 C). Our value is 55.4 times the kit's at 25 C and
-40.3 times at 100 C. Nearly all of it is drawn in the periphery by port 1's sense amplifiers and
-control block (at nominal with every cell storing 1 at 25 C, 63.65 and 42.73 uA of 106.83 uA),
-not by the array. Yosys mapped the glue design with each library and
-gave the macro 190712.55 um2, the LEF's area, of 191439.50 um2 in all.
+there (526.780 uW at 25 C, 383.525 uW at 100 C). Our value, the figure of the kit's SPICE
+netlist, is 55.4 times the kit's at 25 C and 40.3 times at 100 C. Nearly all of it is drawn in
+the periphery by port 1's sense amplifiers and control block (at nominal with every cell storing
+1 at 25 C, 63.65 and 42.73 uA of 106.83 uA), not by the array. The current flows because port
+1's floating data bitlines and its replica bitline settle low enough to leave the sense
+amplifiers' output inverters and the delay chain's first stage half on. The kit's layout has
+drawn junctions and one bitline dummy per cell, which raise those levels, so the macro as drawn
+draws markedly less and the figure is not the macro's as drawn.
+
+Yosys mapped the glue design with each library and gave the macro 190712.55 um2, the LEF's area,
+of 191439.50 um2 in all.
 
 Checks
 ------

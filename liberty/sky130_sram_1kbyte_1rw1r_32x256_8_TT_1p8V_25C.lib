@@ -1,6 +1,6 @@
 /* Made by: whetleak liberty */
-/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 25 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 10 macro samples under mismatch, each sense amplifier in the held state that draws more, in the data pattern whose mean is largest, from `whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10`; the nominal in the same held states and the standard error stand beside it. */
-/* Input capacitance is charge over swing from a transient of the periphery at 25 C, from `whetleak pins`. The cell has no function and no timing arcs. */
+/* Leakage of sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 25 C) on kit sky130A, from our own ngspice runs. Each state's value is the mean of 10 macro samples under mismatch, each sense amplifier in the held state that draws more, in the data pattern whose mean is largest, from `whetleak macro --jobs 8 --slices 50 --reads 50 --samples 10`; the nominal in the same held states and the standard error stand beside it. The leakage is that of the kit's SPICE netlist as shipped, which has no wires and no junction areas on most devices, and the standby leakage of the kit's layout is markedly lower. */
+/* Input capacitance is charge over swing from a transient of the periphery at 25 C, from `whetleak pins`. It is the charge of the gates that each pin drives and leaves out the macro's internal pin wiring. The cell has no function and no timing arcs. */
 /* port 1 selected is left out: macro:port1_selected_25C in signoff/pending */
 library (sky130_sram_1kbyte_1rw1r_32x256_8_TT_1p8V_25C_lib) {
   delay_model : table_lookup;

@@ -397,7 +397,7 @@ def liberty_section(leakage):
             f"{leakage.kit_file}, one figure for every state; liberty_own is the mean under "
             f"mismatch of the data pattern whose mean is largest, as our Liberty carries it, "
             f"from `{leakage.made_by}`, with the array's share (its bitline tables at their "
-            f"settled voltages and its cells)"]
+            f"settled voltages and its cells). own / kit is the netlist's figure over the kit's."]
     header = ["state", "T (C)", "pattern", "samples", "liberty_kit", "liberty_own",
               "standard error", "nominal", "array", "array share", "own / kit"]
     table_rows, missing = [], []
@@ -434,9 +434,13 @@ def report(extraction, corner, made_by, found, rows, leakage):
         "interval. margin is read_low_3sigma over leak_6sigma of the port's BL row, the "
         "complementary bitline of a read with every other cell storing the opposite value; its "
         "interval takes the far ends of both intervals. junction_share is the floor's share of "
-        "leak_mean for the netlist as shipped.",
-        "liberty_kit and liberty_own are given per leakage state in LEAKAGE LIBERTY below. The "
-        "junction_share with layout junctions is not given yet (pending: junctions:layout).",
+        "leak_mean.",
+        "Every row is of the kit's SPICE netlist as shipped, whose bitcell devices carry no "
+        "junction areas and whose BL1 and BR1 carry two bitline dummies per cell. The kit's "
+        "layout has drawn junctions and one bitline dummy per cell, and with them the rows "
+        "themselves move, not only junction_share (pending: junctions:layout, "
+        "layout:bitline_dummies). liberty_kit and liberty_own are given per leakage state in "
+        "LEAKAGE LIBERTY below.",
         "",
         "FINDINGS (pA, uA for the read current)",
     ]

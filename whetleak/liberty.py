@@ -335,10 +335,13 @@ def library_text(name, macro_name, corner, temp, area, items, supplies, capacita
         f"state's value is the mean of {'/'.join(map(str, sorted(kit_samples)))} macro samples "
         f"under mismatch, each sense amplifier in the held state that draws more, in the "
         f"data pattern whose mean is largest, from `{sources['macro']}`; the nominal in the "
-        f"same held states and the standard error stand beside it. */",
+        f"same held states and the standard error stand beside it. The leakage is that of the "
+        f"kit's SPICE netlist as shipped, which has no wires and no junction areas on most "
+        f"devices, and the standby leakage of the kit's layout is markedly lower. */",
         f"/* Input capacitance is charge over swing from a transient of the periphery at "
-        f"{temp:g} C, from "
-        f"`{sources['pins']}`. The cell has no function and no timing arcs. */",
+        f"{temp:g} C, from `{sources['pins']}`. It is the charge of the gates that each pin "
+        f"drives and leaves out the macro's internal pin wiring. The cell has no function and "
+        f"no timing arcs. */",
     ]
     for state, reason in reasons.items():
         lines.append(f"/* {state} is left out: {reason} */")

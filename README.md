@@ -1,6 +1,6 @@
 # whetleak
 
-whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
+whetleak characterises the bitline leakage of the sky130 SRAM macros under mismatch. It sweeps the devices of each macro's own bitcell, replica and dummy cells in ngspice with the kit's mismatch models, fits the subthreshold law to every device instance, and checks the fitted currents against direct runs at biases the fit never saw. Later steps sum the fitted devices into a column's off-cell leakage (naive, Fenton-Wilkinson and Ho's modified Schwartz-Yeh), check that sum against a transistor-level Monte Carlo of a bitline slice, and write findings and a corrected leakage Liberty. Every figure is of the kit's SPICE netlist of the macro as shipped, whose bitcell devices carry no junction areas, which carries no wires, and whose BL1 and BR1 carry two bitline dummies per cell where the kit's layout has one. The layout's figures differ (port 1's leakage and the standby lower, BR0's at 100 C higher) and are not part of the findings or the Liberty. The design is in doc/method.rst and its review in doc/design_review.rst.
 
 Built so far: extract, sweep, fit, predict, slice and findings for sky130_sram_1kbyte_1rw1r_32x256_8 at corner tt (tt_mm, 1.8 V, 0, 25 and 100 C), the macro's periphery and whole on shared models, checked against the kit's own device subcircuits, and the macro's standby leakage from its parts in three states and three data patterns, at nominal and under mismatch, with each sense amplifier in the held state that draws more, with the drawn tables and the array's mismatch factor checked against the slice, its input pin capacitance at 25 and 100 C, and a leakage Liberty for each of those temperatures, read by OpenSTA and mapped with Yosys. Everything else of the design is listed, with its reason, in signoff/pending.
 
