@@ -890,8 +890,8 @@ the periphery by port 1's sense amplifiers and control block (at nominal with ev
 1 at 25 C, 63.65 and 42.73 uA of 106.83 uA), not by the array. The current flows because port
 1's floating data bitlines and its replica bitline settle low enough to leave the sense
 amplifiers' output inverters and the delay chain's first stage half on. The kit's layout has
-drawn junctions and one bitline dummy per cell, which raise those levels, so the macro as drawn
-draws markedly less and the figure is not the macro's as drawn.
+drawn junctions and one bitline dummy per cell, which raise those levels, so the macro as laid out
+leaks markedly less and this figure is not its standby.
 
 Yosys mapped the glue design with each library and gave the macro 190712.55 um2, the LEF's area,
 of 191439.50 um2 in all.
